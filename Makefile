@@ -6,7 +6,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 CORNER  ?= tt
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist lane test unit signoff setup plots clean
+.PHONY: all netlist lane model logic test unit signoff setup plots clean
 
 all: netlist
 
@@ -25,6 +25,13 @@ setup:
 # Typical-corner transistor lane, figures on stdout
 lane: setup netlist
 	signoff sim signoff/aucbidi.toml lane --corner $(CORNER)
+
+# Real-number model with the logic at one corner, and the logic bench
+model: setup netlist
+	signoff sim signoff/aucbidi.toml model --corner $(CORNER)
+
+logic: setup
+	signoff sim signoff/aucbidi.toml logic
 
 unit: setup netlist
 	$(PYTHON) -m pytest -q tests

@@ -56,11 +56,14 @@ class Setup:
     far_low: float = 0.24
     replica_code: int = 16
     cm_code: int = 4
+    trim_a: int = 0
+    trim_b: int = 0
     detect_trim: int = DETECT_TRIM
     buffer_delay: float = 0.0
     far_phase: float = 0.0
     word_launch: float = WORD_LAUNCH
     skew: float = 0.0
+    far_rotation: int = 0
     far_silent: bool = False
 
     @property
@@ -244,7 +247,7 @@ def near_stream(setup):
 
 
 def far_streams(setup):
-    data = prbs.prbs7(setup.duplex_bits + 8, seed=FAR_SEED)
+    data = prbs.prbs7(setup.far_rotation + setup.duplex_bits + 8, seed=FAR_SEED)[setup.far_rotation:]
     clock_count = int(np.ceil(setup.stop / UI)) + 8
     clock = farend.clock_bits(clock_count)
     return data, clock
@@ -289,14 +292,14 @@ def lane_deck(setup, header, netlist):
         controls += static(f"cm{index}", f"cm{index}", bit)
     for index, bit in zip((4, 3, 2, 1, 0), bits_of(setup.replica_code, 5)):
         controls += static(f"code{index}", f"code{index}", bit)
-    controls += static("trim0", "trim0", 0)
-    for index, bit in zip((5, 4, 3, 2, 1, 0), bits_of(setup.detect_trim, 6)):
-        controls += static(f"td{index}", f"td{index}", bit)
+    for prefix, value in (("ta", setup.trim_a), ("tb", setup.trim_b), ("td", setup.detect_trim)):
+        for index, bit in zip((5, 4, 3, 2, 1, 0), bits_of(value, 6)):
+            controls += static(f"{prefix}{index}", f"{prefix}{index}", bit)
     deck.append(controls)
 
     # the end under test
-    trims_a = " ".join(["trim0"] * 6)
-    trims_b = " ".join(["trim0"] * 6)
+    trims_a = " ".join(f"ta{index}" for index in (5, 4, 3, 2, 1, 0))
+    trims_b = " ".join(f"tb{index}" for index in (5, 4, 3, 2, 1, 0))
     trims_d = " ".join(f"td{index}" for index in (5, 4, 3, 2, 1, 0))
     supplies = " ".join(f"vdd_{level}" for level in LEVELS)
     deck.append("xend d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b ck8q ck8qb\n"
@@ -418,80 +421,118 @@ def energy(setup, data, vdd):
     return joules, power
 
 
-def silent_echo(setup, header, netlist, folder, code):
-    """Summing output with the far end silent, for one replica code."""
-    trial = replace(setup, settle=1.0e-9, silent_bits=32, duplex_bits=0, far_silent=True,
-                    replica_code=code)
-    text, _, _ = lane_deck(trial, header, netlist)
-    run_spice(folder / f"code{code}", "lane", text)
-    data = measure.read_wrdata(folder / f"code{code}" / "lane.txt")
-    grid = np.arange(trial.settle, trial.stop, 0.25e-12)
-    summed = differential(data, "v(xend.xlane.sump)", "v(xend.xlane.sumn)")
-    return np.interp(grid, data["time"], summed)
+def sign_magnitude(value):
+    """Six-bit trim code of a signed trim, bit 5 set for a raised threshold."""
+    value = int(value)
+    if not -31 <= value <= 31:
+        raise LaneError(f"trim {value} is outside -31 to 31")
+    return 32 + value if value > 0 else -value
 
 
-def pick_code(echo_low, echo_high, low, high, codes=range(32)):
-    """The code whose predicted worst echo is least, from two runs at low and high."""
-    if low == high:
-        raise LaneError("the code sweep needs two different codes")
-    slope = (np.asarray(echo_high) - np.asarray(echo_low)) / (high - low)
-    worst = {code: float(np.max(np.abs(echo_low + (code - low) * slope))) for code in codes}
-    pick = min(worst, key=worst.get)
-    return pick, worst[pick]
+def own_launch(setup, data, near):
+    """Time of the own pad's edge of near bit 0, from a run with the far end silent.
 
-
-def sweep_code(setup, header, netlist, folder, low=8, high=24):
-    """Pick the replica code whose worst echo over every phase is least.
-
-    The summing output moves almost linearly with the code, so two runs
-    predict every code and a third confirms the pick.
+    The pad's zero crossings give the bit boundaries modulo one UI, and the pad
+    sampled between them, aligned with the near stream, gives the bit count.
     """
-    # two independent runs, one ngspice thread each
-    with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(silent_echo, setup, header, netlist, folder, code) for code in (low, high)]
-        echo_low, echo_high = [run.result() for run in runs]
-    pick, predicted = pick_code(echo_low, echo_high, low, high)
-    echo_pick = silent_echo(setup, header, netlist, folder, pick)
-    measured = {low: np.max(np.abs(echo_low)), high: np.max(np.abs(echo_high)),
-                pick: np.max(np.abs(echo_pick))}
-    best = min(measured, key=measured.get)
-    say(f"code sweep: predicted {pick} at {predicted * 1e3:.1f} mV, measured "
-        + ", ".join(f"{code}: {value * 1e3:.1f} mV" for code, value in sorted(measured.items())))
-    return best
+    time = data["time"]
+    pad = differential(data, "v(datap)", "v(datan)")
+    start, stop = setup.settle / 2, setup.stop - 2 * UI
+    edges = window(measure.crossings(time, pad, 0.0, "both"), start, stop)
+    if edges.size < 8:
+        raise LaneError(f"the own pad crosses zero {edges.size} times in the silent run")
+    angles = 2 * np.pi * (edges % UI) / UI
+    boundary = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) * UI / (2 * np.pi)
+    spread = np.abs((edges - boundary + UI / 2) % UI - UI / 2)
+    if spread.max() > UI / 4:
+        raise LaneError(f"own pad edges spread {spread.max() * 1e12:.1f} ps about their mean phase")
+
+    first = boundary + np.ceil((start - boundary) / UI) * UI
+    instants = first + (np.arange(int((stop - first) / UI) - 1) + 0.5) * UI
+    decisions = measure.decide(measure.sample(time, pad, instants))
+    lag, errors, compared = measure.align(decisions, near, max_lag=24)
+    if errors:
+        raise LaneError(f"the own pad shows {errors} errors in {compared} bits against the near stream")
+    return first - lag * UI
+
+
+def far_placement(setup, launch, alignment, phase, grid_delay):
+    """Far phase and stream rotation that put the model's worst alignment and phase in the lane.
+
+    The model counts the far start from the near bit 0 edge at the pre-driver
+    input, grid_delay grid points before the pad's half crossing.
+    """
+    step = UI / 16
+    edge = launch - grid_delay * step
+    offset = (setup.far_start + setup.buffer_delay + UI / 2 - setup.skew - edge) / step - 128
+    far_phase = ((phase - offset) % 16) * step
+    start = int(round(offset + far_phase / step)) // 16
+    rotation = (start - alignment) % prbs.PERIOD
+    return far_phase, start, rotation
 
 
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def timing_run(setup, header, netlist, folder):
+    """Own launch timing from a short run with the far end silent."""
+    trial = replace(setup, silent_bits=48, duplex_bits=0, far_silent=True)
+    text, near, _ = lane_deck(trial, header, netlist)
+    run_spice(folder, "lane", text)
+    return own_launch(trial, measure.read_wrdata(folder / "lane.txt"), near)
+
+
+def model_eye(params, codes, start, phase, rotation, setup, folder, executable):
+    """The model's eye on the lane's streams, far start and codes."""
+    plusargs = [f"+params={params}", f"+code={codes['replica_code']}", "+tap_code=0",
+                f"+trim_a={codes['trim_a']}", f"+trim_b={codes['trim_b']}", f"+far_start={start}",
+                f"+far_phase={phase}", f"+far_rotation={rotation}", f"+bits={setup.duplex_bits - 10}"]
+    figures, _ = model_bench.run(executable, "agree", plusargs, folder)
+    return {name: model_bench.figure(figures, name, "agree")
+            for name in ("eye_height_mv", "bit_errors", "bits", "silent_echo_mv")}
+
+
 def main():
     corner, header, netlist, folder = environment()
+    model_bench.require_tools("verilator", "ngspice")
     setup = Setup(corner)
     work = folder / "lane"
+    models = work / "model"
 
-    # measure the blocks the lane depends on
-    say(f"corner {corner}: clock buffer bench")
-    buffer = block_bench(work / "clock_buffer", "clock_buffer", header, netlist)
-    setup.buffer_delay = buffer["delay_ps"] * 1e-12
-    report("clock_buffer_delay_ps", buffer["delay_ps"])
-
-    say("driver bench")
-    driver = block_bench(work / "driver", "driver", header, netlist)
-    report("driver_headroom_mv", driver["headroom_mv"])
-    report("driver_swing_mvppd", driver["swing_mvppd"])
-
-    say("replica bench")
-    replica = block_bench(work / "replica", "replica", header, netlist)
-    for name in ("zline_dc_ohm", "zrep_dc_ohm", "zline_1g_ohm", "zrep_1g_ohm", "zline_8g_ohm",
-                 "zrep_8g_ohm", "load_error_max_pct"):
-        report(f"replica_{name}", replica[name])
-
-    # trim the replica in the lane itself, far end silent
+    # fit the blocks at this corner
+    say(f"corner {corner}: fitting the blocks for the model")
+    params = model_bench.measure_and_fit(corner, header, netlist, models)
+    values = fit.read_params(params)
+    setup.buffer_delay = float(values["buffer_delay"][0])
     setup.skew = clock_skew()
+    report("clock_buffer_delay_ps", setup.buffer_delay * 1e12)
     report("clock_skew_ps", setup.skew * 1e12)
-    say("replica code sweep")
-    setup.replica_code = sweep_code(setup, header, netlist, work / "sweep")
-    report("replica_code", setup.replica_code)
+
+    # build the model, and time the own launch on transistors meanwhile
+    say("model builds and the own launch timing run")
+    with ThreadPoolExecutor(3) as pool:
+        trainer = pool.submit(model_bench.build, "tb_model", models / "tb_model")
+        agree = pool.submit(model_bench.build, "tb_agree", models / "tb_agree")
+        timing = pool.submit(timing_run, setup, header, netlist, work / "timing")
+        trainer, agree, launch = trainer.result(), agree.result(), timing.result()
+
+    # train the logic on the model and take its codes
+    codes = model_bench.train(params, models, trainer)
+    setup.replica_code = codes["replica_code"]
+    setup.trim_a = sign_magnitude(codes["trim_a"])
+    setup.trim_b = sign_magnitude(codes["trim_b"])
+    setup.detect_trim = sign_magnitude(codes["detect_trim"])
+    for name in ("replica_code", "trim_a", "trim_b", "detect_trim"):
+        report(name, codes[name])
+
+    # start the far end at the model's worst alignment and phase
+    alignment, phase, worst = model_bench.worst_alignment(params, codes, models, agree)
+    grid_delay = fit.half_crossing(values["pad_step"])
+    setup.far_phase, start, setup.far_rotation = far_placement(setup, launch, alignment, phase, grid_delay)
+    say(f"model's worst alignment {alignment} at phase {phase}/16 ({worst * 1e3:.1f} mV); far phase "
+        f"{setup.far_phase * 1e12:.2f} ps, far stream rotated by {setup.far_rotation}")
+    report("model_worst_eye_mv", worst * 1e3)
 
     # run the whole lane
     text, near, far_data = lane_deck(setup, header, netlist)
@@ -515,6 +556,12 @@ def main():
     for level, watts in power.items():
         say(f"power {level}: {watts * 1e3:.3f} mW")
 
+    # the model on the same streams, start and codes
+    model = model_eye(params, codes, start, phase, setup.far_rotation, setup, models, agree)
+    say(f"model: eye {model['eye_height_mv']:.1f} mV, {int(model['bit_errors'])} errors in "
+        f"{int(model['bits'])} bits, echo at the instants {model['silent_echo_mv']:.1f} mV")
+    error = abs(model["eye_height_mv"] - near_end["height"] * 1e3) / (near_end["height"] * 1e3) * 100
+
     report("slicer_bit_errors", near_end["errors"])
     report("bit_errors", words["errors"] + far["errors"])
     report("bits_each_way", min(words["compared"], far["compared"]))
@@ -526,12 +573,23 @@ def main():
     report("residual_echo_mv", near_end["echo_all"] * 1e3)
     report("residual_echo_instants_mv", near_end["echo"] * 1e3)
     report("energy_pj", joules * 1e12)
+    report("model_eye_height_mv", model["eye_height_mv"])
+    report("model_eye_error_pct", error)
     report("cpu_seconds_per_bit", cpu / (setup.stop / UI))
 
 
-if __name__ == "__main__":
+def run():
     try:
         main()
-    except (LaneError, measure.MeasureError, KeyError, OSError) as error:
+    except (LaneError, model_bench.ModelError, fit.FitError, measure.MeasureError, KeyError, OSError) as error:
         print(f"lane: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+
+
+# The fit and the model bench import this module, so they come last
+from aucbidi import fit, model_bench  # noqa: E402
+
+if __name__ == "__main__":
+    # run the package's copy, whose errors the fit and the model bench raise
+    from aucbidi import lane
+    lane.run()

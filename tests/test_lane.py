@@ -87,29 +87,70 @@ def test_skew_of_low_pass_against_time_domain():
     assert lane.clock_skew(low_pass) == pytest.approx(expected, abs=0.3e-12)
 
 
-# Replica code pick
+# Codes and far placement
 
-def test_pick_code_from_two_runs():
-    shape = np.sin(np.linspace(0, 20, 400))
-    echo = lambda code: 0.002 * (code - 17) * shape + 0.001 * np.cos(np.linspace(0, 20, 400))
-    pick, worst = lane.pick_code(echo(8), echo(24), 8, 24)
-    assert pick == 17
-    assert worst == pytest.approx(0.001, rel=0.01)
-
-    # either order of the two runs
-    assert lane.pick_code(echo(24), echo(8), 24, 8)[0] == 17
-    assert lane.pick_code(echo(3), echo(30), 3, 30)[0] == 17
-
-
-def test_pick_code_at_the_range_end():
-    shape = np.ones(10)
-    pick, _ = lane.pick_code(0.01 * shape, 0.02 * shape, 8, 24)
-    assert pick == 0
+def test_sign_magnitude_trims():
+    assert lane.sign_magnitude(5) == 37
+    assert lane.sign_magnitude(-5) == 5
+    assert lane.sign_magnitude(0) == 0
+    assert lane.sign_magnitude(31) == 63
+    assert lane.sign_magnitude(-31) == 31
+    for wrong in (32, -32):
+        with pytest.raises(lane.LaneError):
+            lane.sign_magnitude(wrong)
 
 
-def test_pick_code_needs_two_codes():
+def pad_waveform(setup, bit0_edge, invert=False):
+    """Own pad of the near stream with 15 ps edges, bit 0 starting at bit0_edge."""
+    near = lane.near_stream(setup)
+    time = np.arange(0, setup.stop, 0.25e-12)
+    index = np.floor((time - bit0_edge) / UI).astype(int)
+    levels = np.where(index < 0, 0.0, np.where(near[np.clip(index, 0, near.size - 1)] == 1, 0.1, -0.1))
+    kernel = np.ones(60) / 60
+    pad = np.convolve(levels, kernel)[:time.size]
+    pad = -pad if invert else pad
+    return near, {"time": time, "v(datap)": pad / 2, "v(datan)": -pad / 2}
+
+
+def test_own_launch_finds_bit_zero():
+    setup = lane.Setup("tt", settle=1e-9, silent_bits=48, duplex_bits=0, far_silent=True)
+    for bit0_edge in (37.3e-12, 90.1e-12):
+        near, data = pad_waveform(setup, bit0_edge)
+        found = lane.own_launch(setup, data, near)
+        print(f"own launch: bit 0 edge {bit0_edge * 1e12:.2f} ps, found {found * 1e12:.2f} ps")
+        # the filtered pad crosses zero 7.5 ps after each boundary
+        assert found == pytest.approx(bit0_edge + 7.5e-12, abs=0.5e-12)
+
+
+def test_own_launch_rejects_an_inverted_pad():
+    setup = lane.Setup("tt", settle=1e-9, silent_bits=48, duplex_bits=0, far_silent=True)
+    near, data = pad_waveform(setup, 37.3e-12, invert=True)
+    with pytest.raises((lane.LaneError, measure.MeasureError)):
+        lane.own_launch(setup, data, near)
+
+
+def test_own_launch_needs_edges():
+    setup = lane.Setup("tt", settle=1e-9, silent_bits=48, duplex_bits=0, far_silent=True)
+    time = np.arange(0, setup.stop, 1e-12)
+    data = {"time": time, "v(datap)": np.full(time.size, 0.1), "v(datan)": np.zeros(time.size)}
     with pytest.raises(lane.LaneError):
-        lane.pick_code(np.ones(3), np.ones(3), 8, 8)
+        lane.own_launch(setup, data, lane.near_stream(setup))
+
+
+def test_far_placement_reaches_alignment_and_phase():
+    setup = lane.Setup("tt", buffer_delay=7.4e-12, skew=7.4e-12)
+    step = UI / 16
+    for alignment, phase, launch in ((73, 15, 1.2345e-9), (5, 2, 1.31e-9)):
+        far_phase, start, rotation = lane.far_placement(setup, launch, alignment, phase, 9.5)
+        offset = (setup.far_start + far_phase + setup.buffer_delay + UI / 2 - setup.skew
+                  - (launch - 9.5 * step)) / step - 128
+        print(f"alignment {alignment}, phase {phase}: far phase {far_phase * 1e12:.3f} ps, "
+              f"start {start}, rotation {rotation}")
+        assert 0 <= far_phase < UI
+        assert round(offset) % 16 == phase
+        assert abs(offset - round(offset)) < 1e-6
+        assert round(offset) // 16 == start
+        assert (start - rotation) % 127 == alignment
 
 
 # Energy grouping

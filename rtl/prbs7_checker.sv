@@ -1,0 +1,75 @@
+// PRBS7 checker, self-synchronising
+
+module prbs7_checker #(
+  parameter int LOCK_WORDS = 4
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        valid,
+  input  logic [15:0] word,
+  input  logic        clear,
+  output logic [31:0] errors,
+  output logic [31:0] bits
+);
+
+  logic [6:0] history;
+  logic [6:0] history_next;
+  logic [4:0] word_errors;
+  logic [2:0]  clean_words;
+  logic        locked;
+  logic [27:0] words;
+  logic [32:0] error_sum;
+
+  assign error_sum = {1'b0, errors} + 33'(word_errors);
+  assign bits      = {words, 4'd0};
+
+  // predict each bit from the seven received before it
+  function automatic logic [4:0] count_errors(input logic [6:0] start, input logic [15:0] received);
+    logic [6:0] running;
+    logic [4:0] count;
+    running = start;
+    count   = '0;
+    for (int bit_index = 15; bit_index >= 0; bit_index--) begin
+      count   = count + 5'(received[bit_index] != (running[6] ^ running[5]));
+      running = {running[5:0], received[bit_index]};
+    end
+    return count;
+  endfunction
+
+  assign word_errors  = count_errors(history, word);
+  assign history_next = word[6:0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history     <= '0;
+      clean_words <= '0;
+      locked      <= 1'b0;
+      errors      <= '0;
+      words       <= '0;
+    end else begin
+      if (valid) history <= history_next;
+
+      // lock on a few clean words, drop the lock when disabled
+      if (!enable) begin
+        clean_words <= '0;
+        locked      <= 1'b0;
+      end else if (valid && !locked) begin
+        if (word_errors != 5'd0) clean_words <= '0;
+        else if (clean_words == 3'(LOCK_WORDS - 1)) locked <= 1'b1;
+        else clean_words <= clean_words + 3'd1;
+      end
+
+      // count once locked, saturating
+      if (clear) begin
+        errors <= '0;
+        words  <= '0;
+      end else if (enable && valid && locked) begin
+        if (!error_sum[32]) errors <= error_sum[31:0];
+        else                errors <= '1;
+        if (words != '1) words <= words + 28'd1;
+      end
+    end
+  end
+
+endmodule

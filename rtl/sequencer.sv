@@ -1,0 +1,589 @@
+// Bring-up sequencer
+
+module sequencer #(
+  parameter int BIAS_CYCLES       = 64,
+  parameter int DETECT_SETTLE     = 4,
+  parameter int DETECT_WINDOW     = 8,
+  parameter int DETECT_TIMEOUT    = 640,
+  parameter int THRESHOLD_STEPS   = 13,
+  parameter int SCAN_SETTLE       = 4,
+  parameter int SCAN_WINDOW       = 32,
+  parameter int SCAN_PASS         = 56,
+  parameter int FAR_ABSENT_CYCLES = 2048,
+  parameter int CONFIRM_DELAY     = 320,
+  parameter int MUTE_CYCLES       = 48,
+  parameter int MUTE_CHECK        = 32,
+  parameter int MARKER_DELAY      = 10,
+  parameter int MARKER_TIMEOUT    = 800,
+  parameter int ABSENT_LIMIT      = 160,
+  parameter int SLOT_CYCLES       = 2200,
+  parameter int GUARD_CYCLES      = 64,
+  parameter int LOOP_SETTLE       = 10,
+  parameter int LOOP_WINDOW       = 4,
+  parameter int TAP_WINDOW        = 8,
+  parameter int QUIET_WINDOW      = 32,
+  parameter int LATENCY_SETTLE    = 16,
+  parameter int LATENCY_WINDOW    = 15,
+  parameter int OFFSET_TIMEOUT    = 700,
+  parameter int LATENCY_TIMEOUT   = 300,
+  parameter int ECHO_TIMEOUT      = 600,
+  parameter int TAP_TIMEOUT       = 500,
+  parameter int REVERSALS         = 3,
+  parameter int CLOCK_CODE_RESET  = 16
+) (
+  input  logic           clk,
+  input  logic           rst_n,
+
+  input  logic           start,
+  input  logic           restart,
+  input  logic           role,
+  input  logic [1:0]     mode,
+  input  logic           override_trim_d,
+  input  logic           override_clock_code,
+  input  logic [5:0]     trim_d_override,
+  input  logic [4:0]     clock_code_override,
+  input  logic           any_flag,
+  input  logic [7:0]     lane_flags,
+
+  input  logic [1:0]     det_samples,
+  input  logic [7:0]     lane_done,
+  input  logic [7:0]     lane_quiet_fail,
+  input  logic [7:0][4:0] lane_codes,
+
+  output logic [3:0]     state,
+  output logic           ready,
+  output logic           far_absent,
+  output logic           clock_present,
+  output logic [6:0]     flag_set,
+  output logic [7:0]     lane_flag_set,
+
+  output logic [2:0]     function_select,
+  output logic           begin_step,
+  output logic           accumulate,
+  output logic           evaluate,
+  output logic           correlate,
+  output logic [4:0]     candidate,
+  output logic [1:0]     quiet_shift,
+  output logic [1:0]     tap_probe,
+
+  output logic           lanes_enabled,
+  output logic           data_muted,
+  output logic           replica_muted,
+  output logic           send_runs,
+  output logic           send_data,
+  output logic           receive_data,
+  output logic           clock_muted,
+  output logic           clock_short,
+  output logic [1:0]     det_phase,
+  output logic [5:0]     trim_d,
+  output logic [5:0]     det_zero,
+  output logic [4:0]     clock_code,
+  output logic [19:0]    calib_cycles
+);
+
+  typedef enum logic [3:0] {
+    RESET         = 4'd0,
+    BIAS          = 4'd1,
+    DETECTOR_ZERO = 4'd2,
+    CLOCK_DETECT  = 4'd3,
+    ROLE_CONFIRM  = 4'd4,
+    OTHER_SLOT    = 4'd5,
+    OFFSET        = 4'd6,
+    QUIET         = 4'd7,
+    LATENCY       = 4'd8,
+    ECHO          = 4'd9,
+    TAP           = 4'd10,
+    SLOTS_END     = 4'd11,
+    READY         = 4'd12,
+    POWER_DOWN    = 4'd13
+  } state_t;
+
+  localparam logic [1:0] POWER_DOWN_MODE   = 2'd3;
+  localparam logic [1:0] TRANSMIT_ONLY     = 2'd1;
+  localparam logic [1:0] RECEIVE_ONLY      = 2'd2;
+  localparam int         OWN_START_B       = SLOT_CYCLES + GUARD_CYCLES;
+  localparam int         ALL_SLOTS_END     = 2 * (SLOT_CYCLES + GUARD_CYCLES);
+  localparam int         CORRELATE_CYCLES  = 32;
+
+  // Every step of a slot must time out inside the slot, and with both ends
+  // reset together the longest path must reach the end of the slots within
+  // 10 us of reset.
+  localparam int SLOT_STEPS_WORST  = OFFSET_TIMEOUT + 2 * (LOOP_SETTLE + QUIET_WINDOW + 1) + 3 + LATENCY_TIMEOUT
+                                     + ECHO_TIMEOUT + TAP_TIMEOUT;
+  localparam int BRING_UP_WORST    = BIAS_CYCLES + DETECT_TIMEOUT + 5 * (SCAN_SETTLE + SCAN_WINDOW + 1)
+                                     + CONFIRM_DELAY + MUTE_CYCLES + MARKER_DELAY + ALL_SLOTS_END;
+
+  if (SLOT_STEPS_WORST > SLOT_CYCLES) begin : slot_too_short
+    $error("sequencer: the step time-outs (%0d cycles) do not fit in a slot of %0d", SLOT_STEPS_WORST, SLOT_CYCLES);
+  end
+
+  if (BRING_UP_WORST > 10_000) begin : bring_up_too_long
+    $error("sequencer: the longest bring-up takes %0d word cycles", BRING_UP_WORST);
+  end
+
+  function automatic logic [5:0] to_sign_magnitude(input logic signed [5:0] value);
+    logic [4:0] magnitude;
+    magnitude = (value < 0) ? 5'(-value) : 5'(value);
+    return {value > 0, magnitude};
+  endfunction
+
+  state_t      state_q;
+  state_t      state_d;
+  logic [1:0]  sub_q;
+  logic [1:0]  sub_d;
+  logic [11:0] step_timer;
+  logic [9:0]  cadence;
+  logic        cadence_restart;
+  logic [13:0] slot_timer;
+  logic        slot_active;
+  logic        slot_start;
+  logic [11:0] absent_timer;
+  logic [1:0]  scan_phase;
+  logic [1:0]  found_phase;
+  logic        found_capture;
+  logic [6:0]  det_count;
+  logic [1:0]  det_ones;
+  logic [3:0]  presence;
+  logic        present;
+  logic        median_start;
+  logic        median_done;
+  logic [4:0]  median_code;
+  logic [4:0]  clock_code_value;
+  logic        ready_seen;
+
+  assign det_ones = 2'(det_samples[0]) + 2'(det_samples[1]);
+
+  // cadence of settle, accumulate and evaluate
+  logic [9:0] settle_cycles;
+  logic [9:0] window_cycles;
+  logic [9:0] extra_cycles;
+  logic       cadence_state;
+
+  always_comb begin
+    settle_cycles = '0;
+    window_cycles = '0;
+    extra_cycles  = '0;
+    cadence_state = 1'b1;
+    case (state_q)
+      DETECTOR_ZERO: begin settle_cycles = 10'(DETECT_SETTLE);  window_cycles = 10'(DETECT_WINDOW);  end
+      CLOCK_DETECT:  begin settle_cycles = 10'(SCAN_SETTLE);    window_cycles = 10'(SCAN_WINDOW);    end
+      OFFSET, ECHO:  begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(LOOP_WINDOW);    end
+      QUIET:         begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(QUIET_WINDOW);   end
+      TAP:           begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(TAP_WINDOW);     end
+      LATENCY: begin
+        settle_cycles = 10'(LATENCY_SETTLE);
+        window_cycles = 10'(LATENCY_WINDOW);
+        extra_cycles  = 10'(CORRELATE_CYCLES);
+      end
+      default: cadence_state = 1'b0;
+    endcase
+  end
+
+  logic [9:0] window_end;
+  logic       evaluate_now;
+
+  assign window_end     = settle_cycles + window_cycles;
+  assign accumulate     = cadence_state && cadence >= settle_cycles && cadence < window_end && !(state_q == QUIET && sub_q == 2'd2);
+  assign evaluate_now   = cadence_state && cadence == window_end + extra_cycles;
+  assign correlate      = state_q == LATENCY && cadence >= window_end && cadence < window_end + extra_cycles;
+  assign candidate      = 5'(cadence - window_end);
+
+  // lane controls
+  always_comb begin
+    case (state_q)
+      OFFSET:  function_select = 3'd1;
+      QUIET:   function_select = 3'd2;
+      LATENCY: function_select = 3'd3;
+      ECHO:    function_select = 3'd4;
+      TAP:     function_select = 3'd5;
+      default: function_select = 3'd0;
+    endcase
+  end
+
+  assign begin_step  = step_timer == 12'd0;
+  assign evaluate    = evaluate_now && !(state_q == QUIET && sub_q == 2'd0);
+  assign quiet_shift = (state_q != QUIET) ? 2'd0 : (sub_q == 2'd0) ? 2'd1 : (sub_q == 2'd1) ? 2'd2 : 2'd0;
+  assign tap_probe   = (state_q != TAP) ? 2'd0 : (sub_q == 2'd0) ? 2'd1 : (sub_q == 2'd1) ? 2'd2 : 2'd0;
+
+  // detector trim loop
+  logic signed [5:0] det_value;
+  logic signed [5:0] det_zero_value;
+  logic              det_done;
+  logic              det_load;
+  logic signed [5:0] det_load_value;
+  logic              det_step;
+  logic              zero_capture;
+  logic signed [6:0] threshold_sum;
+
+  sign_sign #(.MINIMUM(-31), .MAXIMUM(31), .RESET_VALUE(0), .REVERSALS(REVERSALS)) detector_loop (
+    .clk, .rst_n,
+    .load(det_load), .load_value(det_load_value),
+    .clear(1'b0), .step(det_step), .up(det_count > 7'(DETECT_WINDOW)),
+    .value(det_value), .done(det_done)
+  );
+
+  assign threshold_sum = 7'(det_value) + 7'(THRESHOLD_STEPS);
+
+  // slot bounds of this end
+  logic [13:0] own_start;
+  logic [13:0] own_end;
+  logic        lost;
+  logic        overrun;
+  logic        lanes_settled;
+
+  assign own_start     = role ? 14'(OWN_START_B) : 14'd0;
+  assign own_end       = own_start + 14'(SLOT_CYCLES);
+  assign lost          = !present;
+  assign overrun       = slot_timer >= own_end;
+  assign lanes_settled = step_timer > 12'd1;
+
+  // next state
+  always_comb begin
+    state_d         = state_q;
+    sub_d           = sub_q;
+    flag_set        = '0;
+    lane_flag_set   = '0;
+    slot_start      = 1'b0;
+    median_start    = 1'b0;
+    found_capture   = 1'b0;
+    cadence_restart = evaluate_now;
+    det_load        = 1'b0;
+    det_load_value  = det_zero_value;
+    det_step        = 1'b0;
+    zero_capture    = 1'b0;
+
+    case (state_q)
+      RESET: state_d = BIAS;
+
+      BIAS: if (step_timer >= 12'(BIAS_CYCLES - 1)) state_d = DETECTOR_ZERO;
+
+      // start from the stored zero, then add the threshold on leaving
+      DETECTOR_ZERO: begin
+        if (override_trim_d) begin
+          state_d = CLOCK_DETECT;
+        end else if (begin_step) begin
+          det_load = 1'b1;
+        end else begin
+          det_step = evaluate_now;
+          if (det_done || step_timer >= 12'(DETECT_TIMEOUT)) begin
+            // a zero too high to take the whole threshold flags too
+            if (!det_done || threshold_sum > 7'sd31) flag_set[0] = 1'b1;
+            zero_capture   = 1'b1;
+            det_load       = 1'b1;
+            det_load_value = (threshold_sum > 7'sd31) ? 6'sd31 : 6'(threshold_sum);
+            state_d        = CLOCK_DETECT;
+          end
+        end
+      end
+
+      // no time-out here, far_absent only
+      CLOCK_DETECT: begin
+        if (evaluate_now && det_count >= 7'(SCAN_PASS)) begin
+          found_capture = 1'b1;
+          state_d       = ROLE_CONFIRM;
+        end
+      end
+
+      ROLE_CONFIRM: begin
+        cadence_restart = 1'b0;
+        if (!role) begin
+          case (sub_q)
+            2'd0: begin
+              if (lost) state_d = CLOCK_DETECT;
+              else if (step_timer >= 12'(CONFIRM_DELAY - 1)) begin
+                sub_d           = 2'd1;
+                cadence_restart = 1'b1;
+              end
+            end
+            // own clock muted: the far clock must stay
+            2'd1: begin
+              if (cadence >= 10'(MUTE_CYCLES - 1)) begin
+                cadence_restart = 1'b1;
+                if (det_count >= 7'(SCAN_PASS)) sub_d = 2'd2;
+                else state_d = CLOCK_DETECT;
+              end
+            end
+            default: begin
+              if (cadence >= 10'(MARKER_DELAY - 1)) begin
+                slot_start = 1'b1;
+                state_d    = OFFSET;
+              end
+            end
+          endcase
+        end else begin
+          // the far end's mute window marks the start of the slots
+          case (sub_q)
+            2'd0: begin
+              if (!present) begin
+                sub_d           = 2'd1;
+                cadence_restart = 1'b1;
+              end else if (step_timer >= 12'(MARKER_TIMEOUT)) begin
+                state_d = BIAS;
+              end
+            end
+            default: begin
+              if (present) begin
+                slot_start = 1'b1;
+                state_d    = OTHER_SLOT;
+              end else if (cadence >= 10'(ABSENT_LIMIT)) begin
+                state_d = CLOCK_DETECT;
+              end
+            end
+          endcase
+        end
+      end
+
+      OTHER_SLOT: begin
+        if (lost) state_d = CLOCK_DETECT;
+        else if (slot_timer >= own_start) state_d = OFFSET;
+      end
+
+      OFFSET: begin
+        if (lost) state_d = CLOCK_DETECT;
+        else if (overrun) begin
+          flag_set[6] = 1'b1;
+          state_d     = SLOTS_END;
+        end else if (lanes_settled && (&lane_done)) state_d = QUIET;
+        else if (step_timer >= 12'(OFFSET_TIMEOUT)) begin
+          flag_set[1]   = 1'b1;
+          lane_flag_set = ~lane_done;
+          state_d       = QUIET;
+        end
+      end
+
+      // lanes that failed already are left out of the verdict
+      QUIET: begin
+        if (lost) state_d = CLOCK_DETECT;
+        else if (overrun) begin
+          flag_set[6] = 1'b1;
+          state_d     = SLOTS_END;
+        end else if (sub_q == 2'd2) begin
+          if (&lane_done) begin
+            if (|(lane_quiet_fail & ~lane_flags)) flag_set[2] = 1'b1;
+            lane_flag_set = lane_quiet_fail;
+            state_d       = LATENCY;
+          end
+        end else if (evaluate_now) begin
+          sub_d = sub_q + 2'd1;
+        end
+      end
+
+      LATENCY: begin
+        if (lost) state_d = CLOCK_DETECT;
+        else if (overrun) begin
+          flag_set[6] = 1'b1;
+          state_d     = SLOTS_END;
+        end else if (lanes_settled && (&lane_done)) state_d = ECHO;
+        else if (step_timer >= 12'(LATENCY_TIMEOUT)) begin
+          flag_set[3]   = 1'b1;
+          lane_flag_set = ~lane_done;
+          state_d       = ECHO;
+        end
+      end
+
+      ECHO: begin
+        if (lost) state_d = CLOCK_DETECT;
+        else if (overrun) begin
+          flag_set[6] = 1'b1;
+          state_d     = SLOTS_END;
+        end else if (lanes_settled && (&lane_done)) begin
+          median_start = 1'b1;
+          state_d      = TAP;
+        end else if (step_timer >= 12'(ECHO_TIMEOUT)) begin
+          flag_set[4]   = 1'b1;
+          lane_flag_set = ~lane_done;
+          median_start  = 1'b1;
+          state_d       = TAP;
+        end
+      end
+
+      TAP: begin
+        if (lost) state_d = CLOCK_DETECT;
+        else if (overrun) begin
+          flag_set[6] = 1'b1;
+          state_d     = SLOTS_END;
+        end else if (lanes_settled && (&lane_done)) state_d = SLOTS_END;
+        else if (sub_q != 2'd2 && evaluate_now) sub_d = sub_q + 2'd1;
+        else if (step_timer >= 12'(TAP_TIMEOUT)) begin
+          flag_set[5]   = 1'b1;
+          lane_flag_set = ~lane_done;
+          state_d       = SLOTS_END;
+        end
+      end
+
+      // a flagged end stays here, muted, until a restart
+      SLOTS_END: begin
+        if (lost) state_d = CLOCK_DETECT;
+        else if (slot_timer >= 14'(ALL_SLOTS_END) && !any_flag) state_d = READY;
+      end
+
+      READY: if (lost) state_d = CLOCK_DETECT;
+
+      POWER_DOWN: if (mode != POWER_DOWN_MODE) state_d = BIAS;
+
+      default: state_d = RESET;
+    endcase
+
+    // power-down, start and restart override every step
+    if (mode == POWER_DOWN_MODE) state_d = POWER_DOWN;
+    if (restart && mode != POWER_DOWN_MODE) state_d = BIAS;
+    if (!start) state_d = RESET;
+    if (state_d != state_q) begin
+      sub_d           = 2'd0;
+      cadence_restart = 1'b1;
+    end
+  end
+
+  // state groups
+  logic slot_state_d;
+  logic before_clock_q;
+  logic runs_d;
+
+  assign slot_state_d   = state_d == OTHER_SLOT || state_d == OFFSET || state_d == QUIET || state_d == LATENCY
+                          || state_d == ECHO || state_d == TAP || state_d == SLOTS_END;
+  assign before_clock_q = state_q == RESET || state_q == BIAS || state_q == DETECTOR_ZERO || state_q == CLOCK_DETECT
+                          || state_q == POWER_DOWN;
+  assign runs_d         = state_d == LATENCY || state_d == ECHO || state_d == TAP;
+
+  // state and timers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q      <= RESET;
+      sub_q        <= '0;
+      step_timer   <= '0;
+      cadence      <= '0;
+      slot_timer   <= '0;
+      slot_active  <= 1'b0;
+      absent_timer <= '0;
+      scan_phase   <= '0;
+      found_phase  <= '0;
+      det_count    <= '0;
+    end else begin
+      state_q <= state_d;
+      sub_q   <= sub_d;
+
+      if (state_d != state_q) step_timer <= '0;
+      else if (step_timer != '1) step_timer <= step_timer + 12'd1;
+
+      if (cadence_restart) cadence <= '0;
+      else if (cadence != '1) cadence <= cadence + 10'd1;
+
+      // detector samples of the current window
+      if (cadence_restart) det_count <= '0;
+      else if ((state_q == DETECTOR_ZERO || state_q == CLOCK_DETECT) && accumulate)
+        det_count <= det_count + 7'(det_ones);
+      else if (state_q == ROLE_CONFIRM && !role && sub_q == 2'd1 && cadence >= 10'(MUTE_CYCLES - MUTE_CHECK))
+        det_count <= det_count + 7'(det_ones);
+
+      // scan the four detector phases in turn
+      if (state_q == CLOCK_DETECT && evaluate_now) scan_phase <= scan_phase + 2'd1;
+      if (found_capture) found_phase <= scan_phase;
+
+      if (state_q == CLOCK_DETECT) begin
+        if (absent_timer != 12'(FAR_ABSENT_CYCLES)) absent_timer <= absent_timer + 12'd1;
+      end else begin
+        absent_timer <= '0;
+      end
+
+      if (slot_start) begin
+        slot_timer  <= '0;
+        slot_active <= 1'b1;
+      end else if (!slot_state_d) begin
+        slot_active <= 1'b0;
+      end else if (slot_active && slot_timer != '1) begin
+        slot_timer <= slot_timer + 14'd1;
+      end
+    end
+  end
+
+  // presence of the far clock at the found phase, with hysteresis
+  logic [4:0] presence_next;
+
+  always_comb begin
+    presence_next = 5'(presence);
+    if (det_ones == 2'd2) presence_next = (presence >= 4'd13) ? 5'd15 : presence_next + 5'd2;
+    else if (det_ones == 2'd0) presence_next = (presence <= 4'd2) ? 5'd0 : presence_next - 5'd2;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      presence <= '0;
+      present  <= 1'b0;
+    end else if (found_capture) begin
+      presence <= 4'd15;
+      present  <= 1'b1;
+    end else if (before_clock_q) begin
+      presence <= '0;
+      present  <= 1'b0;
+    end else begin
+      presence <= presence_next[3:0];
+      if (presence_next == 5'd15) present <= 1'b1;
+      else if (presence_next == 5'd0) present <= 1'b0;
+    end
+  end
+
+  // detector zero and clock code
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      det_zero_value   <= '0;
+      clock_code_value <= 5'(CLOCK_CODE_RESET);
+    end else begin
+      if (zero_capture) det_zero_value <= det_value;
+      if (median_done) clock_code_value <= median_code;
+    end
+  end
+
+  median8 clock_median (
+    .clk, .rst_n,
+    .start(median_start), .codes(lane_codes),
+    .done(median_done), .median(median_code)
+  );
+
+  // registered analog controls
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lanes_enabled <= 1'b0;
+      data_muted    <= 1'b1;
+      replica_muted <= 1'b1;
+      send_runs     <= 1'b0;
+      send_data     <= 1'b0;
+      receive_data  <= 1'b0;
+      clock_muted   <= 1'b1;
+      clock_short   <= 1'b0;
+    end else begin
+      lanes_enabled <= !(state_d == RESET || state_d == POWER_DOWN);
+      data_muted    <= !(runs_d || (state_d == READY && mode != RECEIVE_ONLY));
+      replica_muted <= !(state_d == ECHO || state_d == TAP || (state_d == READY && mode != RECEIVE_ONLY));
+      send_runs     <= runs_d;
+      send_data     <= state_d == READY && mode != RECEIVE_ONLY;
+      receive_data  <= state_d == READY && mode != TRANSMIT_ONLY;
+      clock_muted   <= state_d == RESET || state_d == BIAS || state_d == DETECTOR_ZERO || state_d == POWER_DOWN
+                       || (state_d == ROLE_CONFIRM && !role && sub_d == 2'd1);
+      clock_short   <= state_d == DETECTOR_ZERO;
+    end
+  end
+
+  // calibration time from reset release to the first ready
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      calib_cycles <= '0;
+      ready_seen   <= 1'b0;
+    end else if (restart) begin
+      calib_cycles <= '0;
+      ready_seen   <= 1'b0;
+    end else if (!ready_seen) begin
+      if (state_q == READY) ready_seen <= 1'b1;
+      else if (calib_cycles != '1) calib_cycles <= calib_cycles + 20'd1;
+    end
+  end
+
+  assign state         = state_q;
+  assign ready         = state_q == READY;
+  assign far_absent    = absent_timer == 12'(FAR_ABSENT_CYCLES);
+  assign clock_present = present;
+  assign det_phase     = (state_q == CLOCK_DETECT) ? scan_phase : found_phase;
+  assign det_zero      = to_sign_magnitude(det_zero_value);
+  assign trim_d        = override_trim_d ? trim_d_override : to_sign_magnitude(det_value);
+  assign clock_code    = override_clock_code ? clock_code_override : clock_code_value;
+
+endmodule

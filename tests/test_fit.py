@@ -1,0 +1,320 @@
+# Model parameter fit tests
+
+import math
+
+import numpy as np
+import pytest
+
+from aucbidi import fit
+
+STEP = fit.STEP
+
+
+def single_pole(time, edge, amplitude, tau, base=0.1):
+    rise = np.clip(time - edge, 0, None)
+    return base + amplitude * (1 - np.exp(-rise / tau))
+
+
+# Step extraction
+
+def test_step_table_matches_single_pole():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    edge, amplitude, tau = 2.0e-9, 0.3, 20e-12
+    table = fit.step_table(time, single_pole(time, edge, amplitude, tau), edge)
+    expected = amplitude * (1 - np.exp(-np.arange(fit.POINTS) * STEP / tau))
+    assert table.size == fit.POINTS
+    assert np.max(np.abs(table - expected)) < 2e-3
+    assert table[0] == pytest.approx(0, abs=1e-6)
+    assert table[-1] == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_step_table_sign_and_edge():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    edge, tau = 2.0e-9, 20e-12
+    falling = fit.step_table(time, single_pole(time, edge, -0.3, tau), edge)
+    assert falling[-1] == pytest.approx(-0.3, rel=1e-3)
+
+    # an edge one grid point late shows at the first points
+    late = fit.step_table(time, single_pole(time, edge + STEP, 0.3, tau), edge)
+    exact = fit.step_table(time, single_pole(time, edge, 0.3, tau), edge)
+    assert late[1] == pytest.approx(0, abs=2e-3)
+    assert exact[1] > 0.04
+    assert late[6] == pytest.approx(exact[5], abs=1e-3)
+
+
+def test_step_table_outside_record_fails():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    with pytest.raises(fit.measure.MeasureError):
+        fit.step_table(time, single_pole(time, 2e-9, 0.3, 20e-12), 2e-9)
+
+
+def test_edge_time_finds_first_crossing_after():
+    time = np.arange(0, 1e-9, 1e-12)
+    values = np.sin(2 * math.pi * 4e9 * time)
+    assert fit.edge_time(time, values, 0.0, 0.1e-9, "rise") == pytest.approx(0.25e-9, abs=1e-13)
+    assert fit.edge_time(time, values, 0.0, 0.1e-9, "fall") == pytest.approx(0.125e-9, abs=1e-13)
+    with pytest.raises(fit.FitError):
+        fit.edge_time(time, values, 2.0, 0.0, "rise")
+
+
+# Round trip of the far reflection
+
+def test_round_trip_from_half_crossings():
+    index = np.arange(fit.POINTS)
+    near = np.clip((index - 8.0) / 4, 0, 1) * 0.3
+    far = np.clip((index - 27.0) / 4, 0, 1) * 0.25
+    assert fit.half_crossing(near) == pytest.approx(10.0)
+    assert fit.round_trip(near, far) == 38
+
+    # near and far swapped put the far edge first
+    with pytest.raises(fit.FitError):
+        fit.round_trip(far, near)
+
+
+def test_half_crossing_rejects_garbled_tables():
+    index = np.arange(fit.POINTS)
+    with pytest.raises(fit.FitError):
+        fit.half_crossing(-np.clip((index - 8.0) / 4, 0, 1))
+    broken = np.clip((index - 8.0) / 4, 0, 1)
+    broken[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.half_crossing(broken)
+    with pytest.raises(fit.FitError):
+        fit.half_crossing(np.ones(10))
+
+
+# Summing amplifier fit
+
+def test_lowpass_of_a_single_pole_step():
+    step = 0.5e-12
+    time = np.arange(4000) * step
+    first, second = 10e-12, 1 / (2 * math.pi * 10e9)
+    response = fit.lowpass(1 - np.exp(-time / first), step, 10e9)
+    expected = 1 - (first * np.exp(-time / first) - second * np.exp(-time / second)) / (first - second)
+    assert np.max(np.abs(response - expected)) < 1e-4
+
+    # the pole at twice the frequency is clearly faster
+    faster = fit.lowpass(1 - np.exp(-time / first), step, 20e9)
+    assert np.max(np.abs(faster - expected)) > 0.05
+
+
+def synthetic_runs(gain, weight, pole, step=0.5e-12):
+    time = np.arange(0, 2e-9, step)
+    runs = []
+    for level, lag in ((0.150, 0), (0.120, 3e-12), (0.180, -2e-12)):
+        pad = single_pole(time, 0.3e-9, 0.30, 12e-12) + 0.02 * single_pole(time, 0.45e-9, -1, 8e-12, 0)
+        replica = single_pole(time, 0.3e-9 + lag, 2 * level, 15e-12)
+        out = gain * fit.lowpass(pad - pad[0] - weight * (replica - replica[0]), step, pole) - 0.002
+        runs.append((pad, replica, out))
+    return runs
+
+
+def test_fit_summing_recovers_gain_weight_and_pole():
+    found = fit.fit_summing(synthetic_runs(0.9, 1.05, 25e9), 0.5e-12)
+    assert found["gain"] == pytest.approx(0.9, rel=1e-3)
+    assert found["weight"] == pytest.approx(1.05, rel=1e-3)
+    assert found["pole"] == pytest.approx(25e9, rel=1e-2)
+    assert found["constants"][0] == pytest.approx(-0.002, abs=1e-5)
+
+    halved = fit.fit_summing(synthetic_runs(0.45, 1.05, 12.5e9), 0.5e-12)
+    assert halved["gain"] == pytest.approx(0.45, rel=1e-3)
+    assert halved["pole"] == pytest.approx(12.5e9, rel=1e-2)
+
+
+def test_fit_summing_rejects_inverted_gain_and_bad_runs():
+    with pytest.raises(fit.FitError):
+        fit.fit_summing(synthetic_runs(-0.9, 1.05, 25e9), 0.5e-12)
+    pad, replica, out = synthetic_runs(0.9, 1.05, 25e9)[0]
+    with pytest.raises(fit.FitError):
+        fit.fit_summing([(pad, replica, out[:-1])], 0.5e-12)
+    out = out.copy()
+    out[50] = np.inf
+    with pytest.raises(fit.FitError):
+        fit.fit_summing([(pad, replica, out)], 0.5e-12)
+    with pytest.raises(fit.FitError):
+        fit.fit_summing([], 0.5e-12)
+
+
+# Slicer threshold
+
+def test_threshold_from_ramp_both_directions():
+    inputs = np.linspace(-0.05, 0.05, 41)
+    decisions = (inputs > 0.0123).astype(int)
+    rising, disagree = fit.threshold_from_ramp(inputs, decisions)
+    assert rising == pytest.approx(0.0125, abs=1.5e-3)
+    assert disagree == 0
+    falling, _ = fit.threshold_from_ramp(inputs[::-1], decisions[::-1])
+    assert falling == pytest.approx(rising)
+
+    negative, _ = fit.threshold_from_ramp(inputs, (inputs > -0.0123).astype(int))
+    assert negative == pytest.approx(-0.0125, abs=1.5e-3)
+
+
+def test_threshold_from_ramp_with_chatter():
+    inputs = np.linspace(-0.02, 0.02, 41)
+    decisions = (inputs > 0.0).astype(int)
+    decisions[19], decisions[21] = 1, 0
+    threshold, disagree = fit.threshold_from_ramp(inputs, decisions)
+    assert threshold == pytest.approx(0.0, abs=1e-3)
+    assert disagree == 2
+
+
+def test_threshold_from_ramp_fails_without_a_flip_or_on_garbage():
+    inputs = np.linspace(-0.05, 0.05, 41)
+    with pytest.raises(fit.FitError, match="every decision is zero"):
+        fit.threshold_from_ramp(inputs, np.zeros(41, dtype=int))
+    with pytest.raises(fit.FitError, match="every decision is one"):
+        fit.threshold_from_ramp(inputs, np.ones(41, dtype=int))
+    with pytest.raises(fit.FitError):
+        fit.threshold_from_ramp(inputs, np.full(41, 2))
+    with pytest.raises(fit.FitError):
+        fit.threshold_from_ramp(inputs[:-1], np.zeros(41, dtype=int))
+
+
+# Input pair mismatch
+
+NETLIST = """
+.subckt slicer inp inn clk q qb vdd vss
+NM1 outn clk vdd vdd pmos_lvt l=20n nfin=2 nf=1
+NM9 drainp inp tail vss nmos_lvt l=20n nfin=4 nf=2
+NM10 drainn inn tail vss nmos_lvt l=20n nfin=4
++ nf=2 asej=1
+.ends slicer
+.subckt sum_amp padp padn outp outn vdd vss
+R7 vdd outn 440
+NM2 outn sum_a tail vss nmos_lvt l=20n nfin=4 nf=25
+NM3 outp sum_b tail vss nmos_lvt l=20n nfin=4 nf=25
+NM9 outp vss vss vss nmos_lvt l=20n nfin=2 nf=1
+.ends sum_amp
+"""
+
+
+def test_pair_fins_and_sigma():
+    assert fit.pair_fins(NETLIST, "slicer", gates=("inp", "inn")) == 8
+    assert fit.pair_fins(NETLIST, "sum_amp", drains=("outp", "outn")) == 100
+    assert fit.pair_sigma(8) == pytest.approx(12.5e-3)
+    assert fit.pair_sigma(100) == pytest.approx(3.5355e-3, rel=1e-4)
+
+
+def test_pair_fins_fails_on_missing_or_unmatched_pair():
+    with pytest.raises(fit.FitError):
+        fit.pair_fins(NETLIST, "nocell", gates=("inp", "inn"))
+    with pytest.raises(fit.FitError):
+        fit.pair_fins(NETLIST.replace("nfin=4\n+ nf=2", "nfin=4\n+ nf=3"), "slicer", gates=("inp", "inn"))
+    with pytest.raises(fit.FitError):
+        fit.pair_fins(NETLIST, "slicer", gates=("clk",))
+
+
+# Deck parameters
+
+def test_set_params_sets_each_name_once():
+    text = ".param code_1=-16 low_1=-0.3\n.param code_10=5\nXu code={code_1}\n"
+    result = fit.set_params(text, {"code_1": 31, "low_1": -0.012})
+    assert ".param code_1=31 low_1=-0.012\n" in result
+    assert ".param code_10=5" in result
+    assert "Xu code={code_1}" in result
+    with pytest.raises(fit.FitError):
+        fit.set_params(text, {"code_2": 1})
+
+
+# Parameter file
+
+def parameter_set():
+    table = np.linspace(0, 0.3, fit.POINTS)
+    values = {"ui": fit.UI, "grid": 16, "pad_step": table, "through_step": 0.8 * table,
+              "replica_codes": [0, 31], "replica_step_0": table, "replica_step_31": 0.9 * table,
+              "farend_step": 0.7 * table, "sum_gain": 0.92, "sum_pole": 25e9, "sum_offset": -1e-3,
+              "trim_codes": [-31, 0, 31], "trim_threshold": [-0.1, 0.0, 0.1], "offset_sigma": 0.013,
+              "buffer_delay": 7.4e-12, "copy_delay": 7.5e-12, "skew": 7.4e-12, "tap_delay": 38,
+              "tap_step": 1e-3}
+    return values
+
+
+def test_write_and_read_round_trip(tmp_path):
+    values = parameter_set()
+    path = fit.write_params(tmp_path / "params.txt", values, {"sum_gain": ["fitted"]}, "# title")
+    text = path.read_text().splitlines()
+    assert text[0] == "# title"
+    assert "# fitted" in text
+    assert any(line.startswith("pad_step 640 ") for line in text)
+    back = fit.read_params(path)
+    for name, value in values.items():
+        assert np.allclose(back[name], np.atleast_1d(value), rtol=1e-6), name
+    assert back["tap_delay"][0] == 38
+
+
+def edited(tmp_path, change):
+    path = fit.write_params(tmp_path / "params.txt", parameter_set(), {}, "# title")
+    path.write_text(change(path.read_text()))
+    return path
+
+
+def test_read_params_fails_on_missing_or_garbled_input(tmp_path):
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.read_params(tmp_path / "absent.txt")
+    cases = {
+        "missing name": lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sum_pole")),
+        "missing replica step": lambda text: "\n".join(line for line in text.splitlines()
+                                                      if not line.startswith("replica_step_31")),
+        "wrong count": lambda text: text.replace("sum_gain 1 ", "sum_gain 2 "),
+        "not a number": lambda text: text.replace("tap_step 1 ", "tap_step 1 x"),
+        "short table": lambda text: text.replace("farend_step 640 ", "farend_step 639 ", 1).replace(
+            "farend_step 639 0.000000e+00 ", "farend_step 639 "),
+        "repeated name": lambda text: text + "sum_gain 1 1.0\n",
+    }
+    for name, change in cases.items():
+        with pytest.raises(fit.FitError):
+            fit.read_params(edited(tmp_path, change))
+        print(f"garbled parameter file rejected: {name}")
+
+
+def test_write_params_rejects_non_finite(tmp_path):
+    values = parameter_set()
+    values["sum_gain"] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.write_params(tmp_path / "params.txt", values, {}, "# title")
+
+
+def test_integers_are_written_whole(tmp_path):
+    values = parameter_set()
+    path = fit.write_params(tmp_path / "params.txt", values, {}, "# title")
+    lines = path.read_text().splitlines()
+    assert "tap_delay 1 38" in lines
+    assert "trim_codes 3 -31 0 31" in lines
+    values["tap_delay"] = 38.5
+    with pytest.raises(fit.FitError):
+        fit.write_params(tmp_path / "params.txt", values, {}, "# title")
+
+
+# Threshold decks
+
+def test_merge_thresholds_orders_codes_and_checks_the_shared_code():
+    first = [{"code": 0, "rise": 0.0002, "fall": 0.0001}, {"code": -8, "rise": -0.034, "fall": -0.034}]
+    second = [{"code": 8, "rise": 0.034, "fall": 0.034}, {"code": 0, "rise": 0.0004, "fall": 0.0003}]
+    merged = fit.merge_thresholds([first, second])
+    assert [result["code"] for result in merged] == [-8, 0, 8]
+    assert merged[1]["rise"] == 0.0002
+
+    second[1]["fall"] = 0.0031
+    with pytest.raises(fit.FitError):
+        fit.merge_thresholds([first, second])
+    with pytest.raises(fit.FitError):
+        fit.merge_thresholds([second, first])
+
+
+def test_merge_thresholds_prefers_a_complete_result():
+    failed = {"code": 0, "rise": 0.0002, "fall_error": "every decision is one from -186 to 204 mV"}
+    found = {"code": 0, "rise": 0.0003, "fall": 0.0001}
+    for order in ([failed], [found]), ([found], [failed]):
+        merged = fit.merge_thresholds(order)
+        assert fit.complete(merged[0])
+
+
+def test_check_thresholds_states_the_range_and_fails():
+    thresholds = [{"code": -31, "rise": -0.0626, "fall_error": "every decision is one"},
+                  {"code": 0, "rise": 0.0002, "fall": 0.0001},
+                  {"code": 31, "rise_error": "every decision is zero", "fall": 0.0629}]
+    with pytest.raises(fit.FitError, match=r"code -31, \+31 .* span -62.6 to 62.9 mV"):
+        fit.check_thresholds(thresholds)
+    fit.check_thresholds(thresholds[1:2])
+    assert "none after ones" in fit.describe_threshold(thresholds[0])
