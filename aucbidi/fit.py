@@ -53,6 +53,7 @@ FINE_SPAN = 0.024
 # Order of the parameter file
 SCALARS = ("sum_gain", "sum_pole", "sum_offset")
 INTEGERS = ("grid", "replica_codes", "trim_codes", "tap_delay")
+NEEDED_CODES = (-16, 0, 16)
 TRAILING = ("offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_delay", "tap_step")
 
 
@@ -377,16 +378,24 @@ def describe_threshold(result):
     return f"slicer code {result['code']:+d}: " + ", ".join(parts)
 
 
-def check_thresholds(thresholds):
-    """Fail, stating the range reached, when a trim code has no threshold in either direction."""
-    failed = [result["code"] for result in thresholds if not complete(result)]
-    if not failed:
-        return
-    found = [result[direction] for result in thresholds for direction in ("rise", "fall") if direction in result]
-    reached = (f"thresholds found span {min(found) * 1e3:.1f} to {max(found) * 1e3:.1f} mV"
-               if found else "no threshold found")
-    raise FitError(f"slicer threshold missing at trim code {', '.join(f'{code:+d}' for code in failed)} "
-                   f"within a pad ramp of +-{COARSE_SPAN * 1e3:.0f} mV; {reached}")
+def check_thresholds(thresholds, needed=NEEDED_CODES):
+    """The codes with a threshold each way, and those without one.
+
+    A code beyond the trim loops' working range may find no threshold within
+    the ramp, and is then left out of the table. The fit fails, stating the
+    range reached, when a code the loops need has none.
+    """
+    kept = [result for result in thresholds if complete(result)]
+    missing = [result["code"] for result in thresholds if not complete(result)]
+    lacking = [code for code in needed if code not in {result["code"] for result in kept}]
+    if lacking:
+        found = [result[direction] for result in thresholds for direction in ("rise", "fall")
+                 if direction in result]
+        reached = (f"thresholds found span {min(found) * 1e3:.1f} to {max(found) * 1e3:.1f} mV"
+                   if found else "no threshold found")
+        raise FitError(f"slicer threshold missing at trim code {', '.join(f'{code:+d}' for code in lacking)} "
+                       f"within a pad ramp of +-{COARSE_SPAN * 1e3:.0f} mV; {reached}")
+    return kept, missing
 
 
 # Input pair mismatch
@@ -561,11 +570,14 @@ def fit(corner, header, netlist, folder, workers=3):
         thresholds = merge_thresholds([group.result() for group in groups])
     for result in thresholds:
         say(describe_threshold(result))
-    check_thresholds(thresholds)
+    thresholds, missing = check_thresholds(thresholds)
+    if missing:
+        say("warning: no threshold each way at trim code " + ", ".join(f"{code:+d}" for code in missing)
+            + "; the table ends at the codes measured")
     say("every run done; ngspice CPU seconds: " + ", ".join(f"{name} {seconds:.0f}"
                                                          for name, seconds in sorted(CPU_SECONDS.items())))
 
-    values, notes = parameters(corner, launches, far, thresholds, buffer, mux, netlist_text)
+    values, notes = parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing)
     path = folder / "params.txt"
     write_params(path, values, notes, f"# aucbidi model parameters, {corner}, written by aucbidi.fit")
     read_params(path)
@@ -573,7 +585,7 @@ def fit(corner, header, netlist, folder, workers=3):
     return path
 
 
-def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text):
+def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing=()):
     """Every parameter of the file, in its order, with the notes on where each came from."""
     values, notes = {}, {}
     values["ui"] = UI
@@ -596,7 +608,8 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text):
     edge = "t = 0 where the pre-driver input (kit INVx3 outputs) crosses zero differentially"
     notes["pad_step"] = [f"Launch runs, one per replica code, near pad padp - padn, rising edge, {edge};",
                          f"mean over the codes, which move it by {spread * 1e3:.2f} mV at most. Far end a silent",
-                         f"50 ohm source with its 150 fF pad a leg. The falling edge differs by {asymmetry * 1e3:.2f} mV at most."]
+                         "50 ohm source with its 150 fF pad a leg. The falling edge differs by "
+                         f"{asymmetry * 1e3:.2f} mV at most."]
     notes["through_step"] = ["Same runs, far pad farp - farn, rising edge; the falling edge differs by "
                              f"{asymmetry_far * 1e3:.2f} mV at most."]
 
@@ -678,8 +691,7 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text):
     values["trim_threshold"] = [(result["rise"] + result["fall"]) / 2 for result in thresholds]
     disagree = sum(result["rise_disagree"] + result["fall_disagree"] for result in thresholds)
     say(f"slicer thresholds: {disagree} decisions off the fitted thresholds in all")
-    order = np.diff(values["trim_threshold"])
-    if np.any(order <= 0):
+    if np.any(np.diff(values["trim_threshold"]) <= 0):
         say("warning: the slicer threshold does not rise with every trim code measured")
     notes["trim_codes"] = ["Threshold runs: the summing amplifier into two slicers at the code, 8 GHz clock, "
                            "pad pair ramped up and then down, coarse then fine", "(threshold.sp, two decks, "
@@ -688,6 +700,10 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text):
                                "(sump - sumn); the two are, in mV:"]
     notes["trim_threshold"] += [f"code {result['code']:+d}: {result['rise'] * 1e3:.2f} after zeros, "
                                 f"{result['fall'] * 1e3:.2f} after ones" for result in thresholds]
+    if missing:
+        notes["trim_codes"] += ["Code " + ", ".join(f"{code:+d}" for code in missing) + f" found no threshold "
+                                f"each way within a pad ramp of +-{COARSE_SPAN * 1e3:.0f} mV, so the table "
+                                "ends at the codes measured."]
 
     # mismatch sigma of slicer and summing pair
     slicer_fins = pair_fins(netlist_text, "slicer", gates=("inp", "inn"))
@@ -699,7 +715,8 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text):
                              f"summing input pair of {summing_fins} fins a device,",
                              f"{pair_sigma(summing_fins) * 1e3:.2f} mV times its gain {pair_gain:.3f} into the "
                              f"slicer (launch runs): {summing_sigma * 1e3:.2f} mV; root sum square.",
-                             "Each device has 25 mV over the root of its fins, so a pair has root 2 times that."]
+                             "Each device has the specification's 25 mV over the root of its fins, so a pair has "
+                             "root 2 times that."]
 
     # clock timing
     values["buffer_delay"] = buffer["delay_ps"] * 1e-12
@@ -713,10 +730,11 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text):
         f"skew {values['skew'] * 1e12:.2f} ps")
 
     # echo tap
-    values["tap_delay"] = round_trip(pad, through)
+    values["tap_delay"] = round_trip(pad, through) - GRID // 2
     values["tap_step"] = TAP_STEP
-    notes["tap_delay"] = ["Twice the grid points from the near pad's half crossing in pad_step to the far pad's "
-                          "in through_step."]
+    notes["tap_delay"] = ["Start of the tap's one-UI pulse: twice the grid points from the near pad's half crossing",
+                          "in pad_step to the far pad's in through_step, less half a UI, so that the pulse is",
+                          "centred on the far pad's reflection."]
     notes["tap_step"] = ["Design target of the echo tap at the slicer input; no tap circuit is drawn, so it is "
                          "not measured."]
     say(f"tap delay {values['tap_delay']} grid points")
@@ -730,15 +748,17 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aucbidi.fit",
-                                     description="Fit the model's parameters from block runs at one corner.")
+                                     description="Fit the model's parameters from block runs at one corner.",
+                                     epilog="Run it where signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR "
+                                            "and SIGNOFF_CORNER, or set them to the files of a signoff run.")
     parser.add_argument("--output", type=Path, help="copy the parameter file here")
     arguments = parser.parse_args(argv)
     corner, header, netlist, folder = lane.environment()
     path = fit(corner, header, netlist, folder / "fit")
     if arguments.output:
         text = path.read_text()
-        arguments.output.write_text(f"# Generated by python3 -m aucbidi.fit at {corner}; committed as the logic "
-                                    f"bench's typical-corner parameter set.\n{text}")
+        arguments.output.write_text(f"# Generated by python3 -m aucbidi.fit at {corner} (the fit that bench model "
+                                    f"runs); committed as the logic bench's parameter set at {corner}.\n{text}")
         say(f"copied to {arguments.output}")
 
 

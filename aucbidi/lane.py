@@ -518,7 +518,8 @@ def main():
         trainer, agree, launch = trainer.result(), agree.result(), timing.result()
 
     # train the logic on the model and take its codes
-    codes = model_bench.train(params, models, trainer)
+    # the transistor lane has no mismatch, so neither has this training run
+    codes = model_bench.train(params, models, trainer, mismatch=False)
     setup.replica_code = codes["replica_code"]
     setup.trim_a = sign_magnitude(codes["trim_a"])
     setup.trim_b = sign_magnitude(codes["trim_b"])

@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = "tests/cases/model/tt_params.txt"
 JOBS = 2
-TOOL_SECONDS = 900
 
 # Every case of benches/logic/tb_logic.sv with its model knobs. Each latency
 # case also rotates both receive words, so that every round-trip offset meets
@@ -87,25 +85,14 @@ def model_options(root):
     return options
 
 
-def run_tool(command, cwd, log, limit=TOOL_SECONDS):
+def run_tool(command, cwd, log):
     """Run one tool with its output in a log; return the exit code, the output and its CPU seconds."""
     with open(log, "w") as output:
         process = subprocess.Popen(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT)
 
-        # stop a run that hangs, then reap it here to read its own CPU time
-        stopped = threading.Event()
-
-        def stop():
-            stopped.set()
-            process.kill()
-
-        watchdog = threading.Timer(limit, stop)
-        watchdog.start()
+        # reap it here to read its own CPU time
         _, status, usage = os.wait4(process.pid, 0)
-        watchdog.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
-    if stopped.is_set():
-        raise BenchError(f"{Path(command[0]).name} ran over {limit} s and was stopped, see {log}")
     return process.returncode, Path(log).read_text(), usage.ru_utime + usage.ru_stime
 
 

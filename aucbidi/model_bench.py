@@ -148,11 +148,12 @@ def codes_of(figures, source):
     return {key: int(figure(figures, name, source)) for key, name in names.items()}
 
 
-def train(params, folder, executable=None, seed=1):
+def train(params, folder, executable=None, seed=1, mismatch=True):
     """Bring both model ends up with the logic; returns the codes of lane 0 of end A."""
     folder = Path(folder)
     executable = executable or build("tb_model", folder / "tb_model")
-    figures, _ = run(executable, "train", ["+run=echo", f"+params={params}", f"+seed={seed}"], folder)
+    plusargs = ["+run=echo", f"+params={params}", f"+seed={seed}"] + ([] if mismatch else ["+no_mismatch"])
+    figures, _ = run(executable, "train", plusargs, folder)
     if figure(figures, "ready_a", "train") != 1 or figure(figures, "ready_b", "train") != 1:
         raise ModelError(f"training on the model did not reach ready; see {folder / 'train' / 'run.log'}")
     return codes_of(figures, "train")

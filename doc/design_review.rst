@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reading the specification and the architecture and working concrete cases by hand and with small numerical models of the line. No circuit was simulated for the review itself. Each finding below is kept with its failing case, its severity, the fix now in the design (or the reason for none) and the test or run that covers it. Logic bench cases that do not exist yet are named here and stand on the pending list (``signoff/pending``) under keys without a colon.
+The architecture was reviewed before design work by reading the specification and the architecture and working concrete cases by hand and with small numerical models of the line. No circuit was simulated for the review itself. Each finding below is kept with its failing case, its severity, the fix now in the design (or the reason for none) and the test or run that covers it. Cases that do not exist yet are named here and stand on the pending list (``signoff/pending``) under keys without a colon.
 
 First review
 ------------
@@ -39,27 +39,27 @@ First review
      - Divider states, the gearbox half and FIFO pointers leave the round-trip latency uncertain by 16 bits or more, so the echo loop's mid-run comparisons invert and a good lane times out.
      - serious
      - A latency search sends runs of 16 ones and 16 zeros with the replica muted and finds the offset by correlation. Nothing in the receive path is reset from then until ready. The replica has a ``mute`` input for it.
-     - Logic bench case ``latency_sweep`` (bring-up at every round-trip offset from 0 to 31 bits reaches ready with no flag). Not built yet.
+     - Logic bench cases ``latency_0`` to ``latency_31``: two ends of the model with an extra receive latency of 0 to 31 bits and a rotated receive word reach ready with no flag.
    * - R6
      - A far end that sends from reset turns the offset loop's majority into a coin toss, so it stops within two steps with no flag. Two ends leaving one reset balance together and drive both codes to a rail.
      - serious
      - A quiet check after offset trim moves each trim 3 codes each way and flags an active far end below 99 % constant decisions. A role register orders the two ends' silent steps.
-     - Logic bench cases ``far_active_during_calibration`` and ``two_ends_role``. Not built yet.
+     - Logic bench cases ``far_active`` (the quiet check flags a far end that sends from reset, and neither end reaches ready) and ``roles_swapped``, with ``bring_up``, which also checks that neither end sends data during the other's slot.
    * - R7
      - With the far clock missing, the clock lane's replica at its reset code leaves 10 to 13 mVpp of the own clock at ``clock_buffer``, which squares it, and the link reaches ready with no far end.
      - serious
      - Clock detect is qualified on amplitude by a ``slicer`` on the clock lane's summing output with a threshold of about 30 mV, and keeps running as a loss-of-clock monitor.
-     - The detector is in the clock lane of the transistor lane. Model and logic case ``far_clock_missing`` and a detector bench are not built yet.
+     - Logic bench cases ``far_clock_missing`` (far-absent status, no ready and no failure flag) and ``own_clock_echo`` (the own clock's echo alone never passes the detector). The detector bench on transistors is not built yet (``case_detector_bench``).
    * - R8
      - In receive-only mode, turning the replica off drops the summing nodes by about 100 mV and removes the replica offset that calibration had trimmed out.
      - serious
      - The replica stays biased and muted in receive-only mode, and the offset step reruns on every change into a receiving mode.
-     - The summing amplifier bench prints ``offset_shift_mv`` between replica active and muted. Logic case ``mode_changes`` not built yet.
+     - The summing amplifier bench prints ``offset_shift_mv`` between replica active and muted. Logic bench case ``mode_changes``, with the rerun replaced by kept trims (U4).
    * - R9
      - 254 bits test one alignment of near and far PRBS7, and the full-duplex eye spans 70 to 106 mV over all 127 alignments, so a random-data model cannot agree within 20 %.
      - serious
      - The model runs the same streams, start times and codes as the transistor lane, sweeps all 127 alignments, and the transistor far end starts at the model's worst one.
-     - ``lane.model_eye_error_pct``. The model is not built yet, so the lane runs one fixed alignment (far seed 0x1D) and the row is pending.
+     - ``lane.model_eye_error_pct`` at every corner. The model sweeps the 127 alignments and 16 far phases, and the lane rotates the far stream and moves the far phase to start at the worst one.
    * - R10
      - A 215 mVppd launch needs followers of about 25 ohm, so driver and pre-driver take about 4.5 mW, not 3.6 mW.
      - minor
@@ -84,12 +84,12 @@ The cases below came from a second reading of the architecture and the specifica
      - Two real ends cannot hand over their silent calibration steps. The end that finishes first sends data, so the other's quiet check flags, and the link never comes up. The same happens in one-way mode and when one end alone drops to clock detect.
      - serious
      - After clock detect each role gets a fixed slot within the 10 us, and each end mutes its data outside its own slot until both slots end. A restarting end first stops its clock, so the other restarts too.
-     - The sequencer is not built yet. The rule is part of its description, and the case ``two_real_ends`` stands on the pending list.
+     - Logic bench cases ``bring_up``, ``roles_swapped``, ``late_reset_2us``, ``late_reset_20us`` and ``restart_while_ready`` on two model ends with the real logic, each checking that no end sends data in the other's slot.
    * - S2
      - The slicer samples on the far clock at any fractional phase against the near data. A 2 ps skew between replica and pad paths adds about 17 mV of echo at the near edges, which a mid-bit sample misses.
      - serious
      - The lane's ``residual_echo_mv`` is now the worst over every sampling phase in the UI, with the value at the actual instants printed beside it (``residual_echo_instants_mv``). The model's alignment sweep with fractional phase is not built yet.
-     - See the README's results for both figures. The model part stands on the pending list.
+     - See the README's results for both figures. The model's sweep over alignment and fractional phase sets the lane's far start (``model_worst_eye_mv``).
    * - S3
      - A slow sender and a fast receiver at different corners mismatch the launch copy and the receive buffer by up to 9 ps (0.14 UI). The lane gives the far end the delay of the same corner, so the error cancels.
      - serious
@@ -99,12 +99,12 @@ The cases below came from a second reading of the architecture and the specifica
      - A far end in power-down leaves the clock pair unterminated, so the own clock reflects with about 50 mV at the detector, over its 30 mV threshold, and the near end stays ready.
      - serious
      - Keep the clock pair terminated in power-down, with the clock driver biased and muted.
-     - Power-down is a logic mode that is not built yet. The rule is part of the power-down description, and a model case ``far_power_down`` stands on the pending list.
+     - Logic bench case ``far_power_down``: the far end in power-down for 100 us after ready, with its clock pair terminated, and both ends ready again afterwards.
    * - S5
      - The clock detector's threshold is set by trim on a slicer whose own offset (12.5 mV sigma) is never measured, so it can reach zero or exceed the received clock.
      - serious
-     - Before clock detect, short the detector's inputs, clock it from the transmit clock, find its zero-offset code with the offset loop, then add the threshold to that code.
-     - Needs the sequencer and offset loop, not built yet. The case ``detector_offset`` stands on the pending list.
+     - Before clock detect, short the summing copy's inputs (U5), find the zero-offset code of summing copy and detector together with the offset loop, then add the threshold to that code. A zero too high to take the whole threshold raises the detector flag.
+     - Logic bench case ``detector_offset`` (25 mV of extra offset on the summing copy and detector, found before the threshold is added). The same run over transistor mismatch seeds waits for the offset bench.
 
 Review of the first transistor lane's revision
 ----------------------------------------------

@@ -47,6 +47,10 @@ module aucbidi_end
   int lane_number [8];
   initial foreach (lane_number[l]) lane_number[l] = l;
 
+  // Draw slicer offsets unless the run copies a mismatch-free transistor lane
+  logic mismatch;
+  initial mismatch = !$test$plusargs("no_mismatch");
+
   aucbidi_logic logic_core (
     .clk_word, .clk_ser, .clk_rx, .rst_n, .role_strap, .reg_write, .reg_address, .reg_write_data,
     .reg_read_data, .tx_data('0), .rx_data, .tx_d, .rx_d, .lane_en, .lane_mute, .lane_rmute, .cm_code,
@@ -59,7 +63,7 @@ module aucbidi_end
       .loaded, .end_index, .lane_index(lane_number[l]), .bench_source(1'b0), .clk_ser, .tx_d(tx_d[l]),
       .en(lane_en[l]), .mute(lane_mute[l]), .rmute(lane_rmute[l]), .force_prbs, .absent,
       .code(code[l]), .tap_code(tap_code[l]), .trim_a(trim_a[l]), .trim_b(trim_b[l]), .seed,
-      .mismatch(1'b1), .stuck_offset(stuck_lane == lane_number[l] ? STUCK_OFFSET : 0.0), .far_launch(far_launch[l]),
+      .mismatch, .stuck_offset(stuck_lane == lane_number[l] ? STUCK_OFFSET : 0.0), .far_launch(far_launch[l]),
       .own_offset, .far_offset, .sample_offset, .rotation, .latency, .sampled, .newest, .clk_rx,
       .launch(launch[l]), .rx_d(rx_d[l])
     );
@@ -67,7 +71,7 @@ module aucbidi_end
 
   clock_lane clock (
     .loaded, .end_index, .clk_ser, .en(clock_en), .mute(clock_mute), .rmute(clock_rmute), .absent,
-    .code(clock_code), .short_inputs(clock_short), .det_phase, .trim_d, .seed, .mismatch(1'b1), .det_offset,
+    .code(clock_code), .short_inputs(clock_short), .det_phase, .trim_d, .seed, .mismatch, .det_offset,
     .far_launch(far_launch[8]), .own_offset, .far_offset, .rotation, .launch(launch[8]), .det,
     .sample_offset, .sampled, .newest, .clk_rx
   );

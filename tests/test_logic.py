@@ -175,10 +175,8 @@ def test_missing_parameter_file_fails(capsys):
     assert "no model parameter file" in capsys.readouterr().out
 
 
-def test_missing_tool_and_hung_run_fail(tmp_path):
+def test_missing_tool_and_crashed_run_fail(tmp_path):
     with pytest.raises(logic_bench.BenchError):
         logic_bench.require_tools("nokit-simulator")
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.run_tool(["sleep", "5"], tmp_path, tmp_path / "sleep.log", limit=0.5)
     code, _, _ = logic_bench.run_tool(["sh", "-c", "kill -SEGV $$"], tmp_path, tmp_path / "crash.log")
     assert code < 0

@@ -95,88 +95,88 @@ C {devices/res.sym} 900 -260 0 0 {name=R2 value="\{80*rscale\}" m=1 comment="res
 C {devices/lab_pin.sym} 900 -290 0 0 {name=l55 lab=xn}
 C {devices/lab_pin.sym} 900 -230 0 0 {name=l56 lab=outn}
 T {coded load} 1100 -340 0 0 0.3 0.3 {}
-C {devices/res.sym} 1100 -260 0 0 {name=R3 value="\{258*rscale\}" m=1 comment="base of the coded range"}
+C {devices/res.sym} 1100 -260 0 0 {name=R3 value="\{430*rscale\}" m=1 comment="largest swing at code 0, ff_cold with 10 % to spare"}
 C {devices/lab_pin.sym} 1100 -290 0 0 {name=l57 lab=outp}
 C {devices/lab_pin.sym} 1100 -230 0 0 {name=l58 lab=la}
-C {devices/res.sym} 1200 -260 0 0 {name=R4 value="\{11760*rscale\}" m=1 comment="bit 0, switch is a tenth"}
+C {devices/res.sym} 1200 -260 0 0 {name=R4 value="\{4480*rscale\}" m=1 comment="code unit, code 31 reaches ss_hot with 12 % to spare"}
 C {devices/lab_pin.sym} 1200 -290 0 0 {name=l59 lab=outp}
 C {devices/lab_pin.sym} 1200 -230 0 0 {name=l60 lab=la0}
-C {symbols/pfet.sym} 1260 -180 0 0 {name=M14 model=pmos_lvt l=20n nfin=8 nf=1 comment="tenth of the bit 0 leg"}
+C {symbols/pfet.sym} 1260 -180 0 0 {name=M14 model=pmos_lvt l=20n nfin=8 nf=3 comment="sixth of the bit 0 leg at tt"}
 C {devices/lab_pin.sym} 1280 -150 0 1 {name=l61 lab=la}
 C {devices/lab_pin.sym} 1280 -210 0 1 {name=l62 lab=la0}
 C {devices/lab_pin.sym} 1280 -180 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1240 -180 0 0 {name=l64 lab=codeb0}
-C {devices/res.sym} 1350 -260 0 0 {name=R5 value="\{5880*rscale\}" m=1 comment="bit 1, switch is a tenth"}
+C {devices/res.sym} 1350 -260 0 0 {name=R5 value="\{2240*rscale\}" m=1 comment="bit 1, two units"}
 C {devices/lab_pin.sym} 1350 -290 0 0 {name=l65 lab=outp}
 C {devices/lab_pin.sym} 1350 -230 0 0 {name=l66 lab=la1}
-C {symbols/pfet.sym} 1410 -180 0 0 {name=M15 model=pmos_lvt l=20n nfin=8 nf=2 comment="tenth of the bit 1 leg"}
+C {symbols/pfet.sym} 1410 -180 0 0 {name=M15 model=pmos_lvt l=20n nfin=8 nf=6 comment="sixth of the bit 1 leg at tt"}
 C {devices/lab_pin.sym} 1430 -150 0 1 {name=l67 lab=la}
 C {devices/lab_pin.sym} 1430 -210 0 1 {name=l68 lab=la1}
 C {devices/lab_pin.sym} 1430 -180 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1390 -180 0 0 {name=l70 lab=codeb1}
-C {devices/res.sym} 1500 -260 0 0 {name=R6 value="\{2940*rscale\}" m=1 comment="bit 2, switch is a tenth"}
+C {devices/res.sym} 1500 -260 0 0 {name=R6 value="\{1120*rscale\}" m=1 comment="bit 2, four units"}
 C {devices/lab_pin.sym} 1500 -290 0 0 {name=l71 lab=outp}
 C {devices/lab_pin.sym} 1500 -230 0 0 {name=l72 lab=la2}
-C {symbols/pfet.sym} 1560 -180 0 0 {name=M16 model=pmos_lvt l=20n nfin=8 nf=4 comment="tenth of the bit 2 leg"}
+C {symbols/pfet.sym} 1560 -180 0 0 {name=M16 model=pmos_lvt l=20n nfin=8 nf=12 comment="sixth of the bit 2 leg at tt"}
 C {devices/lab_pin.sym} 1580 -150 0 1 {name=l73 lab=la}
 C {devices/lab_pin.sym} 1580 -210 0 1 {name=l74 lab=la2}
 C {devices/lab_pin.sym} 1580 -180 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1540 -180 0 0 {name=l76 lab=codeb2}
-C {devices/res.sym} 1650 -260 0 0 {name=R7 value="\{1470*rscale\}" m=1 comment="bit 3, switch is a tenth"}
+C {devices/res.sym} 1650 -260 0 0 {name=R7 value="\{560*rscale\}" m=1 comment="bit 3, eight units"}
 C {devices/lab_pin.sym} 1650 -290 0 0 {name=l77 lab=outp}
 C {devices/lab_pin.sym} 1650 -230 0 0 {name=l78 lab=la3}
-C {symbols/pfet.sym} 1710 -180 0 0 {name=M17 model=pmos_lvt l=20n nfin=8 nf=8 comment="tenth of the bit 3 leg"}
+C {symbols/pfet.sym} 1710 -180 0 0 {name=M17 model=pmos_lvt l=20n nfin=8 nf=24 comment="sixth of the bit 3 leg at tt"}
 C {devices/lab_pin.sym} 1730 -150 0 1 {name=l79 lab=la}
 C {devices/lab_pin.sym} 1730 -210 0 1 {name=l80 lab=la3}
 C {devices/lab_pin.sym} 1730 -180 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 1690 -180 0 0 {name=l82 lab=codeb3}
-C {devices/res.sym} 1800 -260 0 0 {name=R8 value="\{735*rscale\}" m=1 comment="bit 4, switch is a tenth"}
+C {devices/res.sym} 1800 -260 0 0 {name=R8 value="\{280*rscale\}" m=1 comment="bit 4, sixteen units"}
 C {devices/lab_pin.sym} 1800 -290 0 0 {name=l83 lab=outp}
 C {devices/lab_pin.sym} 1800 -230 0 0 {name=l84 lab=la4}
-C {symbols/pfet.sym} 1860 -180 0 0 {name=M18 model=pmos_lvt l=20n nfin=8 nf=16 comment="tenth of the bit 4 leg"}
+C {symbols/pfet.sym} 1860 -180 0 0 {name=M18 model=pmos_lvt l=20n nfin=8 nf=48 comment="sixth of the bit 4 leg at tt"}
 C {devices/lab_pin.sym} 1880 -150 0 1 {name=l85 lab=la}
 C {devices/lab_pin.sym} 1880 -210 0 1 {name=l86 lab=la4}
 C {devices/lab_pin.sym} 1880 -180 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 1840 -180 0 0 {name=l88 lab=codeb4}
-C {devices/res.sym} 1100 -60 0 0 {name=R9 value="\{258*rscale\}" m=1 comment="base of the coded range"}
+C {devices/res.sym} 1100 -60 0 0 {name=R9 value="\{430*rscale\}" m=1 comment="largest swing at code 0, ff_cold with 10 % to spare"}
 C {devices/lab_pin.sym} 1100 -90 0 0 {name=l89 lab=outn}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l90 lab=lb}
-C {devices/res.sym} 1200 -60 0 0 {name=R10 value="\{11760*rscale\}" m=1 comment="bit 0, switch is a tenth"}
+C {devices/res.sym} 1200 -60 0 0 {name=R10 value="\{4480*rscale\}" m=1 comment="code unit, code 31 reaches ss_hot with 12 % to spare"}
 C {devices/lab_pin.sym} 1200 -90 0 0 {name=l91 lab=outn}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l92 lab=lb0}
-C {symbols/pfet.sym} 1260 20 0 0 {name=M19 model=pmos_lvt l=20n nfin=8 nf=1 comment="tenth of the bit 0 leg"}
+C {symbols/pfet.sym} 1260 20 0 0 {name=M19 model=pmos_lvt l=20n nfin=8 nf=3 comment="sixth of the bit 0 leg at tt"}
 C {devices/lab_pin.sym} 1280 50 0 1 {name=l93 lab=lb}
 C {devices/lab_pin.sym} 1280 -10 0 1 {name=l94 lab=lb0}
 C {devices/lab_pin.sym} 1280 20 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 1240 20 0 0 {name=l96 lab=codeb0}
-C {devices/res.sym} 1350 -60 0 0 {name=R11 value="\{5880*rscale\}" m=1 comment="bit 1, switch is a tenth"}
+C {devices/res.sym} 1350 -60 0 0 {name=R11 value="\{2240*rscale\}" m=1 comment="bit 1, two units"}
 C {devices/lab_pin.sym} 1350 -90 0 0 {name=l97 lab=outn}
 C {devices/lab_pin.sym} 1350 -30 0 0 {name=l98 lab=lb1}
-C {symbols/pfet.sym} 1410 20 0 0 {name=M20 model=pmos_lvt l=20n nfin=8 nf=2 comment="tenth of the bit 1 leg"}
+C {symbols/pfet.sym} 1410 20 0 0 {name=M20 model=pmos_lvt l=20n nfin=8 nf=6 comment="sixth of the bit 1 leg at tt"}
 C {devices/lab_pin.sym} 1430 50 0 1 {name=l99 lab=lb}
 C {devices/lab_pin.sym} 1430 -10 0 1 {name=l100 lab=lb1}
 C {devices/lab_pin.sym} 1430 20 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 1390 20 0 0 {name=l102 lab=codeb1}
-C {devices/res.sym} 1500 -60 0 0 {name=R12 value="\{2940*rscale\}" m=1 comment="bit 2, switch is a tenth"}
+C {devices/res.sym} 1500 -60 0 0 {name=R12 value="\{1120*rscale\}" m=1 comment="bit 2, four units"}
 C {devices/lab_pin.sym} 1500 -90 0 0 {name=l103 lab=outn}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l104 lab=lb2}
-C {symbols/pfet.sym} 1560 20 0 0 {name=M21 model=pmos_lvt l=20n nfin=8 nf=4 comment="tenth of the bit 2 leg"}
+C {symbols/pfet.sym} 1560 20 0 0 {name=M21 model=pmos_lvt l=20n nfin=8 nf=12 comment="sixth of the bit 2 leg at tt"}
 C {devices/lab_pin.sym} 1580 50 0 1 {name=l105 lab=lb}
 C {devices/lab_pin.sym} 1580 -10 0 1 {name=l106 lab=lb2}
 C {devices/lab_pin.sym} 1580 20 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1540 20 0 0 {name=l108 lab=codeb2}
-C {devices/res.sym} 1650 -60 0 0 {name=R13 value="\{1470*rscale\}" m=1 comment="bit 3, switch is a tenth"}
+C {devices/res.sym} 1650 -60 0 0 {name=R13 value="\{560*rscale\}" m=1 comment="bit 3, eight units"}
 C {devices/lab_pin.sym} 1650 -90 0 0 {name=l109 lab=outn}
 C {devices/lab_pin.sym} 1650 -30 0 0 {name=l110 lab=lb3}
-C {symbols/pfet.sym} 1710 20 0 0 {name=M22 model=pmos_lvt l=20n nfin=8 nf=8 comment="tenth of the bit 3 leg"}
+C {symbols/pfet.sym} 1710 20 0 0 {name=M22 model=pmos_lvt l=20n nfin=8 nf=24 comment="sixth of the bit 3 leg at tt"}
 C {devices/lab_pin.sym} 1730 50 0 1 {name=l111 lab=lb}
 C {devices/lab_pin.sym} 1730 -10 0 1 {name=l112 lab=lb3}
 C {devices/lab_pin.sym} 1730 20 0 1 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1690 20 0 0 {name=l114 lab=codeb3}
-C {devices/res.sym} 1800 -60 0 0 {name=R14 value="\{735*rscale\}" m=1 comment="bit 4, switch is a tenth"}
+C {devices/res.sym} 1800 -60 0 0 {name=R14 value="\{280*rscale\}" m=1 comment="bit 4, sixteen units"}
 C {devices/lab_pin.sym} 1800 -90 0 0 {name=l115 lab=outn}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l116 lab=lb4}
-C {symbols/pfet.sym} 1860 20 0 0 {name=M23 model=pmos_lvt l=20n nfin=8 nf=16 comment="tenth of the bit 4 leg"}
+C {symbols/pfet.sym} 1860 20 0 0 {name=M23 model=pmos_lvt l=20n nfin=8 nf=48 comment="sixth of the bit 4 leg at tt"}
 C {devices/lab_pin.sym} 1880 50 0 1 {name=l117 lab=lb}
 C {devices/lab_pin.sym} 1880 -10 0 1 {name=l118 lab=lb4}
 C {devices/lab_pin.sym} 1880 20 0 1 {name=l119 lab=vdd}
@@ -188,10 +188,10 @@ C {devices/lab_pin.sym} 1100 230 0 0 {name=l122 lab=lb}
 C {devices/capa.sym} 1200 200 0 0 {name=C1 value="\{1150f*cscale\}" m=1 comment="knee near 3 GHz"}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l123 lab=la}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l124 lab=lb}
-C {devices/capa.sym} 1300 200 0 0 {name=C2 value="\{37.5f*cscale\}" m=1 comment="quarter of the pad"}
+C {devices/capa.sym} 1300 200 0 0 {name=C2 value="\{15f*cscale\}" m=1 comment="quarter of the pad, less what the gate switch lags"}
 C {devices/lab_pin.sym} 1300 170 0 0 {name=l125 lab=outp}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=l126 lab=vss}
-C {devices/capa.sym} 1400 200 0 0 {name=C3 value="\{37.5f*cscale\}" m=1 comment="quarter of the pad"}
+C {devices/capa.sym} 1400 200 0 0 {name=C3 value="\{15f*cscale\}" m=1 comment="quarter of the pad, less what the gate switch lags"}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l127 lab=outn}
 C {devices/lab_pin.sym} 1400 230 0 0 {name=l128 lab=vss}
 T {code inverters} 1900 -340 0 0 0.3 0.3 {}

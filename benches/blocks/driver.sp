@@ -15,17 +15,28 @@ Vdatab datab 0 PULSE({vdd} 0 0.5n 10p 10p 490p 1n)
 Xinvp vss vdd_logic data txd INVx3_ASAP7_75t_L
 Xinvn vss vdd_logic datab txdb INVx3_ASAP7_75t_L
 
-* Static controls, code 4 common mode and code 16 load
-Ven en 0 {vdd}
-Vmute mute 0 0
-Vcm2 cm2 0 {vdd}
-Vcm1 cm1 0 0
-Vcm0 cm0 0 0
-Vc4 code4 0 {vdd}
-Vc3 code3 0 0
-Vc2 code2 0 0
-Vc1 code1 0 0
-Vc0 code0 0 0
+* Static controls through 1 kohm, code 4 common mode and code 16 load
+* An ideal source straight on these gate-only nodes stalls the time step, as soon as the replica's code switches are large.
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vmute mute_drive 0 0
+Rmute mute_drive mute 1k
+Vcm2 cm2_drive 0 {vdd}
+Rcm2 cm2_drive cm2 1k
+Vcm1 cm1_drive 0 0
+Rcm1 cm1_drive cm1 1k
+Vcm0 cm0_drive 0 0
+Rcm0 cm0_drive cm0 1k
+Vc4 code4_drive 0 {vdd}
+Rc4 code4_drive code4 1k
+Vc3 code3_drive 0 0
+Rc3 code3_drive code3 1k
+Vc2 code2_drive 0 0
+Rc2 code2_drive code2 1k
+Vc1 code1_drive 0 0
+Rc1 code1_drive code1 1k
+Vc0 code0_drive 0 0
+Rc0 code0_drive code0 1k
 
 * Transmit front end
 Xpre txd txdb cm2 cm1 cm0 en mute gatep gaten vdd_drv vss predriver

@@ -16,7 +16,7 @@ The slicer input is
 
 where pad, replica and tap are driven by the own symbols (the replica's symbols are zero while it is muted on its own) and through by the far end's symbols. The single pole is applied to every table with a discretisation that is exact for a signal linear between grid points. A slicer decides 1 when v plus its offset exceeds the threshold of its trim, interpolated between the measured trim codes. Its offset is a fixed-seed normal draw of `offset_sigma`.
 
-The delayed echo tap follows the own data's transitions: the replica's own step, normalised to its final value, late by `tap_delay` grid points, less the same step one UI later, scaled by `tap_code * tap_step` and subtracted. The far pad's reflection is a pulse about one UI wide, which a delayed copy of the data alone would turn into a step.
+The delayed echo tap follows the own data's transitions: the replica's own step, normalised to its final value, late by `tap_delay` grid points (half a UI short of the far pad's round trip, so that the pulse is centred on the reflection), less the same step one UI later, scaled by `tap_code * tap_step` and subtracted. The far pad's reflection is a pulse about one UI wide, which a delayed copy of the data alone would turn into a step.
 
 ## Blocks
 
@@ -59,6 +59,7 @@ The build takes about 20 s of wall time on two cores. `tb_agree` needs only the 
 | `+params=PATH` | parameter file for both ends, required |
 | `+params_b=PATH` | parameter file of end B, for two ends at different corners |
 | `+seed=N` | mismatch draw of every slicer (default 1) |
+| `+no_mismatch` | no slicer offset is drawn, as in the transistor lane |
 | `+phase=N` | end B late by N sixteenths of a UI, 0 to 15 |
 | `+latency_a=N`, `+latency_b=N` | extra receive latency in bits, 0 to 31 |
 | `+rotation_a=N`, `+rotation_b=N` | divider start state, 0 to 7; each step closes the word one bit later |
