@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -96,35 +95,18 @@ def deck_text(template, header, netlist, values):
 
 
 def run_spice(folder, name, text, marker=True):
-    """Run one ngspice deck in its own folder, as the lane bench does, and count its CPU time."""
+    """Run one ngspice deck as the lane bench does, and count its CPU time."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    key = folder.name if folder.parent.name == "fit" else f"{folder.parent.name}/{folder.name}"
+
+    def count(seconds):
+        with CPU_LOCK:
+            CPU_SECONDS[key] = CPU_SECONDS.get(key, 0.0) + seconds
+
     try:
-        lane.spiceinit(folder)
+        return lane.run_spice(folder, name, text, marker, cpu=count)
     except lane.LaneError as error:
         raise FitError(str(error)) from None
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    seconds = usage.ru_utime + usage.ru_stime
-    key = folder.name if folder.parent.name == "fit" else f"{folder.parent.name}/{folder.name}"
-    with CPU_LOCK:
-        CPU_SECONDS[key] = CPU_SECONDS.get(key, 0.0) + seconds
-    output = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise FitError(f"ngspice exit {process.returncode} on {deck}; see {log}")
-    for pattern in (r"(?im)^\s*error\b", r"(?i)simulation interrupted", r"(?i)timestep too small",
-                    r"(?i)could not find", r"(?i)unknown subckt"):
-        if re.search(pattern, output):
-            raise FitError(f"ngspice reported a fault in {deck}; see {log}")
-    if marker and f"{name}_done" not in output:
-        raise FitError(f"ngspice did not finish {deck}; see {log}")
-    return output
 
 
 def run_deck(folder, name, template, header, netlist, values, stop):

@@ -147,18 +147,23 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
 
 
-def run_spice(folder, name, text, marker=True):
+def run_spice(folder, name, text, marker=True, cpu=None):
+    """Run a deck in its own folder; cpu, if given, is called with the run's CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, check=False)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    if cpu is not None:
+        cpu(usage.ru_utime + usage.ru_stime)
+    returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise LaneError(f"ngspice exit {result.returncode} on {deck}; see {log}")
+    if returncode != 0:
+        raise LaneError(f"ngspice exit {returncode} on {deck}; see {log}")
     for pattern in (r"(?im)^\s*error\b", r"(?i)simulation interrupted", r"(?i)timestep too small",
                     r"(?i)could not find", r"(?i)unknown subckt"):
         if re.search(pattern, output):

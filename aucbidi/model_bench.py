@@ -208,12 +208,31 @@ def main():
     with ThreadPoolExecutor(3) as pool:
         started = {name: pool.submit(run, executable, name, [*plusargs, f"+params={params}", "+seed=1"], work)
                    for name, plusargs in runs.items()}
-        results = {name: job.result() for name, job in started.items()}
+        results, failures = {}, {}
+        for name, job in started.items():
+            try:
+                results[name] = job.result()
+            except ModelError as error:
+                failures[name] = error
     for name, (_, seconds) in results.items():
         say(f"run {name}: {seconds:.1f} CPU seconds")
+    for name in ("bringup_prbs", "stuck"):
+        if name in failures:
+            raise failures[name]
 
     prbs, prbs_seconds = results["bringup_prbs"]
     stuck, _ = results["stuck"]
+    report("stuck_flagged", figure(stuck, "stuck_flagged", "stuck"))
+
+    # a link that never trains prints only the time it waited
+    if figure(prbs, "ready_a", "bringup_prbs") != 1 or figure(prbs, "ready_b", "bringup_prbs") != 1:
+        say(f"the model did not reach ready; see {work / 'bringup_prbs' / 'run.log'}")
+        report("calibration_us", figure(prbs, "calibration_us", "bringup_prbs"))
+        return
+
+    for name in ("echo", "echo_no_tap"):
+        if name in failures:
+            raise failures[name]
     echo, _ = results["echo"]
     plain, _ = results["echo_no_tap"]
     codes = codes_of(prbs, "bringup_prbs")
@@ -225,7 +244,6 @@ def main():
     per_bit = prbs_seconds / (8 * simulated / fit.UI)
 
     report("calibration_us", figure(prbs, "calibration_us", "bringup_prbs"))
-    report("stuck_flagged", figure(stuck, "stuck_flagged", "stuck"))
     report("bit_errors", figure(prbs, "bit_errors", "bringup_prbs"))
     report("bits_each_way", figure(prbs, "bits_each_way", "bringup_prbs"), 8)
     for name, value in codes.items():

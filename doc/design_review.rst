@@ -139,7 +139,7 @@ The first transistor lane changed the architecture in six places: the forwarded 
      - The echo loop will balance mid-run decisions, where the line looks like 60 ohm, while the sweep picks the least worst-case echo, so the two codes differ. At ff the loop needs a code below 0.
      - serious
      - Confirmed in the lane: the sweep's pick sits at code 31 at ss_cold and ss_hot and at code 0 at ff_cold. The code range must be re-centred with margin, and the model must carry the line's input impedance against frequency.
-     - ``replica_code`` printed by the lane at every corner; the range is on the pending list.
+     - The coded load was re-centred (base 430 ohm, bit 0 leg 4480 ohm, switches a sixth of their legs): the replica bench balances mid-run at code 12 at tt, 21 at ss_hot, 18 at ss_cold and 5 at ff_cold, with at least 10 % of the launch to either end of the range (see the failure note on the replica code range). The echo loop on the model now sets the code; the lane prints it as ``replica_code``.
    * - T5
      - A constant-gm tail moves the summing amplifier's output common mode by a factor of about 2 in gm/Id between ss_hot and ff_cold, out of 0.40 to 0.55 V.
      - minor
@@ -158,10 +158,105 @@ The first transistor lane changed the architecture in six places: the forwarded 
    * - T8
      - Only the replica path has pass switches, so replica and pad edges skew, and each picosecond adds about 6.9 mV of worst-case echo.
      - minor
-     - Not fixed. The lane shows the effect as the gap between ``residual_echo_instants_mv`` and ``residual_echo_mv``, the worst over every phase. A matching dummy switch in the driver's gate path is the suggested fix.
+     - Partly fixed. A matching dummy switch in the driver's gate path removed the skew but slowed the driver's edge by 2.3 ps and was not kept. The replica's pad copy is now 15 fF a leg, so its output pole leads by about what its gate switch lags: the replica bench's skew is +0.7 ps at tt, +2.5 ps at ss_hot, -1.0 ps at ss_cold and -0.9 ps at ff_cold, against up to 4.2 ps before. The 3.5 ps spread from hot to cold remains open.
      - ``residual_echo_mv`` printed by the lane.
    * - T9
      - Three sweep runs per corner add to the lane's CPU time, and the silent window needs a lead-in of 16 bits.
      - minor
      - The first two sweep runs run side by side, one thread each, and the silent window starts after 1 ns (16 UI) of this end's own PRBS7. The lane's CPU time per bit is printed.
      - ``cpu_seconds_per_bit`` printed by the lane.
+
+Review of the third revision
+----------------------------
+
+The third revision of the architecture added the logic's slots, clock detect on four phases, the modes, the model's method, the driver over corners and the cross-die pairing. One fresh reviewer read the specification and that revision and worked cases by hand and with a small frequency-domain model of the line, with no circuit simulation. The design carries each fix below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With the far end held in reset its clock pad is open, the own clock reflects, and the detector's residual reaches 46 mV or more at one of four phases, over the threshold. The end goes ready alone and the far end then calibrates against live data.
+     - serious
+     - The clock lane is biased, terminated and muted from reset by reset values that do not depend on the sequencer. Before accepting a clock, the end in role A mutes its own clock for 48 word cycles and the far clock must persist.
+     - Logic bench cases ``held_in_reset`` and ``restart_while_ready``, and ``own_clock_echo``.
+   * - U2
+     - A clock-detect time-out ends a sequence that nothing restarts, so a far end reset 20 us late or in power-down for 100 us leaves the link down.
+     - serious
+     - Clock detect has no failure time-out and shows far-absent after 2,048 word cycles. The step time-outs run from the detect instant, and a lost clock in any later step returns to clock detect.
+     - Logic bench cases ``late_reset_2us``, ``late_reset_20us``, ``far_power_down`` and ``far_clock_missing``.
+   * - U3
+     - The far pad's reflection returns about 2.4 UI after each own edge, and no lumped replica cancels it: about 16 mV at the worst phase at tt.
+     - serious
+     - The logic sets a delayed echo tap by sign-sign on the decision one round trip after each run's edge. On the model the tap is a one-UI pulse on the own data's transitions, centred on the reflection. No tap circuit is drawn yet, so the transistor lane runs without it.
+     - The model bench prints ``echo_with_tap_mv``, ``echo_without_tap_mv`` and ``echo_far_pad_mv`` at every corner, and the lane prints ``residual_echo_mv``. The circuit stands on the pending list (``echo_tap_circuit``).
+   * - U4
+     - Rerunning the offset step on a mode change runs it against the far end's live data, so each trim random-walks.
+     - serious
+     - Trims are kept across mode changes among the running modes, and only leaving power-down retrains, through the slots and the quiet check.
+     - Logic bench case ``mode_changes``.
+   * - U5
+     - Zeroing the detector with its own inputs shorted leaves the summing copy's offset in the threshold, so a 2 sigma offset lets the own clock through.
+     - serious
+     - The zero step shorts the summing copy's inputs, and 13 steps of threshold are added to the zero found. A zero too high to take the whole threshold raises the detector flag.
+     - Logic bench case ``detector_offset`` (25 mV on end A's summing copy and detector). The detector bench over the mismatch seeds is not built yet (``case_detector_bench``).
+   * - U6
+     - Both means of the driver fix track a kit resistor with a 15 % spread, so the 45 to 55 ohm band cannot hold, and the launch moves by -7 % to +8 %.
+     - minor
+     - Each leg is to hold 50 ohm within 15 %, with return loss as the judge. The replica's code range now covers the launch's move with at least 10 % to either end at every corner.
+     - The driver and replica benches at every corner. The return-loss bench is not built yet (``bench_rloss``).
+
+Review of the fourth revision
+-----------------------------
+
+Building the logic and the model changed the architecture in eight places: the delayed echo tap acts on the own data's transitions, centred on the far pad's reflection; the tap loop probes the two bits after each run's edge and steps on the one that responds; the replica code loop balances bits 5 to 12 of each run; role B takes the end of role A's clock-mute window as the start of the slots and restarts after 800 word cycles without one; the detector threshold is 13 trim steps; a timed-out step flags its end, which then waits muted; mode changes among the running modes never retrain; and the transistor lane takes the codes that the logic found on a mismatch-free model of its corner. One fresh reviewer read the specification and this revision alone and worked cases by hand and with a small numpy model of the line, with no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - V1
+     - Taking the round trip as 2.4 UI, a tap starting 2.1 UI after the edge sits 0.2 UI late, so at some phases it lands on bit 3 and leaves 6 to 9 mV of the reflection on bit 2.
+     - serious as reported
+     - No change. The fit measures the round trip between the pads' half crossings at 41 grid points (2.56 UI) at tt, so the tap's pulse spans 2.06 to 3.06 UI and is centred on the reflection. A scan of the tap's start on the model at tt gave the least echo at 33 to 38 grid points, against 33 as built.
+     - ``echo_with_tap_mv`` of the model bench at every corner (15.5 to 21.1 mV, against 17.9 to 26.4 mV without the tap).
+   * - V2
+     - A signed five-bit tap at 1 mV a code reaches only 15 or 16 mV, while the reflection reaches 16 to 18 mV. A tap at its rail never reverses, times out, and flags an end whose residual is within budget.
+     - serious
+     - Not fixed. On the model the tap codes found are -5 to -9 at every corner, away from the rails. The tap circuit, when drawn, is to be sized for about 25 mV (1.5 mV a code), and a tap at its rail should flag only when its bit still shows the reflection.
+     - ``echo_tap_circuit`` on the pending list.
+   * - V3
+     - A far end whose legs sit at 50 ohm plus or minus 15 % reflects about 15 mV of every transition at once, which the mid-run replica code absorbs only in the settled level and a tap on transitions cannot reach.
+     - serious
+     - Not fixed. The model's far end is the bench's matched source, so it does not show this. The driver's output impedance over corners is open (``driver_corners``), and the return-loss bench that judges it is not built.
+     - ``bench_rloss`` and ``driver_corners`` on the pending list.
+   * - V4
+     - With four detector phases 90 degrees apart the nearest can be 45 degrees from the far clock's peak, so a 72 mV clock less the own clock's residual can sample at 40 mV, under a 56 mV threshold.
+     - serious
+     - Not changed. On the model the far clock reaches 68 to 80 mV at the chosen phase and the own clock's residual at most 21 mV, and bring-up passed at 8 seeds and 6 far phases at tt. The margin at the worst phase at every corner is for the detector bench to show.
+     - ``case_detector_bench`` on the pending list; the model bench's bring-up at every corner.
+   * - V5
+     - If role A mutes its clock before role B has first detected it, role B sees no loss and restarts after 800 cycles, and the same race can repeat with nothing flagged.
+     - serious as reported
+     - No change. Role A holds the far clock for 320 word cycles before it mutes, longer than role B's four-phase scan (about 150 cycles), and the slots end with a 64-cycle guard after slot B as well. Repeated restarts are not counted or flagged, which is open.
+     - Logic bench cases ``bring_up``, ``late_reset_2us``, ``late_reset_20us``, ``restart_while_ready`` and ``far_power_down``.
+   * - V6
+     - The transistor lane runs without the tap code, and a tap code depends on the far phase, so the lane sees the whole reflection again.
+     - serious
+     - Not fixed. No tap circuit is drawn, so the transistor lane's residual echo carries the reflection and its row is pending. The replica code and trims, which the lane does take, balance mid-run and do not depend on the phase.
+     - ``lane.residual_echo_mv``; ``echo_tap_circuit`` on the pending list.
+   * - V7
+     - An end switched to full duplex while the far end is in its slot sends into the far end's loops.
+     - minor
+     - No change. Modes take effect only at ready, which an end reaches after both slots, and a far end that restarts stops its clock, which returns this end to clock detect.
+     - Logic bench case ``mode_changes``.

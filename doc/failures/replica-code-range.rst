@@ -107,3 +107,7 @@ b reading a one for a zero between -48 and -80 mV, at the trim of -7 that the
 logic chose on the model. The fitted slicer thresholds move by tens of
 millivolts with the preceding bits at large trims, and why the logic's trim moved
 from 0 to -7 with the new range was not found. This is open.
+
+At ss_hot the lane took code 21, as the replica bench does, with 17.9 mV of
+residual echo at the worst phase (13.4 mV at the instants), an 85.4 mV eye, no
+error at this end's slicers and 2 errors at the far end's receiver.
