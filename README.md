@@ -25,36 +25,65 @@ This release holds one end at transistor level with one bit-lane and the clock l
 
 ## Results
 
-The figures below come from the transistor lane and from the block benches, simulated from the schematic netlists with estimated wire loads and junction areas. No block has a layout. Only a last line of `SIGNOFF PASS` is signed off, and this release is `SIGNOFF OPEN`: every row that is not met stands in `signoff/pending` with its figure and reason.
+The figures below come from the transistor lane, from the real-number model fitted to the transistor blocks, and from the block benches, all simulated from the schematic netlists with estimated wire loads and junction areas. No block has a layout. Only a last line of `SIGNOFF PASS` is signed off, and this release is `SIGNOFF OPEN`: every row that is not met stands in `signoff/pending` with its figure and reason.
 
 ### Transistor lane
 
-Bench `lane` of `signoff run signoff/aucbidi.toml`, run in a clean clone through `.ci/run` on the circuits of this release, 127 UI with the far end silent and then 290 UI in full duplex at each corner. Figures from the transistor lane.
+Bench `lane` of `signoff run signoff/aucbidi.toml`, run in a clean clone through `.ci/run` on the circuits of this release: the codes that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 127 UI with the far end silent and then 290 UI in full duplex. Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, both directions together | 0 | 0 | 46 | 0 | 0 | met at tt; pending at ss_cold |
+| PRBS7 bit errors, both directions together | 0 | 2 | 37 | 0 | 0 | met at tt; pending at ss_hot and ss_cold |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 118.0 | 81.5 | 154.6 | 120.3 | 50 or more | met |
-| Eye width (UI) | 0.871 | 0.827 | 0.813 | 0.836 | 0.6 or more (stretch) | met |
-| Sampling offset from the eye centre (UI) | -0.022 | -0.086 | -0.007 | +0.082 | within 0.1 | met |
-| Residual echo, worst phase (mV) | 23.3 | 24.2 | 17.5 | 24.9 | 20 or less | pending |
-| Residual echo at this run's instants (mV) | 19.2 | 21.7 | 11.6 | 13.7 | | |
-| Energy of the end per bit sent (pJ) | 0.515 | 0.431 | 0.284 | 0.669 | 1.0 or less at tt | met |
-| Replica code from the lane's sweep | 21 | 31 | 31 | 0 | inside 0 to 31 | at the end of the range away from tt |
+| Eye height at the slicer input (mV) | 115.7 | 85.4 | 156.8 | 96.7 | 50 or more | met |
+| Eye width (UI) | 0.736 | 0.756 | 0.791 | 0.696 | 0.6 or more (stretch) | met |
+| Sampling offset from the eye centre (UI) | -0.132 | -0.122 | -0.014 | -0.152 | within 0.1 (budget) | outside at three corners |
+| Residual echo, worst phase (mV) | 23.6 | 17.9 | 16.4 | 25.3 | 20 or less | pending at tt and ff_cold |
+| Residual echo at this run's instants (mV) | 13.9 | 13.4 | 11.4 | 22.6 | | |
+| Energy of the end per bit sent (pJ) | 0.519 | 0.433 | 0.286 | 0.673 | 1.0 or less at tt | met |
+| Replica code from the logic on the model | 12 | 21 | 18 | 6 | inside 0 to 31 | met |
+| Slicer trims a / b, detector trim | 0 / 0, 13 | 0 / 0, 13 | 0 / 0, 13 | 0 / 0, 13 | | |
+| Model's worst eye over alignment and phase (mV) | 124.3 | 104.8 | 127.1 | 136.6 | | model |
+| Model's eye on the lane's streams (mV) | 119.8 | 99.5 | 118.8 | 126.3 | | model |
+| Model against transistor eye (%) | 3.6 | 16.5 | 24.2 | 30.6 | 20 or less | pending at ss_cold and ff_cold |
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.6 | 2.2 | | |
-| Clock-to-data skew of the line (ps) | 7.4 | 7.4 | 7.4 | 7.4 | | from the channel model |
-| CPU seconds per simulated bit | 1.14 | 1.08 | 1.16 | 1.18 | | benchmark |
+| CPU seconds per simulated bit | 1.33 | 1.13 | 1.37 | 1.46 | | benchmark |
 
-The 46 errors at ss_cold are all in the far end's receiver: the driver's high leg reads 413 ohm there, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. The bit counts are those at the deserialiser outputs and at the far end's ideal receiver. The CPU time is the lane deck's own (about 5 CPU minutes at each corner), read from the run's log, on one ngspice thread. The whole `.ci/run` took about 13 minutes on 8 cores, 12 of them in `signoff run`.
+The errors at ss_hot and ss_cold are all in the far end's ideal receiver. The driver's high leg reads 413 ohm at ss_cold and 59 ohm at ss_hot, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. The bit counts are those at the deserialiser outputs and at the far end's ideal receiver. The slicer trims are 0 because the model was trained without mismatch, as the transistor lane has none.
+
+The model's eye follows the transistors within 20 % at tt and ss_hot. At tt, ss_hot and ff_cold the transistor lane samples 0.12 to 0.15 UI before the eye centre, where the model's clock path puts it at the centre, and at ss_cold this end's starved driver leg makes the far end's arrival 61 mV larger rising than falling, which a linear model cannot carry. With the far end started at the model's worst phase, the sampling offset leaves the 0.1 UI budget at three corners (it was within 0.09 UI at a far phase of zero).
+
+The CPU time is the lane deck's own, on one ngspice thread. Each lane run also fits the model (about 500 CPU seconds of ngspice on three threads), builds it twice with Verilator, and times the own launch in a 64 UI run with the far end silent. The whole `.ci/run` took about 33 minutes on 8 cores: 22 in the spec rows, where the four lane runs set the pace, and 6 in the two planted faults, over the 30 minutes that CI aims at.
 
 ![Slicer-input eye at tt](doc/plots/eye_tt.png)
 
-The eye above is the summing amplifier's differential output around every slicer clock edge of the tt run in the table, from the transistor lane: on the left the 127 UI with the far end silent (the residual echo), on the right the full-duplex window.
+The eye above is the summing amplifier's differential output around every slicer clock edge of the tt lane run (`signoff sim signoff/aucbidi.toml lane --corner tt`, with the same codes and figures as the table), from the transistor lane: on the left the 127 UI with the far end silent (the residual echo), on the right the full-duplex window.
+
+### Model
+
+Bench `model` of the same `signoff run`, two model ends with the logic, each fitted to the transistor blocks at the corner. Figures from the model.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
+|---|---|---|---|---|---|---|
+| Reset to ready, both ends (us) | 5.13 | 5.17 | 5.17 | 5.13 | 10 or less | met |
+| Stuck bit-lane timed out with its flag | 1 | 1 | 1 | 1 | 1 | met |
+| PRBS7 bit errors, both directions, eight bit-lanes | 0 | 0 | 0 | 0 | 0 | met |
+| Bits compared in each direction, eight bit-lanes | 912,768 | 912,768 | 912,768 | 912,768 | 100,000 or more | met |
+| Replica code, tap code of end A's bit-lane 0 | 12, -9 | 21, -5 | 18, -6 | 6, -8 | | |
+| Residual echo, worst phase, with the tap (mV) | 20.0 | 17.5 | 15.5 | 21.1 | | model |
+| Residual echo, worst phase, without the tap (mV) | 23.4 | 20.0 | 17.9 | 26.4 | | model |
+| Far pad's part of the echo, later than 1.5 UI (mV) | 14.0 | 9.6 | 10.8 | 17.2 | | model |
+| CPU seconds per simulated bit, eight bit-lanes | 8.4e-7 | 1.0e-6 | 9.0e-7 | 1.0e-6 | | benchmark |
+
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The model carries the delayed echo tap that the logic sets, with a step of 1 mV a code as a design target; on the model it takes the worst-phase echo under 20 mV at ss_hot and ss_cold and to 20 to 21 mV at tt and ff_cold. The transistor lane has no tap circuit yet.
+
+### Logic
+
+Bench `logic`: 45 cases of the self-checking bench on two model ends with the typical-corner parameters, and the Icarus reset test. Every case passes (`failures = 0`), and no output is X or Z after reset (`reset_unknowns = 0`). The bench takes about 90 s, most of it the Verilator build. The logic maps to about 24,000 generic cells in Yosys (`synth -top aucbidi_logic`), 3,852 of them flip-flops.
 
 ### Block benches
 
-Each block bench run by `signoff sim signoff/aucbidi.toml BENCH --corner CORNER` on the schematics of this release. Figures from block benches; the lane repeats the first three rows at its own corner.
+Each block bench run by `signoff sim signoff/aucbidi.toml BENCH --corner CORNER` on the schematics of this release, while the designs were worked on. `signoff run` does not run them, because no row of the specification uses them. Figures from block benches.
 
 | Bench, figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
@@ -63,7 +92,9 @@ Each block bench run by `signoff sim signoff/aucbidi.toml BENCH --corner CORNER`
 | driver, output impedance high / low leg (ohm) | 52.7 / 51.4 | 59.0 / 58.3 | 413 / 62.4 | 44.7 / 47.7 | 45 to 55 |
 | driver, edge 20-80 % (ps) | 17.6 | 18.6 | 24.1 | 17.3 | 15 or less |
 | driver and pre-driver power (mW) | 3.71 | 3.08 | 1.70 | 5.05 | 4.5 at tt |
-| replica, worst load error against the line, DC to 8 GHz (%) | 9.9 | 26.7 | 27.5 | 13.2 | (R2) |
+| replica, mid-run balance code | 12 | 21 | 18 | 5 | inside 0 to 31 |
+| replica, launch move to either end of the code range, up / down (%) | 23.6 / 22.1 | 42.0 / 11.9 | 43.7 / 16.8 | 10.1 / 29.5 | 7 / 8 or more (U6) |
+| replica, edge skew against the pad, positive when later (ps) | +0.68 | +2.49 | -1.00 | -0.93 | 0 (T8) |
 | clock_buffer, delay (ps) | 7.4 | 14.1 | 13.6 | 2.2 | 20 or less (R1) |
 | clock_buffer, duty-cycle error (ps) | 0.09 | 0.32 | 0.22 | 0.28 | 3 or less |
 | tx_mux2, 8:1 tree errors | 0 | 0 | 0 | 0 | 0 |
@@ -253,7 +284,7 @@ Each run lives in its own folder under `build/signoff`, with one ngspice thread 
 
 ### Model bench
 
-`aucbidi/model_bench.py` is the command bench `model`. At each corner it fits the model, builds it with the logic, and runs two ends from reset: bring-up and then PRBS7 in full duplex on all eight bit-lanes until each has counted 100,000 bits each way, a run with one slicer's offset far beyond its trim range (bit-lane 5 of end A), and the residual echo with and without the delayed tap. It prints `calibration_us` (reset to ready, the later of both ends), `stuck_flagged` (1 when the stuck bit-lane timed out with its flag), `bit_errors` and `bits_each_way` (over all eight bit-lanes), the codes of end A's bit-lane 0, `echo_with_tap_mv`, `echo_without_tap_mv`, `echo_far_pad_mv` (the part of the echo later than 1.5 UI after the edge) and `model_cpu_seconds_per_bit`. The model's bit counts prove no error rate: they show that the trained link carries data at the corner's fitted responses, which hold no noise or jitter.
+`aucbidi/model_bench.py` is the command bench `model`. At each corner it fits the model, builds it with the logic, and runs two ends from reset: bring-up and then PRBS7 in full duplex on all eight bit-lanes until each has counted 100,000 bits each way, a run with one slicer's offset far beyond its trim range (bit-lane 5 of end A), and the residual echo with and without the delayed tap. It prints `calibration_us` (reset to ready, the later of both ends), `stuck_flagged` (1 when the stuck bit-lane timed out with its flag), `bit_errors` and `bits_each_way` (over all eight bit-lanes), the codes of end A's bit-lane 0, `echo_with_tap_mv`, `echo_without_tap_mv`, `echo_far_pad_mv` (the part of the echo later than 1.5 UI after the edge) and `model_cpu_seconds_per_bit`. The model's bit counts prove no error rate: they show that the trained link carries data at the corner's fitted responses, which hold no noise or jitter. A link that does not reach ready within 50 us prints the 50 us it waited as `calibration_us`, and no bit figures, so its rows fail.
 
 ### Logic bench
 
@@ -275,13 +306,22 @@ Each run lives in its own folder under `build/signoff`, with one ngspice thread 
 | `detector_offset` | 25 mV of extra offset on end A's summing copy and detector is found before the threshold is added |
 | `stuck` | a slicer offset beyond the trim range times out its offset step with its flag |
 
+### Planted faults
+
+Each `[[fault]]` of `signoff/aucbidi.toml` applies a patch from `tests/faults/` to a copy of the project, and the row it names must then fail.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `logic_offset_sign` | the offset loop steps each slicer trim the wrong way, so every trim runs to a rail | `logic.failures` |
+| `circuit_sum_amp_replica_polarity` | the summing network's replica resistors take the opposite replica legs, so the replica adds to the pad | `model.calibration_us` at every corner: the fit carries the slip into the model, whose ends never reach ready |
+
 ## Status
 
-The first transistor lane closes at the typical corner. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met and every part of the specification that is not built yet. In short:
+The logic brings two model ends up within 10 us of reset at every corner and carries PRBS7 on all eight bit-lanes without error, and the transistor lane runs with the codes it found. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met and every part of the specification that is not built yet. In short:
 
-- Not built: the link logic (sequencer, PRBS7 generator and checker, registers, offset loop, quiet check, latency search, echo loop), the real-number model and the Python budget, the `offset`, `swing`, `rloss`, `model`, `logic` and `flow` benches, the four planted faults, the detector bench and the wire-load report.
-- Until the logic exists, the slicer trims sit at code 0 and the replica code comes from the lane bench's own sweep at each corner.
-- Open at the corners: the driver's upper sources starve the high leg at ss_cold (413 ohm, 199 mVppd), so the far end's own signal reflects from this end and its receiver makes errors there; the replica's code range does not reach the slow and fast corners (the sweep sits on code 31 and code 0); the residual echo exceeds 20 mV at ss_hot; the summing amplifier's gain falls to 0.75 at ss_hot.
-- Open in the timing: sampling with the two ends at different corners, and a detector that samples the far clock at one phase (findings T1 to T3 of the design review).
+- Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height and bit count, and at tt the transistor lane's PRBS7 and the energy.
+- Open at the corners: the driver's upper sources starve the high leg at ss_cold (413 ohm), so the far end's own signal reflects and its receiver makes errors at ss_cold and ss_hot; the residual echo exceeds 20 mV at tt and ff_cold without a tap circuit; the model's eye is 24 % and 31 % off the transistors' at ss_cold and ff_cold; with the far end at the model's worst phase the sampling offset leaves its 0.1 UI budget; the summing amplifier's gain falls to 0.75 at ss_hot; the slicer's full-code trims give no threshold at ss_hot; the muted driver leaves 27 to 72 mV across the pad.
+- Not built: the delayed echo tap's circuit, the Python budget, the `offset`, `swing`, `rloss` and `flow` benches, the detector bench, the cross-corner runs, the second circuit fault, the layout fault and the wire-load report.
+- Open findings of the review of the fourth revision: the tap's range and rail flag, the far end's resistive reflection, the detector's margin at the worst phase, and uncounted restarts (V2 to V6).
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.
