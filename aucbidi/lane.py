@@ -182,21 +182,6 @@ def figures_of(output):
     return found
 
 
-def block_bench(folder, name, header, netlist):
-    """Run a block deck of benches/blocks with this corner's header and cells."""
-    body = (ROOT / "benches/blocks" / f"{name}.sp").read_text()
-    lines = body.splitlines()
-    text = [lines[0], f".include {header}", f".include {netlist}"]
-    text += [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
-
-    # a block deck may quit early, so its figures are its sign of completion
-    output = run_spice(folder, name, "\n".join(text) + "\n", marker=False)
-    figures = figures_of(output)
-    if not figures:
-        raise LaneError(f"block bench {name} printed no figures; see {folder / (name + '.log')}")
-    return figures
-
-
 # Bench sources
 
 def clock_source(name, node, period, rise, invert):
@@ -488,16 +473,6 @@ def timing_run(setup, header, netlist, folder):
     return own_launch(trial, measure.read_wrdata(folder / "lane.txt"), near)
 
 
-def model_eye(params, codes, start, phase, rotation, setup, folder, executable):
-    """The model's eye on the lane's streams, far start and codes."""
-    plusargs = [f"+params={params}", f"+code={codes['replica_code']}", "+tap_code=0",
-                f"+trim_a={codes['trim_a']}", f"+trim_b={codes['trim_b']}", f"+far_start={start}",
-                f"+far_phase={phase}", f"+far_rotation={rotation}", f"+bits={setup.duplex_bits - 10}"]
-    figures, _ = model_bench.run(executable, "agree", plusargs, folder)
-    return {name: model_bench.figure(figures, name, "agree")
-            for name in ("eye_height_mv", "bit_errors", "bits", "silent_echo_mv")}
-
-
 def main():
     corner, header, netlist, folder = environment()
     model_bench.require_tools("verilator", "ngspice")
@@ -563,7 +538,8 @@ def main():
         say(f"power {level}: {watts * 1e3:.3f} mW")
 
     # the model on the same streams, start and codes
-    model = model_eye(params, codes, start, phase, setup.far_rotation, setup, models, agree)
+    model = model_bench.agreement(params, codes, start, phase, setup.far_rotation, setup.duplex_bits - 10,
+                                  models, agree)
     say(f"model: eye {model['eye_height_mv']:.1f} mV, {int(model['bit_errors'])} errors in "
         f"{int(model['bits'])} bits, echo at the instants {model['silent_echo_mv']:.1f} mV")
     error = abs(model["eye_height_mv"] - near_end["height"] * 1e3) / (near_end["height"] * 1e3) * 100

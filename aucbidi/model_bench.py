@@ -7,7 +7,6 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from aucbidi import fit, lane, measure
@@ -21,14 +20,6 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$|^0x[0-9a-fA-F]+$")
 
 class ModelError(RuntimeError):
     pass
-
-
-@dataclass
-class Agreement:
-    eye_height: float
-    bit_errors: int
-    bits: int
-    silent_echo: float
 
 
 def say(text):
@@ -159,20 +150,19 @@ def train(params, folder, executable=None, seed=1, mismatch=True):
     return codes_of(figures, "train")
 
 
-def agreement(params, codes, setup, folder, executable=None):
-    """Run the transistor lane's streams, far start and phase, and codes on the model's lane."""
+def agreement(params, codes, start, phase, rotation, bits, folder, executable=None):
+    """The model's lane on the transistor lane's streams, far start, phase, rotation and codes.
+
+    The far start counts whole UI from the near bit 0 edge, and the tap stays at
+    code 0, because the transistor lane has no tap circuit.
+    """
     folder = Path(folder)
     executable = executable or build("tb_agree", folder / "tb_agree")
-    phase = int(round(setup.far_phase / fit.STEP)) % fit.GRID
-    plusargs = [f"+params={params}", f"+code={codes['replica_code']}", f"+tap_code={codes.get('tap_code', 0)}",
-                f"+trim_a={codes.get('trim_a', 0)}", f"+trim_b={codes.get('trim_b', 0)}",
-                f"+far_start={int(round(setup.far_start / fit.UI))}", f"+far_phase={phase}",
-                f"+bits={setup.duplex_bits}"]
+    plusargs = [f"+params={params}", f"+code={codes['replica_code']}", "+tap_code=0",
+                f"+trim_a={codes['trim_a']}", f"+trim_b={codes['trim_b']}", f"+far_start={start}",
+                f"+far_phase={phase}", f"+far_rotation={rotation}", f"+bits={bits}"]
     figures, _ = run(executable, "agree", plusargs, folder)
-    return Agreement(eye_height=figure(figures, "eye_height_mv", "agree") * 1e-3,
-                     bit_errors=int(figure(figures, "bit_errors", "agree")),
-                     bits=int(figure(figures, "bits", "agree")),
-                     silent_echo=figure(figures, "silent_echo_mv", "agree") * 1e-3)
+    return {name: figure(figures, name, "agree") for name in ("eye_height_mv", "bit_errors", "bits", "silent_echo_mv")}
 
 
 def worst_alignment(params, codes, folder, executable=None):
