@@ -10,6 +10,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from aucbidi import model_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = "tests/cases/model/tt_params.txt"
 JOBS = 2
@@ -65,21 +67,10 @@ def rtl_sources(root):
 
 def model_options(root):
     """The model's own Verilator options and file list, with the files made absolute."""
-    listing = Path(root) / "model/files.f"
-    if not listing.is_file():
-        raise BenchError(f"the model has no file list {listing}")
-    options = []
-    for line in listing.read_text().split("\n"):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        if line.startswith("-"):
-            options.extend(line.split())
-            continue
-        path = Path(root) / line
-        if not path.is_file():
-            raise BenchError(f"model/files.f names {line}, which does not exist")
-        options.append(str(path))
+    try:
+        options = model_bench.model_sources(Path(root))
+    except model_bench.ModelError as error:
+        raise BenchError(str(error)) from None
     if not any(option.endswith("/link.sv") for option in options):
         raise BenchError("model/files.f has no link.sv")
     return options

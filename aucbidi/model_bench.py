@@ -34,9 +34,9 @@ def require_tools(*names):
 
 # Build
 
-def sources(root=ROOT):
-    """Options and files of model/files.f, then the logic's sources."""
-    listing = root / "model/files.f"
+def model_sources(root=ROOT):
+    """Options and files of model/files.f."""
+    listing = Path(root) / "model/files.f"
     if not listing.is_file():
         raise ModelError(f"missing {listing}, so the model is not built")
     options = []
@@ -47,10 +47,16 @@ def sources(root=ROOT):
         if line.startswith("-"):
             options += line.split()
             continue
-        path = root / line
+        path = Path(root) / line
         if not path.is_file():
             raise ModelError(f"model/files.f names {line}, which does not exist")
         options.append(str(path))
+    return options
+
+
+def sources(root=ROOT):
+    """The model's options and files, then the logic's sources."""
+    options = model_sources(root)
     logic = sorted((root / "rtl").glob("*.sv"))
     if not logic:
         raise ModelError("rtl/ holds no SystemVerilog, so the logic is not built")
