@@ -75,7 +75,7 @@ Bench `model` of the same `signoff run`, two model ends with the logic, each fit
 | Far pad's part of the echo, later than 1.5 UI (mV) | 14.0 | 9.6 | 10.8 | 17.2 | | model |
 | CPU seconds per simulated bit, eight bit-lanes | 8.4e-7 | 1.0e-6 | 9.0e-7 | 1.0e-6 | | benchmark |
 
-The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The model carries the delayed echo tap that the logic sets, with a step of 1 mV a code as a design target; on the model it takes the worst-phase echo under 20 mV at ss_hot and ss_cold and to 20 to 21 mV at tt and ff_cold. The transistor lane has no tap circuit yet.
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 10 CPU minutes at each corner, almost all of it the fit's ngspice runs (about 500 CPU seconds) and two Verilator builds (about 20 s of wall time each); its four model runs take under 10 CPU seconds together. The model carries the delayed echo tap that the logic sets, with a step of 1 mV a code as a design target; on the model it takes the worst-phase echo under 20 mV at ss_hot and ss_cold and to 20 to 21 mV at tt and ff_cold. The transistor lane has no tap circuit yet.
 
 ### Logic
 
