@@ -60,11 +60,17 @@ class Setup:
     trim_b: int = 0
     detect_trim: int = DETECT_TRIM
     buffer_delay: float = 0.0
+    far_delay: float = None
     far_phase: float = 0.0
     word_launch: float = WORD_LAUNCH
     skew: float = 0.0
     far_rotation: int = 0
     far_silent: bool = False
+
+    @property
+    def far_buffer(self):
+        """The far end's clock buffer delay: its launch copy's and its sampling delay."""
+        return self.buffer_delay if self.far_delay is None else self.far_delay
 
     @property
     def far_start(self):
@@ -250,7 +256,7 @@ def lane_deck(setup, header, netlist):
     # far clock edges at far_phase + k UI, data edges in quadrature, late by the buffer delay
     # and early by the line's clock-to-data skew, as this end launches its own
     far_clock_first = setup.far_phase
-    far_data_first = setup.far_start + setup.far_phase + setup.buffer_delay + UI / 2 - setup.skew
+    far_data_first = setup.far_start + setup.far_phase + setup.far_buffer + UI / 2 - setup.skew
     silent_until = setup.stop if setup.far_silent else setup.far_start
 
     deck = [f"aucbidi lane, {setup.corner}",
@@ -391,7 +397,7 @@ def far_receiver(setup, data, near):
                             data["v(fclock_srcp)"], data["v(fclock_srcn)"])
     signal = farend.received(data["v(fdata_padp)"], data["v(fdata_padn)"],
                              data["v(fdata_srcp)"], data["v(fdata_srcn)"])
-    edges = measure.crossings(time, clock, 0.0, "both") + setup.buffer_delay
+    edges = measure.crossings(time, clock, 0.0, "both") + setup.far_buffer
     duplex = window(edges, setup.far_start, setup.stop - UI)
     values = measure.sample(time, signal, duplex)
     decisions = measure.decide(values)
@@ -454,15 +460,11 @@ def far_placement(setup, launch, alignment, phase, grid_delay):
     """
     step = UI / 16
     edge = launch - grid_delay * step
-    offset = (setup.far_start + setup.buffer_delay + UI / 2 - setup.skew - edge) / step - 128
+    offset = (setup.far_start + setup.far_buffer + UI / 2 - setup.skew - edge) / step - 128
     far_phase = ((phase - offset) % 16) * step
     start = int(round(offset + far_phase / step)) // 16
     rotation = (start - alignment) % prbs.PERIOD
     return far_phase, start, rotation
-
-
-def report(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}", flush=True)
 
 
 def timing_run(setup, header, netlist, folder):
@@ -473,12 +475,20 @@ def timing_run(setup, header, netlist, folder):
     return own_launch(trial, measure.read_wrdata(folder / "lane.txt"), near)
 
 
-def main():
-    corner, header, netlist, folder = environment()
+def run_lane(corner, header, netlist, folder, far_delay=None):
+    """Fit, train, run and judge the lane at a corner; far_delay sets the far end's buffer delay.
+
+    Prints every figure as it is found and returns them by name.
+    """
     model_bench.require_tools("verilator", "ngspice")
-    setup = Setup(corner)
+    setup = Setup(corner, far_delay=far_delay)
     work = folder / "lane"
     models = work / "model"
+    figures = {}
+
+    def report(name, value, digits=4):
+        figures[name] = value
+        print(f"{name} = {value:.{digits}g}", flush=True)
 
     # fit the blocks at this corner
     say(f"corner {corner}: fitting the blocks for the model")
@@ -487,6 +497,7 @@ def main():
     setup.buffer_delay = float(values["buffer_delay"][0])
     setup.skew = clock_skew()
     report("clock_buffer_delay_ps", setup.buffer_delay * 1e12)
+    report("far_buffer_delay_ps", setup.far_buffer * 1e12)
     report("clock_skew_ps", setup.skew * 1e12)
 
     # build the model, and time the own launch on transistors meanwhile
@@ -558,6 +569,12 @@ def main():
     report("model_eye_height_mv", model["eye_height_mv"])
     report("model_eye_error_pct", error)
     report("cpu_seconds_per_bit", cpu / (setup.stop / UI))
+    return figures
+
+
+def main():
+    corner, header, netlist, folder = environment()
+    run_lane(corner, header, netlist, folder)
 
 
 def run():

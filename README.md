@@ -111,6 +111,11 @@ The slicer bench prints no figures at ss_hot and ss_cold, where its full negativ
 
 The transistor lane compares every bit that it simulates. A run of a few hundred bits shows no low error rate: it shows that the lane closes, with the stated eye, at that corner.
 
+### Crossed corners
+
+<!-- crossed corners: start -->
+<!-- crossed corners: end -->
+
 ## Using it
 
 You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem, Verilator 5, Icarus Verilog, Yosys, Python 3.11, the ASAP7 models under `$PDK_ROOT/asap7`, and `signoff`, the project's sign-off command, which judges the benches against the specification's limits.
