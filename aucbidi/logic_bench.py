@@ -26,6 +26,8 @@ LATENCY_CASES = [(f"latency_{offset:02d}",
 CASES = [
     ("bring_up", []),
     ("roles_swapped", []),
+    ("same_roles_a", []),
+    ("same_roles_b", []),
     ("late_reset_2us", []),
     ("late_reset_20us", []),
     ("held_in_reset", []),

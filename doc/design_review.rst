@@ -248,8 +248,8 @@ Building the logic and the model changed the architecture in eight places: the d
    * - V5
      - If role A mutes its clock before role B has first detected it, role B sees no loss and restarts after 800 cycles, and the same race can repeat with nothing flagged.
      - serious as reported
-     - No change. Role A holds the far clock for 320 word cycles before it mutes, longer than role B's four-phase scan (about 150 cycles), and the slots end with a 64-cycle guard after slot B as well. Repeated restarts are not counted or flagged, which is open.
-     - Logic bench cases ``bring_up``, ``late_reset_2us``, ``late_reset_20us``, ``restart_while_ready`` and ``far_power_down``.
+     - Role A holds the far clock for 320 word cycles before it mutes, longer than role B's four-phase scan (about 150 cycles), and the slots end with a 64-cycle guard after slot B as well. Repeated restarts are now counted: every return to bias settle or clock detect after a clock was accepted and before ready counts, and the fourth raises flag 7 (repeated restarts), which keeps the end from ready until it is cleared or restarted.
+     - Logic bench cases ``bring_up``, ``late_reset_2us``, ``late_reset_20us``, ``restart_while_ready`` and ``far_power_down``, and ``same_roles_a`` and ``same_roles_b`` (both ends in one role, where the confirms never meet: both flag within 20 us).
    * - V6
      - The transistor lane runs without the tap code, and a tap code depends on the far phase, so the lane sees the whole reflection again.
      - serious

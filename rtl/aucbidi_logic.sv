@@ -78,9 +78,9 @@ module aucbidi_logic #(
   logic [3:0]       state;
   logic             far_absent;
   logic             clock_present;
-  logic [6:0]       flag_set;
+  logic [7:0]       flag_set;
   logic [7:0]       lane_flag_set;
-  logic [6:0]       flags;
+  logic [7:0]       flags;
   logic [7:0]       lane_flags;
   logic [5:0]       det_zero;
   logic [7:0][31:0] prbs_errors;

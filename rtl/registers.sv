@@ -33,9 +33,9 @@ module registers #(
   input  logic             ready,
   input  logic             far_absent,
   input  logic             clock_present,
-  input  logic [6:0]       flag_set,
+  input  logic [7:0]       flag_set,
   input  logic [7:0]       lane_flag_set,
-  output logic [6:0]       flags,
+  output logic [7:0]       flags,
   output logic [7:0]       lane_flags,
 
   input  logic [5:0]       trim_d,
@@ -132,7 +132,7 @@ module registers #(
       flags      <= '0;
       lane_flags <= '0;
     end else begin
-      flags      <= (flags & ~(writing_flags ? reg_write_data[6:0] : 7'd0)) | flag_set;
+      flags      <= (flags & ~(writing_flags ? reg_write_data[7:0] : 8'd0)) | flag_set;
       lane_flags <= lane_flags | lane_flag_set;
     end
   end
@@ -143,7 +143,7 @@ module registers #(
     case (reg_address)
       CONTROL:    reg_read_data = {25'd0, tap_enable, 1'b0, prbs, start, role, mode};
       STATUS:     reg_read_data = {16'd0, lane_flags, |flags, clock_present, far_absent, ready, state};
-      FLAGS:      reg_read_data = {25'd0, flags};
+      FLAGS:      reg_read_data = {24'd0, flags};
       OVERRIDE:   reg_read_data = {27'd0, override_select};
       CM_CODE:    reg_read_data = {29'd0, cm_code};
       DETECT:     reg_read_data = {18'd0, det_zero, 2'd0, trim_d};

@@ -29,7 +29,8 @@ module sequencer #(
   parameter int ECHO_TIMEOUT      = 600,
   parameter int TAP_TIMEOUT       = 500,
   parameter int REVERSALS         = 3,
-  parameter int CLOCK_CODE_RESET  = 16
+  parameter int CLOCK_CODE_RESET  = 16,
+  parameter int RESTART_LIMIT     = 4
 ) (
   input  logic           clk,
   input  logic           rst_n,
@@ -54,7 +55,7 @@ module sequencer #(
   output logic           ready,
   output logic           far_absent,
   output logic           clock_present,
-  output logic [6:0]     flag_set,
+  output logic [7:0]     flag_set,
   output logic [7:0]     lane_flag_set,
 
   output logic [2:0]     function_select,
@@ -117,6 +118,10 @@ module sequencer #(
     $error("sequencer: the step time-outs (%0d cycles) do not fit in a slot of %0d", SLOT_STEPS_WORST, SLOT_CYCLES);
   end
 
+  if (RESTART_LIMIT < 1 || RESTART_LIMIT > 7) begin : restart_limit_range
+    $error("sequencer: RESTART_LIMIT of %0d is outside 1 to 7", RESTART_LIMIT);
+  end
+
   if (BRING_UP_WORST > 10_000) begin : bring_up_too_long
     $error("sequencer: the longest bring-up takes %0d word cycles", BRING_UP_WORST);
   end
@@ -138,6 +143,8 @@ module sequencer #(
   logic        slot_active;
   logic        slot_start;
   logic [11:0] absent_timer;
+  logic [2:0]  restarts;
+  logic        restarting;
   logic [1:0]  scan_phase;
   logic [1:0]  found_phase;
   logic        found_capture;
@@ -424,6 +431,11 @@ module sequencer #(
       default: state_d = RESET;
     endcase
 
+    // Count each return to bias or clock detect after a clock was accepted and
+    // before ready, so that two ends that keep missing each other are flagged.
+    restarting = state_q > CLOCK_DETECT && state_q < READY && (state_d == CLOCK_DETECT || state_d == BIAS);
+    if (restarting && restarts >= 3'(RESTART_LIMIT - 1)) flag_set[7] = 1'b1;
+
     // power-down, start and restart override every step
     if (mode == POWER_DOWN_MODE) state_d = POWER_DOWN;
     if (restart && mode != POWER_DOWN_MODE) state_d = BIAS;
@@ -538,6 +550,13 @@ module sequencer #(
     .start(median_start), .codes(lane_codes),
     .done(median_done), .median(median_code)
   );
+
+  // returns since the last ready
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) restarts <= '0;
+    else if (restart || state_q == READY) restarts <= '0;
+    else if (restarting && restarts != '1) restarts <= restarts + 3'd1;
+  end
 
   // registered analog controls
   always_ff @(posedge clk or negedge rst_n) begin

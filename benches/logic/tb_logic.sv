@@ -317,6 +317,29 @@ module tb_logic;
     expect_prbs(1'b1, 1'b1, 2.0);
   endtask
 
+  // both ends strapped to one role: the confirms never meet, so both must flag
+  task automatic same_roles(input int role);
+    logic [31:0] flags [2];
+    release_resets(0.0);
+    wait_us(0.05);
+    fork
+      write_register(0, CONTROL, control_word(0, role, 1'b1));
+      write_register(1, CONTROL, control_word(0, role, 1'b1));
+    join
+    repeat (10) begin
+      logic [31:0] status [2];
+      wait_us(2.0);
+      read_register(0, STATUS, status[0]);
+      read_register(1, STATUS, status[1]);
+      $display("  %5.1f us: state a %0d b %0d", $realtime / US, status[0][3:0], status[1][3:0]);
+    end
+    read_register(0, FLAGS, flags[0]);
+    read_register(1, FLAGS, flags[1]);
+    $display("  after 20 us: flags a %02h b %02h, ready a %0d b %0d", flags[0][7:0], flags[1][7:0], ready_a, ready_b);
+    check(!ready_a && !ready_b, "an end went ready with both ends in one role");
+    check(flags[0][7] && flags[1][7], "an end did not flag its repeated restarts");
+  endtask
+
   task automatic late_reset(input real late);
     logic [31:0] status;
     release_resets(late * US);
@@ -524,6 +547,8 @@ module tb_logic;
     else case (case_name)
       "bring_up":            bring_up();
       "roles_swapped":       roles_swapped();
+      "same_roles_a":        same_roles(0);
+      "same_roles_b":        same_roles(1);
       "late_reset_2us":      late_reset(2.0);
       "late_reset_20us":     late_reset(20.0);
       "held_in_reset":       held_in_reset();
@@ -538,7 +563,7 @@ module tb_logic;
       default: $fatal(1, "tb_logic: unknown case %s", case_name);
     endcase
     if (case_name != "held_in_reset" && case_name != "far_clock_missing" && case_name != "own_clock_echo"
-        && case_name != "far_active")
+        && case_name != "far_active" && case_name.substr(0, 10) != "same_roles")
       expect_global_checks();
     if (failures == 0) $display("case %s: PASS", case_name);
     else $display("case %s: FAIL %s", case_name, first_reason);

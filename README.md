@@ -79,7 +79,7 @@ The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so
 
 ### Logic
 
-Bench `logic`: 45 cases of the self-checking bench on two model ends with the typical-corner parameters, and the Icarus reset test. Every case passes (`failures = 0`), and no output is X or Z after reset (`reset_unknowns = 0`). The bench takes about 90 s, most of it the Verilator build. The logic maps to about 24,000 generic cells in Yosys (`synth -top aucbidi_logic`), 3,852 of them flip-flops.
+Bench `logic`: 47 cases of the self-checking bench on two model ends with the typical-corner parameters, and the Icarus reset test. Every case passes (`failures = 0`), and no output is X or Z after reset (`reset_unknowns = 0`). The bench takes about 90 s, most of it the Verilator build. The logic maps to about 24,000 generic cells in Yosys (`synth -top aucbidi_logic`), 3,852 of them flip-flops.
 
 ### Block benches
 
@@ -213,7 +213,7 @@ The registers are 32 bits wide and word addressed.
 |---|---|---|---|
 | 0x00 | CONTROL | rw | [1:0] mode (0 full duplex, 1 transmit-only, 2 receive-only, 3 power-down), [2] role (reset from `role_strap`), [3] start (reset 1), [4] PRBS7 on every bit-lane after ready, [5] restart (write 1), [6] tap enable (reset 1) |
 | 0x01 | STATUS | ro | [3:0] sequencer state, [4] ready, [5] far end absent, [6] clock present, [7] any flag, [15:8] failed bit-lanes |
-| 0x02 | FLAGS | ro, write 1 to clear | [0] detector zero, [1] offset time-out, [2] far end active in the quiet check, [3] latency time-out, [4] echo time-out, [5] tap time-out, [6] slot overrun |
+| 0x02 | FLAGS | ro, write 1 to clear | [0] detector zero, [1] offset time-out, [2] far end active in the quiet check, [3] latency time-out, [4] echo time-out, [5] tap time-out, [6] slot overrun, [7] repeated restarts |
 | 0x03 | OVERRIDE | rw | [0] replica codes, [1] tap codes, [2] slicer trims, [3] detector trim, [4] clock lane code; a set bit drives the code from its register and skips its loop |
 | 0x04 | CM_CODE | rw | [2:0] pre-driver common-mode code, reset 4 |
 | 0x05 | DETECT | rw | [5:0] detector trim (read: in use, write: override), [13:8] detector zero found (read only) |
@@ -243,7 +243,7 @@ After reset the sequencer steps through the states below. Clock detect has no fa
 
 In the offset loop both ends are silent and each slicer's trim steps by sign-sign on the majority of its decisions until the sign has reversed three times. The quiet check moves each trim three codes each way and flags an active far end when fewer than 99 % of the decisions stay constant. The latency search sends runs of 16 ones and 16 zeros with the replica muted and finds the round trip by correlation, for any offset from 0 to 31 bits. The echo loop keeps sending the runs, steps each replica code by sign-sign on the decisions 5 to 12 bits into each run, and the tap loop then steps the tap code on the decision one round trip after each edge. The round trip lands two or three bits after the edge depending on the sampling phase, so two probes with the tap at its ends pick the bit that responds before the loop starts. The clock lane takes the median of the eight replica codes.
 
-Trims are kept across mode changes, because the offset is static while the driver and replica stay biased. Changes among full duplex, transmit-only and receive-only take effect at once and never retrain. In receive-only mode the driver and replica stay biased and muted, so the pair stays terminated and the summing nodes keep their operating point. Power-down removes the data lanes' bias, but the clock lane stays biased and muted, so the clock pair stays terminated. Leaving power-down reruns the sequence from bias settle. An end that restarts first stops its clock, so the other end drops to clock detect and both pass through the slots again.
+Trims are kept across mode changes, because the offset is static while the driver and replica stay biased. Changes among full duplex, transmit-only and receive-only take effect at once and never retrain. In receive-only mode the driver and replica stay biased and muted, so the pair stays terminated and the summing nodes keep their operating point. Power-down removes the data lanes' bias, but the clock lane stays biased and muted, so the clock pair stays terminated. Leaving power-down reruns the sequence from bias settle. An end that restarts first stops its clock, so the other end drops to clock detect and both pass through the slots again. Each return to bias settle or clock detect after a clock was accepted and before ready is counted, and the fourth raises the repeated-restarts flag, so two ends that keep missing each other (both strapped to one role, say) are reported rather than retrying unseen.
 
 ![Training of end A, bit-lane 0, on the model at tt](doc/plots/training_tt.png)
 
@@ -299,6 +299,7 @@ Each run lives in its own folder under `build/signoff`, with one ngspice thread 
 |---|---|
 | `bring_up` | both ends reach ready with no flag, codes inside their ranges, and neither end sends data in the other's slot |
 | `roles_swapped` | the same with the roles exchanged by register |
+| `same_roles_a`, `same_roles_b` | both ends set to one role: neither goes ready, and both raise the repeated-restarts flag within 20 us |
 | `late_reset_2us`, `late_reset_20us` | end B leaves reset late; both reach ready with no flag |
 | `held_in_reset` | end B stays in reset; end A shows far-absent, never ready and no flag |
 | `restart_while_ready` | a restart of either end after ready brings both back to ready |
