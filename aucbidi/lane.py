@@ -26,7 +26,8 @@ LEVELS = ("ser", "drv", "rep", "sum", "rx", "ctx", "crep", "csum", "cbuf")
 # period after ck4, and words change at 62.5 ps into each 500 ps, so that every
 # rank of the mux tree sees its inputs settled (bit k of a word leaves k-th).
 CLOCKS = (("ck2", 4 * CLOCK_PERIOD, 187.5e-12), ("ck4", 2 * CLOCK_PERIOD, 250e-12),
-          ("ck8", CLOCK_PERIOD, 31.25e-12), ("ck8q", CLOCK_PERIOD, 62.5e-12))
+          ("ck8", CLOCK_PERIOD, 31.25e-12), ("ck8q", CLOCK_PERIOD, 62.5e-12),
+          ("ck8d", CLOCK_PERIOD, 62.5e-12))
 WORD_LAUNCH = 62.5e-12
 
 # The operating point of the whole end fails at the cold corners, so every
@@ -284,6 +285,7 @@ def lane_deck(setup, header, netlist):
 
     # controls
     controls = static("en", "en", 1) + static("mute", "mute", 0) + static("rmute", "rmute", 0)
+    controls += static("short", "short", 0) + static("phase1", "phase1", 0) + static("phase0", "phase0", 0)
     for index, bit in zip((2, 1, 0), bits_of(setup.cm_code, 3)):
         controls += static(f"cm{index}", f"cm{index}", bit)
     for index, bit in zip((4, 3, 2, 1, 0), bits_of(setup.replica_code, 5)):
@@ -298,8 +300,8 @@ def lane_deck(setup, header, netlist):
     trims_b = " ".join(f"tb{index}" for index in (5, 4, 3, 2, 1, 0))
     trims_d = " ".join(f"td{index}" for index in (5, 4, 3, 2, 1, 0))
     supplies = " ".join(f"vdd_{level}" for level in LEVELS)
-    deck.append("xend d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b ck8q ck8qb\n"
-                "+ datap datan clockp clockn rx7 rx6 rx5 rx4 rx3 rx2 rx1 rx0 clk clkb clk4 clk2 det\n"
+    deck.append("xend d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b ck8q ck8qb ck8d ck8db\n"
+                "+ datap datan clockp clockn rx7 rx6 rx5 rx4 rx3 rx2 rx1 rx0 clk clkb clk4 clk2 det short phase1 phase0\n"
                 "+ en mute rmute cm2 cm1 cm0 code4 code3 code2 code1 code0\n"
                 f"+ {trims_a} {trims_b} {trims_d}\n"
                 f"+ {supplies} 0 end_one_lane")
