@@ -48,12 +48,12 @@ C {devices/lab_pin.sym} -30 -310 0 1 {name=l21 lab=outp}
 C {devices/lab_pin.sym} -30 -250 0 1 {name=l22 lab=drainn}
 C {devices/lab_pin.sym} -30 -280 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} -70 -280 0 0 {name=l24 lab=outn}
-C {symbols/pfet.sym} -400 -200 0 0 {name=M7 model=pmos_lvt l=20n nfin=8 nf=1 comment="drain back at vdd with full trim at ss"}
+C {symbols/pfet.sym} -400 -200 0 0 {name=M7 model=pmos_lvt l=20n nfin=5 nf=1 comment="full reset with trim load"}
 C {devices/lab_pin.sym} -380 -170 0 1 {name=l25 lab=drainp}
 C {devices/lab_pin.sym} -380 -230 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} -380 -200 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l28 lab=clk}
-C {symbols/pfet.sym} 100 -200 0 0 {name=M8 model=pmos_lvt l=20n nfin=8 nf=1 comment="drain back at vdd with full trim at ss"}
+C {symbols/pfet.sym} 100 -200 0 0 {name=M8 model=pmos_lvt l=20n nfin=5 nf=1 comment="full reset with trim load"}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l29 lab=drainn}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l31 lab=vdd}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} -30 -170 0 1 {name=l37 lab=drainn}
 C {devices/lab_pin.sym} -30 -110 0 1 {name=l38 lab=tail}
 C {devices/lab_pin.sym} -30 -140 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} -70 -140 0 0 {name=l40 lab=inn}
-C {symbols/nfet.sym} -150 -40 0 0 {name=M11 model=nmos_lvt l=20n nfin=16 nf=1 comment="decides within half a period at full trim, ss"}
+C {symbols/nfet.sym} -150 -40 0 0 {name=M11 model=nmos_lvt l=20n nfin=10 nf=1 comment="fast integration, small clock load"}
 C {devices/lab_pin.sym} -130 -70 0 1 {name=l41 lab=tail}
 C {devices/lab_pin.sym} -130 -10 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} -130 -40 0 1 {name=l43 lab=vss}

@@ -46,13 +46,13 @@ ss_hot and ss_cold:
 A full reset alone does not help, because the decision is still late, and a
 smaller trim capacitor leaves the same regeneration time at the slow corners.
 
-Fix
----
+Widening the tail
+-----------------
 
 The tail device was widened from 10 to 16 fins, so the drains discharge and the
 latch regenerates sooner, and the reset devices from 5 to 8 fins, so the loaded
-drain is back at the supply before the next edge. The unit capacitor stays at
-0.4 fF. The slicer bench now prints its figures at every corner:
+drain is back at the supply before the next edge. The unit capacitor stayed at
+0.4 fF. The slicer bench then printed its figures at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +83,27 @@ driving two slicers must carry. The trim is not linear at the slow corners
 (3.5 mV for the first step, 5.3 to 6.0 mV a step on average to full code),
 which the fit's threshold table records.
 
+Through the summing amplifier at 8 GHz, as the model's fit measures it
+(``signoff sim signoff/aucbidi.toml model --corner ss_hot``), the wider slicer
+still found no threshold at codes -31 and +31 at ss_hot, and its thresholds at
+codes -16 to +16 still depended on the previous decision (code +16: 125.9 mV
+after zeros, 23.0 mV after ones, against 134.9 and 0.7 mV with the slicer as
+kept). The mean threshold at code +16 rose from 67.8 to 74.4 mV, so the
+detector's 13 steps rose by about 4 mV above the far clock's 54 mV peak, and
+two model ends no longer reached ready at ss_hot (50 us, every restart
+counted). The change was not kept, because it broke a met row.
+
+Fix
+---
+
+Not fixed. The slicer bench drives the slicer from ideal-impedance levels at a
+higher common mode than the summing amplifier gives at ss_hot (400 mV), where
+the decision is late at large codes. The slicer and the summing amplifier's
+output common mode must be mended together.
+
 Runs
 ----
 
 Slicer bench (``benches/blocks/slicer.sp``) on the schematic netlist with the
-candidate sizes, ngspice at each corner, run folder ``build/frontend/work``.
+candidate sizes, ngspice at each corner, run folder ``build/frontend/work``;
+the model bench at ss_hot with each slicer, on the schematics.
