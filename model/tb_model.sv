@@ -32,6 +32,14 @@ module tb_model;
   real far_pad [2][8];
   int warnings [2][8];
 
+  // Eye over whole PRBS7 periods, every sampling instant moved together by up to one UI each way
+  localparam int EYE_SHIFTS = GRID;
+  localparam int EYE_BITS = 8 * 127;
+  logic eye_on = 0;
+  real eye_ones [2][8][2 * EYE_SHIFTS + 1];
+  real eye_zeros [2][8][2 * EYE_SHIFTS + 1];
+  int eye_bits [2][8];
+
   for (genvar l = 0; l < 8; l++) begin : probes
     always @(measure) begin
       echo[0][l] = link.end_a.lanes[l].lane.sum.worst_echo(1'b0);
@@ -41,6 +49,60 @@ module tb_model;
     end
     assign warnings[0][l] = link.end_a.lanes[l].lane.level_warnings;
     assign warnings[1][l] = link.end_b.lanes[l].lane.level_warnings;
+
+    // Eye of both ends' slicers, a word behind the decisions so that every symbol it needs is known
+    int next_a = -1;
+    int next_b = -1;
+    always @(posedge clk_word_a) begin
+      if (eye_on) begin
+        next_a = eye_collect(0, l, next_a, link.end_a.lanes[l].lane.decided - 8);
+        next_b = eye_collect(1, l, next_b, link.end_b.lanes[l].lane.decided - 8);
+      end else begin
+        next_a = -1;
+        next_b = -1;
+      end
+    end
+
+    // Level of far bit j at the lane's own sampling instant moved by shift grid points
+    function automatic real eye_level(input int side, input int j, input int shift);
+      int own_shift, far_shift;
+      if (side == 0) begin
+        own_shift = link.end_a.lanes[l].lane.far_offset - link.end_a.lanes[l].lane.own_offset
+                    + link.end_a.lanes[l].lane.sample_offset + shift;
+        far_shift = link.end_a.lanes[l].lane.sample_offset + shift;
+        return link.end_a.lanes[l].lane.sum.slicer_input(j + (own_shift >>> 4), own_shift & (GRID - 1),
+                                                         j + (far_shift >>> 4), far_shift & (GRID - 1));
+      end
+      own_shift = link.end_b.lanes[l].lane.far_offset - link.end_b.lanes[l].lane.own_offset
+                  + link.end_b.lanes[l].lane.sample_offset + shift;
+      far_shift = link.end_b.lanes[l].lane.sample_offset + shift;
+      return link.end_b.lanes[l].lane.sum.slicer_input(j + (own_shift >>> 4), own_shift & (GRID - 1),
+                                                       j + (far_shift >>> 4), far_shift & (GRID - 1));
+    endfunction
+
+    // Fold the bits from first to last into the eye; returns the next bit to take
+    function automatic int eye_collect(input int side, input int lane, input int first, input int last);
+      if (first < 0) return last + 1;
+      for (int j = first; j <= last && eye_bits[side][lane] < EYE_BITS; j++) begin
+        real symbol = side == 0 ? link.end_a.lanes[l].lane.channel.far_symbols[j & (HISTORY - 1)]
+                                : link.end_b.lanes[l].lane.channel.far_symbols[j & (HISTORY - 1)];
+        real sliced = side == 0 ? link.end_a.lanes[l].lane.levels[j & (DECISIONS - 1)]
+                                : link.end_b.lanes[l].lane.levels[j & (DECISIONS - 1)];
+        if (symbol == 0.0) continue;
+
+        // The unshifted level must be the one the slicer took
+        if (magnitude(eye_level(side, j, 0) - sliced) > 1e-9)
+          $fatal(1, "tb_model: eye level of end %s lane %0d bit %0d is not the slicer's", side_name(side), lane, j);
+        for (int shift = -EYE_SHIFTS; shift <= EYE_SHIFTS; shift++) begin
+          real level = eye_level(side, j, shift);
+          int index = shift + EYE_SHIFTS;
+          if (symbol > 0.0 && level < eye_ones[side][lane][index]) eye_ones[side][lane][index] = level;
+          if (symbol < 0.0 && level > eye_zeros[side][lane][index]) eye_zeros[side][lane][index] = level;
+        end
+        eye_bits[side][lane]++;
+      end
+      return last + 1;
+    endfunction
   end
 
   // Register port, one access a word clock, with STATUS addressed in between
@@ -142,6 +204,29 @@ module tb_model;
     end
   endtask
 
+  // Eye heights against the shift, one line a lane; end B's slicers hold the direction a to b
+  task automatic report_eyes();
+    real worst [2];
+    for (int side = 0; side < 2; side++) begin
+      worst[side] = 1e9;
+      for (int l = 0; l < 8; l++) begin
+        string row = "";
+        if (eye_bits[side][l] < EYE_BITS)
+          $fatal(1, "tb_model: lane %0d of end %s took %0d eye bits, fewer than %0d", l, side_name(side),
+                 eye_bits[side][l], EYE_BITS);
+        for (int shift = 0; shift <= 2 * EYE_SHIFTS; shift++)
+          row = {row, $sformatf(" %.4f", (eye_ones[side][l][shift] - eye_zeros[side][l][shift]) * 1e3)};
+        $display("eye %s %0d:%s", side == 1 ? "ab" : "ba", l, row);
+        if (eye_ones[side][l][EYE_SHIFTS] - eye_zeros[side][l][EYE_SHIFTS] < worst[side])
+          worst[side] = eye_ones[side][l][EYE_SHIFTS] - eye_zeros[side][l][EYE_SHIFTS];
+      end
+    end
+    $display("eye_shift_ps = %.5f", STEP_PS);
+    $display("eye_bits = %0d", EYE_BITS);
+    $display("eye_height_mv_ab = %.4f", worst[1] * 1e3);
+    $display("eye_height_mv_ba = %.4f", worst[0] * 1e3);
+  endtask
+
   task automatic report_warnings();
     int total = 0;
     foreach (warnings[side, l]) total += warnings[side][l];
@@ -173,6 +258,14 @@ module tb_model;
     repeat (1000) @(posedge clk_word_a);
     for (int side = 0; side < 2; side++) write_register(side, CLEAR_COUNTERS, 32'h1);
     $display("tb_model: PRBS7 on both ends, full duplex");
+
+    // Take the eye over the first PRBS7 periods of the count
+    foreach (eye_ones[side, l, shift]) begin
+      eye_ones[side][l][shift] = 1e9;
+      eye_zeros[side][l][shift] = -1e9;
+    end
+    foreach (eye_bits[side, l]) eye_bits[side][l] = 0;
+    eye_on = 1;
     for (int word = 0; word < PRBS_LIMIT_WORDS; word += 1000) begin
       lane_bits_min = 64'h7FFF_FFFF;
       for (int side = 0; side < 2; side++)
@@ -204,6 +297,8 @@ module tb_model;
     $display("bits_lane_min = %0d", lane_bits_min);
     $display("bit_errors = %0d", errors[0] + errors[1]);
     $display("bits_each_way = %0d", bits[0] < bits[1] ? bits[0] : bits[1]);
+    eye_on = 0;
+    report_eyes();
     report_warnings();
     if (lane_bits_min < PRBS_BITS_WANTED)
       $fatal(1, "tb_model: a lane counted %0d bits, fewer than %0d", lane_bits_min, PRBS_BITS_WANTED);
