@@ -1,12 +1,12 @@
 # aucbidi build, lane and tests
 
 PYTHON  ?= python3
-CELLS   := tx_mux2 predriver driver replica pad_esd sum_amp slicer deser4 clock_buffer clock_divider
+CELLS   := tx_mux2 predriver driver replica pad_esd sum_amp slicer deser4 clock_buffer clock_divider summing_short detector_phase echo_tap
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CORNER  ?= tt
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist lane model logic test unit signoff setup plots clean
+.PHONY: all netlist lane model logic offset test unit signoff setup plots clean
 
 all: netlist
 
@@ -33,6 +33,10 @@ model: setup netlist
 logic: setup
 	signoff sim signoff/aucbidi.toml logic
 
+# Slicer offset over the mismatch seeds at one corner
+offset: setup netlist
+	signoff sim signoff/aucbidi.toml offset --corner $(CORNER)
+
 unit: setup netlist
 	$(PYTHON) -m pytest -q tests
 
@@ -46,6 +50,26 @@ test: unit signoff
 plots: setup
 	$(PYTHON) -m aucbidi.plot_channel
 	$(PYTHON) -m aucbidi.plot_eye build/signoff/aucbidi.sim.lane/spec/lane/$(CORNER)/lane --corner $(CORNER)
+
+# Block benches at the crossed corners, outside CI; writes the README table
+.PHONY: crossed
+crossed: setup netlist
+	$(PYTHON) -m aucbidi.crossed
+
+# Two dies at different corners on the model and the transistor lane, outside CI
+.PHONY: cross
+cross: setup netlist
+	$(PYTHON) -m aucbidi.cross_die
+
+# Clock detector over the fixed mismatch seeds, outside CI; about 400 CPU seconds a seed and corner
+DETECTOR_CORNERS ?= tt ss_hot ss_cold ff_cold
+DETECTOR_SEEDS ?= all
+.PHONY: detector-seeds
+detector-seeds: setup netlist
+	for corner in $(DETECTOR_CORNERS); do \
+	  DETECTOR_SEEDS=$(DETECTOR_SEEDS) signoff sim signoff/aucbidi.toml detector --corner $$corner \
+	    --out build/detector-seeds/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -27,8 +27,12 @@ THRESHOLD_GROUPS = ((-31, -16, -8, 0), (0, 8, 16, 31))
 FAR_LOW = 0.24
 FAR_HIGH = 0.46
 
-# Tap design target, 1 mV a code at the slicer input; no tap circuit is drawn yet
-TAP_STEP = 1.0e-3
+# Tap bench: codes of the two copies that give the step, the rising edge's search
+# start, and the span after the edge that the tap's pulse must have left by
+TAP_CODES = (-16, 15)
+TAP_EDGE_AFTER = 2.4e-9
+TAP_STOP = 5.7e-9
+TAP_SPAN = 12 * GRID
 
 # Threshold voltage mismatch, 25 mV for one fin over the root of the fin count
 MISMATCH_ONE_FIN = 25e-3
@@ -51,9 +55,9 @@ FINE_SPAN = 0.024
 
 # Order of the parameter file
 SCALARS = ("sum_gain", "sum_pole", "sum_offset")
-INTEGERS = ("grid", "replica_codes", "trim_codes", "tap_delay")
+INTEGERS = ("grid", "replica_codes", "trim_codes")
 NEEDED_CODES = (-16, 0, 16)
-TRAILING = ("offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_delay", "tap_step")
+TRAILING = ("offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_step")
 
 
 # ngspice CPU seconds by run folder
@@ -464,7 +468,8 @@ def read_params(path):
     missing += [f"replica_step_{int(code)}" for code in codes if f"replica_step_{int(code)}" not in values]
     if missing:
         raise FitError(f"{path} lacks {', '.join(missing)}")
-    for name in ("pad_step", "through_step", "farend_step") + tuple(f"replica_step_{int(code)}" for code in codes):
+    for name in ("pad_step", "through_step", "farend_step", "tap_step") + \
+            tuple(f"replica_step_{int(code)}" for code in codes):
         if values[name].size != POINTS:
             raise FitError(f"{path}: {name} has {values[name].size} points, expected {POINTS}")
     if values["trim_codes"].size != values["trim_threshold"].size:
@@ -490,6 +495,44 @@ def far_run(folder, header, netlist):
               "far_before": FAR_LOW, "far_after": FAR_HIGH, "far_up": OWN_UP, "far_down": OWN_DOWN}
     return run_deck(folder / "far_source", "launch", "benches/blocks/launch.sp", header, netlist,
                     values, LAUNCH_STOP)
+
+
+def tap_run(folder, header, netlist):
+    values = {"code_low": TAP_CODES[0], "code_high": TAP_CODES[1], "stop": TAP_STOP}
+    return run_deck(folder / "echo_tap", "echo_tap", "benches/blocks/echo_tap.sp", header, netlist, values, TAP_STOP)
+
+
+def tap_steps(data, codes=TAP_CODES, span=TAP_SPAN):
+    """The tap's contribution at the slicer input for one code, after a rising and a falling own edge.
+
+    The bench drives four summing amplifiers from one launch, three with a tap at
+    the two codes and at code 0 and one with the tap off. The difference of the
+    two coded copies over their code span is the tap alone, and each table is cut
+    to zero after span points, which the pulse must have left.
+    """
+    time = data["time"]
+    drive = difference(data, "txd", "txdb")
+    rise = edge_time(time, drive, 0.0, TAP_EDGE_AFTER, "rise")
+    fall = edge_time(time, drive, 0.0, rise, "fall")
+    if fall - rise < (span + GRID) * STEP:
+        raise FitError(f"the tap bench's falling edge comes {(fall - rise) / UI:.1f} UI after the rising one, "
+                       f"inside the {span / GRID:.0f} UI the tap needs")
+    low, zero, high, off = (difference(data, f"sump{copy}", f"sumn{copy}") for copy in "lzho")
+    tap = (high - low) / (codes[1] - codes[0])
+    steps = {}
+    for name, edge, sign in (("rise", rise, 1), ("fall", fall, -1)):
+        table = np.zeros(POINTS)
+        table[:span] = sign * step_table(time, tap, edge, points=span)
+        peak = np.max(np.abs(table[:span]))
+        tail = np.max(np.abs(table[span - 2 * GRID:span]))
+        if peak <= 0 or tail > 0.05 * peak:
+            raise FitError(f"the tap's response after the {name} edge still holds {tail * 1e3:.3f} mV of its "
+                           f"{peak * 1e3:.3f} mV peak at {span / GRID:.0f} UI")
+        steps[name] = table
+    middle = (codes[0] + codes[1]) / 2
+    steps["linearity"] = np.max(np.abs(step_table(time, zero - (high + low) / 2 + middle * tap, rise, points=span)))
+    steps["zero"] = np.max(np.abs(step_table(time, zero - off, rise, points=span)))
+    return steps
 
 
 def block_figures(folder, name, header, netlist, needed):
@@ -536,7 +579,7 @@ def fit(corner, header, netlist, folder, workers=3):
     netlist_text = Path(netlist).read_text()
     CPU_SECONDS.clear()
     say(f"corner {corner}: {len(REPLICA_CODES)} launch runs, far-source run, slicer thresholds, "
-        f"clock_buffer and tx_mux2 benches on {workers} workers")
+        f"echo_tap, clock_buffer and tx_mux2 benches on {workers} workers")
 
     # run every deck, one ngspice thread each
     with ThreadPoolExecutor(workers) as pool:
@@ -544,11 +587,12 @@ def fit(corner, header, netlist, folder, workers=3):
                   for index, codes in enumerate(THRESHOLD_GROUPS)]
         launches = {code: pool.submit(launch_run, folder, header, netlist, code) for code in REPLICA_CODES}
         far = pool.submit(far_run, folder, header, netlist)
+        tap = pool.submit(tap_run, folder, header, netlist)
         buffer = pool.submit(block_figures, folder, "clock_buffer", header, netlist, ("delay_ps",))
         mux = pool.submit(block_figures, folder, "tx_mux2", header, netlist, ("copy_delay_ps", "launch_delay_ps"))
         launches = {code: run.result() for code, run in launches.items()}
         say("launch runs done")
-        far, buffer, mux = far.result(), buffer.result(), mux.result()
+        far, tap, buffer, mux = far.result(), tap.result(), buffer.result(), mux.result()
         thresholds = merge_thresholds([group.result() for group in groups])
     for result in thresholds:
         say(describe_threshold(result))
@@ -559,7 +603,7 @@ def fit(corner, header, netlist, folder, workers=3):
     say("every run done; ngspice CPU seconds: " + ", ".join(f"{name} {seconds:.0f}"
                                                          for name, seconds in sorted(CPU_SECONDS.items())))
 
-    values, notes = parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing)
+    values, notes = parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing, tap)
     path = folder / "params.txt"
     write_params(path, values, notes, f"# aucbidi model parameters, {corner}, written by aucbidi.fit")
     read_params(path)
@@ -567,13 +611,13 @@ def fit(corner, header, netlist, folder, workers=3):
     return path
 
 
-def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing=()):
+def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing=(), tap=None):
     """Every parameter of the file, in its order, with the notes on where each came from."""
     values, notes = {}, {}
     values["ui"] = UI
     values["grid"] = GRID
     notes["ui"] = [f"Model parameters at {corner}, fitted from transistor-level block runs at this corner",
-                   "on the schematics' netlist (launch.sp, threshold.sp, clock_buffer.sp, tx_mux2.sp)."]
+                   "on the schematics' netlist (launch.sp, threshold.sp, echo_tap.sp, clock_buffer.sp, tx_mux2.sp)."]
 
     # own launch steps
     steps = {code: launch_steps(data) for code, data in launches.items()}
@@ -712,14 +756,26 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, mis
         f"skew {values['skew'] * 1e12:.2f} ps")
 
     # echo tap
-    values["tap_delay"] = round_trip(pad, through) - GRID // 2
-    values["tap_step"] = TAP_STEP
-    notes["tap_delay"] = ["Start of the tap's one-UI pulse: twice the grid points from the near pad's half crossing",
-                          "in pad_step to the far pad's in through_step, less half a UI, so that the pulse is",
-                          "centred on the far pad's reflection."]
-    notes["tap_step"] = ["Design target of the echo tap at the slicer input; no tap circuit is drawn, so it is "
-                         "not measured."]
-    say(f"tap delay {values['tap_delay']} grid points")
+    if tap is None:
+        raise FitError("the fit needs the tap bench's run")
+    steps = tap_steps(tap)
+    table = (steps["rise"] + steps["fall"]) / 2
+    trip = round_trip(pad, through)
+    peak = int(np.argmax(np.abs(table)))
+    half = np.flatnonzero(np.abs(table) >= np.abs(table[peak]) / 2)
+    asymmetry = np.max(np.abs(steps["rise"] - steps["fall"]))
+    values["tap_step"] = table
+    notes["tap_step"] = [f"Tap bench (echo_tap.sp): the tap at codes {TAP_CODES[0]} and {TAP_CODES[1]} on two summing "
+                         "amplifiers of one launch, their difference",
+                         "over the code span at the slicer input, the mean of a rising and a negated falling own edge,",
+                         f"t = 0 at the pre-driver input, cut to zero after {TAP_SPAN} points. The two edges differ by "
+                         f"{asymmetry * 1e3:.3f} mV,",
+                         f"code 0 lies {steps['linearity'] * 1e3:.3f} mV off the line through both codes and "
+                         f"{steps['zero'] * 1e3:.3f} mV off a copy with the tap off,",
+                         f"and the far pad's round trip is {trip} points."]
+    say(f"tap: {-table[peak] * 1e3:.3f} mV a code at point {peak}, above half from {half[0]} to {half[-1]}; "
+        f"far pad round trip {trip} points; rising and falling edges within {asymmetry * 1e3:.3f} mV, code 0 within "
+        f"{steps['linearity'] * 1e3:.3f} mV of the line and {steps['zero'] * 1e3:.3f} mV of no tap")
 
     # order as the file format lists them
     order = ["ui", "grid", "pad_step", "through_step", "replica_codes"]

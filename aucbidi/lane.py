@@ -56,6 +56,7 @@ class Setup:
     far_high: float = 0.46
     far_low: float = 0.24
     replica_code: int = 16
+    tap_code: int = 0
     cm_code: int = 4
     trim_a: int = 0
     trim_b: int = 0
@@ -290,6 +291,8 @@ def lane_deck(setup, header, netlist):
         controls += static(f"cm{index}", f"cm{index}", bit)
     for index, bit in zip((4, 3, 2, 1, 0), bits_of(setup.replica_code, 5)):
         controls += static(f"code{index}", f"code{index}", bit)
+    for index, bit in zip((4, 3, 2, 1, 0), bits_of(twos_complement(setup.tap_code), 5)):
+        controls += static(f"tap{index}", f"tap{index}", bit)
     for prefix, value in (("ta", setup.trim_a), ("tb", setup.trim_b), ("td", setup.detect_trim)):
         for index, bit in zip((5, 4, 3, 2, 1, 0), bits_of(value, 6)):
             controls += static(f"{prefix}{index}", f"{prefix}{index}", bit)
@@ -302,7 +305,7 @@ def lane_deck(setup, header, netlist):
     supplies = " ".join(f"vdd_{level}" for level in LEVELS)
     deck.append("xend d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b ck8q ck8qb ck8d ck8db\n"
                 "+ datap datan clockp clockn rx7 rx6 rx5 rx4 rx3 rx2 rx1 rx0 clk clkb clk4 clk2 det short phase1 phase0\n"
-                "+ en mute rmute cm2 cm1 cm0 code4 code3 code2 code1 code0\n"
+                "+ en mute rmute cm2 cm1 cm0 code4 code3 code2 code1 code0 tap4 tap3 tap2 tap1 tap0\n"
                 f"+ {trims_a} {trims_b} {trims_d}\n"
                 f"+ {supplies} 0 end_one_lane")
 
@@ -419,6 +422,14 @@ def energy(setup, data, vdd):
     return joules, power
 
 
+def twos_complement(value):
+    """Five-bit code of a signed tap code."""
+    value = int(value)
+    if not -16 <= value <= 15:
+        raise LaneError(f"tap code {value} is outside -16 to 15")
+    return value & 0x1F
+
+
 def sign_magnitude(value):
     """Six-bit trim code of a signed trim, bit 5 set for a raised threshold."""
     value = int(value)
@@ -514,10 +525,11 @@ def run_lane(corner, header, netlist, folder, far_delay=None):
     # the transistor lane has no mismatch, so neither has this training run
     codes = model_bench.train(params, models, trainer, mismatch=False)
     setup.replica_code = codes["replica_code"]
+    setup.tap_code = codes["tap_code"]
     setup.trim_a = sign_magnitude(codes["trim_a"])
     setup.trim_b = sign_magnitude(codes["trim_b"])
     setup.detect_trim = sign_magnitude(codes["detect_trim"])
-    for name in ("replica_code", "trim_a", "trim_b", "detect_trim"):
+    for name in ("replica_code", "tap_code", "trim_a", "trim_b", "detect_trim"):
         report(name, codes[name])
 
     # start the far end at the model's worst alignment and phase

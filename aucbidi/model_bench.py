@@ -130,8 +130,17 @@ def figure(figures, name, source):
     return figures[name]
 
 
-def measure_and_fit(corner, header, netlist, folder, workers=3):
-    """Measure the transistor blocks at the corner and write the parameter file."""
+def measure_and_fit(corner, header, netlist, folder, workers=None):
+    """Measure the transistor blocks at the corner and write the parameter file.
+
+    The fit runs three ngspice processes at once unless AUCBIDI_FIT_WORKERS says
+    otherwise, for a machine shared with other runs.
+    """
+    if workers is None:
+        text = os.environ.get("AUCBIDI_FIT_WORKERS", "3")
+        if not text.isdigit() or int(text) < 1:
+            raise ModelError(f"AUCBIDI_FIT_WORKERS must be a whole number of 1 or more, not {text!r}")
+        workers = int(text)
     try:
         return fit.fit(corner, header, netlist, Path(folder) / "fit", workers)
     except (fit.FitError, measure.MeasureError) as error:
@@ -159,12 +168,11 @@ def train(params, folder, executable=None, seed=1, mismatch=True):
 def agreement(params, codes, start, phase, rotation, bits, folder, executable=None):
     """The model's lane on the transistor lane's streams, far start, phase, rotation and codes.
 
-    The far start counts whole UI from the near bit 0 edge, and the tap stays at
-    code 0, because the transistor lane has no tap circuit.
+    The far start counts whole UI from the near bit 0 edge.
     """
     folder = Path(folder)
     executable = executable or build("tb_agree", folder / "tb_agree")
-    plusargs = [f"+params={params}", f"+code={codes['replica_code']}", "+tap_code=0",
+    plusargs = [f"+params={params}", f"+code={codes['replica_code']}", f"+tap_code={codes['tap_code']}",
                 f"+trim_a={codes['trim_a']}", f"+trim_b={codes['trim_b']}", f"+far_start={start}",
                 f"+far_phase={phase}", f"+far_rotation={rotation}", f"+bits={bits}"]
     figures, _ = run(executable, "agree", plusargs, folder)

@@ -43,8 +43,7 @@ package aucbidi_model_pkg;
   real buffer_delay [ENDS];
   real copy_delay [ENDS];
   real skew [ENDS];
-  int tap_delay [ENDS];
-  real tap_step [ENDS];
+  step_t tap_step [ENDS];
 
   // Split a line at white space
   function automatic void split(input string line, output string tokens [$]);
@@ -110,7 +109,7 @@ package aucbidi_model_pkg;
     real thresholds [$];
     string required [$] = '{"ui", "grid", "pad_step", "through_step", "replica_codes", "farend_step",
                             "sum_gain", "sum_pole", "sum_offset", "trim_codes", "trim_threshold",
-                            "offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_delay", "tap_step"};
+                            "offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_step"};
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
@@ -152,11 +151,12 @@ package aucbidi_model_pkg;
         continue;
       end
       case (name)
-        "pad_step", "through_step", "farend_step": begin
+        "pad_step", "through_step", "farend_step", "tap_step": begin
           if (count != POINTS) $fatal(1, "model parameters: %s line %0d: %s needs %0d values", path, line_number, name, POINTS);
           for (int n = 0; n < POINTS; n++) begin
             if (name == "pad_step") pad_step[slot][n] = values[n];
             else if (name == "through_step") through_step[slot][n] = values[n];
+            else if (name == "tap_step") tap_step[slot][n] = values[n];
             else farend_step[slot][n] = values[n];
           end
         end
@@ -164,7 +164,7 @@ package aucbidi_model_pkg;
         "trim_codes": trims = values;
         "trim_threshold": thresholds = values;
         "ui", "grid", "sum_gain", "sum_pole", "sum_offset", "offset_sigma", "buffer_delay", "copy_delay",
-        "skew", "tap_delay", "tap_step": begin
+        "skew": begin
           if (count != 1) $fatal(1, "model parameters: %s line %0d: %s needs 1 value", path, line_number, name);
           case (name)
             "ui": ui = values[0];
@@ -175,13 +175,7 @@ package aucbidi_model_pkg;
             "offset_sigma": offset_sigma[slot] = values[0];
             "buffer_delay": buffer_delay[slot] = values[0];
             "copy_delay": copy_delay[slot] = values[0];
-            "skew": skew[slot] = values[0];
-            "tap_delay": begin
-              if (!is_integer(values[0]) || values[0] < 0 || values[0] >= POINTS)
-                $fatal(1, "model parameters: %s: tap_delay must be a whole number of grid points", path);
-              tap_delay[slot] = int'(values[0]);
-            end
-            default: tap_step[slot] = values[0];
+            default: skew[slot] = values[0];
           endcase
         end
         default: $fatal(1, "model parameters: %s line %0d: unknown name %s", path, line_number, name);
@@ -238,7 +232,6 @@ package aucbidi_model_pkg;
     buffer_delay[to] = buffer_delay[from];
     copy_delay[to] = copy_delay[from];
     skew[to] = skew[from];
-    tap_delay[to] = tap_delay[from];
     tap_step[to] = tap_step[from];
   endfunction
 

@@ -80,7 +80,7 @@ module lane
   always @(posedge loaded or code or tap_code) begin
     if (loaded) begin
       automatic step_t replica_step = replica_load.step_at(code);
-      sum.update(channel.pad(), channel.through(), replica_step, tap.step_for(replica_step, tap_code));
+      sum.update(channel.pad(), channel.through(), replica_step, tap.step_for(tap_code));
     end
   end
 

@@ -87,8 +87,8 @@ module link
     if ($value$plusargs("absent_b=%d", value)) absent_b = bounded("absent_b", value, 0, 1) == 1;
     void'($value$plusargs("det_offset_a=%g", det_offset_a));
     if ($test$plusargs("no_tap")) begin
-      tap_step[0] = 0.0;
-      tap_step[1] = 0.0;
+      tap_step[0] = '{default: 0.0};
+      tap_step[1] = '{default: 0.0};
     end
     void'($value$plusargs("trace=%s", trace_path));
     loaded = 1;

@@ -14,7 +14,7 @@ module sum_amp
 
   // Steps and pulses at the slicer input. The level at UI k and sub-phase f is the sum over m of
   // x[k-m] * pulse[f][m], the stored symbols x being +1 or -1 for a drive of +1/2 or -1/2.
-  step_t own_step, replica_step, tap_step_out, far_step;
+  step_t own_step, replica_step, tap_out, far_step;
   pulse_t own_pulse, replica_pulse, far_pulse, echo_pulse;
 
   // Apply the single pole, exact for a signal linear between grid points
@@ -50,7 +50,7 @@ module sum_amp
     replica_step = single_pole(scaled, sum_pole[end_index]);
     foreach (scaled[n]) scaled[n] = sum_gain[end_index] * through[n];
     far_step = single_pole(scaled, sum_pole[end_index]);
-    tap_step_out = single_pole(tap, sum_pole[end_index]);
+    tap_out = tap;
 
     // The tap follows the own data, the replica may be muted on its own
     for (int f = 0; f < GRID; f++) begin
@@ -58,12 +58,12 @@ module sum_amp
         int now = held(GRID * m + f);
         int earlier = GRID * (m - 1) + f;
         if (earlier < 0) begin
-          own_pulse[f][m] = half_pulse(own_step[now] - tap_step_out[now], 0.0);
+          own_pulse[f][m] = half_pulse(own_step[now] + tap_out[now], 0.0);
           replica_pulse[f][m] = half_pulse(replica_step[now], 0.0);
           far_pulse[f][m] = half_pulse(far_step[now], 0.0);
         end else begin
           earlier = held(earlier);
-          own_pulse[f][m] = half_pulse(own_step[now] - tap_step_out[now], own_step[earlier] - tap_step_out[earlier]);
+          own_pulse[f][m] = half_pulse(own_step[now] + tap_out[now], own_step[earlier] + tap_out[earlier]);
           replica_pulse[f][m] = half_pulse(replica_step[now], replica_step[earlier]);
           far_pulse[f][m] = half_pulse(far_step[now], far_step[earlier]);
         end
@@ -71,7 +71,7 @@ module sum_amp
     end
   endfunction
 
-  // Slicer input: gain and pole on (pad - replica - tap), far launch through the line, offset
+  // Slicer input: gain and pole on (pad - replica), the tap, far launch through the line, offset
   function automatic real slicer_input(input int own_index, input int own_phase, input int far_index,
                                        input int far_phase);
     real own = 0.0;

@@ -1,6 +1,6 @@
 * 8:1 transmit mux tree
 
-.subckt mux8 d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b out outb vdd vss
+.subckt mux8_halves d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b out outb even odd sel8 vdd vss
 
 * First rank at 2 GHz select
 X2a d0 d4 ck2 ck2b p0 p0b vdd vss tx_mux2
@@ -35,4 +35,10 @@ Cloadn sel8b vss {1f*cscale}
 * Final rank at 8 GHz select
 X8 even odd sel8 sel8b out outb vdd vss tx_mux2
 
+.ends mux8_halves
+
+* The tree alone, for benches without the tap
+* The select stays a net of this level, so a bench can still time it as xtree.sel8.
+.subckt mux8 d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b out outb vdd vss
+Xhalves d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b out outb even odd sel8 vdd vss mux8_halves
 .ends mux8

@@ -57,6 +57,68 @@ def test_edge_time_finds_first_crossing_after():
         fit.edge_time(time, values, 2.0, 0.0, "rise")
 
 
+
+# Tap bench
+
+def tap_record(pulse_mv=-1.0, zero_mv=0.0, rise=2.8e-9, fall=3.8e-9, width=62.5e-12, start=160e-12):
+    """Four summing outputs of the tap bench, a pulse of pulse_mv a code after each edge."""
+    time = np.arange(0, 5.7e-9, 0.5e-12)
+    drive = np.where((time > rise) & (time < fall), 0.3, -0.3) + 1e-4 * (time - rise) / 1e-9
+
+    def pulse(edge, sign):
+        inside = (time >= edge + start) & (time < edge + start + width)
+        return sign * np.where(inside, pulse_mv * 1e-3, 0.0)
+
+    per_code = pulse(rise, 1) + pulse(fall, -1)
+    base = 0.02 * np.sin(2 * math.pi * 3e9 * time)
+    data = {"time": time, "v(txd)": 0.35 + drive / 2, "v(txdb)": 0.35 - drive / 2}
+    for copy, level in (("l", -16 * per_code), ("z", zero_mv * 1e-3 * (np.abs(per_code) > 0)),
+                        ("h", 15 * per_code), ("o", np.zeros(time.size))):
+        data[f"v(sump{copy})"] = 0.45 + (base + level) / 2
+        data[f"v(sumn{copy})"] = 0.45 - (base + level) / 2
+    return data
+
+
+def test_tap_steps_give_the_pulse_a_code_after_either_edge():
+    steps = fit.tap_steps(tap_record())
+    rise, fall = steps["rise"], steps["fall"]
+    assert rise.size == fit.POINTS
+    peak = int(np.argmin(rise))
+    assert rise[peak] == pytest.approx(-1e-3, rel=0.02)
+    assert fall[peak] == pytest.approx(-1e-3, rel=0.02)
+    assert 160e-12 / STEP <= peak < 222.5e-12 / STEP
+    assert np.all(rise[:int(150e-12 / STEP)] == pytest.approx(0, abs=1e-6))
+    assert np.all(rise[fit.TAP_SPAN:] == 0)
+    assert steps["linearity"] == pytest.approx(0, abs=1e-6)
+    assert steps["zero"] == pytest.approx(0, abs=1e-6)
+    print(f"tap pulse {rise[peak] * 1e3:.3f} mV a code at point {peak}")
+
+    # a stronger tap doubles the table, and one of the other sign flips it
+    assert fit.tap_steps(tap_record(pulse_mv=-2.0))["rise"][peak] == pytest.approx(-2e-3, rel=0.02)
+    assert fit.tap_steps(tap_record(pulse_mv=1.0))["rise"][peak] == pytest.approx(1e-3, rel=0.02)
+
+
+def test_tap_steps_report_code_zero():
+    steps = fit.tap_steps(tap_record(zero_mv=0.4))
+    assert steps["zero"] == pytest.approx(0.4e-3, rel=0.02)
+    assert steps["linearity"] == pytest.approx(0.4e-3, rel=0.02)
+    steps = fit.tap_steps(tap_record(zero_mv=-0.7))
+    assert steps["zero"] == pytest.approx(0.7e-3, rel=0.02)
+
+
+def test_tap_steps_fail_on_a_late_or_missing_response():
+    with pytest.raises(fit.FitError, match="still holds"):
+        fit.tap_steps(tap_record(start=700e-12, width=100e-12))
+    with pytest.raises(fit.FitError, match="falling edge"):
+        fit.tap_steps(tap_record(fall=3.2e-9))
+    with pytest.raises(fit.FitError, match="no rise crossing"):
+        fit.tap_steps(tap_record(rise=6e-9, fall=7e-9))
+    record = tap_record()
+    del record["v(sumph)"]
+    with pytest.raises(KeyError):
+        fit.tap_steps(record)
+
+
 # Round trip of the far reflection
 
 def test_round_trip_from_half_crossings():
@@ -225,8 +287,8 @@ def parameter_set():
               "replica_codes": [0, 31], "replica_step_0": table, "replica_step_31": 0.9 * table,
               "farend_step": 0.7 * table, "sum_gain": 0.92, "sum_pole": 25e9, "sum_offset": -1e-3,
               "trim_codes": [-31, 0, 31], "trim_threshold": [-0.1, 0.0, 0.1], "offset_sigma": 0.013,
-              "buffer_delay": 7.4e-12, "copy_delay": 7.5e-12, "skew": 7.4e-12, "tap_delay": 38,
-              "tap_step": 1e-3}
+              "buffer_delay": 7.4e-12, "copy_delay": 7.5e-12, "skew": 7.4e-12,
+              "tap_step": -0.01 * table}
     return values
 
 
@@ -240,7 +302,7 @@ def test_write_and_read_round_trip(tmp_path):
     back = fit.read_params(path)
     for name, value in values.items():
         assert np.allclose(back[name], np.atleast_1d(value), rtol=1e-6), name
-    assert back["tap_delay"][0] == 38
+    assert back["tap_step"].size == fit.POINTS
 
 
 def edited(tmp_path, change):
@@ -257,7 +319,9 @@ def test_read_params_fails_on_missing_or_garbled_input(tmp_path):
         "missing replica step": lambda text: "\n".join(line for line in text.splitlines()
                                                       if not line.startswith("replica_step_31")),
         "wrong count": lambda text: text.replace("sum_gain 1 ", "sum_gain 2 "),
-        "not a number": lambda text: text.replace("tap_step 1 ", "tap_step 1 x"),
+        "not a number": lambda text: text.replace("sum_gain 1 ", "sum_gain 1 x"),
+        "tap step as one value": lambda text: "\n".join("tap_step 1 1e-3" if line.startswith("tap_step") else line
+                                                        for line in text.splitlines()),
         "short table": lambda text: text.replace("farend_step 640 ", "farend_step 639 ", 1).replace(
             "farend_step 639 0.000000e+00 ", "farend_step 639 "),
         "repeated name": lambda text: text + "sum_gain 1 1.0\n",
@@ -279,9 +343,9 @@ def test_integers_are_written_whole(tmp_path):
     values = parameter_set()
     path = fit.write_params(tmp_path / "params.txt", values, {}, "# title")
     lines = path.read_text().splitlines()
-    assert "tap_delay 1 38" in lines
+    assert "replica_codes 2 0 31" in lines
     assert "trim_codes 3 -31 0 31" in lines
-    values["tap_delay"] = 38.5
+    values["trim_codes"] = [-31, 0.5, 31]
     with pytest.raises(fit.FitError):
         fit.write_params(tmp_path / "params.txt", values, {}, "# title")
 
@@ -357,3 +421,11 @@ def test_missing_testbench_fails(tmp_path):
     (tmp_path / "model/files.f").write_text("--timescale 1ps/1fs\nmodel/absent.sv\n")
     with pytest.raises(model_bench.ModelError, match="absent.sv"):
         model_bench.sources(tmp_path)
+
+
+def test_fit_worker_count_from_the_environment(monkeypatch, tmp_path):
+    for text in ("0", "two", "-1", ""):
+        monkeypatch.setenv("AUCBIDI_FIT_WORKERS", text)
+        with pytest.raises(model_bench.ModelError, match="AUCBIDI_FIT_WORKERS"):
+            model_bench.measure_and_fit("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+        print(f"worker count {text!r} rejected")

@@ -1,6 +1,7 @@
 # Lane bench tests
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -110,6 +111,27 @@ def pad_waveform(setup, bit0_edge, invert=False):
     pad = np.convolve(levels, kernel)[:time.size]
     pad = -pad if invert else pad
     return near, {"time": time, "v(datap)": pad / 2, "v(datan)": -pad / 2}
+
+
+
+def test_twos_complement_tap_codes():
+    assert lane.twos_complement(-3) == 0b11101
+    assert lane.twos_complement(3) == 0b00011
+    assert lane.twos_complement(-16) == 0b10000
+    assert lane.twos_complement(15) == 0b01111
+    assert lane.twos_complement(0) == 0
+    for wrong in (16, -17, 40):
+        with pytest.raises(lane.LaneError):
+            lane.twos_complement(wrong)
+
+
+def test_deck_drives_the_tap_code():
+    setup = lane.Setup("tt", silent_bits=8, duplex_bits=8, tap_code=-3)
+    text, _, _ = lane.lane_deck(setup, Path("header.spice"), Path("cells.spice"))
+    levels = {index: re.search(rf"^vtap{index} tap{index} 0 (.*)$", text, re.M)[1] for index in range(5)}
+    print("tap code -3 drives " + ", ".join(f"tap{index} {level}" for index, level in levels.items()))
+    assert [levels[index] != "0" for index in (4, 3, 2, 1, 0)] == [True, True, True, False, True]
+    assert "code0 tap4 tap3 tap2 tap1 tap0" in text
 
 
 def test_own_launch_finds_bit_zero():

@@ -98,11 +98,9 @@ def replica_at(tables, code):
     return (1 - weight) * tables[f"replica_step_{codes[below]}"] + weight * tables[f"replica_step_{codes[below + 1]}"]
 
 
-def tap_drive(tables, replica, tap_code):
-    delay = int(tables["tap_delay"][0])
-    early = np.concatenate([np.zeros(delay), replica[:-delay]])
-    late = np.concatenate([np.zeros(delay + GRID), replica[:-delay - GRID]])
-    return tap_code * tables["tap_step"][0] * (early - late) / replica[-1]
+def tap_term(tables, tap_code):
+    """The tap's table is its contribution at the slicer input, so it takes no gain and no pole."""
+    return tap_code * tables["tap_step"]
 
 
 def step_value(step, points):
@@ -121,8 +119,7 @@ def reference_levels(tables, instants, code=16, tap_code=0, far_start=143, far_p
     near = prbs.prbs7(near_count, seed=0x7F) - 0.5
     far = prbs.prbs7(far_count, seed=0x1D) - 0.5
     replica = replica_at(tables, code)
-    own = slicer_step(tables, tables["pad_step"]) - slicer_step(tables, replica) \
-        - slicer_step(tables, tap_drive(tables, replica, tap_code), gain=False)
+    own = slicer_step(tables, tables["pad_step"]) - slicer_step(tables, replica) + tap_term(tables, tap_code)
     far_step = slicer_step(tables, tables["farend_step"])
     near_edges = GRID * np.arange(near_count)
     far_edges = GRID * (far_start + np.arange(far_count)) + far_phase
@@ -190,7 +187,7 @@ def test_code_halfway_between_measured_codes(agree, tmp_path):
     assert np.abs(levels[8][:, 3] - levels[16][:, 3]).max() > 10 * TOLERANCE
 
 
-def test_tap_subtracts_own_data_late_by_the_round_trip(agree, tmp_path):
+def test_tap_adds_its_table_per_code(agree, tmp_path):
     tables = read_params(PARAMS)
     levels = {}
     for tap_code in (0, 5):
@@ -207,7 +204,7 @@ def test_tap_subtracts_own_data_late_by_the_round_trip(agree, tmp_path):
 
     # a tap one UI early or late gives another term at these instants
     for shift in (-GRID, GRID):
-        moved = dict(tables, tap_delay=tables["tap_delay"] + shift)
+        moved = dict(tables, tap_step=np.roll(tables["tap_step"], shift))
         wrong = reference_levels(moved, instants, tap_code=5) - reference_levels(moved, instants)
         assert np.abs(measured - wrong).max() > 20 * TOLERANCE, f"a tap moved by {shift} grid points would pass"
 
@@ -266,7 +263,7 @@ def reference_echo(tables, code, tap_code, late_only):
         start = 24
         echo = np.where(np.arange(echo.size) <= start, 0.0, echo - echo[start])
     else:
-        echo = pad - replica_step - slicer_step(tables, tap_drive(tables, replica, tap_code), gain=False)
+        echo = pad - replica_step + tap_term(tables, tap_code)
     near = prbs.prbs7(127, seed=0x7F) - 0.5
     span = np.arange(-3 * 127, 127 + 8)
     instants = (GRID * np.arange(127)[:, None] + np.arange(GRID)[None, :]).reshape(-1)
@@ -317,6 +314,7 @@ def broken(tmp_path, name, edit):
     ("short", lambda text: re.sub(r"(pad_step 640 .*) \S+\n", r"\1\n", text), "says 640 values but has 639"),
     ("long", lambda text: text.replace("sum_pole 1 2e+10", "sum_pole 1 2e+10 5"), "says 1 values but has 2"),
     ("missing", lambda text: re.sub(r"tap_step .*\n", "", text), "has no tap_step"),
+    ("tap_scalar", lambda text: re.sub(r"tap_step 640 .*\n", "tap_step 1 0.002\n", text), "tap_step needs 640"),
     ("unknown", lambda text: text + "sum_poles 1 5\n", "unknown name sum_poles"),
     ("twice", lambda text: text + "skew 1 5e-12\n", "skew given twice"),
     ("grid", lambda text: text.replace("grid 1 16", "grid 1 32"), "grid 32"),

@@ -51,7 +51,7 @@ Bench `lane` of `signoff run signoff/aucbidi.toml`, run in a clean clone through
 
 The errors at ss_hot and ss_cold are all in the far end's ideal receiver. The driver's high leg reads 413 ohm at ss_cold and 59 ohm at ss_hot, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. The bit counts are those at the deserialiser outputs and at the far end's ideal receiver. The slicer trims are 0 because the model was trained without mismatch, as the transistor lane has none.
 
-The model's eye follows the transistors within 20 % at tt and ss_hot. At tt, ss_hot and ff_cold the transistor lane samples 0.12 to 0.15 UI before the eye centre, where the model's clock path puts it at the centre, and at ss_cold this end's starved driver leg makes the far end's arrival 61 mV larger rising than falling, which a linear model cannot carry. With the far end started at the model's worst phase, the sampling offset leaves the 0.1 UI budget at three corners (it was within 0.09 UI at a far phase of zero).
+The model's eye follows the transistors within 20 % at tt and ss_hot. At tt, ss_hot and ff_cold the transistor lane samples 0.12 to 0.15 UI after the eye centre, where the model's clock path puts it at the centre, and at ss_cold this end's starved driver leg makes the far end's arrival 61 mV larger rising than falling, which a linear model cannot carry. With the far end started at the model's worst phase, the sampling offset leaves the 0.1 UI budget at three corners (it was within 0.09 UI at a far phase of zero).
 
 The CPU time is the lane deck's own, on one ngspice thread. Each lane run also fits the model (about 500 CPU seconds of ngspice on three threads), builds it twice with Verilator, and times the own launch in a 64 UI run with the far end silent. The whole `.ci/run` took about 33 minutes on 8 cores: 22 in the spec rows, where the four lane runs set the pace, and 6 in the two planted faults, over the 30 minutes that CI aims at.
 
@@ -75,11 +75,37 @@ Bench `model` of the same `signoff run`, two model ends with the logic, each fit
 | Far pad's part of the echo, later than 1.5 UI (mV) | 14.0 | 9.6 | 10.8 | 17.2 | | model |
 | CPU seconds per simulated bit, eight bit-lanes | 8.4e-7 | 1.0e-6 | 9.0e-7 | 1.0e-6 | | benchmark |
 
-The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 10 CPU minutes at each corner, almost all of it the fit's ngspice runs (about 500 CPU seconds) and two Verilator builds (about 20 s of wall time each); its four model runs take under 10 CPU seconds together. The model carries the delayed echo tap that the logic sets, with a step of 1 mV a code as a design target; on the model it takes the worst-phase echo under 20 mV at ss_hot and ss_cold and to 20 to 21 mV at tt and ff_cold. The transistor lane has no tap circuit yet.
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 10 CPU minutes at each corner, almost all of it the fit's ngspice runs (about 500 CPU seconds) and two Verilator builds (about 20 s of wall time each); its four model runs take under 10 CPU seconds together. The model carries the delayed echo tap at the code the logic sets, with the tap's contribution at each corner measured on the `echo_tap` bench by the fit.
 
 ### Logic
 
 Bench `logic`: 47 cases of the self-checking bench on two model ends with the typical-corner parameters, and the Icarus reset test. Every case passes (`failures = 0`), and no output is X or Z after reset (`reset_unknowns = 0`). The bench takes about 90 s, most of it the Verilator build. The logic maps to about 24,000 generic cells in Yosys (`synth -top aucbidi_logic`), 3,852 of them flip-flops.
+
+### Delayed echo tap
+
+The far pad's 150 fF reflects every own transition back to this end's pad about 2.6 UI later, as a pulse about one UI wide that no lumped replica load can follow. The delayed echo tap (`echo_tap`) cancels it at the summing amplifier's outputs (`sump`, `sumn`), which the slicers read. It takes the mux tree's two half-rate streams (`even`, `odd`, brought out of `mux8_halves`), retimes them through clocked-inverter latches on a one-inverter-delayed copy of `ck8`, and switches a code-weighted current with `ck8` itself into the summing outputs. In each half period one current switch sees the newer and the older of two adjacent bits, so it gives their difference: a one-UI pulse on each transition and nothing between them. The pulse's edges are set by the clock, 3 UI after the `ck8` edge that launched the bit.
+
+The tap code (`tap4..tap0`, two's complement, the logic's `tap_code`) steers 31 units of a current mirror between a positive and a negative tail, and one more unit sits on the negative tail, so the tails differ by twice the code and code 0 gives no tap. A positive code gives a negative pulse after a rising edge. The unit follows a 35 kohm resistor, so the step tracks the summing amplifier's 440 ohm loads as a resistor ratio. `en` low or `mute` high turns the mirror off. The cell has 92 devices.
+
+| Port | Function |
+|---|---|
+| `even`, `odd` | half-rate streams of the mux tree's second rank |
+| `ck`, `ckb` | 8 GHz transmit clock (`ck8`, `ck8b`) |
+| `en`, `mute` | bias enable and the driver's mute |
+| `tap4..tap0` | tap code, two's complement |
+| `outp`, `outn` | the summing amplifier's outputs |
+
+Bench `echo_tap` (`benches/blocks/echo_tap.sp`) drives one launch into four summing amplifiers with two slicers each, the tap at code -16, 0, 15 or off, and takes the tap from the difference of the coded copies. The table is from that bench on the schematic, run with ngspice outside signoff; ss_cold was not run.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `step_mv`, pulse of one code at the slicer input (mV) | 1.57 | 1.26 | 2.08 |
+| `start_ui`, pulse at half height after the pre-driver input's edge (UI) | 2.59 | 2.39 | 2.71 |
+| `width_ui` (UI) | 0.96 | 0.94 | 0.96 |
+| `linearity_mv`, code 0 off the line through codes -16 and 15 (mV) | 0.55 | 0.42 | 1.38 |
+| `power_uw` (uW) | 28 | 21 | 33 |
+
+The fit runs the same bench at every corner and gives the model the measured table `tap_step`, the tap's contribution at the slicer input for one code (the mean of a rising and a negated falling own edge). Its fit step reads 1.52 mV a code at tt, 1.04 at ss_hot and 1.91 at ff_cold, because the falling edge's pulse is smaller than the rising one's (by up to 0.64 mV a code at ss_hot).
 
 ### Pad benches
 
@@ -131,14 +157,129 @@ Each block bench run by `signoff sim signoff/aucbidi.toml BENCH --corner CORNER`
 | slicer, trim step / smaller full-code range (mV) | 3.3 / 107 | no figure | no figure | 3.0 / 81 | 3 / 90 |
 | deser4 with clock_divider, errors / setup margin (ps) | 0 / 22 | 0 / 38 | 0 / 30 | 0 / 14 | 0 |
 
-The slicer bench prints no figures at ss_hot and ss_cold, where its full negative code never flips within the input ramp. That is on the pending list.
+The slicer bench prints no figures at ss_hot and ss_cold, where its full negative code never flips within the input ramp. Through the summing amplifier at 8 GHz, as the fit measures it, the slicer's thresholds at large codes depend on its previous decision at ss_hot (code +16: 134.9 mV after zeros, 0.7 mV after ones), because at the amplifier's 400 mV output common mode its decision comes late. A wider tail and reset fixed the slicer bench but not this, and raised the detector's threshold so that the model no longer trained at ss_hot, so it was not kept (`doc/failures/slicer-late-decision.rst`). The summing amplifier still misses its gain at ss_hot, where its pair gain is bounded by the load drop that the output common mode leaves at 0.665 V; six cuts are recorded in `doc/failures/sum_amp-*.rst`.
 
 The transistor lane compares every bit that it simulates. A run of a few hundred bits shows no low error rate: it shows that the lane closes, with the stated eye, at that corner.
 
 ### Crossed corners
 
+The locked corners pair slow transistors with slow resistors and capacitors at the low supply, and fast transistors with fast passives at the high supply. The specification's ranges (0.7 V ±5 %, -40 to 125 °C, resistors ±15 %, capacitors ±10 %) also allow crossings that no locked corner covers. `make crossed` runs every block bench once at five of them, outside CI, through `signoff sim` with `--at` overrides on a locked corner:
+
+| Crossing | Arguments | Covers |
+|---|---|---|
+| `ss_cold_high_vdd` | `--corner ss_cold --at vdd=0.735` | slow transistors, cold, at the high supply |
+| `ff_hot_low_vdd` | `--corner ff_cold --at temp=125 --at vdd=0.665` | fast transistors, hot, at the low supply |
+| `ss_cold_fast_rc` | `--corner ss_cold --at rscale=0.85 --at cscale=0.90` | slow transistors with fast passives |
+| `ss_hot_fast_rc` | `--corner ss_hot --at rscale=0.85 --at cscale=0.90` | the same, hot |
+| `ff_cold_slow_rc` | `--corner ff_cold --at rscale=1.15 --at cscale=1.10` | fast transistors with slow passives |
+
+The benches and their targets are one table in `aucbidi/crossed.py`. The targets are those of the block bench table above and the specification's limits for `swing`, `rloss`, `offset` and `detector`. A bench that is not in `signoff/aucbidi.toml` when you run is listed as not run. The command runs at most two benches at once, and it runs `offset` and `detector` alone because each runs two simulations of its own. Every run's output stays in `build/crossed/logs/` and `build/crossed/runs/`, and `python3 -m aucbidi.crossed --collect` rebuilds the table from them without simulating. With `--bench NAME` or `--crossing NAME` you rerun part of the set, and the README is left alone until a whole run or a collect.
+
+A run that signoff refuses or that fails shows as `no run` and makes the command exit non-zero. Note that `signoff sim` refuses an `--at` override of a parameter that the bench deck itself never names, even when the cells that the deck includes use it. The decks of `driver` and `deser4` never name `{rscale}`, and those of `clock_buffer`, `slicer` and `rloss` never name `{cscale}`, so these benches have no figures at the three crossings that set the passives. Exit code 1 with a missed specification row still counts as a run, because the figure is printed and the table judges it. Where signoff shortens a long result line (`and 19 more`), the figures of the specification rows are read from the run's `spec/values.csv`.
+
+At the crossings the summing amplifier's gain follows the resistor scale, so it leaves 0.9 to 1.1 at every passive crossing and at `ff_hot_low_vdd`. Slow transistors with fast resistors take the far-end swing under the specification's 200 mVppd. The driver's legs leave 45 to 55 ohm at both supply crossings, and the return loss misses at `ss_cold_high_vdd`. The detector misses far-clock phases wherever it runs and counts the own clock's echo at two crossings. The offset loop leaves far more than 8 mV at `ff_cold_slow_rc`, and the offset bench loses seeds at three crossings. The slicer bench fails at `ss_cold_high_vdd` as it does at ss_cold.
+
 <!-- crossed corners: start -->
+`make crossed` runs each block bench once through `signoff sim` at the 5 crossings below, outside CI, and writes this section. The figures come from the block benches on the schematics with estimated wire loads. A value in bold misses its target. `no run` marks a run that signoff refused or that failed, and `no figure` a figure that the run did not print.
+
+| Crossing | From corner | Process | Supply (V) | Temperature (C) | rscale | cscale |
+|---|---|---|---|---|---|---|
+| ss_cold_high_vdd | ss_cold | ss | 0.735 | -40 | 1.15 | 1.10 |
+| ff_hot_low_vdd | ff_cold | ff | 0.665 | 125 | 0.85 | 0.90 |
+| ss_cold_fast_rc | ss_cold | ss | 0.665 | -40 | 0.85 | 0.90 |
+| ss_hot_fast_rc | ss_hot | ss | 0.665 | 125 | 0.85 | 0.90 |
+| ff_cold_slow_rc | ff_cold | ff | 0.735 | -40 | 1.15 | 1.10 |
+
+| Figure | Target | ss_cold_high_vdd | ff_hot_low_vdd | ss_cold_fast_rc | ss_hot_fast_rc | ff_cold_slow_rc | Misses |
+|---|---|---|---|---|---|---|---|
+| driver, current-source headroom, far end driving a one (mV) | 100 or more | 124 | 140 | no run | no run | no run | ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| driver, launch on long runs (mVppd) | 215 or more | 296 | 304 | no run | no run | no run | ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| driver, output impedance, high leg (ohm) | 45 to 55 | **92.2** | **37.1** | no run | no run | no run | ss_cold_high_vdd, ff_hot_low_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| driver, output impedance, low leg (ohm) | 45 to 55 | **63.0** | **42.6** | no run | no run | no run | ss_cold_high_vdd, ff_hot_low_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| driver, edge 20-80 % (ps) | 15 or less | **22.7** | 14.1 | no run | no run | no run | ss_cold_high_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| replica, mid-run balance code | 1 to 30, off the rails | 14 | 10 | 9 | 11 | 13 | none |
+| replica, launch move to the top of the code range (%) | 7 or more | 28.7 | 20.0 | 23.7 | 24.6 | 24.2 | none |
+| replica, launch move to the bottom of the code range (%) | 8 or more | 19.0 | 24.4 | 31.2 | 24.5 | 18.3 | none |
+| replica, edge skew against the pad, positive when later (ps) | reported | -2.37 | 2.43 | 1.15 | 3.79 | -2.84 | none |
+| sum_amp, net gain | 0.9 to 1.1 | 0.979 | **0.77** | **0.777** | **0.62** | **1.22** | ff_hot_low_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| sum_amp, bandwidth into two slicers (GHz) | 12 or more | 22.4 | 31.5 | 33.4 | 35.6 | 19.3 | none |
+| sum_amp, output common mode (mV) | 400 to 550 | 514 | **372** | 478 | 440 | 506 | ff_hot_low_vdd |
+| sum_amp, linearity error over 450 mVppd (mV) | 4 or less | 2.90 | **4.41** | 1.72 | 0.904 | **6.77** | ff_hot_low_vdd, ff_cold_slow_rc |
+| slicer, trim step (mV) | about 3, reported | no run | 3.02 | no run | no run | no run | ss_cold_high_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| slicer, smaller full-code trim range (mV) | 90 or more | no run | **69.8** | no run | no run | no run | ss_cold_high_vdd, ff_hot_low_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| slicer, clock to q with 10 mV (ps) | reported | no run | 37.7 | no run | no run | no run | ss_cold_high_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| deser4, errors | 0 | 0 | 0 | no run | no run | no run | ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| deser4, setup margin (ps) | reported | 26 | 24 | no run | no run | no run | ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| clock_buffer, delay (ps) | 20 or less | 8.37 | 6.26 | no run | no run | no run | ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| clock_buffer, duty-cycle error (ps) | 3 or less | 0.139 | 0.0785 | no run | no run | no run | ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| tx_mux2, 8:1 tree errors | 0 | 0 | 0 | 0 | 0 | 0 | none |
+| tx_mux2, launch copy delay (ps) | reported | 7.93 | 7.10 | 10.2 | 10.8 | 5.39 | none |
+| swing, far-end pad swing, far end silent (mVppd) | 200 or more | 283 | 289 | **176** | **195** | 363 | ss_cold_fast_rc, ss_hot_fast_rc |
+| rloss, return loss, driver high (dB) | -10 or less | **-7.72** | -17.7 | no run | no run | no run | ss_cold_high_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| rloss, return loss, driver low (dB) | -10 or less | **-7.72** | -17.7 | no run | no run | no run | ss_cold_high_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| offset, residual offset after trim, worst seed (mV) | 8 or less | no run | 7.69 | no run | no run | **102** | ss_cold_high_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| offset, offset before trim, worst seed (mV) | reported | no run | 49.1 | no run | no run | 62.2 | ss_cold_high_vdd, ss_cold_fast_rc, ss_hot_fast_rc |
+| offset, mismatch seeds | 20 or more | no run | 20 | no run | no run | 20 | ss_cold_high_vdd, ss_cold_fast_rc, ss_hot_fast_rc |
+| detector, phases that count the own clock's echo as a clock | 0 | **1** | 0 | 0 | no run | **1** | ss_cold_high_vdd, ss_hot_fast_rc, ff_cold_slow_rc |
+| detector, far clock phases of 16 that no detector phase counts | 0 | **4** | **6** | **3** | no run | **3** | ss_cold_high_vdd, ff_hot_low_vdd, ss_cold_fast_rc, ss_hot_fast_rc, ff_cold_slow_rc |
+| detector, zero too high for the threshold, or not found | 0 | 0 | 0 | 0 | no run | 0 | ss_hot_fast_rc |
+| detector, far clock above the threshold, worst phase (mV) | reported | -15.5 | -18.7 | -1.99 | no run | -4.92 | ss_hot_fast_rc |
+| detector, own clock's echo below the threshold (mV) | reported | 3.81 | 5.97 | 29.4 | no run | -37.3 | ss_hot_fast_rc |
+
+Of 60 bench runs, 35 gave figures, 20 failed or were refused and 5 were not run. CPU time 7701 s over all runs, wall time 99 min in 2 sessions, with at most 2 benches at once and the benches that run simulations of their own in parallel (offset, detector) alone.
+
+Not run: echo_tap.
 <!-- crossed corners: end -->
+
+### Two dies at different corners
+
+Each end launches its data through a copy of `clock_buffer` and samples on the far end's clock after its own `clock_buffer`. With both ends at one corner the two delays cancel. Across two dies the receiver samples late by its own buffer delay less the sender's copy delay, and no phase trim takes that out. The buffer spreads from 2.6 ps at ff_cold to 14.6 ps at ss_hot, and the copy from 5.3 to 10.8 ps (block benches of this release, 150 mVppd), so a slow receiver samples up to 9.3 ps late behind a fast sender and a fast receiver up to 8.2 ps early behind a slow one.
+
+`make cross` runs the case outside CI and writes `build/crossdie/cross_model.md` and `build/crossdie/cross_lane.md`. On the model, two ends with the logic are fitted each at its own corner (`+params` for end A, `+params_b` for end B) for every ordered pair of corners, the same-corner pairs being the reference. Each pair brings both ends up from reset with slicer mismatch seed 1 and runs PRBS7 on all eight bit-lanes both ways. `tb_model` takes the eye at every slicer over 1,016 bits a bit-lane (eight PRBS7 periods) with all sampling instants moved together by up to one UI each way, and the table gives the worst bit-lane of each direction: the eye height at the actual instants, the width of the open eye through them, and the offset of its centre, positive when the centre is later than the instants. On transistors, the lane runs at ss_hot with the far end's launch and sampling delays from ff_cold and at ff_cold with them from ss_hot, each beside a same-corner run of the same design. The far-end bench model uses one figure for both delays, the far corner's `clock_buffer` delay, so the launch error it applies is the far buffer's and not the far copy's.
+
+| Command | What it does |
+|---|---|
+| `make cross` | fits the model at every corner (`signoff sim ... model`), runs the 16 pairs, runs the same-corner lane at ss_hot and ff_cold (`signoff sim ... lane`), then each against the opposite corner's far end, and prints both tables |
+| `python3 -m aucbidi.cross_die model` or `lane` | one half of it |
+| `--jobs N` | N signoff or lane runs at once (default 1); on a loaded machine two at once can pass the lane bench's 40-minute time-out |
+| `--reuse` | takes runs already finished in the folder instead of running them again |
+
+With `--jobs 1` the whole target takes about 100 minutes: four model fits of about 10 minutes, two same-corner lane runs of 15 to 20 minutes, and two cross runs that take the model fit of their corner's reference and so last about 12 minutes each. It exits non-zero when any run fails, and it lists every case with bit errors or an eye under the specification's 50 mV.
+
+
+The transistor figures come from the lane, on the schematics. The ss_hot pair ran on the cut before the clock lane's input short and the slicer's stronger tail, because the model of this release does not reach ready with both ends at ss_hot, so the lane cannot train there. The ff_cold pair ran on this release. Bits are those of one run each.
+
+| Figure | ss_hot, far end ss_hot | ss_hot, far end ff_cold | ff_cold, far end ff_cold | ff_cold, far end ss_hot |
+|---|---|---|---|---|
+| Far end's buffer delay (ps) | 14.11 | 2.25 | 2.61 | 14.62 |
+| This end's `clock_buffer` delay (ps) | 14.11 | 14.11 | 2.61 | 2.61 |
+| PRBS7 bit errors, both directions | 2 | 25 | 0 | 0 |
+| Errors at this end's slicers / far end's receiver | 0 / 2 | 23 / 0 | 0 / 0 | 0 / 0 |
+| Bits compared in each direction | 264 | 264 | 264 | 264 |
+| Eye height at the slicer input, at the clock edges (mV) | 85.4 | 76.4 | 105.6 | 86.8 |
+| Eye width (UI) | 0.756 | 0.692 (cut) | 0.744 | 0.682 (cut) |
+| Sampling offset from the eye centre (UI) | -0.122 | -0.154 (cut) | -0.128 | +0.159 (cut) |
+| Far clock phase set from the model's worst case (ps) | 61.47 | 10.83 | 18.36 | 6.35 |
+
+At ss_hot against a fast far end the lane fails: this end's slicers make 23 errors in 280 decisions, although the eye at the clock edges is still 76.4 mV. Moving all instants later in the recorded waveforms closes that eye 12 ps after the edges, while the same-corner eye stays open to 16 ps, so the StrongARM slicers at ss_hot decide between 12 and 16 ps after the clock's mid-supply crossing, and the eye height at the edges overstates the margin. The widths and offsets marked "cut" reach an end of the lane's sweep of plus or minus 0.5 UI. The instants moved by only 4.0 ps against the far data, not by the 11.9 ps between the two far delays, because the far clock's phase against this end's own clock changed with the far delay (the lane places the far end at the model's worst phase, modulo one UI), and the own clock's residue on the shared clock pair moved the received clock by 7.9 ps. At ff_cold against a slow far end the lane carries PRBS7 without error, with 86.8 mV at the clock edges against 105.6 mV at one corner. There the instants moved about 20 ps earlier against the far data, 8 ps more than the delays differ, for the same reason. The cross-die figure of the lane therefore depends on the far clock's phase as much as on the buffer spread.
+
+Figures from the model. Pairs of this release at tt, ss_hot and ff_cold; ss_cold was not fitted.
+
+| End A | End B | Reset to ready (us) | Errors A to B | Errors B to A | Bits each way | Eye A to B (mV) | Width A to B (UI) | Offset A to B (UI) | Eye B to A (mV) | Width B to A (UI) | Offset B to A (UI) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 5.13 | 0 | 0 | 912,768 | 181.3 | 0.939 | -0.034 | 177.3 | 0.938 | -0.033 |
+| tt | ss_hot | 5.17 | 0 | 0 | 912,768 | 142.5 | 0.928 | -0.146 | 125.1 | 0.928 | -0.008 |
+| tt | ff_cold | 5.13 | 0 | 0 | 912,768 | 203.5 | 0.911 | 0.017 | 224.6 | 0.944 | -0.057 |
+| ss_hot | tt | 6.98 | 0 | 0 | 912,768 | 129.1 | 0.930 | -0.011 | 144.5 | 0.922 | -0.148 |
+| ss_hot | ss_hot | never (50.00) | | | | | | | | | |
+| ss_hot | ff_cold | never (50.00) | | | | | | | | | |
+| ff_cold | tt | 5.13 | 0 | 0 | 912,768 | 228.6 | 0.944 | -0.057 | 203.5 | 0.911 | 0.017 |
+| ff_cold | ss_hot | never (50.00) | | | | | | | | | |
+| ff_cold | ff_cold | 5.13 | 0 | 0 | 912,768 | 258.5 | 0.921 | -0.011 | 258.5 | 0.921 | -0.011 |
+
+The pairs that reach ready carry PRBS7 without error, with eyes of 0.91 to 0.94 UI and centres within 0.15 UI of the instants, so the timing error alone costs the model little. Every pair with an end at ss_hot and the other at ss_hot or ff_cold stops before ready: both ends at ss_hot wait in role confirm with flag bit 7 set. On the cut before the clock lane's input short, ss_hot pairs with itself (100.9 mV, offset -0.12 UI), but an ff_cold end never counts an ss_hot end's clock and stays in clock detect with far-absent set. With the ss_hot end's `through_step` scaled by 1.3 the same pair trains and runs 912,768 bits each way without error; the direction from ff_cold to ss_hot, which the scaling does not touch, then has a 172.5 mV eye, 0.934 UI wide, centred 0.170 UI before the instants. The clock detector's 13-step threshold, in the receiver's trim steps, does not cover the smaller clock that a slow far end launches.
+
+Resizing `clock_buffer` shortened its spread by 1.5 ps at most (see the failure note on the buffer spread), so the buffer is unchanged.
 
 ## Using it
 
@@ -151,6 +292,8 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `make model` | fits the model to the transistor blocks at the typical corner, brings two model ends up with the logic and runs PRBS7 on all eight bit-lanes |
 | `make logic` | runs the logic bench around the model and the Icarus reset test |
 | `make plots` | redraws the channel plot, and the eye plot from the last `make lane` run |
+| `make crossed` | installs the Python packages, netlists the schematics and runs every block bench at the five crossed corners through `signoff sim`, two at a time, then writes the crossed-corner table into this README; it takes about 85 minutes and exits non-zero when a bench cannot run |
+| `make cross` | runs two dies at different corners on the model and on the transistor lane and prints both tables; about 100 minutes |
 
 `make lane CORNER=ss_cold` (or `make model CORNER=ss_cold`) runs another corner. `.ci/run` calls `make test`. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest from PyPI (`requirements.txt`).
 
@@ -193,6 +336,7 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `deser4` | d clk4 clk2 q3..q0 vdd vss | 1:4 deserialiser of transmission-gate flip-flops; q3 holds the oldest bit |
 | `clock_buffer` | inp inn clk clkb vdd vss | AC-coupled self-biased inverters, cross-coupled, and a last stage for one lane |
 | `clock_divider` | clk clkb clk4 clk2 vdd vss | two toggle stages, no reset; the start state only rotates the word |
+| `echo_tap` | even odd ck ckb en mute tap4..tap0 outp outn vdd vss | delayed echo tap: half-rate data retimed by clocked-inverter latches, a code-weighted current switched by the 8 GHz clock into the summing outputs, one UI pulse on each own transition 3 UI after its launching clock edge |
 
 Every resistor and capacitor is an ideal element scaled by the corner's `rscale` or `cscale`, because the kit has none. Local nets carry 0.15 fF and nets that cross the slice carry 2 fF.
 
@@ -278,7 +422,7 @@ The trace above is from the model with the typical-corner parameters of `tests/c
 
 The model in `model/` runs one or two whole ends, eight bit-lanes and the clock lane each, in SystemVerilog with real numbers, with the real logic in every end. The analog path is linear up to the slicer, so the slicer input is built by superposition of step responses on a grid of a sixteenth of a UI: the own launch at the pad (with the far pad's reflection in it), less the replica at its code and the delayed echo tap, through the summing amplifier's gain and pole, plus the far end's launch through the line and the amplifier's offset. Slicers add a fixed-seed offset draw and the threshold of their trim. `model/README.md` gives the equations, the timing, the knobs and the assertions.
 
-Every parameter comes from the transistor blocks at the corner the bench runs, measured in the same command by `aucbidi/fit.py`: five launch runs (pre-driver, driver, pads, replica at codes 0, 8, 16, 24 and 31, summing amplifier into two slicers, the 12 mm line and a silent matched far end), a run of the far-end bench source into the line, slicer thresholds at seven trim codes through the summing amplifier, and the `clock_buffer` and `tx_mux2` benches for the buffer and launch copy delays. The slicer offset's sigma comes from the specification's mismatch on the slicer's and the summing amplifier's input pairs. The tap's step (1 mV a code at the slicer input) is a design target, because no tap circuit is drawn yet.
+Every parameter comes from the transistor blocks at the corner the bench runs, measured in the same command by `aucbidi/fit.py`: five launch runs (pre-driver, driver, pads, replica at codes 0, 8, 16, 24 and 31, summing amplifier into two slicers, the 12 mm line and a silent matched far end), a run of the far-end bench source into the line, slicer thresholds at seven trim codes through the summing amplifier, and the `clock_buffer` and `tx_mux2` benches for the buffer and launch copy delays. The slicer offset's sigma comes from the specification's mismatch on the slicer's and the summing amplifier's input pairs. The tap's contribution at the slicer input for one code comes from the `echo_tap` bench, the mean of a rising and a negated falling own edge.
 
 The model is built with Verilator. Two ends from reset to ready and 100,000 bits a bit-lane each way take about two CPU seconds.
 

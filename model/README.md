@@ -12,11 +12,11 @@ with s taken as 0 before the edge and as its last point after the table ends. Th
 
 The slicer input is
 
-    v = single_pole(gain * (pad - replica) - tap) + single_pole(gain * through) + sum_offset
+    v = single_pole(gain * (pad - replica)) + tap_code * tap_step + single_pole(gain * through) + sum_offset
 
-where pad, replica and tap are driven by the own symbols (the replica's symbols are zero while it is muted on its own) and through by the far end's symbols. The single pole is applied to every table with a discretisation that is exact for a signal linear between grid points. A slicer decides 1 when v plus its offset exceeds the threshold of its trim, interpolated between the measured trim codes. Its offset is a fixed-seed normal draw of `offset_sigma`.
+where pad, replica and the tap are driven by the own symbols (the replica's symbols are zero while it is muted on its own) and through by the far end's symbols. The single pole is applied to every table with a discretisation that is exact for a signal linear between grid points. A slicer decides 1 when v plus its offset exceeds the threshold of its trim, interpolated between the measured trim codes. Its offset is a fixed-seed normal draw of `offset_sigma`.
 
-The delayed echo tap follows the own data's transitions: the replica's own step, normalised to its final value, late by `tap_delay` grid points (half a UI short of the far pad's round trip, so that the pulse is centred on the reflection), less the same step one UI later, scaled by `tap_code * tap_step` and subtracted. The far pad's reflection is a pulse about one UI wide, which a delayed copy of the data alone would turn into a step.
+The delayed echo tap's table `tap_step` is measured on the tap circuit: its own contribution at the slicer input for one code and one rising own edge, with t = 0 at the pre-driver input like every other table. It already holds the round trip, the one-UI pulse on each transition and the summing amplifier's output pole, so it takes neither gain nor pole in the model. A positive code gives a negative pulse after a rising edge, which is the sign that cancels the far pad's reflection at a negative code.
 
 ## Blocks
 
@@ -26,7 +26,7 @@ The delayed echo tap follows the own data's transitions: the replica's own step,
 | `driver.sv` | driver and launch | symbol history from `tx_d` at each `clk_ser` edge, d7 first, one word after capture |
 | `line.sv` | pad and line | `pad_step` for the own launch, `through_step` of the far end (or `farend_step` of the bench source), the far symbol history |
 | `replica.sv` | replica | step at the code, linear between the two nearest measured codes |
-| `echo_tap.sv` | delayed echo tap | the tap's step for a tap code |
+| `echo_tap.sv` | delayed echo tap | the measured table scaled by the tap code |
 | `sum_amp.sv` | summing amplifier | gain and pole on every table, the slicer-input sum, the worst echo over every phase |
 | `slicer.sv` | slicer | offset draw, threshold at the trim, decision |
 | `clock_buffer.sv` | clock buffer and launch copy | sampling instant after the far launch edge |
