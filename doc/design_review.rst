@@ -260,3 +260,58 @@ Building the logic and the model changed the architecture in eight places: the d
      - minor
      - No change. Modes take effect only at ready, which an end reaches after both slots, and a far end that restarts stops its clock, which returns this end to clock detect.
      - Logic bench case ``mode_changes``.
+
+Review of the fifth revision
+----------------------------
+
+The fifth revision counts restarts between an accepted clock and ready, puts the clock lane's input short and the detector's phase select into transistors, adds the delayed echo tap as a circuit in the transistor lane, and adds the `swing`, `rloss`, `offset` and `detector` benches. One fresh reviewer read the specification and a description of this revision alone, with its measured figures, and worked cases by hand and with small numpy scripts, with no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - W1
+     - The own clock's residual adds to the far clock at the detector. With four phases the worst far sample is 73 x 0.71 - 21 = 30.6 mV at tt against a 45.5 mV threshold, and 38.2 - 25 = 13.2 mV at ss_hot against 55 mV, where the far clock's whole peak (54 mV) lies under the threshold. Role A's muted confirm then sees the far clock alone and fails at every phase at ss_hot, so a retried confirm ends in flag 7. No threshold separates the far clock at its worst phase from the own residual alone.
+     - serious
+     - Not fixed in this revision. The fix to carry forward is to listen only with the own clock muted (role B muted until it hears role A, role A listening in its mute windows), which takes the own residual out of every detection, with the threshold near half the worst-phase far clock; eight phases alone would give 49.9 mV at ss_hot. The transistor detector bench shows the misses (2 of 16 far phases at tt, all at ss_hot) and stands on the pending list.
+     - ``detector.missed_phases`` and ``detector.false_detects`` at every corner; the model bench's bring-up at ss_hot.
+   * - W2
+     - The round trip (2.4 to 2.7 UI) is not a whole number of bits, so the tap loop's decision one round trip after an edge is bit 3 for some far phases and bit 2 for others; on the wrong bit the code has no gradient and drifts to a rail, where it injects 25 to 33 mV.
+     - serious as reported
+     - No change. The tap loop already probes both candidate bits with the tap at its two ends and loops on the one that responds, and a code at a rail times out with the tap flag. The lane's codes were -2 to -4 at every corner.
+     - Logic bench ``bring_up`` and the latency cases; the lane's ``tap_code`` at every corner.
+   * - W3
+     - A loss of the far clock late in slot B returns to clock detect and reruns both slots, so ready comes at about 10,900 word cycles (10.9 us) with the restart count at 1, and three such losses stay unflagged at 21,000 cycles.
+     - serious as reported
+     - Open. The specification's 10 us holds for both ends reset together, which the sequencer bounds at 5,795 cycles; a loss of clock during calibration is a fault of the link, which the count flags at the fourth return. A bring-up deadline flag is the fix to consider.
+     - Logic bench ``same_roles_a`` and ``same_roles_b``; ``model.calibration_us`` at every corner.
+   * - W4
+     - At ss_cold the driver's 413 ohm leg gives about -3.8 dB of return loss and cuts the far swing, and the single far-end error at ss_hot cannot come from the ss_cold starvation.
+     - serious
+     - The return-loss and swing rows at ss_cold are pending with their figures (-4.34 dB, 191.9 mVppd). The far-end error at ss_hot (1 in 289 bits) is recorded with the PRBS row; its cause is not yet analysed.
+     - ``rloss`` and ``swing`` at every corner; ``lane.bit_errors``.
+   * - W5
+     - The residual echo is 22.9 mV at ff_cold, and at tt the margin (0.8 mV) is smaller than one tap step (1.57 mV).
+     - minor
+     - The row is pending at ff_cold, with the tap's timing over corners as the recorded cause (the tap follows the transmit clock, the reflection the data path). A finer step or a loop that ends on the better code of its dither are the fixes to consider.
+     - ``lane.residual_echo_mv`` at every corner.
+   * - W6
+     - With the far pad open the own residual reaches 55 mV at tt and 122 mV at ff_cold, above the threshold, so a clock is accepted, far-absent never shows, and the end raises flag 7 instead.
+     - minor
+     - Open, with W1; listening with the own clock muted removes it.
+     - ``detector.false_detects`` with the far pad open.
+   * - W7
+     - Clearing flag 7 does not clear the restart count, so the next return raises it again at once.
+     - minor
+     - No change. The flag stands for repeated restarts since the last ready; it is cleared for good by a restart or by reaching ready.
+     - Logic bench ``same_roles_a`` and ``same_roles_b``.
+   * - W8
+     - The offset bench draws no mismatch on the echo tap, whose near-threshold current units move the summing outputs' DC when the tap code moves after the offset loop.
+     - minor
+     - Open. The offset bench runs with the tap off; its mismatch is for a later revision of the bench.
+     - ``offset.residual_mv``.

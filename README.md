@@ -4,7 +4,7 @@ aucbidi is a simultaneous-bidirectional die-to-die PHY for chiplets on an organi
 
 Every pair is driven by a PMOS voltage-mode driver whose source followers also form the 50 ohm back-termination. A quarter-scale replica of the output stage, driven by the same pre-driver and loaded by a coded resistor and an R-C network that follows the line, reproduces the end's own launch. A resistive summing amplifier subtracts it from the pad, so what reaches the two StrongARM slicers is the far end's signal. The slicers sample on both edges of the far end's forwarded clock, which is received by a copy of the same summing amplifier and squared by `clock_buffer`.
 
-This release holds one end at transistor level with one bit-lane and the clock lane, the channel model, a bench model of the far end, the link logic in SystemVerilog, and a real-number model of two whole ends that runs with the logic and takes its parameters from the transistor blocks at each corner. The logic trains itself on the model, and the transistor lane runs with the codes it found. The Python budget, the offset, swing, return-loss and flow benches and the wire-load report are not built yet (see [Status](#status)).
+This release holds one end at transistor level with one bit-lane, its delayed echo tap and the clock lane, the channel model, a bench model of the far end, the link logic in SystemVerilog, and a real-number model of two whole ends that runs with the logic and takes its parameters from the transistor blocks at each corner. The logic trains itself on the model, and the transistor lane runs with the codes it found. Benches judge the far-end swing, the return loss, the slicer offset over mismatch seeds and the clock detector at every corner. The Python budget, the flow bench and the wire-load report are not built yet (see [Status](#status)).
 
 ## Block diagram
 
@@ -15,7 +15,7 @@ This release holds one end at transistor level with one bit-lane and the clock l
  d7..d0 (2 GHz) -> mux8 (7 x tx_mux2) -> predriver -+-> driver --+-- padp/padn (pad_esd) == 12 mm stripline == far end model
  ck2, ck4, ck8 ----^        ^ ck8 through a           \-> replica -+ (coded R + R||C load)         (220 mVppd, PRBS7,
                             clock_buffer copy                       |                                ideal receiver)
- rx7..rx0 <- 2 x deser4 <- 2 x slicer (clk, clkb) <- sum_amp (pad - replica)
+ rx7..rx0 <- 2 x deser4 <- 2 x slicer (clk, clkb) <- sum_amp (pad - replica) <- echo_tap (even, odd 3 UI late)
                  ^ clk4, clk2               ^ clk, clkb
                  clock_divider <- clock_buffer <- sum_amp copy <- clock pad (far end's clock)
                                                     \-> slicer with a trimmed threshold: clock detect (det)
@@ -493,11 +493,11 @@ Each `[[fault]]` of `signoff/aucbidi.toml` applies a patch from `tests/faults/` 
 
 ## Status
 
-The logic brings two model ends up within 10 us of reset at every corner and carries PRBS7 on all eight bit-lanes without error, and the transistor lane runs with the codes it found. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met and every part of the specification that is not built yet. In short:
+The logic brings two model ends up within 10 us of reset at every corner and carries PRBS7 on all eight bit-lanes without error, and the transistor lane, with the delayed echo tap, runs with the codes it found. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met and every part of the specification that is not built yet. In short:
 
 - Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height and bit count, and at tt the transistor lane's PRBS7 and the energy.
-- Open at the corners: the driver's upper sources starve the high leg at ss_cold (413 ohm), so the far end's own signal reflects and its receiver makes errors at ss_cold and ss_hot; the residual echo exceeds 20 mV at tt and ff_cold without a tap circuit; the model's eye is 24 % and 31 % off the transistors' at ss_cold and ff_cold; with the far end at the model's worst phase the sampling offset leaves its 0.1 UI budget; the summing amplifier's gain falls to 0.75 at ss_hot; the slicer's full-code trims give no threshold at ss_hot; the muted driver leaves 27 to 72 mV across the pad.
-- Not built: the delayed echo tap's circuit, the Python budget, the `offset`, `swing`, `rloss` and `flow` benches, the detector bench, the cross-corner runs, the second circuit fault, the layout fault and the wire-load report.
-- Open findings of the review of the fourth revision: the tap's range and rail flag, the far end's resistive reflection, the detector's margin at the worst phase, and uncounted restarts (V2 to V6).
+- Open at the corners: the driver's upper sources starve the high leg at ss_cold (413 ohm), so the far end's receiver makes errors there, and the far-end swing and the return loss miss at ss_cold; the residual echo exceeds 20 mV at ff_cold, where the tap's pulse runs late against the reflection; the model's eye misses 20 % of the transistors' at some corners; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds, because the trim's larger bits are not binary in effect and the slicer keeps its last decision at the slow corners; the clock detector misses far-clock phases (four phases and the own clock's residual leave too little margin, W1); the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves 27 to 72 mV across the pad.
+- Outside CI: the crossed corners and the cross-die pairing are run and tabled above, with their misses on the pending list.
+- Not built: the Python budget, the `flow` bench, the layout fault and the wire-load report.
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.
