@@ -1,7 +1,7 @@
 # Clock detector bench
 
 import os
-import resource
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -28,21 +28,37 @@ SCAN_PASS = 56
 CLOCK_CODE_RESET = 16
 DETECT_PHASES = 4
 FAR_PHASES = 16
-
-# Bench timing: the lane settles for this long after power-up, and a decision
-# counts only this long after its control or far phase changed. With the far
-# pad open the line charges through the driver alone, which takes twice as long.
-SETTLE = 0.6e-9
-OPEN_SETTLE = 1.2e-9
-GUARD = 100e-12
-
-# The far clock changes phase this much before a segment starts, about the
-# line's delay at 8 GHz, so the change reaches this end's pad with the segment.
-LINE_DELAY = 75e-12
+REPLICA_CODES = (4, 8, 12, 16, 20, 24, 28)
+COARSE_CODES = tuple(range(-28, 29, 7))
 
 # The detector runs at 2 GHz, and det is read this long after its clock rises
 DETECT_PERIOD = 4 * PERIOD
 READ = 200e-12
+
+# Bench timing. A decision counts only GUARD after its controls changed and
+# GUARD before they change again, because a trim switched while the slicer
+# resolves can flip it. With the far pad open the line charges through this
+# end's driver alone, which takes about 1.1 ns.
+SETTLE = 0.6e-9
+OPEN_SETTLE = 1.2e-9
+GUARD = 100e-12
+
+# A code segment holds exactly one detector edge between its guards. After a
+# phase change the divider's next edge can still come from the old phase (it
+# did 116 ps after the change at ss_hot) or from a period cut short, so a phase
+# segment starts with a longer guard and only a decision after a whole
+# detector period counts.
+CODE_DWELL = DETECT_PERIOD + 2 * GUARD
+PHASE_GUARD = 250e-12
+PHASE_DWELL = PHASE_GUARD + DETECT_PERIOD + GUARD
+REPLICA_DWELL = 0.5e-9
+WAVE_DWELL = 0.6e-9
+WHOLE = 0.8 * DETECT_PERIOD
+
+# The slipping far clock falls one period behind this end's clock every this many
+# periods, so their phase turns once in 4 ns, a 32nd of a period at a time.
+SLIP_PERIODS = 32
+LINE_DELAY = 75e-12
 
 
 class DetectorError(RuntimeError):
@@ -74,27 +90,11 @@ def stepped(name, node, levels, times, edge=10e-12):
     return f"v{name} {node} 0 pwl({values})\n"
 
 
-def clock_edges(phases, dwell, start, stop):
-    """Edge times of the far clock, one UI apart, late by phases[k] in segment k.
-
-    Segment k starts at start + k * dwell. The clock runs from time zero at the
-    first phase and holds the last phase until stop.
-    """
-    phases = np.asarray(phases, dtype=float)
-    if phases.size == 0 or dwell <= 0:
-        raise DetectorError("the far clock needs at least one phase and a positive dwell")
-    edges = []
-    k = 0
-    while True:
-        nominal = k * UI
-        segment = int(np.clip(np.floor((nominal - start) / dwell), 0, phases.size - 1)) if nominal >= start else 0
-        edge = nominal + phases[segment]
-        if edge > stop:
-            break
-        if edge > UI / 2 and (not edges or edge - edges[-1] > UI / 2):
-            edges.append(edge)
-        k += 1
-    return np.array(edges)
+def clock_edges(period, stop, first=UI / 2):
+    """Edge times of a clock of the given period, from first until stop."""
+    if period <= 0 or stop <= first:
+        raise DetectorError("the far clock needs a positive period and time to run")
+    return np.arange(first, stop, period / 2)
 
 
 def clock_points(edges, edge, high, low, stop):
@@ -109,16 +109,17 @@ def clock_points(edges, edge, high, low, stop):
     return np.array(points)
 
 
-def far_end(kind, setup, edges=None):
+def far_end(kind, case):
     """Far end: a clock behind 50 ohm, a silent matched source, or an open pad."""
     text = "* far end\n"
     if kind == "clock":
-        positive = clock_points(edges, setup.edge, setup.far_high, setup.far_low, setup.stop)
-        negative = clock_points(edges, setup.edge, setup.far_low, setup.far_high, setup.stop)
+        edges = clock_edges(case.far_period, case.stop)
+        positive = clock_points(edges, case.edge, case.far_high, case.far_low, case.stop)
+        negative = clock_points(edges, case.edge, case.far_low, case.far_high, case.stop)
         text += (f"vfarp far_srcp 0 pwl({farend.pwl_text(positive)})\n"
                  f"vfarn far_srcn 0 pwl({farend.pwl_text(negative)})\n")
     elif kind == "silent":
-        middle = (setup.far_high + setup.far_low) / 2
+        middle = (case.far_high + case.far_low) / 2
         text += f"vfarp far_srcp 0 {middle:g}\nvfarn far_srcn 0 {middle:g}\n"
     elif kind != "open":
         raise DetectorError(f"unknown far end {kind!r}")
@@ -142,43 +143,59 @@ xclk2a 0 vdd_load clk2 clk2a INVx1_ASAP7_75t_L
 xclk2b 0 vdd_load clk2 clk2b INVx1_ASAP7_75t_L
 xdetload 0 vdd_load det detload INVx1_ASAP7_75t_L"""
 
+
+@dataclass
+class Segment:
+    dwell: float
+    code: int = 0
+    phase: int = 0
+    short: int = 0
+    replica: int = CLOCK_CODE_RESET
+    decide: bool = True
+
+
 @dataclass
 class Case:
     name: str
+    segments: list
     far: str = "silent"
     muted: bool = False
-    shorted: bool = False
-    codes: list = field(default_factory=lambda: [0])
-    phases: list = field(default_factory=lambda: [0])
-    far_phases: list = field(default_factory=lambda: [0.0])
-    dwell: float = 6 * PERIOD
     settle: float = SETTLE
-    clock_code: int = CLOCK_CODE_RESET
+    slip: float = 0.0
+    step: float = 2e-12
     edge: float = 20e-12
     far_high: float = 0.46
     far_low: float = 0.24
 
     @property
-    def segments(self):
-        return max(len(self.codes), len(self.phases), len(self.far_phases))
+    def far_period(self):
+        return PERIOD + self.slip
+
+    def starts(self):
+        dwells = np.array([segment.dwell for segment in self.segments])
+        return self.settle + np.concatenate(([0.0], np.cumsum(dwells)[:-1]))
+
+    @property
+    def end(self):
+        return self.settle + sum(segment.dwell for segment in self.segments)
 
     @property
     def stop(self):
-        return self.settle + self.segments * self.dwell + READ + 20e-12
+        return self.end + READ + 30e-12
 
-    def segment_starts(self):
-        return self.settle + self.dwell * np.arange(self.segments)
-
-    def per_segment(self, values):
-        if len(values) not in (1, self.segments):
-            raise DetectorError(f"{self.name}: {len(values)} values for {self.segments} segments")
-        return list(values) * self.segments if len(values) == 1 else list(values)
+    def window(self, index, length=None):
+        """The last length seconds of a segment, all of it by default."""
+        start = self.starts()[index]
+        stop = start + self.segments[index].dwell
+        return (start if length is None else stop - length), stop
 
 
-def deck_text(case, header, netlist, skew, clocklane):
-    starts = list(case.segment_starts())
+def deck_text(case, header, netlist, skew, step=None):
+    if not case.segments:
+        raise DetectorError(f"{case.name}: no segments")
+    starts = list(case.starts())
     deck = [f"aucbidi clock detector, {case.name}", f".include {header}", f".include {netlist}",
-            f".include {clocklane}", f".include {SPICE / 'channel.sp'}"]
+            f".include {SPICE / 'clocklane.sp'}", f".include {SPICE / 'channel.sp'}"]
 
     # supplies ramped from zero
     text = lane.static("bench", "vbench", 1)
@@ -186,26 +203,29 @@ def deck_text(case, header, netlist, skew, clocklane):
         text += lane.static(level, f"vdd_{level}", 1)
     deck.append(text)
 
-    # this end's 8 GHz phases: ck8d in quadrature for the detector, ck8q late by the line's skew to launch the clock
+    # this end's 8 GHz phases: ck8d in quadrature for the detector, ck8q late by the line's skew
     text = ""
     for name, rise in (("ck8", 31.25e-12), ("ck8d", 62.5e-12), ("ck8q", 62.5e-12 + skew)):
         text += lane.clock_source(name, name, PERIOD, rise, False)
         text += lane.clock_source(name + "b", name + "b", PERIOD, rise, True)
     deck.append(text)
 
-    # static controls and the stepped trim and phase lines
-    text = lane.static("en", "en", 1) + lane.static("rmute", "rmute", 0)
-    text += lane.static("mute", "mute", int(case.muted)) + lane.static("short", "short", int(case.shorted))
+    # static controls
+    text = lane.static("en", "en", 1) + lane.static("rmute", "rmute", 0) + lane.static("mute", "mute", int(case.muted))
     for index, bit in zip((2, 1, 0), lane.bits_of(4, 3)):
         text += lane.static(f"cm{index}", f"cm{index}", bit)
-    for index, bit in zip((4, 3, 2, 1, 0), lane.bits_of(case.clock_code, 5)):
-        text += lane.static(f"code{index}", f"code{index}", bit)
-    codes = [code_bits(code) for code in case.per_segment(case.codes)]
+
+    # stepped trim, phase, short and replica code lines
+    segments = case.segments
+    trims = [code_bits(segment.code) for segment in segments]
     for position, index in enumerate((5, 4, 3, 2, 1, 0)):
-        text += stepped(f"td{index}", f"td{index}", [bits[position] for bits in codes], starts)
-    phases = case.per_segment(case.phases)
-    text += stepped("phase1", "phase1", [phase >> 1 & 1 for phase in phases], starts)
-    text += stepped("phase0", "phase0", [phase & 1 for phase in phases], starts)
+        text += stepped(f"td{index}", f"td{index}", [bits[position] for bits in trims], starts)
+    text += stepped("phase1", "phase1", [segment.phase >> 1 & 1 for segment in segments], starts)
+    text += stepped("phase0", "phase0", [segment.phase & 1 for segment in segments], starts)
+    text += stepped("short", "short", [segment.short for segment in segments], starts)
+    replicas = [lane.bits_of(segment.replica, 5) for segment in segments]
+    for position, index in enumerate((4, 3, 2, 1, 0)):
+        text += stepped(f"code{index}", f"code{index}", [bits[position] for bits in replicas], starts)
     deck.append(text)
 
     # the clock lane and its next stages
@@ -216,18 +236,13 @@ def deck_text(case, header, netlist, skew, clocklane):
 
     # line and far end
     deck.append("xline clockp clockn far_padp far_padn 0 stripline_12mm")
-    edges = None
-    if case.far == "clock":
-        offsets = np.asarray(case.per_segment(case.far_phases), dtype=float)
-        edges = clock_edges(offsets, case.dwell, case.settle - LINE_DELAY, case.stop)
-    deck.append(far_end(case.far, case, edges))
+    deck.append(far_end(case.far, case))
 
     # run and write waveforms
-    saved = ["v(xclock.clkinp)", "v(xclock.clkinn)", "v(xclock.dclk)", "v(det)", "v(clk)",
-             "v(clockp)", "v(clockn)", "v(far_padp)", "v(far_padn)"]
+    saved = ["v(xclock.clkinp)", "v(xclock.clkinn)", "v(xclock.dclk)", "v(det)"]
     deck += [".save " + " ".join(saved),
              ".options method=gear reltol=1e-3 rshunt=1e9",
-             f".tran 1p {case.stop:.6e} 0 2p uic",
+             f".tran 1p {case.stop:.6e} 0 {step or case.step:.3e} uic",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {case.name}.txt " + " ".join(saved),
              f"echo {case.name}_done", ".endc", ".end"]
@@ -236,18 +251,26 @@ def deck_text(case, header, netlist, skew, clocklane):
 
 # Static threshold of the detector slicer, four ramp units at one trim code
 
-THRESHOLD_WINDOWS = ((0.010, 0.042), (0.040, 0.072), (0.070, 0.102), (0.100, 0.132))
-RAMP_START = 0.8e-9
-RAMP_STOP = 4.8e-9
+THRESHOLD_UNITS = 4
+RAMP_START = 0.6e-9
+RAMP_STOP = 3.0e-9
 
 
-def threshold_deck(code, header, netlist, clocklane):
+def threshold_windows(low, high):
+    """Four adjacent ramp windows that together span low to high."""
+    if not high > low:
+        raise DetectorError(f"threshold window {low * 1e3:.1f} to {high * 1e3:.1f} mV is empty")
+    edges = np.linspace(low, high, THRESHOLD_UNITS + 1)
+    return [(float(edges[unit]), float(edges[unit + 1])) for unit in range(THRESHOLD_UNITS)]
+
+
+def threshold_deck(code, header, netlist, windows):
     """Summing copy and detector slicer behind resistive sources, the pad pair ramping up.
 
     Two slicers a unit, on opposite phases of a 2 GHz clock, give four
     decisions a nanosecond on each ramp.
     """
-    deck = ["aucbidi detector threshold", f".include {header}", f".include {netlist}", f".include {clocklane}",
+    deck = ["aucbidi detector threshold", f".include {header}", f".include {netlist}",
             "vdd vdd 0 pwl(0 0 100p {vdd})",
             f"vclk clk_src 0 pulse({{vdd}} 0 20p 10p 10p {DETECT_PERIOD / 2 * 1e12 - 10:g}p {DETECT_PERIOD * 1e12:g}p)",
             f"vclkb clkb_src 0 pulse(0 {{vdd}} 20p 10p 10p {DETECT_PERIOD / 2 * 1e12 - 10:g}p {DETECT_PERIOD * 1e12:g}p)",
@@ -262,11 +285,12 @@ def threshold_deck(code, header, netlist, clocklane):
     trims = " ".join(f"trim{index}" for index in (5, 4, 3, 2, 1, 0))
 
     # each unit holds below its window, then ramps through it
-    for unit, (low, high) in enumerate(THRESHOLD_WINDOWS):
+    for unit, (low, high) in enumerate(windows):
         for leg, sign in (("p", 1), ("n", -1)):
             level = lambda value: 0.375 + sign * value / 2
-            deck.append(f"vpad{leg}{unit} pad{leg}_src{unit} 0 pwl(0 {level(-0.1):.4f} {RAMP_START - 100e-12:.4e} "
-                        f"{level(-0.1):.4f} {RAMP_START:.4e} {level(low):.4f} {RAMP_STOP:.4e} {level(high):.4f})")
+            deck.append(f"vpad{leg}{unit} pad{leg}_src{unit} 0 pwl(0 {level(low - 0.1):.4f} "
+                        f"{RAMP_START - 100e-12:.4e} {level(low - 0.1):.4f} {RAMP_START:.4e} {level(low):.4f} "
+                        f"{RAMP_STOP:.4e} {level(high):.4f})")
             deck.append(f"rpad{leg}{unit} pad{leg}_src{unit} pad{leg}{unit} 25")
             deck.append(f"rrep{leg}{unit} rep_src rep{leg}{unit} 100")
         deck.append(f"xshort{unit} padp{unit} padn{unit} repp{unit} repn{unit} 0 sinp{unit} sinn{unit} "
@@ -277,7 +301,7 @@ def threshold_deck(code, header, netlist, clocklane):
                         f"qb{slicer}{unit} vdd 0 slicer")
             deck.append(f"xload{slicer}{unit} 0 vdd q{slicer}{unit} load{slicer}{unit} INVx1_ASAP7_75t_L")
 
-    saved = ["v(clk)", "v(clkb)"] + [f"v({node}{unit})" for unit in range(len(THRESHOLD_WINDOWS))
+    saved = ["v(clk)", "v(clkb)"] + [f"v({node}{unit})" for unit in range(len(windows))
                                      for node in ("sump", "sumn", "qa", "qb")]
     deck += [".save " + " ".join(saved),
              ".options method=gear reltol=1e-3 rshunt=1e9",
@@ -287,11 +311,15 @@ def threshold_deck(code, header, netlist, clocklane):
     return "\n".join(deck) + "\n"
 
 
-def read_threshold(data, vdd):
+def read_threshold(data, vdd, units=THRESHOLD_UNITS):
     """Slicer input at which the rising ramps turn the decisions to one."""
     time = data["time"]
     inputs, decisions = [], []
-    for unit in range(len(THRESHOLD_WINDOWS)):
+    for unit in range(units):
+        names = [f"v(sump{unit})", f"v(sumn{unit})", f"v(qa{unit})", f"v(qb{unit})", "v(clk)", "v(clkb)"]
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise DetectorError(f"the threshold run wrote no {', '.join(missing)}")
         summed = data[f"v(sump{unit})"] - data[f"v(sumn{unit})"]
         for slicer, clock in (("a", "v(clk)"), ("b", "v(clkb)")):
             edges = measure.crossings(time, data[clock], vdd / 2, "rise")
@@ -309,35 +337,147 @@ def read_threshold(data, vdd):
 # Detector decisions in a clock lane run
 
 def decisions(data, case, vdd):
-    """Decisions after GUARD in each segment, with their clock instants.
+    """Decisions of the deciding segments after their guard, each with its segment and phase.
 
-    A decision is read from det READ after the detector clock rises.
+    A decision is read from det READ after the detector clock rises, and
+    counts only when the clock rose a whole period (less a fifth) before too,
+    GUARD before its segment ends and GUARD after it starts, or PHASE_GUARD
+    when the segment changed the phase. Every deciding segment must hold one.
     """
     missing = [name for name in ("time", "v(xclock.dclk)", "v(det)") if name not in data]
     if missing:
         raise DetectorError(f"{case.name}: the run wrote no {', '.join(missing)}")
     time = data["time"]
     clock = measure.crossings(time, data["v(xclock.dclk)"], vdd / 2, "rise")
-    clock = clock[(clock > case.settle) & (clock + READ < time[-1])]
-    latched = measure.sample(time, data["v(det)"], clock + READ)
-    segment = np.floor((clock - case.settle) / case.dwell).astype(int)
-    into = clock - case.settle - segment * case.dwell
-    keep = (into >= GUARD) & (segment < case.segments)
-    found = dict(instant=clock[keep], segment=segment[keep], passed=measure.decide(latched[keep], vdd / 2))
-    missing = sorted(set(range(case.segments)) - set(found["segment"].tolist()))
-    if missing:
-        raise DetectorError(f"{case.name}: no decision in segment {', '.join(map(str, missing))}")
-    return found
+    whole = np.concatenate(([False], np.diff(clock) >= WHOLE))
+    clock = clock[whole & (clock + READ < time[-1])]
+    latched = measure.decide(measure.sample(time, data["v(det)"], clock + READ), vdd / 2)
+
+    starts = case.starts()
+    found = dict(instant=[], segment=[], passed=[], phase=[])
+    for index, segment in enumerate(case.segments):
+        if not segment.decide:
+            continue
+        guard = PHASE_GUARD if index and segment.phase != case.segments[index - 1].phase else GUARD
+        inside = np.flatnonzero((clock >= starts[index] + guard) & (clock < starts[index] + segment.dwell - GUARD))
+        if inside.size == 0:
+            raise DetectorError(f"{case.name}: no whole detector period in segment {index}")
+        found["instant"] += clock[inside].tolist()
+        found["segment"] += [index] * inside.size
+        found["passed"] += latched[inside].tolist()
+        found["phase"] += [segment.phase] * inside.size
+    return {key: np.array(values) for key, values in found.items()}
 
 
-def segment_passes(found, segments):
-    """Fraction of passing decisions in each segment."""
-    return np.array([found["passed"][found["segment"] == index].mean() for index in range(segments)])
+def settled(found):
+    """The last decision of each segment, in segment order."""
+    segments = np.asarray(found["segment"])
+    last = np.flatnonzero(np.append(np.diff(segments) != 0, True))
+    return np.asarray(found["passed"])[last]
 
 
-def scan_count(fraction):
-    """Passes out of the sequencer's 64 samples of one phase."""
-    return int(round(SCAN_SAMPLES * float(fraction)))
+def scan_count(passed):
+    """Passes out of the sequencer's 64 samples of one phase, from a settled decision."""
+    if passed not in (0, 1):
+        raise DetectorError(f"a decision is 0 or 1, not {passed!r}")
+    return SCAN_SAMPLES * int(passed)
+
+
+# Sampling instants of the four detector phases
+
+def phase_reference(found):
+    """Time of phase 0's detector edge modulo one 8 GHz period, and the spread of the estimate.
+
+    Each decision's edge, less a quarter period for each step of its phase,
+    estimates the same instant when the four phases are evenly spaced.
+    """
+    instants = np.asarray(found["instant"], dtype=float)
+    if instants.size == 0:
+        raise DetectorError("no detector edge to place the sampling phases")
+    offsets = (instants - np.asarray(found["phase"]) * PERIOD / 4) % PERIOD
+    angles = 2 * np.pi * offsets / PERIOD
+    centre = np.angle(np.mean(np.exp(1j * angles)))
+    spread = np.angle(np.exp(1j * (angles - centre)))
+    reference = (centre % (2 * np.pi)) * PERIOD / (2 * np.pi)
+    return float(reference), float(np.ptp(spread) * PERIOD / (2 * np.pi)) if spread.size > 1 else 0.0
+
+
+def phase_instants(reference, start, stop, delay=0.0, phases=DETECT_PHASES):
+    """Instants of evenly spaced detector phases, a row for each 8 GHz period that fits in start to stop."""
+    first = reference + delay + np.ceil((start - reference - delay) / PERIOD) * PERIOD
+    rows = first + PERIOD * np.arange(max(int(np.floor((stop - first) / PERIOD)), 0))
+    instants = rows[:, None] + PERIOD / phases * np.arange(phases)[None, :]
+    return instants[instants[:, -1] < stop]
+
+
+def sampled(time, summed, instants):
+    if instants.size == 0:
+        raise DetectorError("no whole 8 GHz period inside the window")
+    return measure.sample(time, summed, instants.ravel()).reshape(instants.shape)
+
+
+def shifted_best(time, summed, instants, steps=64):
+    """Best of the four phases for far clocks shifted over one period, from one stationary run.
+
+    instants is one row of the four phases. A far clock that arrives later by
+    s is seen at each instant less s. Returns the best sample at each shift.
+    """
+    instants = np.asarray(instants, dtype=float).ravel()
+    shifts = PERIOD * np.arange(steps) / steps
+    values = measure.sample(time, summed, (instants[None, :] - shifts[:, None]).ravel())
+    return values.reshape(steps, instants.size).max(axis=1)
+
+
+def superposed_best(far_time, far, far_row, baseline, echo_time, echo, echo_row, steps=64):
+    """Best of the phases for far clocks shifted over one period, with a separately run own residual added.
+
+    far_row and echo_row hold the same phases' instants in the two runs, and
+    baseline is the far run's level without the far clock, taken off once.
+    """
+    far_row, echo_row = np.asarray(far_row, dtype=float).ravel(), np.asarray(echo_row, dtype=float).ravel()
+    if far_row.size != echo_row.size:
+        raise DetectorError("the far and own runs need the same sampling phases")
+    shifts = PERIOD * np.arange(steps) / steps
+    shifted = measure.sample(far_time, far, (far_row[None, :] - shifts[:, None]).ravel()).reshape(steps, -1)
+    return (shifted - baseline + measure.sample(echo_time, echo, echo_row)[None, :]).max(axis=1)
+
+
+def envelope(time, summed, rows):
+    """Largest value of each 8 GHz period that starts at a row's first instant."""
+    time, summed = np.asarray(time), np.asarray(summed)
+    peaks = []
+    for start in np.asarray(rows)[:, 0]:
+        inside = (time >= start) & (time < start + PERIOD)
+        if np.count_nonzero(inside) < 8:
+            raise DetectorError(f"too few points to find the peak of the period from {start:.4e} s")
+        peaks.append(summed[inside].max())
+    return np.array(peaks)
+
+
+def far_labels(rows, far_period):
+    """Phase of the far clock against this end's clock at each row, in far-phase steps."""
+    if far_period <= PERIOD:
+        raise DetectorError("the far clock must run slower than this end's to turn its phase")
+    turns = rows / far_period - rows / PERIOD
+    return np.floor((turns % 1.0) * FAR_PHASES).astype(int)
+
+
+def coverage(values, labels, threshold):
+    """Far phases that no detector phase passes, and the worst row's best sample.
+
+    values holds a row of the four phases' samples for each period, and labels
+    the far phase of each row. A far phase is missed when any of its rows is.
+    """
+    values = np.asarray(values, dtype=float)
+    labels = np.asarray(labels)
+    if values.ndim != 2 or values.shape[0] != labels.size:
+        raise DetectorError("coverage needs one far-phase label for each row of samples")
+    seen = sorted(set(labels.tolist()))
+    if seen != list(range(FAR_PHASES)):
+        raise DetectorError(f"the slipping far clock covered far phases {seen}, not all {FAR_PHASES}")
+    best = values.max(axis=1)
+    missed = {int(label) for label, value in zip(labels, best) if value <= threshold}
+    return len(missed), float(best.min())
 
 
 # Zero of summing copy and detector
@@ -368,17 +508,14 @@ def sign_sign(passes, start=0, minimum=-31, maximum=31):
     return value, done, path
 
 
-def monotone_table(measured):
-    """Passes per window at any code, from measured fractions that fall as the code rises.
+def zero_table(measured):
+    """Passes per window at any code, from the decisions measured at some codes.
 
-    An unmeasured code takes the decision shared by its measured neighbours, and
-    a code between a pass and a fail that were both measured is an error.
+    A measured code gives its own decision, and an unmeasured code the
+    decision that its nearest measured neighbours share. An unmeasured code
+    between neighbours that disagree is an error.
     """
     codes = sorted(measured)
-    fractions = [measured[code] for code in codes]
-    if any(later > earlier for earlier, later in zip(fractions, fractions[1:])):
-        raise DetectorError("detector passes do not fall as the trim rises: "
-                            + ", ".join(f"{code:+d}: {measured[code]:.2f}" for code in codes))
 
     def passes(code):
         if code in measured:
@@ -387,15 +524,19 @@ def monotone_table(measured):
         above = [other for other in codes if other > code]
         low = measured[below[-1]] if below else None
         high = measured[above[0]] if above else None
-        if low is not None and low == 0:
-            return 0
-        if high is not None and high == 1:
-            return ZERO_SAMPLES
-        if low is not None and high is not None and low == 1 and high == 0:
+        if low is not None and high is not None and low != high:
             raise DetectorError(f"trim code {code:+d} lies between a pass and a fail and was not measured")
-        raise DetectorError(f"no measured decision decides trim code {code:+d}")
+        if low is None and high is None:
+            raise DetectorError(f"no measured decision decides trim code {code:+d}")
+        return round(ZERO_SAMPLES * (low if low is not None else high))
 
     return passes
+
+
+def reversals(measured):
+    """Places where a higher trim code passes after a lower one failed."""
+    codes = sorted(measured)
+    return [(low, high) for low, high in zip(codes, codes[1:]) if measured[high] > measured[low]]
 
 
 def bracket(measured):
@@ -408,7 +549,7 @@ def bracket(measured):
     return [code for code in range(max(low + 1, -31), min(high, 32))]
 
 
-# Margins from the slicer input at an effective sampling instant
+# Effective sampling instant and margins
 
 def aperture(runs, threshold, span=20e-12, step=0.25e-12):
     """Delay from the detector clock's crossing to its effective sample.
@@ -416,7 +557,8 @@ def aperture(runs, threshold, span=20e-12, step=0.25e-12):
     Each decision is taken as a comparison of the slicer input at its clock
     crossing plus the delay with the static threshold. The delay that agrees
     with the most decisions is chosen, the middle of the widest run of such
-    delays. Returns the delay and the count of decisions that disagree.
+    delays. Returns the delay, the count of decisions that disagree, and every
+    delay that fits the decisions as well.
     """
     delays = np.arange(-span, span + step / 2, step)
     wrong = np.zeros(delays.size, dtype=int)
@@ -428,26 +570,7 @@ def aperture(runs, threshold, span=20e-12, step=0.25e-12):
     good = np.flatnonzero(wrong == best)
     runs_of = np.split(good, np.flatnonzero(np.diff(good) > 1) + 1)
     widest = max(runs_of, key=len)
-    return float(delays[widest[len(widest) // 2]]), int(best)
-
-
-def effective(time, summed, found, delay):
-    return np.interp(found["instant"] + delay, time, summed)
-
-
-def signed_margin(values, passed, threshold):
-    """Sampled value less the threshold, set to zero where the decision says otherwise.
-
-    The effective sample is a single instant, while the slicer integrates over
-    a few picoseconds, so near the threshold the two can disagree. A pass then
-    counts as zero margin above, and a fail as zero margin below.
-    """
-    values = np.asarray(values, dtype=float)
-    passed = np.asarray(passed)
-    if values.shape != passed.shape or not np.all((passed == 0) | (passed == 1)):
-        raise DetectorError("margins need one decision of 0 or 1 for each value")
-    margin = values - threshold
-    return np.where(passed == 1, np.maximum(margin, 0.0), np.minimum(margin, 0.0))
+    return float(delays[widest[len(widest) // 2]]), int(best), delays[good]
 
 
 # Mismatch draws on the summing copy, its input short and the detector slicer
@@ -464,27 +587,22 @@ def replace_cell(text, cell, body):
     raise DetectorError(f".subckt {cell} has no .ends")
 
 
-def drawn(netlist, clocklane, seed, folder):
-    """Copies of the cells and the clock lane with this seed's threshold draws.
+def drawn(netlist, seed, folder):
+    """A copy of the cells with this seed's threshold draws.
 
     Every slicer in a deck takes the detector's draw, which only moves the
     load slicers' offsets, and the bit-lane's summing amplifier is not used.
     """
     rng = np.random.default_rng(seed)
     cells = netlist.read_text()
-    lanes = clocklane.read_text()
     draws = []
-    for cell in ("sum_amp", "slicer"):
+    for cell in ("sum_amp", "slicer", "summing_short"):
         body, found = mismatch.mismatched_cell(cells, cell, cell, rng)
         cells = replace_cell(cells, cell, body)
         draws += found
-    body, found = mismatch.mismatched_cell(lanes, "summing_short", "summing_short", rng)
-    lanes = replace_cell(lanes, "summing_short", body)
-    draws += found
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
-    (folder / "clocklane.sp").write_text(lanes)
-    return folder / "cells.spice", folder / "clocklane.sp", draws
+    return folder / "cells.spice", draws
 
 
 # One corner, one draw
@@ -494,126 +612,220 @@ class Bench:
     corner: str
     header: Path
     netlist: Path
-    clocklane: Path
     folder: Path
     vdd: float
     skew: float
     workers: int = 2
+    cpu: list = field(default_factory=list)
 
     def run(self, case):
-        text = deck_text(case, self.header, self.netlist, self.skew, self.clocklane)
         folder = self.folder / case.name
-        lane.run_spice(folder, case.name, text)
+        try:
+            lane.run_spice(folder, case.name, deck_text(case, self.header, self.netlist, self.skew),
+                           cpu=self.cpu.append)
+        except lane.LaneError as error:
+            # Rerun once at a 1 ps maximum step when the step collapsed. Any other fault
+            # stands. The open-pad run collapsed near its end at three corners at 2 ps,
+            # so it starts at 1 ps.
+            log = (folder / f"{case.name}.log").read_text(errors="replace")
+            if "timestep too small" not in log.lower():
+                raise
+            say(f"{case.name}: time step too small ({error}); running again with a 1 ps maximum step")
+            lane.run_spice(folder, case.name, deck_text(case, self.header, self.netlist, self.skew, 1e-12),
+                           cpu=self.cpu.append)
         data = measure.read_wrdata(folder / f"{case.name}.txt")
-        return data, decisions(data, case, self.vdd)
+        summed = data["v(xclock.clkinp)"] - data["v(xclock.clkinn)"]
+        return data, summed, decisions(data, case, self.vdd)
 
     def run_all(self, cases):
         with ThreadPoolExecutor(self.workers) as pool:
             return list(pool.map(self.run, cases))
 
+    def threshold(self, code, windows):
+        folder = self.folder / "threshold"
+        lane.run_spice(folder, "threshold", threshold_deck(code, self.header, self.netlist, windows),
+                       cpu=self.cpu.append)
+        return read_threshold(measure.read_wrdata(folder / "threshold.txt"), self.vdd)
 
-def zero(bench):
-    """Detector zero with the inputs shorted, the own clock muted and the far clock running."""
-    coarse = list(range(-28, 29, 7))
-    measured = {}
-    for name, codes in (("zero_coarse", coarse), ("zero_fine", None)):
-        if codes is None:
-            codes = bracket(measured)
-            if not codes:
-                break
-        case = Case(name, far="clock", muted=True, shorted=True, codes=codes)
-        data, found = bench.run(case)
-        for code, fraction in zip(codes, segment_passes(found, case.segments)):
-            measured[code] = float(fraction)
-        summed = data["v(xclock.clkinp)"] - data["v(xclock.clkinn)"]
-        inside = data["time"] > case.settle
-        offset = float(np.mean(summed[inside]))
-        leak = float(np.ptp(summed[inside]))
-        say(f"{name}: " + ", ".join(f"{code:+d} {fraction:.0%}" for code, fraction in sorted(measured.items())))
-    code, done, path = sign_sign(monotone_table(measured))
-    threshold = code + THRESHOLD_STEPS
-    say(f"sign-sign from 0: {' '.join(f'{value:+d}' for value in path)}; zero {code:+d}"
-        + ("" if done else " (stopped by the time-out)"))
-    return dict(code=code, done=done, threshold=min(threshold, 31), flagged=(not done) or threshold > 31,
-                offset=offset, leak=leak)
+
+def zero_segments(codes, far_wave):
+    """Shorted inputs, own clock muted, far clock at 8 GHz; optionally the far clock alone after."""
+    segments = [Segment(CODE_DWELL, code=code, short=1) for code in codes]
+    if far_wave:
+        segments.append(Segment(WAVE_DWELL, short=0, decide=False))
+    return segments
+
+
+def echo_segments(code):
+    return [Segment(PHASE_DWELL, code=code, phase=phase) for phase in range(DETECT_PHASES)]
 
 
 def corner_run(bench, seed_text=""):
-    """Zero, threshold, own echo and far clock at one corner; returns the figures."""
-    say(f"corner {bench.corner}{seed_text}: zero of summing copy and detector")
-    found = zero(bench)
-    code = found["threshold"]
-    say(f"threshold code {code:+d}; slicer input with the inputs shorted {found['offset'] * 1e3:.2f} mV, "
-        f"far clock leak {found['leak'] * 1e3:.2f} mV peak to peak")
+    """Zero, threshold, own residual and far clock at one corner; returns the figures."""
+    say(f"corner {bench.corner}{seed_text}: zero of summing copy and detector, and the own residual "
+        f"over replica codes {', '.join(map(str, REPLICA_CODES))}")
 
-    # static threshold and the clock runs, two at a time
-    folder = bench.folder / "threshold"
-    folder.mkdir(parents=True, exist_ok=True)
-    phases = list(range(DETECT_PHASES))
-    far_phases = [index * UI / FAR_PHASES for index in range(FAR_PHASES)]
-    cases = [Case("echo_matched", far="silent", codes=[code], phases=phases),
-             Case("echo_open", far="open", codes=[code], phases=phases, settle=OPEN_SETTLE)]
-    for group in ((0, 1), (2, 3)):
-        cases.append(Case(f"far_{group[0]}{group[1]}", far="clock", codes=[code],
-                          phases=[phase for _ in far_phases for phase in group],
-                          far_phases=[offset for offset in far_phases for _ in group]))
+    # coarse zero with the far clock alone after it, beside the replica code sweep
+    coarse = Case("zero_coarse", zero_segments(COARSE_CODES, True), far="clock", muted=True)
+    sweep = Case("replica_sweep", [Segment(REPLICA_DWELL, replica=code, decide=False) for code in REPLICA_CODES],
+                 far="silent")
+    (coarse_data, coarse_sum, coarse_found), (sweep_data, sweep_sum, _) = bench.run_all([coarse, sweep])
+    measured = {code: float(passed) for code, passed in zip(COARSE_CODES, settled(coarse_found))}
+    say("zero_coarse: " + ", ".join(f"{code:+d} {'pass' if passed else 'fail'}" for code, passed in measured.items()))
+
+    # fine zero between the last pass and the first fail
+    codes = bracket(measured)
+    if codes:
+        fine = Case("zero_fine", zero_segments(codes, False), far="clock", muted=True)
+        _, _, fine_found = bench.run(fine)
+        measured.update({code: float(passed) for code, passed in zip(codes, settled(fine_found))})
+        say("zero_fine: " + ", ".join(f"{code:+d} {'pass' if measured[code] else 'fail'}" for code in codes))
+    zero, done, path = sign_sign(zero_table(measured))
+    reversed_codes = reversals(measured)
+    if reversed_codes:
+        say("the trim's threshold steps back between codes "
+            + ", ".join(f"{low:+d} and {high:+d}" for low, high in reversed_codes))
+    code = min(zero + THRESHOLD_STEPS, 31)
+    flagged = (not done) or zero + THRESHOLD_STEPS > 31
+    say(f"sign-sign from 0: {' '.join(f'{value:+d}' for value in path)}; zero {zero:+d}"
+        + ("" if done else " (stopped by the time-out)") + f"; threshold code {code:+d}")
+
+    # slicer input with the inputs shorted, and the far clock's leak through the open gates
+    time = coarse_data["time"]
+    start, stop = coarse.window(len(COARSE_CODES) - 1)
+    shorted = coarse_sum[(time >= start + GUARD) & (time < stop)]
+    shorted_mv, leak_mv = float(np.mean(shorted)) * 1e3, float(np.ptp(shorted)) * 1e3
+    say(f"slicer input with the inputs shorted {shorted_mv:.2f} mV, far clock leak {leak_mv:.2f} mV peak to peak")
+
+    # own residual with the far end matched and with the far pad open, four phases each
+    matched = Case("echo_matched", echo_segments(code), far="silent")
+    opened = Case("echo_open", echo_segments(code), far="open", settle=OPEN_SETTLE, step=1e-12)
+    (matched_data, matched_sum, matched_found), (open_data, open_sum, open_found) = bench.run_all([matched, opened])
+
+    # slipping far clock with the own clock running at the reset code, beside the static threshold
+    slip = PERIOD / (SLIP_PERIODS - 1)
+    turn = SLIP_PERIODS * PERIOD
+    slipping = Case("far_slip", [Segment(turn / DETECT_PHASES, code=code, phase=phase) for phase in range(DETECT_PHASES)],
+                    far="clock", slip=slip)
+
+    # The ramps are set at the pads, so the summing copy's own offset rides on them as it does in the lane.
+    windows = threshold_windows(0.010, 0.095)
     with ThreadPoolExecutor(bench.workers) as pool:
-        static = pool.submit(lane.run_spice, folder, "threshold",
-                             threshold_deck(code, bench.header, bench.netlist, bench.clocklane))
-        results = list(pool.map(bench.run, cases))
-        static.result()
-    threshold, disagree = read_threshold(measure.read_wrdata(folder / "threshold.txt"), bench.vdd)
+        static = pool.submit(bench.threshold, code, windows)
+        slip_data, slip_sum, slip_found = bench.run(slipping)
+        threshold, disagree = static.result()
     say(f"static threshold at code {code:+d}: {threshold * 1e3:.2f} mV at the slicer input "
         f"({disagree} ramp decisions off it)")
 
-    # effective sampling instant from every clock-run decision
-    runs = [(data["time"], data["v(xclock.clkinp)"] - data["v(xclock.clkinn)"], decided)
-            for data, decided in results]
-    delay, wrong = aperture(runs, threshold)
-    say(f"effective sample {delay * 1e12:+.2f} ps from the detector clock's crossing; "
-        f"{wrong} decisions disagree with it")
+    # sampling instants: the four phases' spacing, and the effective sample from every decision
+    runs = [(matched_data["time"], matched_sum, matched_found), (open_data["time"], open_sum, open_found),
+            (slip_data["time"], slip_sum, slip_found)]
+    everything = {key: np.concatenate([found[key] for _, _, found in runs] + [coarse_found[key]])
+                  for key in ("instant", "phase")}
+    reference, spread = phase_reference(everything)
+    delay, wrong, fitting = aperture(runs, threshold)
+    say(f"effective sample {delay * 1e12:+.2f} ps from the detector clock's crossing ({fitting.min() * 1e12:+.2f} "
+        f"to {fitting.max() * 1e12:+.2f} ps fit as well); {wrong} decisions disagree with it; detector phases "
+        f"spaced within {spread * 1e12:.2f} ps")
 
-    # own echo alone
-    figures = dict(zero_code=found["code"], threshold_code=code, zero_flag=int(found["flagged"]),
-                   shorted_input_mv=found["offset"] * 1e3, short_leak_mv=found["leak"] * 1e3,
-                   threshold_mv=threshold * 1e3, aperture_ps=delay * 1e12, inconsistent=wrong)
+    figures = dict(zero_code=zero, threshold_code=code, zero_flag=int(flagged), trim_reversals=len(reversed_codes),
+                   shorted_input_mv=shorted_mv, short_leak_mv=leak_mv, threshold_mv=threshold * 1e3,
+                   aperture_ps=delay * 1e12, aperture_low_ps=fitting.min() * 1e12,
+                   aperture_high_ps=fitting.max() * 1e12, inconsistent=wrong, phase_spread_ps=spread * 1e12)
+
+    # far clock alone: peak, and the best of four phases at the worst far phase
+    start, stop = coarse.window(len(coarse.segments) - 1, 2 * PERIOD)
+    inside = (time >= start) & (time < stop)
+    far_peak = float(coarse_sum[inside].max())
+    far_amplitude = float(np.ptp(coarse_sum[inside]) / 2)
+    row = phase_instants(reference, start, stop, delay)[-1]
+    far_alone = float(shifted_best(time, coarse_sum, row).min())
+    far_alone8 = float(shifted_best(time, coarse_sum, phase_instants(reference, start, stop, delay, 8)[-1]).min())
+    baseline = float(np.mean(coarse_sum[inside]))
+    say(f"far clock alone: peak {far_peak * 1e3:.1f} mV, amplitude {far_amplitude * 1e3:.1f} mV, "
+        f"worst far phase's best sample {far_alone * 1e3:.1f} mV")
+
+    # own residual over replica codes, far end matched and silent
+    peaks = {}
+    for index, replica in enumerate(REPLICA_CODES):
+        start, stop = sweep.window(index, 2 * PERIOD)
+        inside = (sweep_data["time"] >= start) & (sweep_data["time"] < stop)
+        instants = phase_instants(reference, start, stop, delay)
+        best = sampled(sweep_data["time"], sweep_sum, instants).max()
+        combined = superposed_best(time, coarse_sum, row, baseline, sweep_data["time"], sweep_sum, instants[-1])
+        peaks[replica] = (float(sweep_sum[inside].max()), float(best), float(combined.min()))
+        figures[f"echo_code{replica}_mv"] = peaks[replica][0] * 1e3
+        figures[f"echo_best{replica}_mv"] = peaks[replica][1] * 1e3
+        figures[f"far_code{replica}_mv"] = peaks[replica][2] * 1e3
+    say("own residual peak / best of four phases / far clock's worst best of four added, by replica code: "
+        + ", ".join(f"{replica} {peak * 1e3:.1f}/{best * 1e3:.1f}/{far * 1e3:.1f}"
+                    for replica, (peak, best, far) in peaks.items()) + " mV")
+
+    # own residual at the threshold code: decisions and samples at each phase
+    echoes = (("matched", matched, matched_data, matched_sum, matched_found),
+              ("open", opened, open_data, open_sum, open_found))
+
+    def echo_samples(name, offset, phases=DETECT_PHASES):
+        _, case, data, summed, _ = dict((entry[0], entry) for entry in echoes)[name]
+        start, stop = case.window(len(case.segments) - 1, 2 * PERIOD)
+        return sampled(data["time"], summed, phase_instants(reference, start, stop, offset, phases)).max(axis=0)
+
     false = {}
-    echo_margin = np.inf
-    for (data, decided), case, run in zip(results[:2], cases[:2], runs[:2]):
-        counts = [scan_count(fraction) for fraction in segment_passes(decided, case.segments)]
-        values = effective(*run, delay)
-        margin = -signed_margin(values, decided["passed"], threshold)
-        false[case.name] = sum(count >= SCAN_PASS for count in counts)
-        echo_margin = min(echo_margin, float(margin.min()))
-        peaks = [values[decided["segment"] == index].max() for index in range(case.segments)]
-        say(f"{case.name}: passes of 64 at phases 0 to 3: {' '.join(map(str, counts))}; "
-            f"sampled {' '.join(f'{peak * 1e3:.1f}' for peak in peaks)} mV")
+    for name, case, data, summed, found in echoes:
+        start, stop = case.window(len(case.segments) - 1, 2 * PERIOD)
+        inside = (data["time"] >= start) & (data["time"] < stop)
+        values = echo_samples(name, delay)
+        counts = [scan_count(passed) for passed in settled(found)]
+        false[name] = sum(count >= SCAN_PASS for count in counts)
+        figures[f"{name}_peak_mv"] = float(summed[inside].max()) * 1e3
+        figures[f"{name}_best_mv"] = float(values.max()) * 1e3
+        say(f"own residual, far end {name}: peak {summed[inside].max() * 1e3:.1f} mV; phases 0 to 3 sample "
+            f"{' '.join(f'{value * 1e3:.1f}' for value in values)} mV; passes of 64 {' '.join(map(str, counts))}")
 
-    # far clock at sixteen phases, four detector phases each
-    best = np.full((FAR_PHASES, DETECT_PHASES), -1)
-    level = np.full((FAR_PHASES, DETECT_PHASES), np.nan)
-    margin = np.full((FAR_PHASES, DETECT_PHASES), np.nan)
-    for (data, decided), case, run in zip(results[2:], cases[2:], runs[2:]):
-        fractions = segment_passes(decided, case.segments)
-        values = effective(*run, delay)
-        signed = signed_margin(values, decided["passed"], threshold)
-        for index in range(case.segments):
-            far, phase = index // 2, case.phases[index]
-            inside = decided["segment"] == index
-            best[far, phase] = scan_count(fractions[index])
-            level[far, phase] = values[inside].min()
-            margin[far, phase] = signed[inside].min()
-    detected = (best >= SCAN_PASS).any(axis=1)
-    for far in range(FAR_PHASES):
-        say(f"far phase {far:2d}/16: passes {' '.join(f'{count:2d}' for count in best[far])}; "
-            f"sampled {' '.join(f'{value * 1e3:6.1f}' for value in level[far])} mV"
-            + ("" if detected[far] else "  missed"))
-    far_margin = float(np.min(np.max(margin, axis=1)))
+    # far clock with the own clock running, every far phase against all four detector phases
+    def far_running(offset):
+        instants = phase_instants(reference, slipping.settle, slipping.end, offset)
+        values = sampled(slip_data["time"], slip_sum, instants)
+        labels = far_labels(instants[:, 0] - LINE_DELAY, slipping.far_period)
+        missed, worst_value = coverage(values, labels, threshold)
+        return missed, worst_value, values, labels
 
-    figures.update(false_detects=false["echo_matched"] + false["echo_open"],
-                   false_detects_matched=false["echo_matched"], false_detects_open=false["echo_open"],
-                   missed_phases=int(np.count_nonzero(~detected)),
-                   far_margin_mv=far_margin * 1e3, echo_margin_mv=float(echo_margin) * 1e3)
+    missed, far_worst, values, labels = far_running(delay)
+    predicted = np.interp(slip_found["instant"] + delay, slip_data["time"], slip_sum) > threshold
+    off = int(np.count_nonzero(predicted != slip_found["passed"]))
+    say(f"far clock with the own clock running: worst far phase's best sample {far_worst * 1e3:.1f} mV, "
+        f"{missed} of {FAR_PHASES} far phases missed; {len(predicted)} decisions, {off} off the samples")
+    bests = [values[labels == label].max(axis=1).min() for label in range(FAR_PHASES)]
+    say("far phases 0 to 15, best of four: " + " ".join(f"{best * 1e3:.1f}" for best in bests) + " mV")
+
+    # what the fixes would see: eight phases, the envelope, a balanced code, the own clock muted
+    instants = phase_instants(reference, slipping.settle, slipping.end, delay, 8)
+    labels8 = far_labels(instants[:, 0] - LINE_DELAY, slipping.far_period)
+    _, far_worst8 = coverage(sampled(slip_data["time"], slip_sum, instants), labels8, threshold)
+    far_envelope = float(envelope(slip_data["time"], slip_sum, phase_instants(reference, slipping.settle,
+                                                                            slipping.end - PERIOD, delay)).min())
+    options = dict(far_worst8_mv=far_worst8 * 1e3, matched_best8_mv=echo_samples("matched", delay, 8).max() * 1e3,
+                   open_best8_mv=echo_samples("open", delay, 8).max() * 1e3, far_envelope_mv=far_envelope * 1e3,
+                   far_alone8_mv=far_alone8 * 1e3)
+    say(f"eight phases: far {far_worst8 * 1e3:.1f} mV, own residual {options['matched_best8_mv']:.1f} mV matched, "
+        f"{options['open_best8_mv']:.1f} mV open; envelope: far {far_envelope * 1e3:.1f} mV; own clock muted: far "
+        f"{far_alone * 1e3:.1f} mV on four phases, {far_alone8 * 1e3:.1f} mV on eight")
+    figures.update(options)
+
+    # the judged figures take the worst over every delay that fits the decisions
+    spans = [far_running(offset)[:2] for offset in fitting]
+    most_missed = max(missed for missed, _ in spans)
+    lowest_far = min(value for _, value in spans)
+    highest_echo = max(float(echo_samples(name, offset).max()) for name in ("matched", "open") for offset in fitting)
+    say(f"over the delays that fit: up to {most_missed} far phases missed, worst far sample "
+        f"{lowest_far * 1e3:.1f} mV, own residual sampled up to {highest_echo * 1e3:.1f} mV")
+
+    figures.update(far_peak_mv=far_peak * 1e3, far_amplitude_mv=far_amplitude * 1e3,
+                   far_alone_worst_mv=far_alone * 1e3, far_worst_mv=far_worst * 1e3,
+                   false_detects=false["matched"] + false["open"], false_detects_matched=false["matched"],
+                   false_detects_open=false["open"], missed_phases=most_missed, missed_phases_fit=missed,
+                   slip_decisions=len(predicted), slip_decisions_off=off,
+                   far_margin_mv=(lowest_far - threshold) * 1e3, echo_margin_mv=(threshold - highest_echo) * 1e3)
     return figures
 
 
@@ -647,6 +859,8 @@ def seeds_wanted():
 
 def worst(results):
     """Worst of each figure over the seeds, with the zero codes' range and the seed count."""
+    if not results:
+        raise DetectorError("no seed gave figures")
     figures = {name: max(result[name] for result in results) for name in WORST_HIGH}
     figures.update({name: min(result[name] for result in results) for name in WORST_LOW})
     figures["zero_code_min"] = min(result["zero_code"] for result in results)
@@ -658,29 +872,29 @@ def worst(results):
 def main():
     corner, header, netlist, folder = lane.environment()
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    lane.model_bench.require_tools("ngspice")
+    if shutil.which("ngspice") is None:
+        raise DetectorError("missing tool: ngspice")
     seeds = seeds_wanted()
     skew = lane.clock_skew()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # nominal circuit, or every seed's draw in its own folder
+    cpu = []
     if not seeds:
-        bench = Bench(corner, header, netlist, SPICE / "clocklane.sp", folder / "detector", vdd, skew)
+        bench = Bench(corner, header, netlist, folder / "detector", vdd, skew, cpu=cpu)
         figures = corner_run(bench)
     else:
         results = []
         for seed in seeds:
             work = folder / f"seed{seed}"
-            cells, clocklane, draws = drawn(netlist, SPICE / "clocklane.sp", seed, work)
+            cells, draws = drawn(netlist, seed, work)
             say(f"seed {seed}: {len(draws)} devices drawn")
-            result = corner_run(Bench(corner, header, cells, clocklane, work, vdd, skew), f", seed {seed}")
+            result = corner_run(Bench(corner, header, cells, work, vdd, skew, cpu=cpu), f", seed {seed}")
             say(f"seed {seed}: " + ", ".join(f"{name} {result[name]:.4g}" for name in WORST_HIGH + WORST_LOW
                                               + ("zero_code",)))
             results.append(result)
         figures = worst(results)
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["cpu_seconds"] = sum(cpu)
     for name, value in figures.items():
         report(name, value)
 

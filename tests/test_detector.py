@@ -56,24 +56,31 @@ def test_zero_times_out_at_the_rail():
 
 def test_table_infers_between_measured_codes():
     print("unmeasured codes take their neighbours' shared decision")
-    passes = bench.monotone_table({-7: 1.0, 0: 1.0, 1: 0.0, 7: 0.0})
+    passes = bench.zero_table({-7: 1.0, 0: 1.0, 1: 0.0, 7: 0.0})
     assert passes(-3) == bench.ZERO_SAMPLES
     assert passes(5) == 0
     assert passes(-31) == bench.ZERO_SAMPLES
     assert passes(31) == 0
 
 
-def test_table_refuses_a_rising_pass_rate():
-    print("passes that rise with the trim are refused")
-    with pytest.raises(bench.DetectorError, match="do not fall"):
-        bench.monotone_table({0: 0.0, 7: 1.0})
+def test_table_keeps_a_reversal():
+    print("a code that fails between passing codes is kept as measured, and the loop walks past it")
+    measured = {-7: 1.0, -6: 1.0, -5: 1.0, -4: 0.0, -3: 1.0, -2: 1.0, -1: 1.0, 0: 0.0, 7: 0.0}
+    passes = bench.zero_table(measured)
+    assert passes(-4) == 0 and passes(-3) == bench.ZERO_SAMPLES
+    code, done, path = bench.sign_sign(passes)
+    assert done and code == 0 and path == [0, -1, 0, -1, 0]
+    assert bench.reversals(measured) == [(-4, -3)]
+    assert bench.reversals({0: 1.0, 7: 0.0}) == []
 
 
 def test_table_refuses_an_open_bracket():
     print("a code between a pass and a fail must be measured")
-    passes = bench.monotone_table({0: 1.0, 7: 0.0})
+    passes = bench.zero_table({0: 1.0, 7: 0.0})
     with pytest.raises(bench.DetectorError, match="not measured"):
         passes(3)
+    with pytest.raises(bench.DetectorError, match="no measured"):
+        bench.zero_table({})(3)
 
 
 def test_bracket():
@@ -85,10 +92,11 @@ def test_bracket():
 
 
 def test_scan_count():
-    print("the sequencer counts 64 samples of a phase")
-    assert bench.scan_count(1.0) == 64
-    assert bench.scan_count(0.875) == bench.SCAN_PASS
-    assert bench.scan_count(0.0) == 0
+    print("a settled decision counts all 64 samples of a phase or none")
+    assert bench.scan_count(1) == 64
+    assert bench.scan_count(np.int64(0)) == 0
+    with pytest.raises(bench.DetectorError):
+        bench.scan_count(2)
 
 
 def test_code_bits():
@@ -100,14 +108,15 @@ def test_code_bits():
 
 # Far clock source
 
-def test_clock_edges_step_their_phase():
-    print("far clock edges one UI apart, late by the phase of their segment")
-    start, dwell = 1e-9, 4 * PERIOD
-    edges = bench.clock_edges([0.0, UI / 16], dwell, start, start + 2 * dwell)
-    assert np.allclose(np.diff(edges[edges < start]), UI)
-    late = edges[edges >= start + dwell]
-    assert np.allclose((late % UI), UI / 16, atol=1e-15)
-    assert np.allclose(np.diff(late), UI)
+def test_clock_edges_keep_their_period():
+    print("far clock edges half a period apart, slipping clock included")
+    edges = bench.clock_edges(PERIOD, 2e-9)
+    assert edges[0] == pytest.approx(UI / 2)
+    assert np.allclose(np.diff(edges), UI)
+    slow = bench.clock_edges(PERIOD * 32 / 31, 2e-9)
+    assert np.allclose(np.diff(slow), UI * 32 / 31)
+    with pytest.raises(bench.DetectorError):
+        bench.clock_edges(0.0, 2e-9)
 
 
 def test_clock_points_alternate():
@@ -127,33 +136,78 @@ def test_stepped_control():
         bench.stepped("td0", "td0", [0, 1], [0.6e-9])
 
 
+def test_case_segments():
+    print("segments follow the settle time back to back")
+    case = bench.Case("test", [bench.Segment(0.6e-9), bench.Segment(0.75e-9), bench.Segment(0.5e-9)])
+    assert np.allclose(case.starts(), [0.6e-9, 1.2e-9, 1.95e-9])
+    assert case.end == pytest.approx(2.45e-9)
+    assert case.window(1, 0.25e-9) == pytest.approx((1.7e-9, 1.95e-9))
+
+
 # Decisions from a run
 
-def synthetic_run(case, passing, vdd=0.7):
-    """A detector clock at 8 GHz and det following the wanted decision of each segment."""
+def synthetic_run(case, passing, vdd=0.7, offset=140e-12):
+    """A 2 GHz detector clock and det following the wanted decision of each segment."""
     time = np.arange(0.0, case.stop, 0.5e-12)
     period = bench.DETECT_PERIOD
-    clock = np.where((time % period) < period / 2, vdd, 0.0)
+    clock = np.where(((time - offset) % period) < period / 2, vdd, 0.0)
+    starts = case.starts()
 
     # det takes the decision of the segment holding the last clock edge, 40 ps after it
-    edge = np.floor((time - 40e-12) / period) * period
-    segment = np.clip(np.floor((edge - case.settle) / case.dwell).astype(int), 0, case.segments - 1)
+    edge = offset + np.floor((time - 40e-12 - offset) / period) * period
+    segment = np.clip(np.searchsorted(starts, edge, side="right") - 1, 0, len(case.segments) - 1)
     det = np.where(np.asarray(passing)[segment] == 1, vdd, 0.0)
     return {"time": time, "v(xclock.dclk)": clock, "v(det)": det}
 
 
+def code_case(codes):
+    return bench.Case("test", [bench.Segment(bench.CODE_DWELL, code=code) for code in codes])
+
+
 def test_decisions_by_segment():
-    print("decisions are grouped by segment after the guard time")
-    case = bench.Case("test", codes=[13], phases=[0, 1, 2, 3])
+    print("one decision a code segment after its guard, in segment order")
+    case = code_case([3, 4, 5, 6])
     found = bench.decisions(synthetic_run(case, [0, 1, 1, 0]), case, 0.7)
-    assert bench.segment_passes(found, case.segments).tolist() == [0.0, 1.0, 1.0, 0.0]
-    into = found["instant"] - case.settle - found["segment"] * case.dwell
-    assert np.all(into >= bench.GUARD)
+    assert found["segment"].tolist() == [0, 1, 2, 3]
+    assert bench.settled(found).tolist() == [0, 1, 1, 0]
+    into = found["instant"] - case.starts()[found["segment"]]
+    assert np.all(into >= bench.GUARD) and np.all(into < bench.CODE_DWELL - bench.GUARD)
+
+
+def test_decisions_skip_analog_segments():
+    print("segments that take no decision are left out")
+    case = bench.Case("test", [bench.Segment(bench.CODE_DWELL), bench.Segment(0.6e-9, decide=False),
+                               bench.Segment(bench.PHASE_DWELL, phase=2)])
+    found = bench.decisions(synthetic_run(case, [1, 0, 0]), case, 0.7)
+    assert sorted(set(found["segment"].tolist())) == [0, 2]
+    assert bench.settled(found).tolist() == [1, 0]
+    assert found["phase"][-1] == 2
+
+
+def test_decisions_keep_clear_of_the_next_change():
+    print("an edge just before the next trim change does not count")
+    case = bench.Case("test", [bench.Segment(0.45e-9, code=1), bench.Segment(bench.CODE_DWELL, code=2)])
+    data = synthetic_run(case, [1, 0], offset=0.0)
+    with pytest.raises(bench.DetectorError, match="segment 0"):
+        bench.decisions(data, case, 0.7)
+
+
+def test_decisions_wait_longer_after_a_phase_change():
+    print("the first edge after a phase change does not count, the next does")
+    case = bench.Case("test", [bench.Segment(bench.CODE_DWELL, phase=0), bench.Segment(0.7e-9, phase=1),
+                               bench.Segment(bench.PHASE_DWELL, phase=2)])
+    data = synthetic_run(case, [0, 1, 1], offset=-50e-12)
+    with pytest.raises(bench.DetectorError, match="segment 1"):
+        bench.decisions(data, case, 0.7)
+    case.segments[1].phase = 0
+    found = bench.decisions(data, case, 0.7)
+    assert found["segment"].tolist() == [0, 1, 2]
+    assert found["instant"][2] - case.starts()[2] >= bench.PHASE_GUARD
 
 
 def test_decisions_missing_vector():
     print("a run without det fails")
-    case = bench.Case("test", codes=[13], phases=[0, 1])
+    case = code_case([0, 1])
     data = synthetic_run(case, [0, 1])
     del data["v(det)"]
     with pytest.raises(bench.DetectorError, match="v\\(det\\)"):
@@ -161,34 +215,218 @@ def test_decisions_missing_vector():
 
 
 def test_decisions_missing_segment():
-    print("a segment without a decision fails")
-    case = bench.Case("test", codes=[13], phases=[0, 1])
+    print("a segment without a whole detector period fails")
+    case = code_case([0, 1])
     data = synthetic_run(case, [0, 1])
-    data["v(xclock.dclk)"] = np.where(data["time"] < case.settle + case.dwell, data["v(xclock.dclk)"], 0.0)
+    data["v(xclock.dclk)"] = np.where(data["time"] < case.starts()[1], data["v(xclock.dclk)"], 0.0)
     with pytest.raises(bench.DetectorError, match="segment 1"):
         bench.decisions(data, case, 0.7)
 
 
-# Threshold, effective sample and margins
+# Rerun on a collapsed step
 
-def test_static_threshold_from_ramps():
-    print("a slicer that passes above 45 mV reads 45 mV")
-    vdd = 0.7
+def fake_spice(calls, first_log):
+    def run_spice(folder, name, text, marker=True, cpu=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        calls.append(text)
+        if len(calls) == 1:
+            (folder / f"{name}.log").write_text(first_log)
+            raise bench.lane.LaneError(f"ngspice reported a fault in {name}")
+        case = code_case([0])
+        data = synthetic_run(case, [1])
+        rows = np.column_stack([data["time"], data["v(xclock.dclk)"], data["v(det)"],
+                                np.zeros_like(data["time"]), np.zeros_like(data["time"])])
+        header = "time v(xclock.dclk) v(det) v(xclock.clkinp) v(xclock.clkinn)"
+        np.savetxt(folder / f"{name}.txt", rows, header=header, comments="")
+        return ""
+    return run_spice
+
+
+def test_rerun_at_a_finer_step(tmp_path, monkeypatch):
+    print("a run whose step collapsed is run once more at a 1 ps maximum step")
+    calls = []
+    monkeypatch.setattr(bench.lane, "run_spice", fake_spice(calls, "Timestep too small; time = 4.82e-09"))
+    runner = bench.Bench("tt", Path("header"), Path("cells"), tmp_path, 0.7, 7.4e-12)
+    _, _, found = runner.run(code_case([0]))
+    assert len(calls) == 2
+    assert " 2.000e-12 uic" in calls[0] and " 1.000e-12 uic" in calls[1]
+    assert bench.settled(found).tolist() == [1]
+
+
+def test_other_faults_stand(tmp_path, monkeypatch):
+    print("any other ngspice fault fails the run")
+    calls = []
+    monkeypatch.setattr(bench.lane, "run_spice", fake_spice(calls, "Error: unknown subckt: clocklane"))
+    runner = bench.Bench("tt", Path("header"), Path("cells"), tmp_path, 0.7, 7.4e-12)
+    with pytest.raises(bench.lane.LaneError):
+        runner.run(code_case([0]))
+    assert len(calls) == 1
+
+
+# Sampling phases
+
+def test_phase_reference_from_every_phase():
+    print("the four phases' edges give one reference, and a skewed phase shows as spread")
+    reference = 40e-12
+    instants = np.array([reference + phase * PERIOD / 4 + 500e-12 * index
+                         for index, phase in enumerate([0, 1, 2, 3, 1, 3])])
+    phases = np.array([0, 1, 2, 3, 1, 3])
+    found, spread = bench.phase_reference({"instant": instants, "phase": phases})
+    assert found == pytest.approx(reference, abs=1e-15)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+    instants[2] += 3e-12
+    _, spread = bench.phase_reference({"instant": instants, "phase": phases})
+    assert spread == pytest.approx(3e-12, rel=0.2)
+    with pytest.raises(bench.DetectorError):
+        bench.phase_reference({"instant": np.array([]), "phase": np.array([])})
+
+
+def test_phase_instants():
+    print("rows of four instants a quarter period apart, inside the window")
+    rows = bench.phase_instants(10e-12, 1e-9, 1.5e-9, delay=2e-12)
+    assert rows.shape[1] == 4
+    assert np.allclose(np.diff(rows, axis=1), PERIOD / 4)
+    assert np.allclose(np.diff(rows[:, 0]), PERIOD)
+    assert rows.min() >= 1e-9 and rows.max() < 1.5e-9
+    turns = (rows[:, 0] - 12e-12) / PERIOD
+    assert np.allclose(turns, np.round(turns), atol=1e-6)
+
+
+def test_shifted_best_of_a_sine():
+    print("four phases see 0.71 of an 80 mV clock at the worst far phase, all of it at the best")
+    time = np.arange(0.0, 2e-9, 0.25e-12)
+    summed = 0.080 * np.sin(2 * np.pi * time / PERIOD)
+    row = 1e-9 + PERIOD / 4 * np.arange(4)
+    best = bench.shifted_best(time, summed, row, steps=64)
+    assert best.min() == pytest.approx(0.080 * np.cos(np.pi / 4), abs=0.5e-3)
+    assert best.max() == pytest.approx(0.080, abs=0.5e-3)
+
+
+def test_shifted_best_with_an_offset():
+    print("an offset moves every sample by its own size")
+    time = np.arange(0.0, 2e-9, 0.25e-12)
+    summed = 0.080 * np.sin(2 * np.pi * time / PERIOD) - 0.020
+    row = 1e-9 + PERIOD / 4 * np.arange(4)
+    assert bench.shifted_best(time, summed, row).min() == pytest.approx(0.0366, abs=0.5e-3)
+
+
+def test_superposed_best_adds_the_own_residual():
+    print("an own residual adds to every phase, and a phase it pulls far down never wins")
+    time = np.arange(0.0, 2e-9, 0.25e-12)
+    far = 0.080 * np.sin(2 * np.pi * time / PERIOD) + 0.005
+    row = 1e-9 + PERIOD / 4 * np.arange(4)
+    flat = np.full_like(time, 0.010)
+    best = bench.superposed_best(time, far, row, 0.005, time, flat, row)
+    assert best.min() == pytest.approx(0.080 * np.cos(np.pi / 4) + 0.010, abs=0.5e-3)
+    killed = np.interp(time, row, [-1.0, 0.0, 0.0, 0.0])
+    best = bench.superposed_best(time, far, row, 0.005, time, killed, row)
+    assert best.min() == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(bench.DetectorError):
+        bench.superposed_best(time, far, row, 0.005, time, flat, row[:3])
+
+
+def test_envelope_of_each_period():
+    print("the envelope finds each period's peak, offset included")
+    time = np.arange(0.0, 2e-9, 0.25e-12)
+    summed = 0.060 * np.sin(2 * np.pi * time / PERIOD) - 0.010
+    rows = bench.phase_instants(0.0, 0.5e-9, 1.5e-9)
+    assert bench.envelope(time, summed, rows) == pytest.approx(np.full(rows.shape[0], 0.050), abs=0.1e-3)
+    with pytest.raises(bench.DetectorError):
+        bench.envelope(time[::200], summed[::200], rows)
+
+
+def test_far_labels_turn_once():
+    print("a far clock slow by one period in 32 turns through all sixteen far phases in 32 periods")
+    rows = PERIOD * (np.arange(32) + 0.5)
+    labels = bench.far_labels(rows, PERIOD * 32 / 31)
+    assert sorted(set(labels.tolist())) == list(range(bench.FAR_PHASES))
+    assert np.bincount(labels).tolist() == [2] * bench.FAR_PHASES
+    with pytest.raises(bench.DetectorError):
+        bench.far_labels(rows, PERIOD)
+
+
+def coverage_input():
+    labels = np.repeat(np.arange(bench.FAR_PHASES), 2)
+    values = np.full((labels.size, 4), 0.010)
+    values[:, 1] = 0.060
+    values[6, 1] = 0.040
+    values[7, 2] = 0.050
+    return values, labels
+
+
+def test_coverage_counts_missed_far_phases():
+    print("a far phase whose best phase stays under the threshold is missed")
+    values, labels = coverage_input()
+    missed, worst = bench.coverage(values, labels, 0.045)
+    assert missed == 1
+    assert worst == pytest.approx(0.040)
+
+
+def test_coverage_in_either_order():
+    print("the worst row is found whichever order the rows come in")
+    values, labels = coverage_input()
+    for order in (np.arange(labels.size), np.arange(labels.size)[::-1]):
+        missed, worst = bench.coverage(values[order], labels[order], 0.045)
+        assert (missed, worst) == (1, pytest.approx(0.040))
+    values[6, 1], values[20, 3] = 0.070, 0.030
+    values[20, 1] = 0.020
+    assert bench.coverage(values, labels, 0.045) == (1, pytest.approx(0.030))
+
+
+def test_coverage_refuses_gaps_and_garbled_rows():
+    print("coverage needs every far phase and one label a row")
+    values, labels = coverage_input()
+    with pytest.raises(bench.DetectorError, match="covered"):
+        bench.coverage(values[:-2], labels[:-2], 0.045)
+    with pytest.raises(bench.DetectorError, match="label"):
+        bench.coverage(values, labels[:-1], 0.045)
+
+
+# Threshold, effective sample
+
+def test_threshold_windows():
+    print("four adjacent windows span the range")
+    windows = bench.threshold_windows(0.015, 0.085)
+    assert len(windows) == bench.THRESHOLD_UNITS
+    assert windows[0][0] == pytest.approx(0.015) and windows[-1][1] == pytest.approx(0.085)
+    assert all(first[1] == pytest.approx(second[0]) for first, second in zip(windows, windows[1:]))
+    with pytest.raises(bench.DetectorError):
+        bench.threshold_windows(0.05, 0.05)
+
+
+def threshold_run(windows, threshold, vdd=0.7):
     time = np.arange(0.0, bench.RAMP_STOP + bench.READ + 20e-12, 0.5e-12)
     period = bench.DETECT_PERIOD
     data = {"time": time,
             "v(clk)": np.where((time % period) < period / 2, vdd, 0.0),
             "v(clkb)": np.where((time % period) >= period / 2, vdd, 0.0)}
-    for unit, (low, high) in enumerate(bench.THRESHOLD_WINDOWS):
-        ramp = np.interp(time, [0, bench.RAMP_START, bench.RAMP_STOP], [-0.1, low, high])
+    for unit, (low, high) in enumerate(windows):
+        ramp = np.interp(time, [0, bench.RAMP_START, bench.RAMP_STOP], [low - 0.1, low, high])
         data[f"v(sump{unit})"] = 0.45 + ramp / 2
         data[f"v(sumn{unit})"] = 0.45 - ramp / 2
         held = np.interp(time - 40e-12, time, ramp)
-        data[f"v(qa{unit})"] = np.where(held > 0.045, vdd, 0.0)
+        data[f"v(qa{unit})"] = np.where(held > threshold, vdd, 0.0)
         data[f"v(qb{unit})"] = data[f"v(qa{unit})"]
-    threshold, disagree = bench.read_threshold(data, vdd)
+    return data
+
+
+def test_static_threshold_from_ramps():
+    print("a slicer that passes above 45 mV reads 45 mV")
+    windows = bench.threshold_windows(0.015, 0.085)
+    threshold, disagree = bench.read_threshold(threshold_run(windows, 0.045), 0.7)
     assert threshold == pytest.approx(0.045, abs=2.5e-3)
     assert disagree == 0
+
+
+def test_static_threshold_outside_the_ramps():
+    print("a threshold above every ramp fails")
+    windows = bench.threshold_windows(0.015, 0.085)
+    with pytest.raises(bench.DetectorError, match="no detector threshold"):
+        bench.read_threshold(threshold_run(windows, 0.120), 0.7)
+    data = threshold_run(windows, 0.045)
+    del data["v(qb2)"]
+    with pytest.raises(bench.DetectorError, match="qb2"):
+        bench.read_threshold(data, 0.7)
 
 
 def test_aperture_recovers_a_delay():
@@ -198,28 +436,13 @@ def test_aperture_recovers_a_delay():
     instants = np.sort(np.random.default_rng(5).uniform(0.5e-9, 3.5e-9, 400))
     passed = (np.interp(instants + 6e-12, time, summed) > 0.045).astype(int)
     found = {"instant": instants, "passed": passed}
-    delay, wrong = bench.aperture([(time, summed, found)], 0.045)
+    delay, wrong, fitting = bench.aperture([(time, summed, found)], 0.045)
     assert delay == pytest.approx(6e-12, abs=1.5e-12)
     assert wrong == 0
+    assert fitting.min() - 0.5e-12 <= 6e-12 <= fitting.max() + 0.5e-12 and np.ptp(fitting) < 3e-12
     inverted = {"instant": instants, "passed": 1 - passed}
-    _, wrong = bench.aperture([(time, summed, inverted)], 0.045)
+    _, wrong, _ = bench.aperture([(time, summed, inverted)], 0.045)
     assert wrong > 0
-
-
-def test_signed_margin_follows_the_decision():
-    print("margins keep their sign where the decision agrees, and are zero where it does not")
-    margin = bench.signed_margin([0.060, 0.030, 0.040, 0.050], [1, 0, 1, 0], 0.045)
-    assert margin == pytest.approx([0.015, -0.015, 0.0, 0.0])
-    assert bench.signed_margin([0.050, 0.040], [0, 1], 0.045) == pytest.approx([0.0, 0.0])
-    with pytest.raises(bench.DetectorError):
-        bench.signed_margin([0.05], [2], 0.045)
-
-
-def test_worst_far_phase_in_either_order():
-    print("the far margin is the worst far phase's best detector phase, in either order")
-    margins = np.array([[0.010, -0.020], [0.002, 0.004]])
-    assert np.min(np.max(margins, axis=1)) == pytest.approx(0.004)
-    assert np.min(np.max(margins[::-1], axis=1)) == pytest.approx(0.004)
 
 
 # Mismatch copies
@@ -237,16 +460,17 @@ def test_drawn_copies(tmp_path):
     print("seed draws reach the summing copy, the input short and the slicer")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt sum_amp a b\nN1 a b 0 0 nmos_lvt l=20n nfin=4 nf=25\n.ends\n"
-                     ".subckt slicer a b\nN1 a b 0 0 nmos_lvt l=20n nfin=4 nf=2\n.ends\n")
-    lanes = tmp_path / "clocklane.sp"
-    lanes.write_text(".subckt summing_short a b\nNtie a b 0 0 nmos_lvt l=20n nfin=4 nf=15\n.ends summing_short\n")
-    first = bench.drawn(cells, lanes, 1, tmp_path / "one")
-    again = bench.drawn(cells, lanes, 1, tmp_path / "again")
-    other = bench.drawn(cells, lanes, 2, tmp_path / "two")
-    assert len(first[2]) == 3
-    assert first[2] == again[2] and first[2] != other[2]
-    assert first[0].read_text().count("delvtrand") == 2
-    assert "delvtrand" in first[1].read_text()
+                     ".subckt slicer a b\nN1 a b 0 0 nmos_lvt l=20n nfin=4 nf=2\n.ends\n"
+                     ".subckt summing_short a b\nNtie a b 0 0 nmos_lvt l=20n nfin=4 nf=15\n.ends summing_short\n")
+    first = bench.drawn(cells, 1, tmp_path / "one")
+    again = bench.drawn(cells, 1, tmp_path / "again")
+    other = bench.drawn(cells, 2, tmp_path / "two")
+    assert len(first[1]) == 3
+    assert first[1] == again[1] and first[1] != other[1]
+    assert first[0].read_text().count("delvtrand") == 3
+    cells.write_text(".subckt sum_amp a b\nN1 a b 0 0 nmos_lvt l=20n nfin=4 nf=25\n.ends\n")
+    with pytest.raises(bench.mismatch.MismatchError):
+        bench.drawn(cells, 1, tmp_path / "short")
 
 
 # Bench start-up
@@ -292,3 +516,5 @@ def test_worst_seed_in_either_order():
         assert figures["far_margin_mv"] == -4.0
         assert (figures["zero_code_min"], figures["zero_code_max"]) == (-3, 5)
         assert figures["seeds"] == 2
+    with pytest.raises(bench.DetectorError):
+        bench.worst([])

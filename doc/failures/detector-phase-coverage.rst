@@ -4,40 +4,236 @@ Detector misses the far clock between its phases
 What failed
 -----------
 
-With the threshold at the zero plus 13 trim steps, the detector bench at tt
-missed two of the sixteen far clock phases (9/16 and 14/16 of a UI): no
-detector phase passed at either, so the sequencer's scan would never count a
-clock there. The run was ``python3 -m aucbidi.detector_bench``'s flow at tt on
-the nominal circuit, with the detector still clocked at 8 GHz (see the note on
-the fast detector clock). Its static threshold at code +13 was 45.5 mV at the
-slicer input, and the slicer input at the best detector phase of the two missed
-far phases was about 52 and 58 mV at the clock crossing.
+With its threshold at the zero plus 13 trim steps, the clock detector misses
+the far clock at some of its phases at three of the four corners. The figures
+below come from ``signoff sim signoff/aucbidi.toml detector --corner CORNER``
+at each corner, run on the transistor schematics with estimated wire loads. A far
+phase is one of sixteen in a UI, and it is missed when none of the four
+detector phases samples the far clock above the static threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Static threshold at code 13 (mV)
+     - 53.1
+     - 55.2
+     - 57.9
+     - 51.0
+   * - Far phases missed, of 16, at the best-fitting sampling instant
+     - 3
+     - 10
+     - 1
+     - 0
+   * - Far phases missed, of 16, worst over the instants that fit
+     - 3
+     - 10
+     - 4
+     - 0
+
+An earlier run of the same steps at tt, with the detector still clocked at
+8 GHz and the previous summing amplifier, missed 2 of 16 far phases against a
+threshold of 45.5 mV.
 
 Cause
 -----
 
 Four sampling phases a quarter of a clock period apart leave the nearest one up
 to 45 degrees from the far clock's peak, where it sees 0.71 of the amplitude.
-The own clock's residual echo adds to the far clock as a second 8 GHz phasor,
-so at the worst relative phase the sample falls to about 0.71 times the far
-amplitude less the echo. A short run of the clock lane with the far clock, the
-far end silent and the far pad open, each once (1.6 ns, tt), gave a far clock
-of 73 mV peak at the slicer input, an own echo of 21 mV peak at the reset
-replica code 16, and 55 mV peak with the far pad open. The worst far sample over
-four phases was about 40 mV, under a threshold of 45 mV, while the echo with
-the far pad open reached 38 to 54 mV at the best of the four phases.
+The own clock's residual adds to the far clock as a second 8 GHz phasor. Its
+phase is fixed against the detector's phases, because both come from this
+end's clock, so at the worst far phase it subtracts from every sample.
 
-At ss_hot the summing copy's gain of 0.75 brings the far clock to 54 mV peak
-and the echo at code 16 to 25 mV, so the worst far sample (about 25 mV) falls
-to the echo's own level and no threshold separates the two.
+.. list-table:: Slicer input of the detector, replica code 16
+   :header-rows: 1
+
+   * - Figure (mV)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Far clock's peak, own clock muted
+     - 86.6
+     - 65.0
+     - 100.1
+     - 111.4
+   * - Worst far phase, best of four phases, own clock muted
+     - 67.0
+     - 47.9
+     - 72.7
+     - 76.5
+   * - Worst far phase, best of four phases, own clock running
+     - 49.9
+     - 27.6
+     - 56.2
+     - 61.8
+   * - Own residual's peak, far end matched and silent
+     - 21.0
+     - 25.5
+     - 18.2
+     - 12.1
+   * - Own residual, largest of the four phases' samples, matched
+     - 13.4
+     - 22.4
+     - 14.8
+     - 9.7
+   * - Own residual's peak, far pad open
+     - 54.9
+     - 31.3
+     - 36.9
+     - 83.1
+   * - Own residual, largest of the four phases' samples, far pad open
+     - 49.8
+     - 27.2
+     - 35.6
+     - 82.3
+
+.. list-table:: Own residual's peak against the clock lane's replica code, far end matched and silent (mV)
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 4
+     - 48.2
+     - 43.8
+     - 36.3
+     - 35.5
+   * - 8
+     - 37.9
+     - 37.3
+     - 29.6
+     - 22.3
+   * - 12
+     - 28.8
+     - 30.8
+     - 23.5
+     - 10.9
+   * - 16 (reset)
+     - 23.5
+     - 29.2
+     - 20.6
+     - 11.8
+   * - 20
+     - 15.4
+     - 21.1
+     - 13.4
+     - 20.9
+   * - 24
+     - 12.2
+     - 17.4
+     - 9.4
+     - 29.4
+   * - 28
+     - 14.0
+     - 14.2
+     - 5.8
+     - 36.9
+
+The far clock and the own residual were measured in separate runs as well as
+together. With the own clock muted, the worst far phase's best sample is 0.69
+to 0.77 of the far clock's peak, close to what four phases allow. With the own
+clock running at the reset code 16, the worst far phase loses a further 15 to
+20 mV. At ss_hot the far clock reaches only 65.0 mV at the slicer
+input, so even with the own clock muted four phases stay under the
+55.2 mV threshold at the worst far phase.
+
+The threshold itself sits higher than intended. Thirteen trim steps are
+51.0 to 57.9 mV at the slicer input (3.9 to
+4.5 mV a step), against the 40 to 45 mV that the architecture centres between
+the own residual and the far clock.
+
+With the far pad open the own residual reaches 83.1 mV at
+ff_cold, and one detector phase counts it as a clock there. An end whose far
+pad is open is rejected by the role confirm, which mutes the own clock, and not
+by the threshold.
+
+The sampled figures take the slicer input at each phase's effective sampling
+instant, the detector clock's crossing plus a delay fitted to every decision of
+the echo and far runs (14 ps at tt, 18 ps at
+ss_hot). Delays up to 28 ps apart (at ff_cold) fit the decisions equally well,
+which moves the worst far sample by up to 7 mV (at ss_cold), so the judged counts
+take the worst over them. The far clock in the slipping run is 3 % slow, so that
+its phase turns through one period in 4 ns.
 
 Fix
 ---
 
-Not fixed. A threshold alone cannot hold both cases with four phases. What
-would: more sampling phases in the logic's scan (eight phases give 0.92 of the
-amplitude), a detector that sees the clock's envelope at any phase, a balanced
-clock lane replica code before the first clock detect instead of the reset
-code 16, or muting the own clock while a phase is scanned. The far pad open
-case (a far end without power) is rejected by the role confirm, which mutes the
-own clock, and not by the threshold.
+Not fixed. The logic is unchanged. The table gives, for each remedy, the
+worst far phase's best sample and the largest sample of the own residual that
+the threshold must reject with the far end matched and silent. Both come from
+the same bench runs. The balanced code is the clock lane code with the least
+own residual in the sweep at each corner (24 at tt, 28 at ss_hot and ss_cold,
+12 at ff_cold). Its far figure adds the separately run far clock and own
+residual, which at code 16 read 2.6 to 7.5 mV higher than the run with both.
+
+.. list-table:: Worst far sample / largest own sample (mV)
+   :header-rows: 1
+
+   * - Remedy
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - As built: four phases, code 16
+     - 49.9 / 13.4
+     - 27.6 / 22.4
+     - 56.2 / 14.8
+     - 61.8 / 9.7
+   * - Own clock muted while a phase is scanned, four phases
+     - 67.0 / none
+     - 47.9 / none
+     - 72.7 / none
+     - 76.5 / none
+   * - Own clock muted, eight phases
+     - 80.8 / none
+     - 61.0 / none
+     - 92.5 / none
+     - 103.4 / none
+   * - Balanced clock lane code, four phases
+     - 55.4 / 12.1
+     - 41.2 / 9.2
+     - 67.6 / 5.1
+     - 75.3 / 6.9
+   * - Eight scan phases, code 16
+     - 53.1 / 20.9
+     - 32.1 / 23.1
+     - 57.2 / 16.8
+     - 65.0 / 11.1
+   * - Envelope detector, code 16
+     - 53.1 / 21.0
+     - 32.4 / 25.5
+     - 59.2 / 18.2
+     - 65.6 / 12.1
+
+Ranked at ss_hot, where the margins are smallest:
+
+1. Muting the own clock while a phase is scanned removes the own residual and
+   leaves the far clock alone: 47.9 mV on four phases and
+   61.0 mV on eight. It serves the detect step only. The two
+   ends must not mute at the same time, and the loss-of-clock monitor after
+   ready still sees the own clock, at the balanced code.
+2. A balanced clock lane code before the first detect takes the own residual's
+   largest sample from 22.4 to 9.2 mV and raises
+   the worst far sample to about 38 mV (41.2 mV from the separate runs). It also
+   covers the monitor after ready, where the clock lane runs at the median of
+   the data lanes' codes. The code that balances differs by corner (12 to 28).
+3. Eight scan phases raise the worst far sample by only 1 to 5 mV with the own
+   clock running, because they also sample the own residual nearer its peak
+   (23.1 mV at ss_hot).
+4. An envelope detector sees the own residual's whole peak
+   (25.5 mV at ss_hot) and the far clock at its worst relative
+   phase (32.4 mV), the narrowest window of the four.
+
+Whichever is chosen, 13 steps lie above the worst far sample of every remedy at
+ss_hot except the muted scan on eight phases, so the threshold code must come
+down as well. With the balanced code the window at ss_hot runs from
+9.2 mV to about 38 mV. Its centre, near 24 mV, is about six steps,
+before the offset spread of the mismatch seeds is taken into account.
+
