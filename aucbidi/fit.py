@@ -75,13 +75,14 @@ def say(text):
 
 # Deck text
 
-def set_params(text, values):
-    """Set .param values of a deck by name, each exactly once."""
+def set_params(text, values, error=None):
+    """Set .param values of a deck by name, each exactly once; error is the caller's exception class."""
+    error = error or FitError
     for name, value in values.items():
         pattern = re.compile(rf"^(\.param\b[^\n]*?\s){re.escape(name)}=\S+", re.M)
         found = len(pattern.findall(text))
         if found != 1:
-            raise FitError(f"deck parameter {name} found {found} times, expected once")
+            raise error(f"deck parameter {name} found {found} times, expected once")
         text = pattern.sub(lambda match: f"{match[1]}{name}={value:.6g}", text)
     return text
 

@@ -126,19 +126,21 @@ def say(text):
     print(f"lane: {text}", flush=True)
 
 
-def environment():
+def environment(error=None):
+    """Corner, header, netlist and run folder from signoff; error is the bench's exception class."""
+    error = error or LaneError
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise LaneError(f"not set: {', '.join(missing)} (run through signoff)")
+        raise error(f"not set: {', '.join(missing)} (run through signoff)")
     corner = os.environ["SIGNOFF_CORNER"]
     if corner not in CORNERS:
-        raise LaneError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+        raise error(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     for path in (header, netlist):
         if not path.is_file():
-            raise LaneError(f"missing file {path}")
+            raise error(f"missing file {path}")
     return corner, header, netlist, Path(os.environ["SIGNOFF_DIR"])
 
 

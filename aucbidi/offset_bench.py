@@ -12,13 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from aucbidi import measure
+from aucbidi import fit, lane, measure
 from aucbidi.mismatch import MismatchError, mismatched_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = "benches/offset/seed.sp"
 LEVELS_TEMPLATE = "benches/blocks/launch.sp"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 SEEDS = tuple(range(1, 21))
 JOBS = 3
@@ -85,32 +84,13 @@ def say(text):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise OffsetError(f"not set: {', '.join(missing)} (run through signoff)")
-    corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in CORNERS:
-        raise OffsetError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise OffsetError(f"missing file {path}")
-    return corner, header, netlist, Path(os.environ["SIGNOFF_DIR"])
+    return lane.environment(OffsetError)
 
 
 # Deck text
 
 def set_params(text, values):
-    """Set .param values of a deck by name, each exactly once."""
-    for name, value in values.items():
-        pattern = re.compile(rf"^(\.param\b[^\n]*?\s){re.escape(name)}=\S+", re.M)
-        found = len(pattern.findall(text))
-        if found != 1:
-            raise OffsetError(f"deck parameter {name} found {found} times, expected once")
-        text = pattern.sub(lambda match: f"{match[1]}{name}={value:.6g}", text)
-    return text
+    return fit.set_params(text, values, OffsetError)
 
 
 def read_template(template):

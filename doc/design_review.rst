@@ -49,7 +49,7 @@ First review
      - With the far clock missing, the clock lane's replica at its reset code leaves 10 to 13 mVpp of the own clock at ``clock_buffer``, which squares it, and the link reaches ready with no far end.
      - serious
      - Clock detect is qualified on amplitude by a ``slicer`` on the clock lane's summing output with a threshold of about 30 mV, and keeps running as a loss-of-clock monitor.
-     - Logic bench cases ``far_clock_missing`` (far-absent status, no ready and no failure flag) and ``own_clock_echo`` (the own clock's echo alone never passes the detector). The detector bench on transistors is not built yet (``case_detector_bench``).
+     - Logic bench cases ``far_clock_missing`` (far-absent status, no ready and no failure flag) and ``own_clock_echo`` (the own clock's echo alone never passes the detector). The transistor detector bench (``detector`` at every corner) reads the own residual with the far end matched as no clock at every corner, and with the far pad open counts it at ff_cold, which the role confirm rejects; its missed far phases are W1.
    * - R8
      - In receive-only mode, turning the replica off drops the summing nodes by about 100 mV and removes the replica offset that calibration had trimmed out.
      - serious
@@ -94,7 +94,7 @@ The cases below came from a second reading of the architecture and the specifica
      - A slow sender and a fast receiver at different corners mismatch the launch copy and the receive buffer by up to 9 ps (0.14 UI). The lane gives the far end the delay of the same corner, so the error cancels.
      - serious
      - Run the lane with the far end's buffer delay taken from the opposite corner, and keep the buffer's slow-to-fast spread within the 0.1 UI budget.
-     - The buffer delay at each corner is listed in the README. The cross-corner lane run is not built yet and stands on the pending list.
+     - The buffer delay at each corner is listed in the README. The cross-die runs (``make cross``) give 25 errors with this end at ss_hot and the far end's delays from ff_cold, and none at ff_cold against ss_hot; they stand on the pending list.
    * - S4
      - A far end in power-down leaves the clock pair unterminated, so the own clock reflects with about 50 mV at the detector, over its 30 mV threshold, and the near end stays ready.
      - serious
@@ -134,7 +134,7 @@ The first transistor lane changed the architecture in six places: the forwarded 
      - Every clock available to the clock detector runs at 8 GHz or a fraction of it, so it samples the far clock at one fixed phase. Clocked by this end's 2 GHz clock it sees A sin(theta), which passes 30 mV only for 36 % of phase relations.
      - serious
      - Not fixed. The detector should sample on four quadrature phases and accept any one over the threshold, or use an envelope detector, with its own offset trimmed first (S5).
-     - ``case_detector_bench`` on the pending list.
+     - ``detector.false_detects`` and ``detector.missed_phases`` at every corner.
    * - T4
      - The echo loop will balance mid-run decisions, where the line looks like 60 ohm, while the sweep picks the least worst-case echo, so the two codes differ. At ff the loop needs a code below 0.
      - serious
@@ -204,12 +204,12 @@ The third revision of the architecture added the logic's slots, clock detect on 
      - Zeroing the detector with its own inputs shorted leaves the summing copy's offset in the threshold, so a 2 sigma offset lets the own clock through.
      - serious
      - The zero step shorts the summing copy's inputs, and 13 steps of threshold are added to the zero found. A zero too high to take the whole threshold raises the detector flag.
-     - Logic bench case ``detector_offset`` (25 mV on end A's summing copy and detector). The detector bench over the mismatch seeds is not built yet (``case_detector_bench``).
+     - Logic bench case ``detector_offset`` (25 mV on end A's summing copy and detector). The detector bench over eight mismatch seeds at ss_hot (``make detector-seeds``) finds every zero between codes -7 and +3 with no flag and no false detect.
    * - U6
      - Both means of the driver fix track a kit resistor with a 15 % spread, so the 45 to 55 ohm band cannot hold, and the launch moves by -7 % to +8 %.
      - minor
      - Each leg is to hold 50 ohm within 15 %, with return loss as the judge. The replica's code range now covers the launch's move with at least 10 % to either end at every corner.
-     - The driver and replica benches at every corner. The return-loss bench is not built yet (``bench_rloss``).
+     - The driver and replica benches at every corner. The return-loss bench ``rloss`` at every corner: -12.8 dB at tt, -10.1 dB at ss_hot, -15.4 dB at ff_cold, and -4.3 dB at ss_cold with the driver's starved leg.
 
 Review of the fourth revision
 -----------------------------
@@ -238,13 +238,13 @@ Building the logic and the model changed the architecture in eight places: the d
    * - V3
      - A far end whose legs sit at 50 ohm plus or minus 15 % reflects about 15 mV of every transition at once, which the mid-run replica code absorbs only in the settled level and a tap on transitions cannot reach.
      - serious
-     - Not fixed. The model's far end is the bench's matched source, so it does not show this. The driver's output impedance over corners is open (``driver_corners``), and the return-loss bench that judges it is not built.
+     - Not fixed. The model's far end is the bench's matched source, so it does not show this. The driver's output impedance over corners is open (``driver_corners``), and the return-loss bench ``rloss`` now shows it at ss_cold (-4.3 dB).
      - ``bench_rloss`` and ``driver_corners`` on the pending list.
    * - V4
      - With four detector phases 90 degrees apart the nearest can be 45 degrees from the far clock's peak, so a 72 mV clock less the own clock's residual can sample at 40 mV, under a 56 mV threshold.
      - serious
-     - Not changed. On the model the far clock reaches 68 to 80 mV at the chosen phase and the own clock's residual at most 21 mV, and bring-up passed at 8 seeds and 6 far phases at tt. The margin at the worst phase at every corner is for the detector bench to show.
-     - ``case_detector_bench`` on the pending list; the model bench's bring-up at every corner.
+     - Not changed. On the model the far clock reaches 68 to 80 mV at the chosen phase and the own clock's residual at most 21 mV, and bring-up passed at 8 seeds and 6 far phases at tt. The detector bench shows the margin at the worst phase: 3, 10, 4 and 0 far phases of 16 missed at tt, ss_hot, ss_cold and ff_cold (W1).
+     - ``detector.missed_phases`` at every corner; the model bench's bring-up at every corner.
    * - V5
      - If role A mutes its clock before role B has first detected it, role B sees no loss and restarts after 800 cycles, and the same race can repeat with nothing flagged.
      - serious as reported
@@ -278,7 +278,7 @@ The fifth revision counts restarts between an accepted clock and ready, puts the
    * - W1
      - The own clock's residual adds to the far clock at the detector. With four phases the worst far sample is 73 x 0.71 - 21 = 30.6 mV at tt against a 45.5 mV threshold, and 38.2 - 25 = 13.2 mV at ss_hot against 55 mV, where the far clock's whole peak (54 mV) lies under the threshold. Role A's muted confirm then sees the far clock alone and fails at every phase at ss_hot, so a retried confirm ends in flag 7. No threshold separates the far clock at its worst phase from the own residual alone.
      - serious
-     - Not fixed in this revision. The fix to carry forward is to listen only with the own clock muted (role B muted until it hears role A, role A listening in its mute windows), which takes the own residual out of every detection, with the threshold near half the worst-phase far clock; eight phases alone would give 49.9 mV at ss_hot. The transistor detector bench shows the misses (2 of 16 far phases at tt, all at ss_hot) and stands on the pending list.
+     - Not fixed in this revision. The fix to carry forward is to listen only with the own clock muted (role B muted until it hears role A, role A listening in its mute windows), which takes the own residual out of every detection, with the threshold near half the worst-phase far clock; eight phases alone would give 49.9 mV at ss_hot. The transistor detector bench shows the misses (3 of 16 far phases at tt, 10 at ss_hot, 4 at ss_cold) and stands on the pending list.
      - ``detector.missed_phases`` and ``detector.false_detects`` at every corner; the model bench's bring-up at ss_hot.
    * - W2
      - The round trip (2.4 to 2.7 UI) is not a whole number of bits, so the tap loop's decision one round trip after an edge is bit 3 for some far phases and bit 2 for others; on the wrong bit the code has no gradient and drifts to a rail, where it injects 25 to 33 mV.

@@ -126,6 +126,85 @@ Two faults of the slicer set the residual. At tt and ff_cold the trim's carries 
 
 The histogram holds both slicers of every seed that gave a result, from the runs in the table (`python3 -m aucbidi.plot_offset` on their `results.csv`).
 
+### Clock detector
+
+The clock detector is a `slicer` on the output of the clock lane's summing amplifier copy. It runs at 2 GHz from its own `clock_divider`, whose input is one of this end's four 8 GHz phases (`ck8`, `ck8d`, `ck8b`, `ck8db`, half a UI apart), chosen by `det_phase` through the leaf cell `detector_phase`, so each decision has 250 ps to settle its latch. The leaf cell `summing_short` sits between the pads and the summing copy. While `clock_short` is high its pass gates open the pad legs and tie every input of the copy to its replica leg, so the copy sees no far clock and keeps its common mode, and the detector's zero can be found while the far clock runs. Matching gates that stay on sit in the replica legs, so both summing weights keep their ratio.
+
+| Cell | Ports | Function |
+|---|---|---|
+| `summing_short` | padp padn repp repn short sinp sinn rinp rinn vdd vss | pass gates into the summing copy, and `short` high ties each input to its replica leg |
+| `detector_phase` | ck8 ck8b ck8d ck8db phase1 phase0 sel selb vdd vss | passes `ck8`, `ck8d`, `ck8b` or `ck8db` to `sel` for `phase1 phase0` = 00, 01, 10 or 11 |
+
+#### Detector bench
+
+`aucbidi/detector_bench.py` is the command bench `detector`. It runs the clock lane as built, loaded by one bit-lane's slicers and deserialiser clock inputs, through the 12 mm line to the far-end bench source, and judges the detector as the sequencer uses it. Every deck powers up from zero. A decision counts when it falls at least 100 ps after a trim change or 250 ps after a phase change, and at least 100 ps before the next change.
+
+| Run | Far end | Own clock | What it measures |
+|---|---|---|---|
+| `zero_coarse`, `zero_fine` | clock at 8 GHz | muted, inputs shorted | decisions at trim codes -28 to +28 in steps of 7, then at every code between the last pass and the first fail, for the sequencer's sign-sign loop. The threshold code is its zero plus 13. The coarse run ends with 600 ps of the far clock alone, inputs open. |
+| `replica_sweep` | matched and silent | running | own residual at the clock lane's replica codes 4 to 28 |
+| `echo_matched`, `echo_open` | matched and silent, or open pad (150 fF) | running, code 16 | one decision on each detector phase at the threshold code |
+| `far_slip` | clock, one period slow in 32 | running, code 16 | the far clock's phase turns once in 4 ns, so every far phase meets every detector phase |
+| `threshold` | | | static threshold at the threshold code, from slow ramps on copies of the input short, summing copy and detector |
+
+The slicer input is sampled at each phase's effective sampling instant, the detector clock's crossing plus a delay fitted to every decision of the echo and far runs. A far phase (one of sixteen in a UI) is missed when no detector phase samples the far clock above the static threshold. The judged figures take the worst over every delay that fits the decisions equally well.
+
+| Figure | Meaning |
+|---|---|
+| `zero_code`, `threshold_code`, `zero_flag` | zero found by the sign-sign loop, zero plus 13, and 1 when the zero is not found or is too high to take the whole threshold |
+| `threshold_mv` | static threshold at the threshold code, at the slicer input |
+| `false_detects` (`_matched`, `_open`) | detector phases whose decisions count the own residual as a clock |
+| `missed_phases` | far phases, of 16, that no detector phase passes, worst over the fitting delays (`missed_phases_fit` at the best fit) |
+| `far_margin_mv`, `echo_margin_mv` | worst far phase's best sample less the threshold, and the threshold less the own residual's largest sample |
+| `far_peak_mv`, `far_alone_worst_mv`, `far_worst_mv` | far clock's peak with the own clock muted, and the worst far phase's best sample with the own clock muted and running |
+| `matched_peak_mv`, `open_peak_mv`, `echo_codeN_mv` | own residual's peak with the far end matched or its pad open, and at replica code N |
+| `far_worst8_mv`, `far_envelope_mv`, `far_alone8_mv`, `far_codeN_mv` | what the remedies of the failure note would see |
+| `aperture_ps`, `inconsistent` | effective sample after the detector clock's crossing, and the decisions it does not explain |
+| `cpu_seconds` | ngspice CPU time of the corner's runs |
+
+`make detector-seeds` runs the bench over the fixed seeds 1 to 8 (`DETECTOR_SEEDS`) at the corners in `DETECTOR_CORNERS`, with threshold draws of the specification's sigma on every device of the summing copy, its input short and the detector, and prints the worst of each figure with `seeds`. It takes about 400 CPU seconds a seed and corner.
+
+#### Detector results
+
+Bench `detector` through `signoff sim signoff/aucbidi.toml detector --corner CORNER`, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
+|---|---|---|---|---|---|---|
+| Zero code with the inputs shorted | 0 | 0 | 0 | 0 | | |
+| Zero flag | 0 | 0 | 0 | 0 | 0 | met |
+| Static threshold at code 13 (mV) | 53.1 | 54.8 | 59.0 | 50.5 | | |
+| False detects, far end matched / pad open, of 4 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 1 | 0 | pending at ff_cold |
+| Far phases missed, of 16 | 3 | 10 | 4 | 0 | 0 | pending at tt, ss_hot and ss_cold |
+| Far clock's peak, own clock muted (mV) | 86.6 | 65.0 | 100.1 | 111.4 | | |
+| Worst far phase, best of four, own clock muted (mV) | 67.0 | 47.9 | 73.4 | 76.5 | | |
+| Worst far phase, best of four, own clock running (mV) | 49.9 | 27.6 | 56.5 | 61.8 | | |
+| Own residual's peak at code 16, matched / pad open (mV) | 21.0 / 54.9 | 25.5 / 31.3 | 18.2 / 36.9 | 12.1 / 83.1 | | |
+| Far margin / echo margin (mV) | -3.5 / -0.8 | -27.2 / 25.6 | -9.8 / 22.4 | 5.6 / -32.3 | | stretch |
+| Effective sample after the clock crossing (ps) | 14.0 | 17.8 | 18.8 | 6.0 | | |
+| Decisions not explained by the samples | 0 | 1 | 2 | 0 | | |
+| CPU seconds | 458 | 426 | 488 | 570 | | |
+
+The zero is found at code 0 at every corner, and no zero flag is raised. With the far end matched and silent no detector phase counts the own residual as a clock. With the far pad open one phase counts it at ff_cold, where the residual reaches 83.1 mV, and the role confirm, which mutes the own clock, is what rejects that case. The far clock is missed at some far phases at tt, ss_hot and ss_cold, and at ss_hot at 10 of 16. Four phases see at worst 0.69 to 0.77 of the far clock's peak, the own residual at the reset code 16 takes a further 15 to 20 mV off the worst far phase, and 13 trim steps come to 50.5 to 59.0 mV at the slicer input, above the 40 to 45 mV that the architecture intends. The failure note on the detector's phase coverage gives the figures by corner and replica code and ranks the remedies by them: muting the own clock while a phase is scanned, a balanced clock lane code before the first detect, eight scan phases and an envelope detector, in that order. The threshold code must come down with any of them.
+
+The sampled figures depend on the effective sampling instant, which the decisions fix only to within 5 to 28 ps, so the judged figures take the worst over every instant that fits. The far clock in `far_slip` runs 3 % slow, so that its phase turns once in 4 ns. With the far pad open the time step collapsed near the end of the run at a 2 ps maximum step at three corners, so that run uses 1 ps, and any other run whose step collapses is run once more at 1 ps. A corner takes 426 to 570 CPU seconds on one ngspice thread a run, two runs at a time.
+
+#### Detector over mismatch seeds
+
+Bench `detector` with `DETECTOR_SEEDS=all` at ss_hot, where the margins are smallest, through `signoff sim signoff/aucbidi.toml detector --corner ss_hot` (the run that `make detector-seeds DETECTOR_CORNERS=ss_hot` makes). Each of the eight seeds draws 73 devices of the summing copy, its input short and the detector. Figures from transistors, at the best-fitting sampling instant except the margins, which are the worst over the instants that fit.
+
+| Seed | Zero code | Slicer input, inputs shorted (mV) | Threshold (mV) | Worst far sample, own muted / running (mV) | Own residual's largest sample, matched / open (mV) | False detects, matched / open | Far phases missed | Far margin / echo margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | +1 | 3.1 | 53.4 | 51.6 / 30.8 | 26.0 / 31.0 | 0 / 0 | 6 | -22.8 / 21.2 |
+| 2 | +2 | -0.3 | 50.3 | 48.0 / 27.2 | 22.4 / 27.3 | 0 / 0 | 6 | -23.2 / 21.8 |
+| 3 | -7 | -18.5 | 38.4 | 30.8 / 10.0 | 4.6 / 9.6 | 0 / 0 | 10 | -28.6 / 26.9 |
+| 4 | -5 | -11.5 | 48.1 | 38.7 / 17.1 | 11.4 / 16.1 | 0 / 0 | 12 | -31.0 / 29.5 |
+| 5 | -3 | -6.5 | 54.7 | 42.2 / 22.1 | 15.1 / 19.3 | 0 / 0 | 12 | -33.7 / 32.2 |
+| 6 | +3 | 26.2 | 74.8 | 75.1 / 53.9 | 49.2 / 54.1 | 0 / 0 | 6 | -21.1 / 19.7 |
+| 7 | -3 | 3.4 | 64.1 | 51.7 / 31.9 | 24.7 / 29.0 | 0 / 0 | 12 | -33.4 / 31.9 |
+| 8 | -1 | 0.3 | 54.6 | 49.4 / 28.8 | 23.5 / 28.5 | 0 / 0 | 8 | -26.0 / 24.4 |
+
+The bench prints the worst over the seeds: `zero_flag` 0, `false_detects` 0, `missed_phases` 12, `far_margin_mv` -33.7, `echo_margin_mv` 19.7 and the zero between codes -7 and +3. The summing copy's offset moves the slicer input with the inputs shorted from -18.5 to +26.2 mV, and the zero follows it, so the threshold stays 48.6 to 61.2 mV above the shorted input. Every seed misses 6 to 12 of the 16 far phases, against 10 for the nominal circuit, and none counts the own residual as a clock. The run took 3,212 CPU seconds.
+
 ### Pad benches
 
 Two short benches judge the pad: `swing` for the far-end pad swing and `rloss` for the differential return loss. Both are plain ngspice decks in `benches/pad/`. They hold the bit-lane's launch path as built: a kit inverter that stands in for the last mux rank, then the pre-driver, the driver, both `pad_esd` cells, the replica on the pre-driver outputs, and the summing amplifier with its two slicers. Every device that `spice/bitlane.sp` hangs on `padp` and `padn` is present. The replica sits at code 16, and the common-mode code is 4. The measurement part of each deck is its own file (`swing_measure.sp`, `rloss_measure.sp`), so that `tests/test_pad_benches.py` can run the same lines on known circuits.
@@ -359,6 +438,8 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `clock_buffer` | inp inn clk clkb vdd vss | AC-coupled self-biased inverters, cross-coupled, and a last stage for one lane |
 | `clock_divider` | clk clkb clk4 clk2 vdd vss | two toggle stages, no reset; the start state only rotates the word |
 | `echo_tap` | even odd ck ckb en mute tap4..tap0 outp outn vdd vss | delayed echo tap: half-rate data retimed by clocked-inverter latches, a code-weighted current switched by the 8 GHz clock into the summing outputs, one UI pulse on each own transition 3 UI after its launching clock edge |
+| `summing_short` | padp padn repp repn short sinp sinn rinp rinn vdd vss | pass gates into the clock lane's summing copy; `short` high ties each input to its replica leg |
+| `detector_phase` | ck8 ck8b ck8d ck8db phase1 phase0 sel selb vdd vss | passes `ck8`, `ck8d`, `ck8b` or `ck8db` to `sel` for `phase1 phase0` = 00, 01, 10 or 11 |
 
 Every resistor and capacitor is an ideal element scaled by the corner's `rscale` or `cscale`, because the kit has none. Local nets carry 0.15 fF and nets that cross the slice carry 2 fF.
 
