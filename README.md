@@ -109,16 +109,17 @@ The fit runs the same bench at every corner and gives the model the measured tab
 
 ### Slicer offset
 
-Bench `offset` of `signoff sim signoff/aucbidi.toml offset --corner CORNER`, run on the schematics of this release with 20 fixed mismatch seeds at each corner. Offsets are given at the slicer input, the summing amplifier's own offset included. Figures from transistors (schematic).
+Bench `offset` of the clean-clone `signoff run` through `.ci/run` (commit 61dc305), on the schematics with 20 fixed mismatch seeds at each corner. Offsets are given at the slicer input, the summing amplifier's own offset included. Figures from transistors (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Residual offset after trim, worst seed and slicer (mV) | 9.35 (seed 10 b) | no figure (53.9 over 17 seeds) | no figure (17.1 over 18 seeds) | 9.10 (seed 6 a) | 8 or less | pending |
-| Offset before trim, worst (mV) | 54.4 | 23.2 over 17 seeds | 52.3 over 18 seeds | 56.8 | | printed (stretch) |
+| Residual offset after trim, worst seed and slicer (mV) | 8.76 (seed 10 b) | no figure (53.9 over 17 seeds) | no figure (17.1 over 18 seeds) | 8.50 (seed 6 a) | 8 or less | pending |
+| Offset before trim, worst (mV) | 52.9 | | | 58.0 | | printed (stretch) |
 | Seeds with a result | 20 | 17 | 18 | 20 | 20 or more | pending at ss_hot and ss_cold |
-| Slicers above 8 mV after trim | 1 of 40 | 3 of 34 | 3 of 36 | 1 of 40 | | |
-| Offset loops that timed out | 0 | 4 | 3 | 0 | | |
-| CPU seconds | 495 | 502 | 484 | 560 | | benchmark |
+| Offset loops that timed out | 0 | | | 0 | | |
+| CPU seconds, on a machine loaded by the whole run | 721 | 750 | 674 | 771 | | benchmark |
+
+At ss_hot seeds 3, 4 and 6 and at ss_cold seeds 3 and 4 give no threshold, so the bench stops with an error after every other seed has run and the rows have no figure there.
 
 Two faults of the slicer set the residual. At tt and ff_cold the trim's carries are not binary in effect: most codes move the threshold by about 3.2 mV, but the step from code 3 to 4 is 7.1 to 9.7 mV and from 7 to 8 is 4.5 to 8.4 mV, and the sign-sign loop, which ends on either side of the threshold, can keep a whole step (`doc/failures/offset-trim-weights.rst`). At the slow corners the slicer keeps its last decision, so its rising and falling thresholds differ by up to 61 mV, and some loops run to a rail and leave no threshold within the ramp (`doc/failures/offset-slicer-memory.rst`). The bench then stops with an error after every seed has run, so the rows have no figure at those corners.
 
