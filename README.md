@@ -29,31 +29,42 @@ The figures below come from the transistor lane, from the real-number model fitt
 
 ### Transistor lane
 
-Bench `lane` of `signoff run signoff/aucbidi.toml`, run in a clean clone through `.ci/run` on the circuits of this release: the codes that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 127 UI with the far end silent and then 290 UI in full duplex. Figures from the transistor lane, except the model rows.
+Bench `lane`, with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 127 UI with the far end silent and then 290 UI in full duplex. The tt column is from `signoff sim signoff/aucbidi.toml lane --corner tt` on the circuits of this release. The other three columns are from `signoff sim` runs of the same bit-lane and tap, made before the clock lane's input short and four-phase detector clock were added (the tt run of that kind gave 0 errors, a 101.5 mV eye and 19.2 mV of echo). Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, both directions together | 0 | 2 | 37 | 0 | 0 | met at tt; pending at ss_hot and ss_cold |
+| PRBS7 bit errors, both directions together | 0 | 1 | 47 | 0 | 0 | met at tt; pending at ss_hot and ss_cold |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 115.7 | 85.4 | 156.8 | 96.7 | 50 or more | met |
-| Eye width (UI) | 0.736 | 0.756 | 0.791 | 0.696 | 0.6 or more (stretch) | met |
-| Sampling offset from the eye centre (UI) | -0.132 | -0.122 | -0.014 | -0.152 | within 0.1 (budget) | outside at three corners |
-| Residual echo, worst phase (mV) | 23.6 | 17.9 | 16.4 | 25.3 | 20 or less | pending at tt and ff_cold |
-| Residual echo at this run's instants (mV) | 13.9 | 13.4 | 11.4 | 22.6 | | |
-| Energy of the end per bit sent (pJ) | 0.519 | 0.433 | 0.286 | 0.673 | 1.0 or less at tt | met |
-| Replica code from the logic on the model | 12 | 21 | 18 | 6 | inside 0 to 31 | met |
-| Slicer trims a / b, detector trim | 0 / 0, 13 | 0 / 0, 13 | 0 / 0, 13 | 0 / 0, 13 | | |
-| Model's worst eye over alignment and phase (mV) | 124.3 | 104.8 | 127.1 | 136.6 | | model |
-| Model's eye on the lane's streams (mV) | 119.8 | 99.5 | 118.8 | 126.3 | | model |
-| Model against transistor eye (%) | 3.6 | 16.5 | 24.2 | 30.6 | 20 or less | pending at ss_cold and ff_cold |
-| `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.6 | 2.2 | | |
-| CPU seconds per simulated bit | 1.33 | 1.13 | 1.37 | 1.46 | | benchmark |
+| Eye height at the slicer input (mV) | 102.1 | 80.9 | 154.0 | 123.3 | 50 or more | met |
+| Eye width (UI) | 0.722 | 0.770 | 0.811 | 0.832 | 0.6 or more (stretch) | met |
+| Sampling offset of the eye centre from the instants (UI) | -0.139 | -0.115 | +0.023 | +0.026 | within 0.1 (budget) | outside at tt and ss_hot |
+| Residual echo, worst phase (mV) | 17.4 | 15.9 | 11.3 | 22.9 | 20 or less | pending at ff_cold |
+| Residual echo at this run's instants (mV) | 14.8 | 12.7 | 6.0 | 14.1 | | |
+| Energy of the end per bit sent (pJ) | 0.528 | 0.438 | 0.289 | 0.680 | 1.0 or less at tt | met |
+| Replica code, tap code from the logic on the model | 12, -4 | 21, -2 | 18, -4 | 6, -2 | | |
+| Model's worst eye over alignment and phase (mV) | 125.7 | 101.3 | 125.1 | 128.1 | | model |
+| Model against transistor eye (%) | 23.2 | 25.2 | 18.8 | 3.9 | 20 or less | pending at tt and ss_hot |
+| `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.6 | 2.6 | | |
+| CPU seconds per simulated bit, on a loaded machine | 2.79 | 2.11 | 2.16 | 2.18 | | benchmark |
 
-The errors at ss_hot and ss_cold are all in the far end's ideal receiver. The driver's high leg reads 413 ohm at ss_cold and 59 ohm at ss_hot, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. The bit counts are those at the deserialiser outputs and at the far end's ideal receiver. The slicer trims are 0 because the model was trained without mismatch, as the transistor lane has none.
+The errors at ss_hot and ss_cold are all in the far end's ideal receiver. The driver's high leg reads 413 ohm at ss_cold and 59 ohm at ss_hot, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. A negative sampling offset means that the slicers sample after the eye centre. At tt and ss_hot they sample 0.12 to 0.14 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there. The tap takes the worst-phase echo under 20 mV at tt, ss_hot and ss_cold. At ff_cold the tap's pulse, which follows the transmit clock, runs late against the far pad's reflection, which follows the faster data path (`doc/failures/echo_tap-clock-timing.rst`).
 
-The model's eye follows the transistors within 20 % at tt and ss_hot. At tt, ss_hot and ff_cold the transistor lane samples 0.12 to 0.15 UI after the eye centre, where the model's clock path puts it at the centre, and at ss_cold this end's starved driver leg makes the far end's arrival 61 mV larger rising than falling, which a linear model cannot carry. With the far end started at the model's worst phase, the sampling offset leaves the 0.1 UI budget at three corners (it was within 0.09 UI at a far phase of zero).
+The energy splits by block group as below, from the supply currents of the same runs (mW at 16 Gb/s; the clock lane's transmit path and replica count an eighth, as they serve eight bit-lanes).
 
-The CPU time is the lane deck's own, on one ngspice thread. Each lane run also fits the model (about 500 CPU seconds of ngspice on three threads), builds it twice with Verilator, and times the own launch in a 64 UI run with the far end silent. The whole `.ci/run` took about 33 minutes on 8 cores: 22 in the spec rows, where the four lane runs set the pace, and 6 in the two planted faults, over the 30 minutes that CI aims at.
+| Block group, power (mW) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| serialiser (`mux8` and the tap's data latches' inputs) | 0.604 | 0.496 | 0.406 | 0.810 |
+| pre-driver and driver | 3.850 | 3.191 | 1.996 | 5.285 |
+| replica | 0.671 | 0.656 | 0.230 | 0.803 |
+| summing amplifier and echo tap | 1.148 | 0.916 | 0.762 | 1.369 |
+| slicers and deserialisers | 0.118 | 0.107 | 0.104 | 0.134 |
+| clock lane transmit, an eighth counted | 0.515 | 0.418 | 0.219 | 0.650 |
+| clock lane replica, an eighth counted | 0.088 | 0.087 | 0.029 | 0.100 |
+| clock lane summing copy and detector | 1.111 | 0.845 | 0.702 | 1.258 |
+| clock buffer and divider | 0.349 | 0.289 | 0.181 | 0.472 |
+| energy of the end per bit (pJ) | 0.528 | 0.438 | 0.289 | 0.680 |
+
+The CPU time is the lane deck's own, on one ngspice thread, measured while other simulations shared the machine. The tap adds about 25 % to it (the first 3 ns of the tt deck in back-to-back runs took 107 to 116 CPU seconds with the tap against 88 to 91 without). Each lane run also fits the model (about 700 to 1,000 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a 64 UI run with the far end silent.
 
 ![Slicer-input eye at tt](doc/plots/eye_tt.png)
 
