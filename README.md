@@ -44,7 +44,7 @@ Bench `lane`, with the delayed echo tap at the code that the logic found on the 
 | Replica code, tap code from the logic on the model | 12, -4 | 21, -2 | 18, -4 | 6, -2 | | |
 | Model's worst eye over alignment and phase (mV) | 125.7 | 101.3 | 125.1 | 128.1 | | model |
 | Model against transistor eye (%) | 23.2 | 25.2 | 18.8 | 3.9 | 20 or less | pending at tt and ss_hot |
-| `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.6 | 2.6 | | |
+| `clock_buffer` delay (ps) | 7.4 | | | | | |
 | CPU seconds per simulated bit, on a loaded machine | 2.79 | 2.11 | 2.16 | 2.18 | | benchmark |
 
 The errors at ss_hot and ss_cold are all in the far end's ideal receiver. The driver's high leg reads 413 ohm at ss_cold and 59 ohm at ss_hot, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. A negative sampling offset means that the slicers sample after the eye centre. At tt and ss_hot they sample 0.12 to 0.14 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there. The tap takes the worst-phase echo under 20 mV at tt, ss_hot and ss_cold. At ff_cold the tap's pulse, which follows the transmit clock, runs late against the far pad's reflection, which follows the faster data path (`doc/failures/echo_tap-clock-timing.rst`).
