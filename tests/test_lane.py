@@ -1,13 +1,12 @@
 # Lane bench tests
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import bench_runs
 
 from aucbidi import lane, measure, prbs
 
@@ -16,21 +15,11 @@ UI = lane.UI
 
 
 def run_lane(tmp_path, **changes):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(changes)
-    environment["PYTHONPATH"] = str(ROOT)
-    print("running the lane bench with", changes)
-    return subprocess.run([sys.executable, "-m", "aucbidi.lane"], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True, check=False)
+    return bench_runs.run_bench("aucbidi.lane", tmp_path, **changes)
 
 
 def ready_files(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    return dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt")
+    return bench_runs.ready_files(tmp_path)
 
 
 # Start-up errors

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import bench_runs
+
 from aucbidi import offset_bench
 from aucbidi.offset_bench import FIRST_EDGE, PERIOD, STOP_OFFSET, OffsetError, SeedResult, SignSign
 
@@ -266,21 +268,11 @@ def test_full_loads_replace_the_equivalents():
 
 
 def run_bench(tmp_path, **changes):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(changes)
-    environment["PYTHONPATH"] = str(ROOT)
-    print("running the offset bench with", changes)
-    return subprocess.run([sys.executable, "-m", "aucbidi.offset_bench"], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True, check=False)
+    return bench_runs.run_bench("aucbidi.offset_bench", tmp_path, **changes)
 
 
 def ready_files(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    return dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path),
-                SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7")
+    return bench_runs.ready_files(tmp_path, SIGNOFF_VDD="0.7")
 
 
 def test_bench_without_signoff(tmp_path):
