@@ -636,5 +636,6 @@ The logic brings two model ends up within 10 us of reset at every corner and car
 - Open at the corners: the driver's upper sources starve the high leg at ss_cold (413 ohm), so the far end's receiver makes errors there, and the far-end swing and the return loss miss at ss_cold; the residual echo exceeds 20 mV at ff_cold, where the tap's pulse runs late against the reflection; the model's eye misses 20 % of the transistors' at some corners; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds, because the trim's larger bits are not binary in effect and the slicer keeps its last decision at the slow corners; the clock detector misses far-clock phases (four phases and the own clock's residual leave too little margin, W1); the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves 27 to 72 mV across the pad.
 - Outside CI: the crossed corners and the cross-die pairing are run and tabled above, with their misses on the pending list.
 - Not built: the Python budget, the `flow` bench, the layout fault and the wire-load report.
+- CI takes well over the 30 minutes it aims at: the echo tap's bench in every fit, the tap in the lane deck and the `offset` and `detector` benches (500 to 770 CPU seconds a corner each) were added in this release.
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.
