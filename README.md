@@ -29,40 +29,42 @@ The figures below come from the transistor lane, from the real-number model fitt
 
 ### Transistor lane
 
-Bench `lane`, with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 127 UI with the far end silent and then 290 UI in full duplex. The tt column is from `signoff sim signoff/aucbidi.toml lane --corner tt` on the circuits of this release. The other three columns are from `signoff sim` runs of the same bit-lane and tap, made before the clock lane's input short and four-phase detector clock were added (the tt run of that kind gave 0 errors, a 101.5 mV eye and 19.2 mV of echo). Figures from the transistor lane, except the model rows.
+Bench `lane` of the clean-clone `signoff run` through `.ci/run` (commit 61dc305), with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 127 UI with the far end silent and then 290 UI in full duplex. Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, both directions together | 0 | 1 | 47 | 0 | 0 | met at tt; pending at ss_hot and ss_cold |
-| Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 102.1 | 80.9 | 154.0 | 123.3 | 50 or more | met |
-| Eye width (UI) | 0.722 | 0.770 | 0.811 | 0.832 | 0.6 or more (stretch) | met |
-| Sampling offset of the eye centre from the instants (UI) | -0.139 | -0.115 | +0.023 | +0.026 | within 0.1 (budget) | outside at tt and ss_hot |
-| Residual echo, worst phase (mV) | 17.4 | 15.9 | 11.3 | 22.9 | 20 or less | pending at ff_cold |
-| Residual echo at this run's instants (mV) | 14.8 | 12.7 | 6.0 | 14.1 | | |
-| Energy of the end per bit sent (pJ) | 0.528 | 0.438 | 0.289 | 0.680 | 1.0 or less at tt | met |
-| Replica code, tap code from the logic on the model | 12, -4 | 21, -2 | 18, -4 | 6, -2 | | |
-| Model's worst eye over alignment and phase (mV) | 125.7 | 101.3 | 125.1 | 128.1 | | model |
-| Model against transistor eye (%) | 23.2 | 25.2 | 18.8 | 3.9 | 20 or less | pending at tt and ss_hot |
-| `clock_buffer` delay (ps) | 7.4 | | | | | |
-| CPU seconds per simulated bit, on a loaded machine | 2.79 | 2.11 | 2.16 | 2.18 | | benchmark |
+| PRBS7 bit errors, both directions together | 0 | 0 | 43 | 0 | 0 |  |
+| Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more |  |
+| Eye height at the slicer input (mV) | 102.1 | 84.0 | 154.2 | 120.4 | 50 or more |  |
+| Eye width (UI) | 0.722 | 0.815 | 0.812 | 0.841 | 0.6 or more (stretch) |  |
+| Sampling offset of the eye centre from the instants (UI) | -0.139 | -0.092 | -0.031 | +0.073 | within 0.1 (budget) |  |
+| Residual echo, worst phase (mV) | 17.4 | 15.6 | 11.4 | 23.6 | 20 or less |  |
+| Residual echo at this run's instants (mV) | 14.8 | 13.5 | 7.0 | 11.7 |  |  |
+| Energy of the end per bit sent (pJ) | 0.528 | 0.439 | 0.292 | 0.682 | 1.0 or less at tt |  |
+| Replica code from the logic on the model | 12 | 21 | 18 | 6 |  |  |
+| Tap code from the logic on the model | -4 | -2 | -4 | -2 |  |  |
+| Model's worst eye over alignment and phase (mV) | 125.7 | 101.3 | 125.1 | 128.1 |  | model |
+| Model's eye on the lane's streams (mV) | 125.7 | 101.3 | 125.1 | 128.1 |  | model |
+| Model against transistor eye (%) | 23.2 | 20.6 | 18.9 | 6.4 | 20 or less |  |
+| `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.2 |  |  |
+| CPU seconds per simulated bit, loaded machine | 2.46 | 2.24 | 2.44 | 2.46 |  | benchmark |
 
-The errors at ss_hot and ss_cold are all in the far end's ideal receiver. The driver's high leg reads 413 ohm at ss_cold and 59 ohm at ss_hot, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. A negative sampling offset means that the slicers sample after the eye centre. At tt and ss_hot they sample 0.12 to 0.14 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there. The tap takes the worst-phase echo under 20 mV at tt, ss_hot and ss_cold. At ff_cold the tap's pulse, which follows the transmit clock, runs late against the far pad's reflection, which follows the faster data path (`doc/failures/echo_tap-clock-timing.rst`).
+The 43 errors at ss_cold are all in the far end's ideal receiver. The driver's high leg reads 413 ohm at ss_cold, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. A negative sampling offset means that the slicers sample after the eye centre. At tt they sample 0.14 UI late and at ss_hot 0.09 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there. The tap takes the worst-phase echo under 20 mV at tt, ss_hot and ss_cold. At ff_cold (23.6 mV) the tap's pulse, which follows the transmit clock, runs late against the far pad's reflection, which follows the faster data path (`doc/failures/echo_tap-clock-timing.rst`).
 
-The energy splits by block group as below, from the supply currents of the same runs (mW at 16 Gb/s; the clock lane's transmit path and replica count an eighth, as they serve eight bit-lanes).
+The energy splits by block group as below, from the supply currents of the same run (mW at 16 Gb/s; the clock lane's transmit path and replica count an eighth, as they serve eight bit-lanes).
 
 | Block group, power (mW) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| serialiser (`mux8` and the tap's data latches' inputs) | 0.604 | 0.496 | 0.406 | 0.810 |
-| pre-driver and driver | 3.850 | 3.191 | 1.996 | 5.285 |
-| replica | 0.671 | 0.656 | 0.230 | 0.803 |
-| summing amplifier and echo tap | 1.148 | 0.916 | 0.762 | 1.369 |
+| serialiser (mux8, echo tap data) | 0.604 | 0.496 | 0.404 | 0.805 |
+| pre-driver and driver | 3.850 | 3.192 | 1.995 | 5.285 |
+| replica | 0.671 | 0.657 | 0.231 | 0.803 |
+| summing amplifier and echo tap | 1.148 | 0.914 | 0.762 | 1.368 |
 | slicers and deserialisers | 0.118 | 0.107 | 0.104 | 0.134 |
-| clock lane transmit, an eighth counted | 0.515 | 0.418 | 0.219 | 0.650 |
-| clock lane replica, an eighth counted | 0.088 | 0.087 | 0.029 | 0.100 |
-| clock lane summing copy and detector | 1.111 | 0.845 | 0.702 | 1.258 |
-| clock buffer and divider | 0.349 | 0.289 | 0.181 | 0.472 |
-| energy of the end per bit (pJ) | 0.528 | 0.438 | 0.289 | 0.680 |
+| clock lane transmit (an eighth counted) | 0.515 | 0.401 | 0.222 | 0.654 |
+| clock lane replica (an eighth counted) | 0.088 | 0.085 | 0.030 | 0.100 |
+| clock lane summing copy and detector | 1.111 | 0.901 | 0.742 | 1.309 |
+| clock buffer and divider | 0.349 | 0.275 | 0.180 | 0.456 |
+| energy of the end per bit (pJ) | 0.528 | 0.439 | 0.292 | 0.682 |
 
 The CPU time is the lane deck's own, on one ngspice thread, measured while other simulations shared the machine. The tap adds about 25 % to it (the first 3 ns of the tt deck in back-to-back runs took 107 to 116 CPU seconds with the tap against 88 to 91 without). Each lane run also fits the model (about 700 to 1,000 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a 64 UI run with the far end silent.
 
