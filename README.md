@@ -88,7 +88,7 @@ Bench `model` of the same `signoff run`, two model ends with the logic, each fit
 | Far pad's part of the echo, later than 1.5 UI (mV) | 14.0 | 9.6 | 10.8 | 17.2 | | model |
 | CPU seconds per simulated bit, eight bit-lanes | 8.4e-7 | 1.0e-6 | 9.0e-7 | 1.0e-6 | | benchmark |
 
-The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 10 CPU minutes at each corner, almost all of it the fit's ngspice runs (about 500 CPU seconds) and two Verilator builds (about 20 s of wall time each); its four model runs take under 10 CPU seconds together. The model carries the delayed echo tap at the code the logic sets, with the tap's contribution at each corner measured on the `echo_tap` bench by the fit.
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 15 CPU minutes at each corner, almost all of it the fit's ngspice runs (about 800 CPU seconds, of which the `echo_tap` bench takes about 300) and two Verilator builds (about 20 s of wall time each); its four model runs take under 10 CPU seconds together. The model carries the delayed echo tap at the code the logic sets, with the tap's contribution at each corner measured on the `echo_tap` bench by the fit.
 
 ### Logic
 
@@ -108,7 +108,7 @@ The tap code (`tap4..tap0`, two's complement, the logic's `tap_code`) steers 31 
 | `tap4..tap0` | tap code, two's complement |
 | `outp`, `outn` | the summing amplifier's outputs |
 
-Bench `echo_tap` (`benches/blocks/echo_tap.sp`) drives one launch into four summing amplifiers with two slicers each, the tap at code -16, 0, 15 or off, and takes the tap from the difference of the coded copies. The table is from that bench on the schematic, run with ngspice outside signoff; ss_cold was not run.
+Bench `echo_tap` (`benches/blocks/echo_tap.sp`) drives one launch into four summing amplifiers with two slicers each, the tap at code -16, 0, 15 or off, and takes the tap from the difference of the coded copies. The table is from that bench on the schematic, run with ngspice outside signoff; ss_cold was not run. A run takes about 330 CPU seconds on one ngspice thread.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
