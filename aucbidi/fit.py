@@ -13,7 +13,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 from scipy.signal import lfilter
 
-from aucbidi import lane, measure
+from aucbidi import lane, measure, run_cache
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = lane.UI
@@ -62,6 +62,7 @@ TRAILING = ("offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_step")
 
 # ngspice CPU seconds by run folder
 CPU_SECONDS = {}
+REUSED = set()
 CPU_LOCK = threading.Lock()
 
 
@@ -108,10 +109,24 @@ def run_spice(folder, name, text, marker=True):
         with CPU_LOCK:
             CPU_SECONDS[key] = CPU_SECONDS.get(key, 0.0) + seconds
 
+    # reuse an identical run of this corner, from the lane or the model bench
+    log = folder / f"{name}.log"
     try:
-        return lane.run_spice(folder, name, text, marker, cpu=count)
+        run_key = run_cache.key(text, folder, extra=lane.spiceinit_text())
+        with run_cache.locked(run_key) as entry:
+            if run_cache.fetch(entry, folder):
+                (folder / f"{name}.sp").write_text(text)
+                with CPU_LOCK:
+                    REUSED.add(key)
+                output = log.read_text(errors="replace")
+            else:
+                output = lane.run_spice(folder, name, text, marker, cpu=count)
+                run_cache.store(entry, folder)
     except lane.LaneError as error:
         raise FitError(str(error)) from None
+    except (run_cache.CacheError, OSError) as error:
+        raise FitError(f"run cache: {error}") from None
+    return output
 
 
 def run_deck(folder, name, template, header, netlist, values, stop):
@@ -579,6 +594,7 @@ def fit(corner, header, netlist, folder, workers=3):
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     netlist_text = Path(netlist).read_text()
     CPU_SECONDS.clear()
+    REUSED.clear()
     say(f"corner {corner}: {len(REPLICA_CODES)} launch runs, far-source run, slicer thresholds, "
         f"echo_tap, clock_buffer and tx_mux2 benches on {workers} workers")
 
@@ -603,6 +619,8 @@ def fit(corner, header, netlist, folder, workers=3):
             + "; the table ends at the codes measured")
     say("every run done; ngspice CPU seconds: " + ", ".join(f"{name} {seconds:.0f}"
                                                          for name, seconds in sorted(CPU_SECONDS.items())))
+    if REUSED:
+        say("reused from an identical earlier run: " + ", ".join(sorted(REUSED)))
 
     values, notes = parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing, tap)
     path = folder / "params.txt"

@@ -150,11 +150,15 @@ def bits_of(value, width):
 
 # Run one ngspice deck in its own folder
 
-def spiceinit(folder):
+def spiceinit_text():
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise LaneError(f"missing {osdi}")
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
+
+
+def spiceinit(folder):
+    (folder / ".spiceinit").write_text(spiceinit_text())
 
 
 def run_spice(folder, name, text, marker=True, cpu=None):

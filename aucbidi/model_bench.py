@@ -257,6 +257,16 @@ def main():
     report("echo_far_pad_mv", figure(echo, "echo_far_pad_mv", "echo"))
     report("model_cpu_seconds_per_bit", per_bit)
 
+    # statistical eye of the fitted model at lane 0's codes, an estimate; imported here, because
+    # lane imports this module while fit is still loading
+    from aucbidi import budget
+    try:
+        estimate = budget.budget(params, codes["replica_code"], codes["tap_code"])
+    except budget.BudgetError as error:
+        raise ModelError(f"budget at {corner}: {error}") from None
+    report("margin_ui", estimate.eye.width_ui)
+    report("budget_eye_mv", estimate.eye.height * 1e3)
+
 
 if __name__ == "__main__":
     try:
