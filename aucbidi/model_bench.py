@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aucbidi import fit, lane, measure
+from aucbidi import fit, lane, measure, run_cache
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD_JOBS = 2
@@ -74,17 +74,31 @@ def build(top, folder, root=ROOT):
     if objects.exists():
         shutil.rmtree(objects)
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-j", str(BUILD_JOBS), "--top-module", top,
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--Mdir", str(objects), "-o", top,
-               *sources(root), str(bench)]
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "build.log").write_text(result.stdout)
+    options = ["--binary", "--timing", "-j", str(BUILD_JOBS), "--top-module", top,
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-o", top, *sources(root), str(bench)]
+    command = ["verilator", *options, "--Mdir", str(objects)]
     executable = objects / top
-    if result.returncode != 0 or not executable.is_file():
-        tail = "\n".join(result.stdout.splitlines()[-15:])
-        raise ModelError(f"Verilator build of {top} failed (exit {result.returncode}), see "
-                         f"{folder / 'build.log'}\n{tail}")
+
+    # the model reads its parameters at run time, so one build serves every corner and bench
+    try:
+        version = subprocess.run(["verilator", "--version"], stdout=subprocess.PIPE, text=True).stdout
+        files = [path for part in ("model", "rtl") for path in (root / part).rglob("*") if path.is_file()]
+        extra = version + " ".join(option.replace(str(root), "ROOT") for option in options)
+        with run_cache.locked(run_cache.files_key(files, root, extra)) as entry:
+            if run_cache.fetch(entry, objects):
+                say(f"took {top} from an identical earlier build")
+                return executable
+            start = time.monotonic()
+            result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                    text=True)
+            (folder / "build.log").write_text(result.stdout)
+            if result.returncode != 0 or not executable.is_file():
+                tail = "\n".join(result.stdout.splitlines()[-15:])
+                raise ModelError(f"Verilator build of {top} failed (exit {result.returncode}), see "
+                                 f"{folder / 'build.log'}\n{tail}")
+            run_cache.store(entry, objects, names={top})
+    except (run_cache.CacheError, OSError) as error:
+        raise ModelError(f"build cache of {top}: {error}") from None
     say(f"built {top} in {time.monotonic() - start:.0f} s")
     return executable
 

@@ -81,12 +81,26 @@ def fetch(entry, target):
     return True
 
 
-def store(entry, source):
+def files_key(paths, root, extra=""):
+    """Key of a build: its options and every source file's name and contents."""
+    hasher = hashlib.sha256()
+    hasher.update(extra.encode() + b"\n")
+    for path in sorted(Path(path) for path in paths):
+        try:
+            contents = path.read_bytes()
+        except OSError as error:
+            raise CacheError(f"cannot read {path}: {error.strerror}") from None
+        hasher.update(str(path.relative_to(root)).encode() + b"\n")
+        hasher.update(hashlib.sha256(contents).digest())
+    return hasher.hexdigest()[:32]
+
+
+def store(entry, source, names=None):
     """Keep a finished run's files; the marker goes last, so a half copy is never read."""
     if entry.exists():
         shutil.rmtree(entry)
     entry.mkdir(parents=True)
     for path in Path(source).iterdir():
-        if path.is_file():
+        if path.is_file() and (names is None or path.name in names):
             shutil.copy2(path, entry / path.name)
     (entry / "complete").write_text("")

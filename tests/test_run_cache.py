@@ -1,11 +1,13 @@
 # Run cache tests
 
+import subprocess
 import threading
 import time
+from pathlib import Path
 
 import pytest
 
-from aucbidi import fit, lane, run_cache
+from aucbidi import fit, lane, model_bench, run_cache
 
 
 @pytest.fixture
@@ -135,3 +137,37 @@ def test_key_leaves_out_comment_lines(store):
     before = run_cache.key(first, store)
     second = deck(store, "* The cells of bench lane\n.subckt inv a y\n.ends\n")
     assert run_cache.key(second, store) == before
+
+
+# Model builds through the cache
+
+def test_model_build_is_shared_and_follows_the_sources(store, monkeypatch):
+    root = store / "project"
+    for part in ("model", "rtl"):
+        (root / part).mkdir(parents=True)
+    (root / "model" / "tb_model.sv").write_text("module tb_model; endmodule\n")
+    (root / "rtl" / "logic.sv").write_text("module logic; endmodule\n")
+    builds = []
+
+    def fake_verilator(command, cwd=None, **options):
+        if command[1] == "--version":
+            return subprocess.CompletedProcess(command, 0, stdout="Verilator 5\n")
+        builds.append(command)
+        objects = Path(command[command.index("--Mdir") + 1])
+        objects.mkdir(parents=True, exist_ok=True)
+        (objects / "tb_model").write_text(f"binary {len(builds)}")
+        return subprocess.CompletedProcess(command, 0, stdout="")
+
+    monkeypatch.setattr(model_bench, "sources", lambda root: [str(root / "rtl" / "logic.sv")])
+    monkeypatch.setattr(model_bench, "require_tools", lambda *names: None)
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_verilator)
+    first = model_bench.build("tb_model", store / "a", root)
+    second = model_bench.build("tb_model", store / "b", root)
+    assert len(builds) == 1
+    assert second.read_text() == first.read_text() == "binary 1"
+
+    # a changed source builds again
+    (root / "rtl" / "logic.sv").write_text("module logic; wire a; endmodule\n")
+    third = model_bench.build("tb_model", store / "c", root)
+    assert len(builds) == 2
+    assert third.read_text() == "binary 2"
