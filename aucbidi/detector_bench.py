@@ -19,7 +19,7 @@ RAMP = lane.RAMP
 SUPPLIES = ("ctx", "crep", "csum", "cbuf", "load")
 
 # Sequencer constants of the detector steps, in word cycles and samples
-THRESHOLD_STEPS = 13
+THRESHOLD_STEPS = 7
 ZERO_SAMPLES = 16
 ZERO_STEPS = 640 // 13
 REVERSALS = 3
@@ -42,6 +42,14 @@ READ = 200e-12
 SETTLE = 0.6e-9
 OPEN_SETTLE = 1.2e-9
 GUARD = 100e-12
+
+# The own clock with the far pad open, as a listen window sees it: the clock
+# runs, then mutes, and the detector decides from TAIL_SETTLE after the mute.
+# The sequencer's first counted sample comes later (four word cycles after it
+# mutes), so any tail is judged where it is larger. The muted clock lane also
+# leaks a steady 8 GHz signal, which this run holds as well.
+TAIL_RUN = 1.0e-9
+TAIL_SETTLE = 1.0e-9
 
 # A code segment holds exactly one detector edge between its guards. After a
 # phase change the divider's next edge can still come from the old phase (it
@@ -152,6 +160,7 @@ class Segment:
     short: int = 0
     replica: int = CLOCK_CODE_RESET
     decide: bool = True
+    mute: int = None
 
 
 @dataclass
@@ -211,7 +220,12 @@ def deck_text(case, header, netlist, skew, step=None):
     deck.append(text)
 
     # static controls
-    text = lane.static("en", "en", 1) + lane.static("rmute", "rmute", 0) + lane.static("mute", "mute", int(case.muted))
+    text = lane.static("en", "en", 1) + lane.static("rmute", "rmute", 0)
+    mutes = [int(case.muted) if segment.mute is None else int(segment.mute) for segment in case.segments]
+    if len(set(mutes)) == 1:
+        text += lane.static("mute", "mute", mutes[0])
+    else:
+        text += stepped("mute", "mute", mutes, starts)
     for index, bit in zip((2, 1, 0), lane.bits_of(4, 3)):
         text += lane.static(f"cm{index}", f"cm{index}", bit)
 
@@ -480,6 +494,22 @@ def coverage(values, labels, threshold):
     return len(missed), float(best.min())
 
 
+def found_drops(muted, running, labels, threshold):
+    """Far phases at which a detector phase that passes with the own clock muted fails with it running.
+
+    muted and running hold the four phases' samples of the same rows in two
+    runs that differ only in the own clock. Such a phase can be the one that
+    clock detect finds, and the monitor, which compares with the own clock
+    running, then loses the far clock.
+    """
+    muted, running = np.asarray(muted, dtype=float), np.asarray(running, dtype=float)
+    labels = np.asarray(labels)
+    if muted.shape != running.shape or muted.ndim != 2 or muted.shape[0] != labels.size:
+        raise DetectorError("the muted and running samples need the same rows, each with a far-phase label")
+    dropped = ((muted > threshold) & (running <= threshold)).any(axis=1)
+    return len({int(label) for label in labels[dropped]})
+
+
 # Zero of summing copy and detector
 
 def sign_sign(passes, start=0, minimum=-31, maximum=31):
@@ -660,6 +690,12 @@ def echo_segments(code):
     return [Segment(PHASE_DWELL, code=code, phase=phase) for phase in range(DETECT_PHASES)]
 
 
+def tail_segments(code):
+    """Own clock running, then muted, then the four phases listening as the sequencer does."""
+    return ([Segment(TAIL_RUN, code=code, mute=0, decide=False), Segment(TAIL_SETTLE, code=code, mute=1, decide=False)]
+            + [Segment(PHASE_DWELL, code=code, phase=phase, mute=1) for phase in range(DETECT_PHASES)])
+
+
 def corner_run(bench, seed_text=""):
     """Zero, threshold, own residual and far clock at one corner; returns the figures."""
     say(f"corner {bench.corner}{seed_text}: zero of summing copy and detector, and the own residual "
@@ -697,29 +733,35 @@ def corner_run(bench, seed_text=""):
     shorted_mv, leak_mv = float(np.mean(shorted)) * 1e3, float(np.ptp(shorted)) * 1e3
     say(f"slicer input with the inputs shorted {shorted_mv:.2f} mV, far clock leak {leak_mv:.2f} mV peak to peak")
 
-    # own residual with the far end matched and with the far pad open, four phases each
+    # Own residual with the far end matched and the own clock running, as the
+    # loss-of-clock monitor sees a stopped far clock after the own calibration,
+    # and the muted own clock in a listen window with the far pad open.
     matched = Case("echo_matched", echo_segments(code), far="silent")
-    opened = Case("echo_open", echo_segments(code), far="open", settle=OPEN_SETTLE, step=1e-12)
-    (matched_data, matched_sum, matched_found), (open_data, open_sum, open_found) = bench.run_all([matched, opened])
+    tail = Case("tail_open", tail_segments(code), far="open", settle=OPEN_SETTLE, step=1e-12)
 
-    # slipping far clock with the own clock running at the reset code, beside the static threshold
+    # slipping far clock with the own clock muted, as clock detect listens, and
+    # with it running at the reset code, as the monitor compares
     slip = PERIOD / (SLIP_PERIODS - 1)
     turn = SLIP_PERIODS * PERIOD
-    slipping = Case("far_slip", [Segment(turn / DETECT_PHASES, code=code, phase=phase) for phase in range(DETECT_PHASES)],
-                    far="clock", slip=slip)
+    slip_segments = [Segment(turn / DETECT_PHASES, code=code, phase=phase) for phase in range(DETECT_PHASES)]
+    slipping = Case("far_slip", slip_segments, far="clock", slip=slip, muted=True)
+    running = Case("far_running", slip_segments, far="clock", slip=slip)
 
     # The ramps are set at the pads, so the summing copy's own offset rides on them as it does in the lane.
-    windows = threshold_windows(0.010, 0.095)
+    windows = threshold_windows(0.005, 0.060)
     with ThreadPoolExecutor(bench.workers) as pool:
         static = pool.submit(bench.threshold, code, windows)
-        slip_data, slip_sum, slip_found = bench.run(slipping)
+        pending = [pool.submit(bench.run, case) for case in (slipping, matched, tail, running)]
         threshold, disagree = static.result()
+        ((slip_data, slip_sum, slip_found), (matched_data, matched_sum, matched_found),
+         (tail_data, tail_sum, tail_found), (running_data, running_sum, running_found)) = [
+            future.result() for future in pending]
     say(f"static threshold at code {code:+d}: {threshold * 1e3:.2f} mV at the slicer input "
         f"({disagree} ramp decisions off it)")
 
     # sampling instants: the four phases' spacing, and the effective sample from every decision
-    runs = [(matched_data["time"], matched_sum, matched_found), (open_data["time"], open_sum, open_found),
-            (slip_data["time"], slip_sum, slip_found)]
+    runs = [(matched_data["time"], matched_sum, matched_found), (tail_data["time"], tail_sum, tail_found),
+            (slip_data["time"], slip_sum, slip_found), (running_data["time"], running_sum, running_found)]
     everything = {key: np.concatenate([found[key] for _, _, found in runs] + [coarse_found[key]])
                   for key in ("instant", "phase")}
     reference, spread = phase_reference(everything)
@@ -743,7 +785,7 @@ def corner_run(bench, seed_text=""):
     far_alone8 = float(shifted_best(time, coarse_sum, phase_instants(reference, start, stop, delay, 8)[-1]).min())
     baseline = float(np.mean(coarse_sum[inside]))
     say(f"far clock alone: peak {far_peak * 1e3:.1f} mV, amplitude {far_amplitude * 1e3:.1f} mV, "
-        f"worst far phase's best sample {far_alone * 1e3:.1f} mV")
+        f"worst far phase's best sample {far_alone * 1e3:.1f} mV on four phases, {far_alone8 * 1e3:.1f} mV on eight")
 
     # own residual over replica codes, far end matched and silent
     peaks = {}
@@ -761,70 +803,85 @@ def corner_run(bench, seed_text=""):
         + ", ".join(f"{replica} {peak * 1e3:.1f}/{best * 1e3:.1f}/{far * 1e3:.1f}"
                     for replica, (peak, best, far) in peaks.items()) + " mV")
 
-    # own residual at the threshold code: decisions and samples at each phase
-    echoes = (("matched", matched, matched_data, matched_sum, matched_found),
-              ("open", opened, open_data, open_sum, open_found))
-
-    def echo_samples(name, offset, phases=DETECT_PHASES):
-        _, case, data, summed, _ = dict((entry[0], entry) for entry in echoes)[name]
-        start, stop = case.window(len(case.segments) - 1, 2 * PERIOD)
-        return sampled(data["time"], summed, phase_instants(reference, start, stop, offset, phases)).max(axis=0)
+    # own residual and tail at the threshold code: decisions and the largest sample at each phase
+    def own_samples(name, offset):
+        case, data, summed = dict(matched=(matched, matched_data, matched_sum),
+                                  open=(tail, tail_data, tail_sum))[name]
+        first = len(case.segments) - DETECT_PHASES
+        start = case.window(len(case.segments) - 1, 2 * PERIOD)[0] if name == "matched" else case.window(first)[0]
+        stop = case.end
+        return sampled(data["time"], summed, phase_instants(reference, start, stop, offset)).max(axis=0)
 
     false = {}
-    for name, case, data, summed, found in echoes:
-        start, stop = case.window(len(case.segments) - 1, 2 * PERIOD)
-        inside = (data["time"] >= start) & (data["time"] < stop)
-        values = echo_samples(name, delay)
+    for name, case, data, summed, found in (("matched", matched, matched_data, matched_sum, matched_found),
+                                            ("open", tail, tail_data, tail_sum, tail_found)):
+        values = own_samples(name, delay)
         counts = [scan_count(passed) for passed in settled(found)]
         false[name] = sum(count >= SCAN_PASS for count in counts)
+        first = len(case.segments) - DETECT_PHASES
+        inside = (data["time"] >= case.window(first)[0]) & (data["time"] < case.end)
         figures[f"{name}_peak_mv"] = float(summed[inside].max()) * 1e3
         figures[f"{name}_best_mv"] = float(values.max()) * 1e3
-        say(f"own residual, far end {name}: peak {summed[inside].max() * 1e3:.1f} mV; phases 0 to 3 sample "
+        label = "own residual, far end matched, own clock running" if name == "matched" else \
+            f"own clock muted, far pad open, from {TAIL_SETTLE * 1e9:.1f} ns after the mute"
+        say(f"{label}: peak {summed[inside].max() * 1e3:.1f} mV; phases 0 to 3 sample "
             f"{' '.join(f'{value * 1e3:.1f}' for value in values)} mV; passes of 64 {' '.join(map(str, counts))}")
 
-    # far clock with the own clock running, every far phase against all four detector phases
-    def far_running(offset):
-        instants = phase_instants(reference, slipping.settle, slipping.end, offset)
-        values = sampled(slip_data["time"], slip_sum, instants)
-        labels = far_labels(instants[:, 0] - LINE_DELAY, slipping.far_period)
+    # far clock against all four detector phases at every far phase
+    def far_coverage(case, data, summed, offset):
+        instants = phase_instants(reference, case.settle, case.end, offset)
+        values = sampled(data["time"], summed, instants)
+        labels = far_labels(instants[:, 0] - LINE_DELAY, case.far_period)
         missed, worst_value = coverage(values, labels, threshold)
         return missed, worst_value, values, labels
 
-    missed, far_worst, values, labels = far_running(delay)
-    predicted = np.interp(slip_found["instant"] + delay, slip_data["time"], slip_sum) > threshold
-    off = int(np.count_nonzero(predicted != slip_found["passed"]))
-    say(f"far clock with the own clock running: worst far phase's best sample {far_worst * 1e3:.1f} mV, "
-        f"{missed} of {FAR_PHASES} far phases missed; {len(predicted)} decisions, {off} off the samples")
-    bests = [values[labels == label].max(axis=1).min() for label in range(FAR_PHASES)]
-    say("far phases 0 to 15, best of four: " + " ".join(f"{best * 1e3:.1f}" for best in bests) + " mV")
+    for name, case, data, summed, found in (("muted", slipping, slip_data, slip_sum, slip_found),
+                                            ("running", running, running_data, running_sum, running_found)):
+        missed, worst_value, values, labels = far_coverage(case, data, summed, delay)
+        predicted = np.interp(found["instant"] + delay, data["time"], summed) > threshold
+        off = int(np.count_nonzero(predicted != found["passed"]))
+        say(f"far clock, own clock {name}: worst far phase's best sample {worst_value * 1e3:.1f} mV, "
+            f"{missed} of {FAR_PHASES} far phases missed; {len(predicted)} decisions, {off} off the samples")
+        bests = [values[labels == label].max(axis=1).min() for label in range(FAR_PHASES)]
+        say(f"far phases 0 to 15, own clock {name}, best of four: " + " ".join(f"{best * 1e3:.1f}" for best in bests)
+            + " mV")
+        if name == "muted":
+            figures.update(far_worst_mv=worst_value * 1e3, missed_phases_fit=missed, slip_decisions=len(predicted),
+                           slip_decisions_off=off)
+        else:
+            figures.update(monitor_far_worst_mv=worst_value * 1e3, monitor_missed_phases_fit=missed)
 
-    # what the fixes would see: eight phases, the envelope, a balanced code, the own clock muted
-    instants = phase_instants(reference, slipping.settle, slipping.end, delay, 8)
-    labels8 = far_labels(instants[:, 0] - LINE_DELAY, slipping.far_period)
-    _, far_worst8 = coverage(sampled(slip_data["time"], slip_sum, instants), labels8, threshold)
-    far_envelope = float(envelope(slip_data["time"], slip_sum, phase_instants(reference, slipping.settle,
-                                                                            slipping.end - PERIOD, delay)).min())
-    options = dict(far_worst8_mv=far_worst8 * 1e3, matched_best8_mv=echo_samples("matched", delay, 8).max() * 1e3,
-                   open_best8_mv=echo_samples("open", delay, 8).max() * 1e3, far_envelope_mv=far_envelope * 1e3,
-                   far_alone8_mv=far_alone8 * 1e3)
-    say(f"eight phases: far {far_worst8 * 1e3:.1f} mV, own residual {options['matched_best8_mv']:.1f} mV matched, "
-        f"{options['open_best8_mv']:.1f} mV open; envelope: far {far_envelope * 1e3:.1f} mV; own clock muted: far "
-        f"{far_alone * 1e3:.1f} mV on four phases, {far_alone8 * 1e3:.1f} mV on eight")
-    figures.update(options)
+    # found phases that the monitor would lose once the own clock runs
+    def drops(offset):
+        muted_values = sampled(slip_data["time"], slip_sum, phase_instants(reference, slipping.settle, slipping.end,
+                                                                           offset))
+        instants = phase_instants(reference, running.settle, running.end, offset)
+        labels = far_labels(instants[:, 0] - LINE_DELAY, running.far_period)
+        return found_drops(muted_values, sampled(running_data["time"], running_sum, instants), labels, threshold)
 
     # the judged figures take the worst over every delay that fits the decisions
-    spans = [far_running(offset)[:2] for offset in fitting]
+    monitor_drops = max(drops(offset) for offset in fitting)
+    say(f"far phases at which a phase found with the own clock muted fails with it running: up to {monitor_drops}")
+    figures["monitor_drops"] = monitor_drops
+    spans = [far_coverage(slipping, slip_data, slip_sum, offset)[:2] for offset in fitting]
+    monitor = [far_coverage(running, running_data, running_sum, offset)[:2] for offset in fitting]
     most_missed = max(missed for missed, _ in spans)
     lowest_far = min(value for _, value in spans)
-    highest_echo = max(float(echo_samples(name, offset).max()) for name in ("matched", "open") for offset in fitting)
-    say(f"over the delays that fit: up to {most_missed} far phases missed, worst far sample "
-        f"{lowest_far * 1e3:.1f} mV, own residual sampled up to {highest_echo * 1e3:.1f} mV")
+    highest = {name: max(float(own_samples(name, offset).max()) for offset in fitting) for name in ("matched", "open")}
+    highest_echo = max(highest.values())
+    say(f"over the delays that fit: up to {most_missed} far phases missed with the own clock muted, worst far sample "
+        f"{lowest_far * 1e3:.1f} mV; own residual sampled up to {highest['matched'] * 1e3:.1f} mV matched, tail up to "
+        f"{highest['open'] * 1e3:.1f} mV; with the own clock running up to {max(m for m, _ in monitor)} far phases "
+        f"missed, worst {min(v for _, v in monitor) * 1e3:.1f} mV")
 
     figures.update(far_peak_mv=far_peak * 1e3, far_amplitude_mv=far_amplitude * 1e3,
-                   far_alone_worst_mv=far_alone * 1e3, far_worst_mv=far_worst * 1e3,
+                   far_alone_worst_mv=far_alone * 1e3, far_alone8_mv=far_alone8 * 1e3,
                    false_detects=false["matched"] + false["open"], false_detects_matched=false["matched"],
-                   false_detects_open=false["open"], missed_phases=most_missed, missed_phases_fit=missed,
-                   slip_decisions=len(predicted), slip_decisions_off=off,
+                   false_detects_open=false["open"], missed_phases=most_missed,
+                   monitor_missed_phases=max(missed for missed, _ in monitor),
+                   monitor_margin_mv=(min(value for _, value in monitor) - threshold) * 1e3,
+                   matched_margin_mv=(threshold - highest["matched"]) * 1e3,
+                   tail_margin_mv=(threshold - highest["open"]) * 1e3,
                    far_margin_mv=(lowest_far - threshold) * 1e3, echo_margin_mv=(threshold - highest_echo) * 1e3)
     return figures
 
@@ -836,8 +893,8 @@ def report(name, value, digits=4):
 # Seeds of the mismatch run, and the figures that take their worst value
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 WORST_HIGH = ("false_detects", "false_detects_matched", "false_detects_open", "missed_phases", "zero_flag",
-              "short_leak_mv", "inconsistent")
-WORST_LOW = ("far_margin_mv", "echo_margin_mv")
+              "short_leak_mv", "inconsistent", "monitor_missed_phases", "monitor_drops")
+WORST_LOW = ("far_margin_mv", "echo_margin_mv", "matched_margin_mv", "tail_margin_mv", "monitor_margin_mv")
 
 
 def seeds_wanted():

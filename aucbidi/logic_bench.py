@@ -23,10 +23,16 @@ LATENCY_CASES = [(f"latency_{offset:02d}",
                   [f"+latency_a={offset}", f"+rotation_a={offset % 8}",
                    f"+latency_b={(31 - offset) % 32}", f"+rotation_b={(3 * offset) % 8}"])
                  for offset in range(32)]
+
+# The far clock at every offset against end a's four detector phases, which
+# lie eight grid steps apart, with both clock codes held where the own
+# residual is large until a clock is accepted.
+RESIDUAL_CASES = [(f"residual_phase_{phase}", [f"+phase={phase}"]) for phase in range(8)]
 CASES = [
     ("bring_up", []),
     ("roles_swapped", []),
     ("same_roles_a", []),
+    ("same_roles_a_apart", []),
     ("same_roles_b", []),
     ("late_reset_2us", []),
     ("late_reset_20us", []),
@@ -36,6 +42,8 @@ CASES = [
     ("far_active", ["+active_b=1"]),
     ("far_clock_missing", ["+absent_b=1"]),
     ("own_clock_echo", ["+absent_b=1"]),
+    ("own_echo_large", ["+absent_b=1"]),
+    *RESIDUAL_CASES,
     ("mode_changes", []),
     ("far_power_down", []),
     ("detector_offset", ["+det_offset_a=0.025"]),

@@ -7,7 +7,7 @@ module aucbidi_logic #(
   parameter int TAP_FIRST             = 2,
   parameter int MID_FIRST             = 5,
   parameter int MID_LAST              = 12,
-  parameter int THRESHOLD_STEPS       = 13,
+  parameter int THRESHOLD_STEPS       = 7,
   parameter int CODE_RESET            = 16,
   parameter int CLOCK_CODE_RESET      = 16,
   parameter int SLOT_CYCLES           = 2200,

@@ -5,17 +5,22 @@ module sequencer #(
   parameter int DETECT_SETTLE     = 4,
   parameter int DETECT_WINDOW     = 8,
   parameter int DETECT_TIMEOUT    = 640,
-  parameter int THRESHOLD_STEPS   = 13,
+  parameter int THRESHOLD_STEPS   = 7,
   parameter int SCAN_SETTLE       = 4,
   parameter int SCAN_WINDOW       = 32,
   parameter int SCAN_PASS         = 56,
   parameter int FAR_ABSENT_CYCLES = 2048,
-  parameter int CONFIRM_DELAY     = 320,
-  parameter int MUTE_CYCLES       = 48,
+  parameter int RUN_CYCLES        = 74,
+  parameter int REPLY_CYCLES      = 600,
+  parameter int CONFIRM_DELAY     = 640,
+  parameter int MUTE_CYCLES       = 96,
   parameter int MUTE_CHECK        = 32,
+  parameter int MARKER_MIN        = 64,
   parameter int MARKER_DELAY      = 10,
-  parameter int MARKER_TIMEOUT    = 800,
+  parameter int MARKER_TIMEOUT    = 1400,
   parameter int ABSENT_LIMIT      = 160,
+  parameter int MONITOR_WINDOW    = 16,
+  parameter int MONITOR_PASS      = 24,
   parameter int SLOT_CYCLES       = 2200,
   parameter int GUARD_CYCLES      = 64,
   parameter int LOOP_SETTLE       = 10,
@@ -105,13 +110,17 @@ module sequencer #(
   localparam int         OWN_START_B       = SLOT_CYCLES + GUARD_CYCLES;
   localparam int         ALL_SLOTS_END     = 2 * (SLOT_CYCLES + GUARD_CYCLES);
   localparam int         CORRELATE_CYCLES  = 32;
+  localparam int         LISTEN_CYCLES     = SCAN_SETTLE + SCAN_WINDOW + 1;
+  localparam int         CALL_PERIOD       = RUN_CYCLES + LISTEN_CYCLES;
+  localparam int         HYSTERESIS        = 8;
 
   // Every step of a slot must time out inside the slot, and with both ends
   // reset together the longest path must reach the end of the slots within
-  // 10 us of reset.
+  // 10 us of reset. Role B hears role A within five of its call periods, and
+  // role A hears the reply before the reply ends.
   localparam int SLOT_STEPS_WORST  = OFFSET_TIMEOUT + 2 * (LOOP_SETTLE + QUIET_WINDOW + 1) + 3 + LATENCY_TIMEOUT
                                      + ECHO_TIMEOUT + TAP_TIMEOUT;
-  localparam int BRING_UP_WORST    = BIAS_CYCLES + DETECT_TIMEOUT + 5 * (SCAN_SETTLE + SCAN_WINDOW + 1)
+  localparam int BRING_UP_WORST    = BIAS_CYCLES + DETECT_TIMEOUT + 5 * CALL_PERIOD + REPLY_CYCLES
                                      + CONFIRM_DELAY + MUTE_CYCLES + MARKER_DELAY + ALL_SLOTS_END;
 
   if (SLOT_STEPS_WORST > SLOT_CYCLES) begin : slot_too_short
@@ -124,6 +133,41 @@ module sequencer #(
 
   if (BRING_UP_WORST > 10_000) begin : bring_up_too_long
     $error("sequencer: the longest bring-up takes %0d word cycles", BRING_UP_WORST);
+  end
+
+  // Listening needs these orderings: a whole scan window of role B fits in a
+  // run of role A, the reply spans role A's listens at all four phases, role B
+  // listens before the marker, and the marker is told apart from a listen
+  // window and from a lost clock.
+  if (SCAN_SETTLE < 1 || SCAN_SETTLE > 15) begin : scan_settle_range
+    $error("sequencer: SCAN_SETTLE of %0d is outside 1 to 15", SCAN_SETTLE);
+  end
+
+  if (SCAN_SETTLE + MONITOR_WINDOW > 31 || MONITOR_PASS > 2 * MONITOR_WINDOW || 2 * MONITOR_PASS <= 2 * MONITOR_WINDOW)
+  begin : monitor_window_range
+    $error("sequencer: a monitor window of %0d cycles passing at %0d samples does not fit", MONITOR_WINDOW,
+           MONITOR_PASS);
+  end
+
+  if (RUN_CYCLES < 2 * LISTEN_CYCLES) begin : run_too_short
+    $error("sequencer: a run of %0d cycles holds no whole scan window of %0d", RUN_CYCLES, LISTEN_CYCLES);
+  end
+
+  if (REPLY_CYCLES < 5 * CALL_PERIOD + LISTEN_CYCLES) begin : reply_too_short
+    $error("sequencer: a reply of %0d cycles does not span four listens", REPLY_CYCLES);
+  end
+
+  if (CONFIRM_DELAY < REPLY_CYCLES + SCAN_SETTLE + HYSTERESIS) begin : confirm_too_short
+    $error("sequencer: the marker of role A can come before role B listens");
+  end
+
+  if (MARKER_MIN <= LISTEN_CYCLES + HYSTERESIS || MUTE_CYCLES < MARKER_MIN + 2 * HYSTERESIS
+      || MUTE_CYCLES + 2 * HYSTERESIS >= ABSENT_LIMIT) begin : marker_ambiguous
+    $error("sequencer: a marker of %0d cycles is not told apart from a listen window or a lost clock", MUTE_CYCLES);
+  end
+
+  if (MARKER_TIMEOUT < REPLY_CYCLES + CONFIRM_DELAY + MUTE_CYCLES + 2 * HYSTERESIS) begin : marker_timeout_short
+    $error("sequencer: role B gives up before the latest marker");
   end
 
   function automatic logic [5:0] to_sign_magnitude(input logic signed [5:0] value);
@@ -173,7 +217,10 @@ module sequencer #(
     cadence_state = 1'b1;
     case (state_q)
       DETECTOR_ZERO: begin settle_cycles = 10'(DETECT_SETTLE);  window_cycles = 10'(DETECT_WINDOW);  end
-      CLOCK_DETECT:  begin settle_cycles = 10'(SCAN_SETTLE);    window_cycles = 10'(SCAN_WINDOW);    end
+      CLOCK_DETECT: begin
+        settle_cycles = role ? 10'(SCAN_SETTLE) : 10'(RUN_CYCLES + SCAN_SETTLE);
+        window_cycles = 10'(SCAN_WINDOW);
+      end
       OFFSET, ECHO:  begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(LOOP_WINDOW);    end
       QUIET:         begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(QUIET_WINDOW);   end
       TAP:           begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(TAP_WINDOW);     end
@@ -186,6 +233,8 @@ module sequencer #(
     endcase
   end
 
+  localparam int LATENCY_END = LATENCY_SETTLE + LATENCY_WINDOW;
+
   logic [9:0] window_end;
   logic       evaluate_now;
 
@@ -193,7 +242,6 @@ module sequencer #(
   assign accumulate     = cadence_state && cadence >= settle_cycles && cadence < window_end && !(state_q == QUIET && sub_q == 2'd2);
   assign evaluate_now   = cadence_state && cadence == window_end + extra_cycles;
   assign correlate      = state_q == LATENCY && cadence >= window_end && cadence < window_end + extra_cycles;
-  assign candidate      = 5'(cadence - window_end);
 
   // lane controls
   always_comb begin
@@ -235,12 +283,14 @@ module sequencer #(
   logic [13:0] own_start;
   logic [13:0] own_end;
   logic        lost;
+  logic        listening;
+  logic        monitoring;
   logic        overrun;
   logic        lanes_settled;
 
   assign own_start     = role ? 14'(OWN_START_B) : 14'd0;
   assign own_end       = own_start + 14'(SLOT_CYCLES);
-  assign lost          = !present;
+  assign lost          = monitoring && !present;
   assign overrun       = slot_timer >= own_end;
   assign lanes_settled = step_timer > 12'd1;
 
@@ -295,19 +345,19 @@ module sequencer #(
         cadence_restart = 1'b0;
         if (!role) begin
           case (sub_q)
+            // call on until the reply has ended and role B listens
             2'd0: begin
-              if (lost) state_d = CLOCK_DETECT;
-              else if (step_timer >= 12'(CONFIRM_DELAY - 1)) begin
+              if (step_timer >= 12'(CONFIRM_DELAY - 1)) begin
                 sub_d           = 2'd1;
                 cadence_restart = 1'b1;
               end
             end
-            // own clock muted: the far clock must stay
+            // marker, own clock muted: a clock heard here is no listening role B
             2'd1: begin
               if (cadence >= 10'(MUTE_CYCLES - 1)) begin
                 cadence_restart = 1'b1;
-                if (det_count >= 7'(SCAN_PASS)) sub_d = 2'd2;
-                else state_d = CLOCK_DETECT;
+                if (det_count >= 7'(SCAN_PASS)) state_d = CLOCK_DETECT;
+                else sub_d = 2'd2;
               end
             end
             default: begin
@@ -318,21 +368,32 @@ module sequencer #(
             end
           endcase
         end else begin
-          // the far end's mute window marks the start of the slots
           case (sub_q)
+            // reply with the own clock, then listen for the marker
             2'd0: begin
-              if (!present) begin
+              if (step_timer >= 12'(REPLY_CYCLES - 1)) begin
                 sub_d           = 2'd1;
+                cadence_restart = 1'b1;
+              end
+            end
+            2'd1: begin
+              if (listening && !present) begin
+                sub_d           = 2'd2;
                 cadence_restart = 1'b1;
               end else if (step_timer >= 12'(MARKER_TIMEOUT)) begin
                 state_d = BIAS;
               end
             end
+            // a listen window of role A is shorter than the marker
             default: begin
               if (present) begin
-                slot_start = 1'b1;
-                state_d    = OTHER_SLOT;
-              end else if (cadence >= 10'(ABSENT_LIMIT)) begin
+                if (cadence >= 10'(MARKER_MIN)) begin
+                  slot_start = 1'b1;
+                  state_d    = OTHER_SLOT;
+                end else begin
+                  sub_d = 2'd1;
+                end
+              end else if (cadence >= 10'(ABSENT_LIMIT) || step_timer >= 12'(MARKER_TIMEOUT)) begin
                 state_d = CLOCK_DETECT;
               end
             end
@@ -340,14 +401,10 @@ module sequencer #(
         end
       end
 
-      OTHER_SLOT: begin
-        if (lost) state_d = CLOCK_DETECT;
-        else if (slot_timer >= own_start) state_d = OFFSET;
-      end
+      OTHER_SLOT: if (slot_timer >= own_start) state_d = OFFSET;
 
       OFFSET: begin
-        if (lost) state_d = CLOCK_DETECT;
-        else if (overrun) begin
+        if (overrun) begin
           flag_set[6] = 1'b1;
           state_d     = SLOTS_END;
         end else if (lanes_settled && (&lane_done)) state_d = QUIET;
@@ -360,8 +417,7 @@ module sequencer #(
 
       // lanes that failed already are left out of the verdict
       QUIET: begin
-        if (lost) state_d = CLOCK_DETECT;
-        else if (overrun) begin
+        if (overrun) begin
           flag_set[6] = 1'b1;
           state_d     = SLOTS_END;
         end else if (sub_q == 2'd2) begin
@@ -376,8 +432,7 @@ module sequencer #(
       end
 
       LATENCY: begin
-        if (lost) state_d = CLOCK_DETECT;
-        else if (overrun) begin
+        if (overrun) begin
           flag_set[6] = 1'b1;
           state_d     = SLOTS_END;
         end else if (lanes_settled && (&lane_done)) state_d = ECHO;
@@ -389,8 +444,7 @@ module sequencer #(
       end
 
       ECHO: begin
-        if (lost) state_d = CLOCK_DETECT;
-        else if (overrun) begin
+        if (overrun) begin
           flag_set[6] = 1'b1;
           state_d     = SLOTS_END;
         end else if (lanes_settled && (&lane_done)) begin
@@ -405,8 +459,7 @@ module sequencer #(
       end
 
       TAP: begin
-        if (lost) state_d = CLOCK_DETECT;
-        else if (overrun) begin
+        if (overrun) begin
           flag_set[6] = 1'b1;
           state_d     = SLOTS_END;
         end else if (lanes_settled && (&lane_done)) state_d = SLOTS_END;
@@ -464,6 +517,7 @@ module sequencer #(
       sub_q        <= '0;
       step_timer   <= '0;
       cadence      <= '0;
+      candidate    <= 5'(-LATENCY_END);
       slot_timer   <= '0;
       slot_active  <= 1'b0;
       absent_timer <= '0;
@@ -477,8 +531,16 @@ module sequencer #(
       if (state_d != state_q) step_timer <= '0;
       else if (step_timer != '1) step_timer <= step_timer + 12'd1;
 
-      if (cadence_restart) cadence <= '0;
-      else if (cadence != '1) cadence <= cadence + 10'd1;
+      // The candidate counts beside the cadence as its offset from the end of
+      // the latency window, so that the correlation of every lane starts at a
+      // register. It is read only while correlating, in LATENCY.
+      if (cadence_restart) begin
+        cadence   <= '0;
+        candidate <= 5'(-LATENCY_END);
+      end else if (cadence != '1) begin
+        cadence   <= cadence + 10'd1;
+        candidate <= candidate + 5'd1;
+      end
 
       // detector samples of the current window
       if (cadence_restart) det_count <= '0;
@@ -508,6 +570,59 @@ module sequencer #(
     end
   end
 
+  // Listen only once the own clock has been muted for a scan settle, so that
+  // its residual and tail are out of every sample.
+  logic [3:0] mute_age;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) mute_age <= '0;
+    else if (!clock_muted) mute_age <= '0;
+    else if (mute_age != '1) mute_age <= mute_age + 4'd1;
+  end
+
+  assign listening  = clock_muted && mute_age >= 4'(SCAN_SETTLE);
+  assign monitoring = state_q == SLOTS_END || state_q == READY;
+
+  // The monitor after the own calibration compares with the own clock
+  // running, at the median code. A phase found with the own clock muted can
+  // fail once it runs, so the monitor moves on to the next phase after a
+  // failed window, and the clock is lost only when four windows in a row fail.
+  logic [4:0] monitor_timer;
+  logic [5:0] monitor_count;
+  logic [2:0] monitor_fails;
+  logic [1:0] monitor_phase;
+  logic       monitor_evaluate;
+  logic       monitor_pass;
+
+  assign monitor_evaluate = monitoring && monitor_timer == 5'(SCAN_SETTLE + MONITOR_WINDOW);
+  assign monitor_pass     = monitor_count >= 6'(MONITOR_PASS);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      monitor_timer <= '0;
+      monitor_count <= '0;
+      monitor_fails <= '0;
+      monitor_phase <= '0;
+    end else if (!monitoring) begin
+      monitor_timer <= '0;
+      monitor_count <= '0;
+      monitor_fails <= '0;
+      monitor_phase <= found_phase;
+    end else if (monitor_evaluate) begin
+      monitor_timer <= '0;
+      monitor_count <= '0;
+      if (monitor_pass) begin
+        monitor_fails <= '0;
+      end else begin
+        monitor_phase <= monitor_phase + 2'd1;
+        if (monitor_fails != 3'd4) monitor_fails <= monitor_fails + 3'd1;
+      end
+    end else begin
+      monitor_timer <= monitor_timer + 5'd1;
+      if (monitor_timer >= 5'(SCAN_SETTLE)) monitor_count <= monitor_count + 6'(det_ones);
+    end
+  end
+
   // presence of the far clock at the found phase, with hysteresis
   logic [4:0] presence_next;
 
@@ -521,13 +636,16 @@ module sequencer #(
     if (!rst_n) begin
       presence <= '0;
       present  <= 1'b0;
-    end else if (found_capture) begin
+    end else if (found_capture || slot_start) begin
       presence <= 4'd15;
       present  <= 1'b1;
     end else if (before_clock_q) begin
       presence <= '0;
       present  <= 1'b0;
-    end else begin
+    end else if (monitoring) begin
+      if (monitor_evaluate && monitor_pass) present <= 1'b1;
+      else if (monitor_fails == 3'd4) present <= 1'b0;
+    end else if (listening) begin
       presence <= presence_next[3:0];
       if (presence_next == 5'd15) present <= 1'b1;
       else if (presence_next == 5'd0) present <= 1'b0;
@@ -558,6 +676,11 @@ module sequencer #(
     else if (restarting && restarts != '1) restarts <= restarts + 3'd1;
   end
 
+  // role A mutes for each listen window
+  logic [9:0] cadence_next;
+
+  assign cadence_next = cadence_restart ? 10'd0 : (cadence != '1) ? cadence + 10'd1 : cadence;
+
   // registered analog controls
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -577,7 +700,8 @@ module sequencer #(
       send_data     <= state_d == READY && mode != RECEIVE_ONLY;
       receive_data  <= state_d == READY && mode != TRANSMIT_ONLY;
       clock_muted   <= state_d == RESET || state_d == BIAS || state_d == DETECTOR_ZERO || state_d == POWER_DOWN
-                       || (state_d == ROLE_CONFIRM && !role && sub_d == 2'd1);
+                       || (state_d == CLOCK_DETECT && (role || cadence_next >= 10'(RUN_CYCLES)))
+                       || (state_d == ROLE_CONFIRM && (role ? sub_d != 2'd0 : sub_d == 2'd1));
       clock_short   <= state_d == DETECTOR_ZERO;
     end
   end
@@ -600,7 +724,7 @@ module sequencer #(
   assign ready         = state_q == READY;
   assign far_absent    = absent_timer == 12'(FAR_ABSENT_CYCLES);
   assign clock_present = present;
-  assign det_phase     = (state_q == CLOCK_DETECT) ? scan_phase : found_phase;
+  assign det_phase     = (state_q == CLOCK_DETECT) ? scan_phase : monitoring ? monitor_phase : found_phase;
   assign det_zero      = to_sign_magnitude(det_zero_value);
   assign trim_d        = override_trim_d ? trim_d_override : to_sign_magnitude(det_value);
   assign clock_code    = override_clock_code ? clock_code_override : clock_code_value;

@@ -382,6 +382,44 @@ def test_coverage_refuses_gaps_and_garbled_rows():
         bench.coverage(values, labels[:-1], 0.045)
 
 
+def test_found_drops_counts_phases_lost_to_the_own_clock():
+    print("a phase that passes muted and fails running is a drop, and the runs are not interchangeable")
+    values, labels = coverage_input()
+    running = values.copy()
+    running[4, 1] = 0.030
+    running[5, 0] = 0.050
+    assert bench.found_drops(values, running, labels, 0.045) == 1
+    assert bench.found_drops(running, values, labels, 0.045) == 1
+    running[9, 1] = 0.020
+    assert bench.found_drops(values, running, labels, 0.045) == 2
+    assert bench.found_drops(running, values, labels, 0.045) == 1
+    assert bench.found_drops(values, values, labels, 0.045) == 0
+
+
+def test_found_drops_refuses_garbled_rows():
+    print("the two runs need the same rows and a label each")
+    values, labels = coverage_input()
+    with pytest.raises(bench.DetectorError):
+        bench.found_drops(values, values[:-1], labels, 0.045)
+    with pytest.raises(bench.DetectorError):
+        bench.found_drops(values, values, labels[:-1], 0.045)
+
+
+def test_tail_case_mutes_before_it_listens():
+    print("the tail case runs the own clock, mutes it, and decides only while muted")
+    segments = bench.tail_segments(7)
+    assert [segment.mute for segment in segments] == [0, 1, 1, 1, 1, 1]
+    assert [segment.decide for segment in segments] == [False, False, True, True, True, True]
+    assert [segment.phase for segment in segments[2:]] == [0, 1, 2, 3]
+    case = bench.Case("tail_open", segments, far="open", settle=bench.OPEN_SETTLE)
+    text = bench.deck_text(case, "header.sp", "cells.spice", 7.4e-12)
+    mute_line = next(line for line in text.splitlines() if line.startswith("vmute "))
+    assert "pwl(" in mute_line and mute_line.count("{1*vdd}") == 1
+    plain = bench.deck_text(bench.Case("far_slip", bench.echo_segments(7), far="clock", muted=True),
+                            "header.sp", "cells.spice", 7.4e-12)
+    assert next(line for line in plain.splitlines() if line.startswith("vmute ")).endswith("{vdd})")
+
+
 # Threshold, effective sample
 
 def test_threshold_windows():
@@ -503,7 +541,8 @@ def test_seed_list(monkeypatch):
 
 def seed_figures(missed, margin, code):
     figures = {name: 0 for name in bench.WORST_HIGH}
-    figures.update(missed_phases=missed, far_margin_mv=margin, echo_margin_mv=10.0, zero_code=code)
+    figures.update({name: 10.0 for name in bench.WORST_LOW})
+    figures.update(missed_phases=missed, far_margin_mv=margin, zero_code=code)
     return figures
 
 

@@ -180,3 +180,37 @@ def test_missing_tool_and_crashed_run_fail(tmp_path):
         logic_bench.require_tools("nokit-simulator")
     code, _, _ = logic_bench.run_tool(["sh", "-c", "kill -SEGV $$"], tmp_path, tmp_path / "crash.log")
     assert code < 0
+
+
+# Sequencer parameters that break the bring-up orderings
+
+def elaborate_sequencer(*overrides):
+    sources = [RTL / "sequencer.sv", RTL / "sign_sign.sv", RTL / "median8.sv"]
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "sequencer",
+                             *[f"-G{override}" for override in overrides], *map(str, sources)],
+                            capture_output=True, text=True)
+    return result.returncode, result.stderr
+
+
+def test_sequencer_elaborates_with_its_defaults():
+    print("the sequencer's own parameters elaborate")
+    code, errors = elaborate_sequencer()
+    print(errors[-2000:])
+    assert code == 0
+
+
+@pytest.mark.parametrize("overrides, message", [
+    (("REPLY_CYCLES=2400", "CONFIRM_DELAY=2440", "MARKER_TIMEOUT=3000"), "the longest bring-up takes"),
+    (("RUN_CYCLES=60",), "holds no whole scan window"),
+    (("REPLY_CYCLES=400",), "does not span four listens"),
+    (("CONFIRM_DELAY=600",), "can come before role B listens"),
+    (("MUTE_CYCLES=60",), "is not told apart"),
+    (("MARKER_MIN=40",), "is not told apart"),
+    (("MUTE_CYCLES=150",), "is not told apart"),
+    (("MARKER_TIMEOUT=1200",), "gives up before the latest marker"),
+])
+def test_sequencer_refuses_broken_orderings(overrides, message):
+    print(f"the sequencer refuses {', '.join(overrides)}")
+    code, errors = elaborate_sequencer(*overrides)
+    assert code != 0
+    assert message in errors

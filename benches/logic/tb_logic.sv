@@ -7,7 +7,8 @@
 
 module tb_logic;
 
-  localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, FLAGS = 8'h02, DETECT = 8'h05, CLOCK_CODE = 8'h06,
+  localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, FLAGS = 8'h02, OVERRIDE = 8'h03, DETECT = 8'h05,
+                         CLOCK_CODE = 8'h06,
                          LANE_CODES = 8'h08, PRBS_ERRORS = 8'h10, PRBS_BITS = 8'h18, CLEAR_COUNTERS = 8'h20,
                          LANE_LATENCY = 8'h28, CALIB_CYCLES = 8'h30;
   localparam real US = 1e6;
@@ -16,7 +17,7 @@ module tb_logic;
   localparam int  CALIBRATION_LIMIT = 10_000;
 
   // states of STATUS[3:0]
-  localparam int CLOCK_DETECT = 3, OFFSET = 6, TAP = 10, READY = 12, POWER_DOWN = 13;
+  localparam int CLOCK_DETECT = 3, OTHER_SLOT = 5, OFFSET = 6, TAP = 10, READY = 12, POWER_DOWN = 13;
 
   logic        rst_n_a = 1'b0;
   logic        rst_n_b = 1'b0;
@@ -317,14 +318,21 @@ module tb_logic;
     expect_prbs(1'b1, 1'b1, 2.0);
   endtask
 
-  // both ends strapped to one role: the confirms never meet, so both must flag
-  task automatic same_roles(input int role);
+  // Both ends strapped to one role never go ready. Two role B ends stay muted
+  // and show far_absent. Two role A ends that call and listen in step show
+  // far_absent. Two role A ends apart hear each other, find a clock in their
+  // markers and flag, or show far_absent.
+  task automatic same_roles(input int role, input real apart);
     logic [31:0] flags [2];
+    logic [31:0] status [2];
     release_resets(0.0);
     wait_us(0.05);
     fork
       write_register(0, CONTROL, control_word(0, role, 1'b1));
-      write_register(1, CONTROL, control_word(0, role, 1'b1));
+      begin
+        if (apart > 0.0) #(apart * US);
+        write_register(1, CONTROL, control_word(0, role, 1'b1));
+      end
     join
     repeat (10) begin
       logic [31:0] status [2];
@@ -336,8 +344,18 @@ module tb_logic;
     read_register(0, FLAGS, flags[0]);
     read_register(1, FLAGS, flags[1]);
     $display("  after 20 us: flags a %02h b %02h, ready a %0d b %0d", flags[0][7:0], flags[1][7:0], ready_a, ready_b);
+    read_register(0, STATUS, status[0]);
+    read_register(1, STATUS, status[1]);
     check(!ready_a && !ready_b, "an end went ready with both ends in one role");
-    check(flags[0][7] && flags[1][7], "an end did not flag its repeated restarts");
+    for (int side = 0; side < 2; side++) begin
+      if (role == 1)
+        check(status[side][5] && !flags[side][7] && highest_state[side] <= CLOCK_DETECT,
+              $sformatf("role B end %s: far_absent %0d flag %0d highest state %0d", side_name(side),
+                        status[side][5], flags[side][7], highest_state[side]));
+      else
+        check(status[side][5] || flags[side] != 0,
+              $sformatf("role A end %s shows neither far_absent nor a flag", side_name(side)));
+    end
   endtask
 
   task automatic late_reset(input real late);
@@ -434,6 +452,94 @@ module tb_logic;
     check(highest_state[0] <= CLOCK_DETECT, "end a accepted its own clock echo");
   endtask
 
+  // Hold a clock code on both ends until both have accepted a clock, so that
+  // the own residual is large while they listen, then hand the code back to
+  // the sequencer.
+  localparam int LARGE_RESIDUAL_CODE = 4;
+
+  task automatic hold_clock_code(input int side, input bit hold);
+    if (hold) write_register(side, CLOCK_CODE, 32'(LARGE_RESIDUAL_CODE));
+    write_register(side, OVERRIDE, hold ? 32'h10 : 32'h0);
+  endtask
+
+  task automatic print_own_passes(input string label);
+    for (int phase = 0; phase < 4; phase++)
+      $display("  %s, phase %0d: %0d of %0d detector samples pass with the own clock running", label, phase,
+               detector_passes[phase], detector_samples[phase]);
+  endtask
+
+  // far clock at every offset against the detector phases, own residual large
+  task automatic residual_phase();
+    int phase;
+    bit reached;
+    if (!$value$plusargs("phase=%d", phase)) $fatal(1, "tb_logic: the residual_phase case needs +phase=N");
+    wait_us(RESET_RELEASE / US);
+    rst_n_a = 1'b1;
+    rst_n_b = 1'b1;
+    fork
+      hold_clock_code(0, 1'b1);
+      hold_clock_code(1, 1'b1);
+    join
+    counting_detector = 1'b1;
+    reached = 1'b0;
+    while ($realtime < RESET_RELEASE + 6.0 * US) begin
+      @(posedge clk_word_a);
+      if (highest_state[0] >= OTHER_SLOT && highest_state[1] >= OTHER_SLOT) begin
+        reached = 1'b1;
+        break;
+      end
+    end
+    counting_detector = 1'b0;
+    print_own_passes($sformatf("far phase %0d, end a at code %0d", phase, LARGE_RESIDUAL_CODE));
+    check(reached, $sformatf("far phase %0d: clock not accepted by 6 us (highest states a %0d b %0d)", phase,
+                             highest_state[0], highest_state[1]));
+    fork
+      hold_clock_code(0, 1'b0);
+      hold_clock_code(1, 1'b0);
+    join
+    expect_link_up(RESET_RELEASE + READY_WITHIN, $sformatf("far phase %0d", phase));
+    expect_calibration_time();
+    expect_prbs(1'b1, 1'b1, 1.0);
+  endtask
+
+  // Far end absent, and end a's threshold held two steps over the zero it
+  // found: the own residual passes while the own clock runs, and is never
+  // taken for a far clock.
+  localparam int LOW_THRESHOLD_STEPS = 2;
+
+  function automatic logic [5:0] trim_code(input int value);
+    return {value > 0, 5'(value < 0 ? -value : value)};
+  endfunction
+
+  task automatic own_echo_large();
+    logic [31:0] status, detect;
+    int zero;
+    int passing = 0;
+    release_resets(0.0);
+    wait_us(1.5);
+    read_register(0, DETECT, detect);
+    zero = trim_value(detect[13:8]);
+    write_register(0, DETECT, 32'(trim_code(zero + LOW_THRESHOLD_STEPS)));
+    write_register(0, CLOCK_CODE, 32'(LARGE_RESIDUAL_CODE));
+    write_register(0, OVERRIDE, 32'h18);
+    wait_us(0.5);
+    counting_detector = 1'b1;
+    wait_us(8.0);
+    counting_detector = 1'b0;
+    print_own_passes($sformatf("far end absent, end a at code %0d, threshold %0d steps over its zero %0d",
+                               LARGE_RESIDUAL_CODE, LOW_THRESHOLD_STEPS, zero));
+    read_register(0, STATUS, status);
+    $display("  end a: state %0d far_absent %0d flag %0d, highest state %0d", status[3:0], status[5], status[7],
+             highest_state[0]);
+    for (int phase = 0; phase < 4; phase++) begin
+      check(detector_samples[phase] > 100, $sformatf("phase %0d sampled %0d times", phase, detector_samples[phase]));
+      if (detector_passes[phase] * 2 > detector_samples[phase]) passing++;
+    end
+    check(passing > 0, "the own clock passes at no phase, so the case proves nothing");
+    check(highest_state[0] <= CLOCK_DETECT, $sformatf("end a accepted its own residual (state %0d)", highest_state[0]));
+    check(status[5] == 1'b1 && !flag_a, "end a does not show far_absent, or flagged");
+  endtask
+
   // every change of end a's mode, one-way pairs to full duplex first
   localparam int MODE_STEPS = 16;
   localparam int MODE_A [MODE_STEPS] = '{1, 0, 2, 0, 1, 2, 0, 2, 1, 0, 3, 1, 3, 2, 3, 0};
@@ -523,7 +629,7 @@ module tb_logic;
     trim = trim_value(detect[5:0]);
     $display("  end a detector zero %0d, trim %0d", zero, trim);
     check(zero >= 5, $sformatf("end a detector zero %0d does not follow the offset", zero));
-    check(trim - zero == 13, $sformatf("end a threshold %0d steps above its zero", trim - zero));
+    check(trim - zero == 7, $sformatf("end a threshold %0d steps above its zero", trim - zero));
   endtask
 
   task automatic stuck();
@@ -544,11 +650,13 @@ module tb_logic;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: no +case=NAME");
     $display("case %s: started", case_name);
     if (case_name.substr(0, 7) == "latency_") latency_case();
+    else if (case_name.substr(0, 13) == "residual_phase") residual_phase();
     else case (case_name)
       "bring_up":            bring_up();
       "roles_swapped":       roles_swapped();
-      "same_roles_a":        same_roles(0);
-      "same_roles_b":        same_roles(1);
+      "same_roles_a":        same_roles(0, 0.0);
+      "same_roles_a_apart":  same_roles(0, 0.5);
+      "same_roles_b":        same_roles(1, 0.0);
       "late_reset_2us":      late_reset(2.0);
       "late_reset_20us":     late_reset(20.0);
       "held_in_reset":       held_in_reset();
@@ -556,6 +664,7 @@ module tb_logic;
       "far_active":          far_active();
       "far_clock_missing":   far_clock_missing();
       "own_clock_echo":      own_clock_echo();
+      "own_echo_large":      own_echo_large();
       "mode_changes":        mode_changes();
       "far_power_down":      far_power_down();
       "detector_offset":     detector_offset();
@@ -563,7 +672,7 @@ module tb_logic;
       default: $fatal(1, "tb_logic: unknown case %s", case_name);
     endcase
     if (case_name != "held_in_reset" && case_name != "far_clock_missing" && case_name != "own_clock_echo"
-        && case_name != "far_active" && case_name.substr(0, 10) != "same_roles")
+        && case_name != "own_echo_large" && case_name != "far_active" && case_name.substr(0, 10) != "same_roles")
       expect_global_checks();
     if (failures == 0) $display("case %s: PASS", case_name);
     else $display("case %s: FAIL %s", case_name, first_reason);

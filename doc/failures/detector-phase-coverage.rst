@@ -241,3 +241,6 @@ about 38 mV. Its centre, near 24 mV, is about six steps. The zero's
 quantisation and the step's spread over the seeds move the threshold by about 6
 mV either way around its nominal place, which that window can absorb.
 
+The first remedy was taken up afterwards: clock detect now listens only while
+the own clock is muted, with the threshold at the zero plus 7 steps. Its
+figures are in the note on clock detect with the own clock running.

@@ -1,0 +1,97 @@
+# Clock detect with the own clock muted
+
+The clock detector listens only while this end's own clock is muted. The own clock's residual at the clock lane's summing copy is then out of every sample that decides whether a far clock is there, so the threshold only has to separate the far clock at its worst phase from nothing. The threshold is the detector's zero plus 7 trim steps (28.9 mV at the slicer input at tt, 29.7 mV at ss_hot).
+
+## Bring-up
+
+The two roles take turns, so that one end always runs its clock while the other listens.
+
+| Step | Role A | Role B |
+|---|---|---|
+| clock detect (state 3) | calls: runs its clock for 74 word cycles, then mutes it for a listen window of 37 cycles on one detector phase (4 to settle, then 56 passes of 64 samples), the next phase in the next window | keeps its clock muted and scans the four phases, 37 cycles each |
+| role confirm (state 4) | heard the reply in a listen window; runs its clock for 640 cycles, then mutes it for a marker of 96 cycles and starts its slot 10 cycles after the marker | heard role A; replies with its clock for 600 cycles, then mutes it and listens at the phase it found; the far clock's return after an absence of 64 cycles or more starts the slots |
+| slots (states 5 to 11) | both clocks run | both clocks run |
+
+Role B tells the marker from a listen window of role A by its length. An absence shorter than 64 cycles is a listen window and is ignored, and an absence of 160 cycles sends role B back to clock detect. With no marker 1,400 cycles after it heard role A, role B returns to bias settle. Role A listens during the last 32 cycles of its own marker as well. A far clock heard there means that the far end is not a listening role B (both ends strapped to role A, say), and role A returns to clock detect.
+
+Far-absent is shown after 2,048 cycles in clock detect, as before. An end whose far end is absent, held in reset or powered down never leaves clock detect, whatever its own residual, because it never compares a sample while its own clock runs. Two ends strapped to role B both stay muted and show far-absent. Two ends strapped to role A that were reset together call and listen in step and show far-absent, and if one hears the other, the marker check returns it to clock detect until the repeated-restarts flag is raised.
+
+With both ends reset together the longest path, with every time-out taken, now ends 7,133 word cycles after reset. The sequencer refuses to elaborate with parameters that break that bound or any of the orderings that listening needs: a whole scan window of role B inside a run of role A, a reply that spans role A's listens at all four phases, role B listening before the marker, and a marker that is longer than a listen window and shorter than a lost clock.
+
+| State | Step | Length or time-out (word cycles) |
+|---|---|---|
+| 2 | detector zero, then 7 steps of threshold | 640 |
+| 3 | clock detect, own clock muted while listening (role A calls between listens); far-absent after 2,048 | none |
+| 4 | role confirm: reply of role B, marker of role A | 600 reply, 640 and 96 for role A, 1,400 for role B |
+| 11, 12 | end of the slots and ready: loss-of-clock monitor | four failed windows of 21 |
+
+## Loss-of-clock monitor
+
+After its own calibration an end must keep its clock running, because the far end samples its data on it, so the monitor compares with the own clock running. It starts when the end reaches the end of the slots (state 11) after its own tap step, where the clock lane has the median of the data lanes' replica codes, and keeps running in ready. A phase found with the own clock muted can fail once the own clock runs, so the monitor tries one phase for a window of 16 cycles (24 passes of 32 samples), moves to the next phase after a failed window, and declares the far clock lost only after four failed windows in a row, 84 to 105 cycles after the far clock stops. It then returns to clock detect.
+
+The monitor is sound where the far clock at its worst phase, with the own clock added, passes on at least one of the four phases, and where the own residual alone passes on none. Both are measured by the detector bench at the reset code 16, and the replica sweep gives them at the other codes. Between the start of the slots and the end of its own slot an end takes no loss decision, because its clock lane still runs at the reset code, where at ss_hot the two figures lie only 3.8 mV apart. A far end that restarts during that time is seen at the end of the own slot, after the steps in between may have timed out with their flags.
+
+## Detector bench
+
+| Run | Far end | Own clock | What it measures |
+|---|---|---|---|
+| `zero_coarse`, `zero_fine` | clock at 8 GHz | muted, inputs shorted | decisions at trim codes -28 to +28 in steps of 7, then at every code between the last pass and the first fail, for the sequencer's sign-sign loop; the threshold code is its zero plus 7 |
+| `replica_sweep` | matched and silent | running | own residual at the clock lane's replica codes 4 to 28 |
+| `echo_matched` | matched and silent | running, code 16 | one decision on each detector phase at the threshold code, as the monitor sees a stopped far clock |
+| `tail_open` | open pad (150 fF) | running for 1 ns, then muted | one decision on each detector phase from 1 ns after the mute, earlier than the sequencer's first counted sample |
+| `far_slip` | clock, one period slow in 32 | muted | every far phase against every detector phase, as clock detect listens |
+| `far_running` | clock, one period slow in 32 | running, code 16 | the same with the own clock running, as the monitor compares |
+| `threshold` | | | static threshold at the threshold code |
+
+| Figure | Meaning |
+|---|---|
+| `missed_phases` | far phases, of 16, that no detector phase passes with the own clock muted |
+| `false_detects` (`_matched`, `_open`) | detector phases that pass on the own residual with the far end matched, or on the muted own clock with the far pad open |
+| `far_margin_mv`, `echo_margin_mv` | worst far phase's best sample less the threshold, and the threshold less the largest sample of both own runs |
+| `monitor_missed_phases`, `monitor_margin_mv` | far phases that no detector phase passes with the own clock running, and the worst far phase's best sample less the threshold |
+| `monitor_drops` | far phases at which a phase that passes with the own clock muted fails with it running |
+| `matched_margin_mv`, `tail_margin_mv` | the threshold less the largest sample of each own run alone |
+
+## Results
+
+Bench `detector` through `signoff sim signoff/aucbidi.toml detector --corner CORNER`, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
+|---|---|---|---|---|---|---|
+| Zero code / zero flag | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
+| Static threshold at code 7 (mV) | 28.9 | 29.7 | 30.5 | 25.4 | | |
+| False detects, matched / pad open, of 4 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
+| Far phases missed, of 16 | 0 | 0 | 0 | 0 | 0 | met |
+| Far margin / echo margin (mV) | 31.6 / 12.6 | 12.1 / 5.9 | 33.6 / 12.3 | 51.8 / 6.8 | | stretch |
+| Monitor at code 16: far phases missed, margin (mV) | 0, 20.7 | 1, -2.1 | 0, 18.7 | 0, 30.9 | | |
+| CPU seconds | 400 | 413 | 484 | 434 | | |
+
+With the far pad open and the own clock muted a steady 8 GHz signal of 9.9 to 18.6 mV stays at the detector. It is the muted clock lane's leak, not a tail, and it sets the echo margin at tt and ff_cold, where it lies 6.8 mV under the 25.4 mV threshold. With the far end matched the leak is not measured separately, because the far end then drives the clock or is silent behind 50 ohm. The monitor's figures at ss_hot hold once the median code is 20 or more (35.3 mV for the far clock with the own clock at code 20, against 18.0 mV of own residual). The median reached on transistors at ss_hot has not been measured.
+
+## Over mismatch seeds
+
+Bench `detector` with `DETECTOR_SEEDS=all` at ss_hot, through `signoff sim signoff/aucbidi.toml detector --corner ss_hot`. Each of the eight seeds draws 73 devices of the summing copy, its input short and the detector. Figures from transistors, worst over the sampling delays that fit.
+
+| Seed | Zero code | Far phases missed | False detects | Far margin / echo margin (mV) | Monitor at code 16: far phases missed, margin (mV) |
+|---|---|---|---|---|---|
+| 1 | +1 | 0 | 0 | 7.7 / 10.4 | 3, -6.6 |
+| 2 | +2 | 0 | 0 | 8.6 / 9.4 | 3, -5.7 |
+| 3 | -7 | 0 | 0 | 12.8 / 7.8 | 1, -1.6 |
+| 4 | -5 | 0 | 0 | 14.1 / 4.4 | 1, -0.4 |
+| 5 | -3 | 0 | 0 | 6.0 / 11.9 | 3, -8.1 |
+| 6 | +3 | 0 | 0 | 22.0 / -4.0 | 0, 8.0 |
+| 7 | -3 | 0 | 0 | 7.2 / 10.8 | 3, -6.9 |
+| 8 | -1 | 0 | 0 | 13.5 / 5.1 | 1, -1.1 |
+
+Every seed counts every far phase and no decision counts the own clock. At seed 6 the own residual with the far end matched, sampled at some of the delays that fit, lies 4.0 mV over the threshold, although none of its decisions passed, so the monitor could keep a stopped far clock there at the reset code. At the reset code the monitor misses one to three far phases at seven seeds. The run took 3,046 CPU seconds.
+
+## Logic bench cases
+
+| Case | What must happen |
+|---|---|
+| `same_roles_a`, `same_roles_a_apart`, `same_roles_b` | both ends set to one role, together or 0.5 us apart: neither goes ready; two role B ends stay in clock detect and show far-absent with no flag, and each role A end shows far-absent or a flag |
+| `own_clock_echo` | the own clock's echo alone never passes the detector |
+| `own_echo_large` | far end absent, end A at clock code 4 with its threshold held 2 steps over its zero: the own clock passes while it runs, and end A still never leaves clock detect and shows far-absent |
+| `residual_phase_0` to `residual_phase_7` | end B's clock at every offset against end A's four detector phases, both clock codes held at 4 until a clock is accepted: both ends accept a clock within 6 us and reach ready within 10 us with clean PRBS7 |
+
+The model's own residual at tt does not hide the far clock at any offset, even at code 4, so the `residual_phase` cases check the calls, listens, reply and marker at every offset rather than the hiding itself. `own_echo_large` fails on a sequencer that compares while its own clock runs: the end then takes its own residual for a far clock.
