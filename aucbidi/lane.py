@@ -48,7 +48,8 @@ class LaneError(RuntimeError):
 @dataclass
 class Setup:
     corner: str
-    settle: float = 1.0e-9
+    # the driver's constant-gm bias starts through its leak and settles about 2 ns after the supplies at ss_cold
+    settle: float = 3.0e-9
     silent_bits: int = 127
     duplex_bits: int = 290
     edge: float = 20e-12

@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} -280 -130 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} -280 -160 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -320 -160 0 0 {name=l16 lab=mute}
 T {gate pass and mute} -400 0 0 0 0.3 0.3 {}
-C {symbols/nfet.sym} -400 80 0 0 {name=M5 model=nmos_lvt l=20n nfin=8 nf=4 comment="small delay into follower gate"}
+C {symbols/nfet.sym} -400 80 0 0 {name=M5 model=nmos_lvt l=20n nfin=8 nf=8 comment="small delay into follower and steering gates"}
 C {devices/lab_pin.sym} -380 50 0 1 {name=l17 lab=gp}
 C {devices/lab_pin.sym} -380 110 0 1 {name=l18 lab=inp}
 C {devices/lab_pin.sym} -380 80 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} -420 80 0 0 {name=l20 lab=muteb}
-C {symbols/nfet.sym} -300 80 0 0 {name=M6 model=nmos_lvt l=20n nfin=8 nf=4 comment="small delay into follower gate"}
+C {symbols/nfet.sym} -300 80 0 0 {name=M6 model=nmos_lvt l=20n nfin=8 nf=8 comment="small delay into follower and steering gates"}
 C {devices/lab_pin.sym} -280 50 0 1 {name=l21 lab=gn}
 C {devices/lab_pin.sym} -280 110 0 1 {name=l22 lab=inn}
 C {devices/lab_pin.sym} -280 80 0 1 {name=l23 lab=vss}
@@ -66,12 +66,12 @@ C {devices/lab_pin.sym} 320 -290 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 320 -260 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 280 -260 0 0 {name=l36 lab=enb}
 T {cross-coupled sources} 500 -340 0 0 0.3 0.3 {}
-C {symbols/pfet.sym} 500 -260 0 0 {name=M10 model=pmos_lvt l=20n nfin=8 nf=20 comment="steers current to the high leg"}
+C {symbols/pfet.sym} 500 -260 0 0 {name=M10 model=pmos_lvt l=20n nfin=8 nf=10 comment="quarter of the driver's"}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l37 lab=xp}
 C {devices/lab_pin.sym} 520 -290 0 1 {name=l38 lab=top}
 C {devices/lab_pin.sym} 520 -260 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 480 -260 0 0 {name=l40 lab=xn}
-C {symbols/pfet.sym} 600 -260 0 0 {name=M11 model=pmos_lvt l=20n nfin=8 nf=20 comment="steers current to the high leg"}
+C {symbols/pfet.sym} 600 -260 0 0 {name=M11 model=pmos_lvt l=20n nfin=8 nf=10 comment="quarter of the driver's"}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l41 lab=xn}
 C {devices/lab_pin.sym} 620 -290 0 1 {name=l42 lab=top}
 C {devices/lab_pin.sym} 620 -260 0 1 {name=l43 lab=vdd}
@@ -245,6 +245,59 @@ C {devices/lab_pin.sym} 2320 -190 0 1 {name=l165 lab=codeb4}
 C {devices/lab_pin.sym} 2320 -130 0 1 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 2320 -160 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 2280 -160 0 0 {name=l168 lab=code4}
+T {gm bias} 2500 -340 0 0 0.3 0.3 {}
+C {symbols/pfet.sym} 2500 -260 0 0 {name=M34 model=pmos_lvt l=20n nfin=8 nf=1 comment="quarter of the driver's diode"}
+C {devices/lab_pin.sym} 2520 -230 0 1 {name=l221 lab=bias}
+C {devices/lab_pin.sym} 2520 -290 0 1 {name=l222 lab=vdd}
+C {devices/lab_pin.sym} 2520 -260 0 1 {name=l223 lab=vdd}
+C {devices/lab_pin.sym} 2480 -260 0 0 {name=l224 lab=bias}
+C {symbols/pfet.sym} 2600 -260 0 0 {name=M35 model=pmos_lvt l=20n nfin=8 nf=4 comment="four times the diode for gm bias"}
+C {devices/lab_pin.sym} 2620 -230 0 1 {name=l225 lab=nbias}
+C {devices/lab_pin.sym} 2620 -290 0 1 {name=l226 lab=degen}
+C {devices/lab_pin.sym} 2620 -260 0 1 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} 2580 -260 0 0 {name=l228 lab=bias}
+C {devices/res.sym} 2700 -260 0 0 {name=R16 value="\{3600*rscale\}" m=1 comment="four times the driver's, same reference gm per fin"}
+C {devices/lab_pin.sym} 2700 -290 0 0 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 2700 -230 0 0 {name=l230 lab=degen}
+C {symbols/nfet.sym} 2500 -160 0 0 {name=M36 model=nmos_lvt l=20n nfin=8 nf=1 comment="equal mirror to the diode"}
+C {devices/lab_pin.sym} 2520 -190 0 1 {name=l231 lab=bias}
+C {devices/lab_pin.sym} 2520 -130 0 1 {name=l232 lab=vss}
+C {devices/lab_pin.sym} 2520 -160 0 1 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 2480 -160 0 0 {name=l234 lab=nbias}
+C {symbols/nfet.sym} 2600 -160 0 0 {name=M37 model=nmos_lvt l=20n nfin=8 nf=1 comment="mirror diode"}
+C {devices/lab_pin.sym} 2620 -190 0 1 {name=l235 lab=nbias}
+C {devices/lab_pin.sym} 2620 -130 0 1 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 2620 -160 0 1 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 2580 -160 0 0 {name=l238 lab=nbias}
+C {devices/res.sym} 2700 -160 0 0 {name=R17 value="\{800000*rscale\}" m=1 comment="start-up leak"}
+C {devices/lab_pin.sym} 2700 -190 0 0 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 2700 -130 0 0 {name=l240 lab=nbias}
+C {symbols/pfet.sym} 2800 -260 0 0 {name=M38 model=pmos_lvt l=20n nfin=2 nf=1 comment="holds mirror off when disabled"}
+C {devices/lab_pin.sym} 2820 -230 0 1 {name=l241 lab=bias}
+C {devices/lab_pin.sym} 2820 -290 0 1 {name=l242 lab=vdd}
+C {devices/lab_pin.sym} 2820 -260 0 1 {name=l243 lab=vdd}
+C {devices/lab_pin.sym} 2780 -260 0 0 {name=l244 lab=en}
+C {symbols/nfet.sym} 2800 -160 0 0 {name=M39 model=nmos_lvt l=20n nfin=2 nf=1 comment="holds reference off when disabled"}
+C {devices/lab_pin.sym} 2820 -190 0 1 {name=l245 lab=nbias}
+C {devices/lab_pin.sym} 2820 -130 0 1 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 2820 -160 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 2780 -160 0 0 {name=l248 lab=enb}
+T {gated steering} 3000 -340 0 0 0.3 0.3 {}
+C {symbols/pfet.sym} 3000 -260 0 0 {name=M40 model=pmos_lvt l=20n nfin=8 nf=44 comment="quarter of the driver's"}
+C {devices/lab_pin.sym} 3020 -230 0 1 {name=l249 lab=steer}
+C {devices/lab_pin.sym} 3020 -290 0 1 {name=l250 lab=vdd}
+C {devices/lab_pin.sym} 3020 -260 0 1 {name=l251 lab=vdd}
+C {devices/lab_pin.sym} 2980 -260 0 0 {name=l252 lab=bias}
+C {symbols/pfet.sym} 3000 -160 0 0 {name=M41 model=pmos_lvt l=20n nfin=8 nf=12 comment="quarter of the driver's"}
+C {devices/lab_pin.sym} 3020 -130 0 1 {name=l253 lab=xp}
+C {devices/lab_pin.sym} 3020 -190 0 1 {name=l254 lab=steer}
+C {devices/lab_pin.sym} 3020 -160 0 1 {name=l255 lab=vdd}
+C {devices/lab_pin.sym} 2980 -160 0 0 {name=l256 lab=gn}
+C {symbols/pfet.sym} 3100 -160 0 0 {name=M42 model=pmos_lvt l=20n nfin=8 nf=12 comment="quarter of the driver's"}
+C {devices/lab_pin.sym} 3120 -130 0 1 {name=l257 lab=xn}
+C {devices/lab_pin.sym} 3120 -190 0 1 {name=l258 lab=steer}
+C {devices/lab_pin.sym} 3120 -160 0 1 {name=l259 lab=vdd}
+C {devices/lab_pin.sym} 3080 -160 0 0 {name=l260 lab=gp}
 T {wire loads} -400 300 0 0 0.3 0.3 {}
 C {devices/capa.sym} -400 360 0 0 {name=C4 value="\{0.15f*cscale\}" m=1 comment="local wire"}
 C {devices/lab_pin.sym} -400 330 0 0 {name=l169 lab=enb}
@@ -324,3 +377,12 @@ C {devices/lab_pin.sym} 800 390 0 0 {name=l218 lab=vss}
 C {devices/capa.sym} 880 360 0 0 {name=C29 value="\{2f*cscale\}" m=1 comment="wire across the slice"}
 C {devices/lab_pin.sym} 880 330 0 0 {name=l219 lab=outn}
 C {devices/lab_pin.sym} 880 390 0 0 {name=l220 lab=vss}
+C {devices/capa.sym} 320 360 0 0 {name=C30 value="\{0.15f*cscale\}" m=1 comment="local wire"}
+C {devices/lab_pin.sym} 320 330 0 0 {name=l261 lab=bias}
+C {devices/lab_pin.sym} 320 390 0 0 {name=l262 lab=vss}
+C {devices/capa.sym} 400 360 0 0 {name=C31 value="\{0.15f*cscale\}" m=1 comment="local wire"}
+C {devices/lab_pin.sym} 400 330 0 0 {name=l263 lab=nbias}
+C {devices/lab_pin.sym} 400 390 0 0 {name=l264 lab=vss}
+C {devices/capa.sym} 480 360 0 0 {name=C32 value="\{0.15f*cscale\}" m=1 comment="local wire"}
+C {devices/lab_pin.sym} 480 330 0 0 {name=l265 lab=steer}
+C {devices/lab_pin.sym} 480 390 0 0 {name=l266 lab=vss}
