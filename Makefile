@@ -6,7 +6,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 CORNER  ?= tt
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist lane model logic offset test unit signoff setup plots clean
+.PHONY: all netlist lane model logic offset test unit signoff setup plots clean flow
 
 all: netlist
 
@@ -32,6 +32,10 @@ model: setup netlist
 
 logic: setup
 	signoff sim signoff/aucbidi.toml logic
+
+# Stock ORFS flow of the logic through routing, figures on stdout
+flow: setup
+	signoff sim signoff/aucbidi.toml flow
 
 # Slicer offset over the mismatch seeds at one corner
 offset: setup netlist
@@ -73,3 +77,9 @@ detector-seeds: setup netlist
 
 clean:
 	rm -rf build
+
+# Every margin with the driver's and summing amplifier's wire loads doubled, outside CI; writes doc/wireload.md
+# BASELINE=FILE takes the normal netlists' figures from FILE instead of running them
+.PHONY: wireload
+wireload: setup netlist
+	$(PYTHON) -m aucbidi.wireload $(if $(BASELINE),--baseline $(BASELINE))

@@ -1,0 +1,200 @@
+# Logic flow bench
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow/config.mk"
+STAGE_FOLDERS = ("asap7", "aucbidi", "base")
+THREADS = 4
+
+# The slack figures only mean something at the specified clocks
+CLOCK_PERIODS_NS = {"clk_word": 1.0, "clk_ser": 0.5, "clk_rx": 0.5}
+CORNERS = ("slow", "fast")
+
+TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "s": 1.0}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def route_violations(log):
+    """Detailed-route DRC count after the last iteration plus antenna nets from the last check."""
+    drc = re.findall(r"Number of violations = (\d+)\.", log)
+    antenna = re.findall(r"Found (\d+) net violations\.", log)
+    if not drc:
+        raise FlowError("no violation count in the detailed-route log")
+    if not antenna:
+        raise FlowError("no antenna check in the detailed-route log")
+    return int(drc[-1]) + int(antenna[-1])
+
+
+def corner_section(log):
+    """Lines between the markers that flow/corner_report.tcl prints."""
+    match = re.search(r"^corner report begin$(.*?)^corner report end$", log, re.M | re.S)
+    if not match:
+        raise FlowError("no corner report in the final-report log")
+    return match.group(1).splitlines()
+
+
+def time_unit(lines):
+    for line in lines:
+        match = re.fullmatch(r"\s*time 1(fs|ps|ns|us|s)\s*", line)
+        if match:
+            return TIME_UNITS[match.group(1)]
+    raise FlowError("no time unit in the corner report")
+
+
+def clock_periods_ns(lines):
+    """Periods from report_clock_properties, in ns."""
+    scale = time_unit(lines) / 1e-9
+    header = next((index for index, line in enumerate(lines) if re.match(r"\s*Clock\s+Period\s+Waveform", line)), None)
+    if header is None:
+        raise FlowError("no clock table in the corner report")
+    periods = {}
+    for line in lines[header + 2:]:
+        fields = line.split()
+        if len(fields) != 4:
+            break
+        try:
+            periods[fields[0]] = float(fields[1]) * scale
+        except ValueError:
+            raise FlowError(f"unparsed clock line: {line.strip()}") from None
+    if not periods:
+        raise FlowError("empty clock table in the corner report")
+    return periods
+
+
+def worst_slacks_ns(lines):
+    """Worst slack of each corner and check, from lines in seconds."""
+    slacks = {}
+    for line in lines:
+        if not line.startswith("corner "):
+            continue
+        match = re.fullmatch(rf"corner (\S+) (setup|hold) slack ({NUMBER})", line.strip())
+        if not match:
+            raise FlowError(f"unparsed slack line: {line.strip()}")
+        key = (match.group(1), match.group(2))
+        slack = float(match.group(3)) * 1e9
+        slacks[key] = min(slack, slacks.get(key, slack))
+    return slacks
+
+
+def derate_pct(lines):
+    """Smaller of the late and early derates measured on the worst register paths."""
+    ratios = {}
+    for line in lines:
+        if not line.startswith("derate "):
+            continue
+        match = re.fullmatch(rf"derate (setup|hold) \S+ \S+ arrival {NUMBER} without {NUMBER} ratio ({NUMBER})",
+                             line.strip())
+        if not match:
+            raise FlowError(f"unparsed derate line: {line.strip()}")
+        ratios[match.group(1)] = float(match.group(2))
+    if set(ratios) != {"setup", "hold"}:
+        raise FlowError("the corner report lacks a late or an early derate")
+    return min((ratios["setup"] - 1) * 100, (1 - ratios["hold"]) * 100)
+
+
+def figures(route_log, report_log):
+    """Every figure of the bench, or FlowError naming the first one missing."""
+    lines = corner_section(report_log)
+    periods = clock_periods_ns(lines)
+    for name, period in CLOCK_PERIODS_NS.items():
+        if name not in periods:
+            raise FlowError(f"clock {name} is not in the flow's report")
+        if abs(periods[name] - period) > 1e-6:
+            raise FlowError(f"clock {name} runs at {periods[name]:g} ns in the flow, not {period:g} ns")
+    slacks = worst_slacks_ns(lines)
+    result = {f"period_{name}_ns": periods[name] for name in CLOCK_PERIODS_NS}
+    result["violations"] = route_violations(route_log)
+    for check in ("setup", "hold"):
+        for corner in CORNERS:
+            if (corner, check) not in slacks:
+                raise FlowError(f"no {check} slack at the {corner} corner")
+            result[f"{check}_slack_{corner}_ns"] = slacks[(corner, check)]
+    result["derate_pct"] = derate_pct(lines)
+    return result
+
+
+def run_flow(work):
+    """Stock ORFS from its own folder, through the final report, into work."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold the flow")
+    for tool in ("make", "openroad", "yosys"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"missing tool {tool}")
+    work.mkdir(parents=True, exist_ok=True)
+    command = ["make", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"]
+    say(f"flow: {' '.join(command)} in {flow_home}")
+    with open(work / "make.log", "w") as log:
+        process = subprocess.Popen(command, cwd=flow_home, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True, errors="replace")
+        for line in process.stdout:
+            log.write(line)
+
+            # report each stage from the flow's own timing table
+            stage = re.match(r"(\d_\w+)\s+(\d+)\s+\d+(?:\s|$)", line)
+            if stage:
+                say(f"flow: {stage.group(1)} took {stage.group(2)} s")
+        returncode = process.wait()
+    if returncode != 0:
+        raise FlowError(f"the flow stopped with exit code {returncode}, see {work / 'make.log'}")
+
+
+def read_logs(work):
+    logs = work.joinpath("logs", *STAGE_FOLDERS)
+    texts = []
+    for name in ("5_2_route.log", "6_report.log"):
+        path = logs / name
+        if not path.is_file():
+            raise FlowError(f"no {path}")
+        texts.append(path.read_text(errors="replace"))
+    return texts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="stock ORFS flow of the logic, with its routed figures")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/flow)")
+    parser.add_argument("--parse", action="store_true", help="read the figures of an earlier run only")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
+    work = folder / "orfs"
+    try:
+        # flow
+        start = time.time()
+        if not arguments.parse:
+            run_flow(work)
+        wall = time.time() - start
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+        # figures
+        result = figures(*read_logs(work))
+        for name, value in result.items():
+            say(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        if not arguments.parse:
+            say(f"flow_wall_minutes = {wall / 60:.1f}")
+            say(f"flow_cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+    except FlowError as error:
+        say(f"flow bench error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+# aucbidi logic on asap7, stock ORFS flow
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export PLATFORM         = asap7
+export DESIGN_NAME      = aucbidi_logic
+export DESIGN_NICKNAME  = aucbidi
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# The platform's adder map ripples the 28- and 32-bit counters through
+# half adders (about 2 ns at the slow corner), so leave adders to the
+# Kogge-Stone carry map instead.
+export ADDER_MAP_FILE =
+
+# The analog blocks are on the low-threshold devices, and so is the logic
+export ASAP7_USE_VT = LVT
+
+# synthesise at the slow corner, repair and report at both
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan and placement
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 1
+export PLACE_DENSITY    = 0.60
+
+# repair margins, in ps
+export SETUP_SLACK_MARGIN = 10
+export HOLD_SLACK_MARGIN  = 10
+
+# Time the ports against the built tree. SDC_FILE is unset by the time the
+# post-CTS script runs, so the path goes under a name of its own.
+export SKIP_CTS_REPAIR_TIMING = 1
+export AUCBIDI_SDC            = $(FLOW_DIR)/constraint.sdc
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# per-corner slack, clock periods and derate in the final report
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
