@@ -48,6 +48,11 @@ CASES = [
     ("far_power_down", []),
     ("detector_offset", ["+det_offset_a=0.025"]),
     ("stuck", ["+stuck_a=3"]),
+    ("marker_false_clock", []),
+    ("marker_long_absence", []),
+    ("restart_a_in_slot", []),
+    ("restart_b_in_slot", []),
+    ("monitor_short_loss", []),
 ]
 
 VERDICT = re.compile(r"^case (\S+): (PASS|FAIL)(?: (.*))?$")

@@ -11,7 +11,7 @@ module aucbidi_logic #(
   parameter int CODE_RESET            = 16,
   parameter int CLOCK_CODE_RESET      = 16,
   parameter int SLOT_CYCLES           = 2200,
-  parameter int GUARD_CYCLES          = 64,
+  parameter int GUARD_CYCLES          = 100,
   parameter int FAR_ABSENT_CYCLES     = 2048,
   parameter int QUIET_WINDOW          = 32
 ) (

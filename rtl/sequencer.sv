@@ -15,14 +15,16 @@ module sequencer #(
   parameter int CONFIRM_DELAY     = 640,
   parameter int MUTE_CYCLES       = 96,
   parameter int MUTE_CHECK        = 32,
-  parameter int MARKER_MIN        = 64,
+  parameter int MARKER_MIN        = 80,
+  parameter int MARKER_MAX        = 112,
   parameter int MARKER_DELAY      = 10,
   parameter int MARKER_TIMEOUT    = 1400,
   parameter int ABSENT_LIMIT      = 160,
   parameter int MONITOR_WINDOW    = 16,
   parameter int MONITOR_PASS      = 24,
   parameter int SLOT_CYCLES       = 2200,
-  parameter int GUARD_CYCLES      = 64,
+  parameter int GUARD_CYCLES      = 100,
+  parameter int RESTART_QUIET     = 2400,
   parameter int LOOP_SETTLE       = 10,
   parameter int LOOP_WINDOW       = 4,
   parameter int TAP_WINDOW        = 8,
@@ -113,15 +115,21 @@ module sequencer #(
   localparam int         LISTEN_CYCLES     = SCAN_SETTLE + SCAN_WINDOW + 1;
   localparam int         CALL_PERIOD       = RUN_CYCLES + LISTEN_CYCLES;
   localparam int         HYSTERESIS        = 8;
+  localparam int         GUARD_LISTEN_A    = SLOT_CYCLES;
+  localparam int         GUARD_LISTEN_B    = SLOT_CYCLES + LISTEN_CYCLES + 2 * HYSTERESIS;
+  localparam int         MONITOR_LOSS      = 4 * (SCAN_SETTLE + MONITOR_WINDOW + 1);
+  localparam int         CALLS_FROM        = (RESTART_QUIET > BIAS_CYCLES + DETECT_TIMEOUT) ? RESTART_QUIET
+                                             : BIAS_CYCLES + DETECT_TIMEOUT;
 
   // Every step of a slot must time out inside the slot, and with both ends
   // reset together the longest path must reach the end of the slots within
-  // 10 us of reset. Role B hears role A within five of its call periods, and
-  // role A hears the reply before the reply ends.
+  // 10 us of reset. Role A calls once its restart quiet and its detector zero
+  // are over, role B then hears it within five of its call periods, and role A
+  // hears the reply before the reply ends.
   localparam int SLOT_STEPS_WORST  = OFFSET_TIMEOUT + 2 * (LOOP_SETTLE + QUIET_WINDOW + 1) + 3 + LATENCY_TIMEOUT
                                      + ECHO_TIMEOUT + TAP_TIMEOUT;
-  localparam int BRING_UP_WORST    = BIAS_CYCLES + DETECT_TIMEOUT + 5 * CALL_PERIOD + REPLY_CYCLES
-                                     + CONFIRM_DELAY + MUTE_CYCLES + MARKER_DELAY + ALL_SLOTS_END;
+  localparam int BRING_UP_WORST    = CALLS_FROM + 5 * CALL_PERIOD + REPLY_CYCLES + CONFIRM_DELAY + MUTE_CYCLES
+                                     + MARKER_DELAY + ALL_SLOTS_END;
 
   if (SLOT_STEPS_WORST > SLOT_CYCLES) begin : slot_too_short
     $error("sequencer: the step time-outs (%0d cycles) do not fit in a slot of %0d", SLOT_STEPS_WORST, SLOT_CYCLES);
@@ -162,12 +170,26 @@ module sequencer #(
   end
 
   if (MARKER_MIN <= LISTEN_CYCLES + HYSTERESIS || MUTE_CYCLES < MARKER_MIN + 2 * HYSTERESIS
-      || MUTE_CYCLES + 2 * HYSTERESIS >= ABSENT_LIMIT) begin : marker_ambiguous
+      || MUTE_CYCLES + 2 * HYSTERESIS > MARKER_MAX || MARKER_MAX + 2 * HYSTERESIS >= ABSENT_LIMIT)
+  begin : marker_ambiguous
     $error("sequencer: a marker of %0d cycles is not told apart from a listen window or a lost clock", MUTE_CYCLES);
   end
 
   if (MARKER_TIMEOUT < REPLY_CYCLES + CONFIRM_DELAY + MUTE_CYCLES + 2 * HYSTERESIS) begin : marker_timeout_short
     $error("sequencer: role B gives up before the latest marker");
+  end
+
+  // Both guard listens fit in the guard with a margin either side, and role A
+  // after a restart stays muted until the far end has listened in its guard or
+  // lost the clock in its monitor, wherever in the slots the restart fell.
+  if (GUARD_LISTEN_B + LISTEN_CYCLES + HYSTERESIS > SLOT_CYCLES + GUARD_CYCLES) begin : guard_too_short
+    $error("sequencer: a guard of %0d cycles holds no two listen windows", GUARD_CYCLES);
+  end
+
+  if (RESTART_QUIET < SLOT_CYCLES + GUARD_CYCLES + MARKER_DELAY + HYSTERESIS
+      || RESTART_QUIET < SLOT_CYCLES + MONITOR_LOSS + HYSTERESIS || RESTART_QUIET > 4095)
+  begin : quiet_too_short
+    $error("sequencer: a restart quiet of %0d cycles ends before the far end can notice", RESTART_QUIET);
   end
 
   function automatic logic [5:0] to_sign_magnitude(input logic signed [5:0] value);
@@ -189,6 +211,9 @@ module sequencer #(
   logic [11:0] absent_timer;
   logic [2:0]  restarts;
   logic        restarting;
+  logic        quiet_restart;
+  logic [11:0] quiet_timer;
+  logic        quiet_over;
   logic [1:0]  scan_phase;
   logic [1:0]  found_phase;
   logic        found_capture;
@@ -287,12 +312,31 @@ module sequencer #(
   logic        monitoring;
   logic        overrun;
   logic        lanes_settled;
+  logic        slot_state_q;
 
   assign own_start     = role ? 14'(OWN_START_B) : 14'd0;
   assign own_end       = own_start + 14'(SLOT_CYCLES);
   assign lost          = monitoring && !present;
   assign overrun       = slot_timer >= own_end;
   assign lanes_settled = step_timer > 12'd1;
+  assign slot_state_q  = state_q == OTHER_SLOT || state_q == OFFSET || state_q == QUIET || state_q == LATENCY
+                         || state_q == ECHO || state_q == TAP || state_q == SLOTS_END;
+
+  // In the guard after the slot of role A each end in turn mutes its clock
+  // for one listen window at its found phase, role A first. A far clock that
+  // fails there has restarted, so this end returns to clock detect.
+  logic [13:0] guard_start;
+  logic        guard_window;
+  logic        guard_evaluate;
+  logic        monitor_pause;
+  logic [6:0]  guard_count;
+
+  assign guard_start    = role ? 14'(GUARD_LISTEN_B) : 14'(GUARD_LISTEN_A);
+  assign guard_window   = slot_active && slot_state_q && slot_timer >= guard_start
+                          && slot_timer < guard_start + 14'(LISTEN_CYCLES);
+  assign guard_evaluate = slot_active && slot_state_q && slot_timer == guard_start + 14'(LISTEN_CYCLES);
+  assign monitor_pause  = slot_active && slot_timer >= 14'(SLOT_CYCLES) && slot_timer < 14'(OWN_START_B + HYSTERESIS);
+  assign quiet_over     = quiet_timer == 12'(RESTART_QUIET);
 
   // next state
   always_comb begin
@@ -333,9 +377,11 @@ module sequencer #(
         end
       end
 
-      // no time-out here, far_absent only
+      // no time-out here, far_absent only; role A neither calls nor listens in its quiet
       CLOCK_DETECT: begin
-        if (evaluate_now && det_count >= 7'(SCAN_PASS)) begin
+        if (!role && !quiet_over) begin
+          cadence_restart = 1'b1;
+        end else if (evaluate_now && det_count >= 7'(SCAN_PASS)) begin
           found_capture = 1'b1;
           state_d       = ROLE_CONFIRM;
         end
@@ -384,10 +430,11 @@ module sequencer #(
                 state_d = BIAS;
               end
             end
-            // a listen window of role A is shorter than the marker
+            // a listen window of role A is shorter than the marker, and a
+            // longer absence is no marker either
             default: begin
               if (present) begin
-                if (cadence >= 10'(MARKER_MIN)) begin
+                if (cadence >= 10'(MARKER_MIN) && cadence <= 10'(MARKER_MAX)) begin
                   slot_start = 1'b1;
                   state_d    = OTHER_SLOT;
                 end else begin
@@ -484,6 +531,8 @@ module sequencer #(
       default: state_d = RESET;
     endcase
 
+    if (guard_evaluate && guard_count < 7'(SCAN_PASS)) state_d = CLOCK_DETECT;
+
     // Count each return to bias or clock detect after a clock was accepted and
     // before ready, so that two ends that keep missing each other are flagged.
     restarting = state_q > CLOCK_DETECT && state_q < READY && (state_d == CLOCK_DETECT || state_d == BIAS);
@@ -497,6 +546,9 @@ module sequencer #(
       sub_d           = 2'd0;
       cadence_restart = 1'b1;
     end
+
+    // every stop of the own clock after a restart starts the quiet again
+    quiet_restart = (state_d == BIAS && state_q != BIAS) || (state_d == CLOCK_DETECT && state_q > CLOCK_DETECT);
   end
 
   // state groups
@@ -583,18 +635,40 @@ module sequencer #(
   assign listening  = clock_muted && mute_age >= 4'(SCAN_SETTLE);
   assign monitoring = state_q == SLOTS_END || state_q == READY;
 
+  // count the guard listen
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) guard_count <= '0;
+    else if (!guard_window) guard_count <= '0;
+    else if (listening) guard_count <= guard_count + 7'(det_ones);
+  end
+
+  // Role A keeps its clock muted after a restart for longer than a slot and a
+  // guard, so that a far end still in its slots fails its guard listen or loses
+  // the clock in its monitor rather than taking a call. Role B needs no quiet,
+  // because it runs its clock only to reply, and its reply ends in a mute that
+  // the far end's guard listen or monitor sees.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) quiet_timer <= '0;
+    else if (quiet_restart) quiet_timer <= '0;
+    else if (!quiet_over) quiet_timer <= quiet_timer + 12'd1;
+  end
+
   // The monitor after the own calibration compares with the own clock
   // running, at the median code. A phase found with the own clock muted can
   // fail once it runs, so the monitor moves on to the next phase after a
   // failed window, and the clock is lost only when four windows in a row fail.
+  // A phase that has just passed is tried once more before the monitor moves,
+  // so that one short loss does not take it off its only passing phase. The
+  // monitor pauses in the guard, where both ends listen in turn.
   logic [4:0] monitor_timer;
   logic [5:0] monitor_count;
   logic [2:0] monitor_fails;
   logic [1:0] monitor_phase;
+  logic       monitor_retry;
   logic       monitor_evaluate;
   logic       monitor_pass;
 
-  assign monitor_evaluate = monitoring && monitor_timer == 5'(SCAN_SETTLE + MONITOR_WINDOW);
+  assign monitor_evaluate = monitoring && !monitor_pause && monitor_timer == 5'(SCAN_SETTLE + MONITOR_WINDOW);
   assign monitor_pass     = monitor_count >= 6'(MONITOR_PASS);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -603,18 +677,24 @@ module sequencer #(
       monitor_count <= '0;
       monitor_fails <= '0;
       monitor_phase <= '0;
+      monitor_retry <= 1'b0;
     end else if (!monitoring) begin
       monitor_timer <= '0;
       monitor_count <= '0;
       monitor_fails <= '0;
       monitor_phase <= found_phase;
+      monitor_retry <= 1'b0;
+    end else if (monitor_pause) begin
+      monitor_timer <= '0;
+      monitor_count <= '0;
     end else if (monitor_evaluate) begin
       monitor_timer <= '0;
       monitor_count <= '0;
+      monitor_retry <= monitor_pass;
       if (monitor_pass) begin
         monitor_fails <= '0;
       end else begin
-        monitor_phase <= monitor_phase + 2'd1;
+        if (!monitor_retry) monitor_phase <= monitor_phase + 2'd1;
         if (monitor_fails != 3'd4) monitor_fails <= monitor_fails + 3'd1;
       end
     end else begin
@@ -700,8 +780,10 @@ module sequencer #(
       send_data     <= state_d == READY && mode != RECEIVE_ONLY;
       receive_data  <= state_d == READY && mode != TRANSMIT_ONLY;
       clock_muted   <= state_d == RESET || state_d == BIAS || state_d == DETECTOR_ZERO || state_d == POWER_DOWN
-                       || (state_d == CLOCK_DETECT && (role || cadence_next >= 10'(RUN_CYCLES)))
-                       || (state_d == ROLE_CONFIRM && (role ? sub_d != 2'd0 : sub_d == 2'd1));
+                       || (state_d == CLOCK_DETECT && (role || !quiet_over || quiet_restart
+                                                       || cadence_next >= 10'(RUN_CYCLES)))
+                       || (state_d == ROLE_CONFIRM && (role ? sub_d != 2'd0 : sub_d == 2'd1))
+                       || (slot_state_d && guard_window);
       clock_short   <= state_d == DETECTOR_ZERO;
     end
   end
@@ -724,7 +806,8 @@ module sequencer #(
   assign ready         = state_q == READY;
   assign far_absent    = absent_timer == 12'(FAR_ABSENT_CYCLES);
   assign clock_present = present;
-  assign det_phase     = (state_q == CLOCK_DETECT) ? scan_phase : monitoring ? monitor_phase : found_phase;
+  assign det_phase     = (state_q == CLOCK_DETECT) ? scan_phase : (monitoring && !monitor_pause) ? monitor_phase
+                         : found_phase;
   assign det_zero      = to_sign_magnitude(det_zero_value);
   assign trim_d        = override_trim_d ? trim_d_override : to_sign_magnitude(det_value);
   assign clock_code    = override_clock_code ? clock_code_override : clock_code_value;

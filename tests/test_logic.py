@@ -208,6 +208,9 @@ def test_sequencer_elaborates_with_its_defaults():
     (("MARKER_MIN=40",), "is not told apart"),
     (("MUTE_CYCLES=150",), "is not told apart"),
     (("MARKER_TIMEOUT=1200",), "gives up before the latest marker"),
+    (("MARKER_MAX=100",), "is not told apart"),
+    (("GUARD_CYCLES=80",), "holds no two listen windows"),
+    (("RESTART_QUIET=2000",), "ends before the far end can notice"),
 ])
 def test_sequencer_refuses_broken_orderings(overrides, message):
     print(f"the sequencer refuses {', '.join(overrides)}")

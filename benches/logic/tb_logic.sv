@@ -17,7 +17,8 @@ module tb_logic;
   localparam int  CALIBRATION_LIMIT = 10_000;
 
   // states of STATUS[3:0]
-  localparam int CLOCK_DETECT = 3, OTHER_SLOT = 5, OFFSET = 6, TAP = 10, READY = 12, POWER_DOWN = 13;
+  localparam int CLOCK_DETECT = 3, ROLE_CONFIRM = 4, OTHER_SLOT = 5, OFFSET = 6, TAP = 10, SLOTS_END = 11, READY = 12,
+                 POWER_DOWN = 13;
 
   logic        rst_n_a = 1'b0;
   logic        rst_n_b = 1'b0;
@@ -123,6 +124,64 @@ module tb_logic;
       if (clock_en[side] !== 1'b1) clock_lane_drops++;
     end
   end
+
+  // Cycles in which the ends disagree on the slots: one end calibrates in its
+  // own slot while the other has not started the slots, or one end is in role
+  // confirm while the other is in the slots. Bring-up leaves a few cycles of
+  // each, because role B starts its slots on the marker's end, so the cases
+  // allow up to SLOT_SKEW.
+  localparam int SLOT_SKEW = 20;
+  int  slot_disagreements = 0;
+  bit  counting_disagreements = 1'b1;
+
+  always @(posedge clk_word_a) begin
+    for (int side = 0; side < 2; side++) begin
+      if (counting_disagreements && ((state[side] >= OFFSET && state[side] <= TAP && state[1 - side] <= ROLE_CONFIRM)
+          || (state[side] == ROLE_CONFIRM && state[1 - side] >= OFFSET && state[1 - side] <= SLOTS_END)))
+        slot_disagreements++;
+    end
+  end
+
+  // Detector samples of either end forced by a case: 2'b00 drops the far
+  // clock, 2'b11 adds one, and a mask drops it at every phase but one.
+  bit drop_det [2] = '{1'b0, 1'b0};
+  bit lift_det [2] = '{1'b0, 1'b0};
+  bit mask_det [2] = '{1'b0, 1'b0};
+  logic [1:0] mask_phase [2];
+  logic [1:0] det_phase [2];
+
+  assign det_phase[0] = `END_A.det_phase;
+  assign det_phase[1] = `END_B.det_phase;
+
+  always @(negedge clk_word_a) begin
+    if (drop_det[0] || (mask_det[0] && det_phase[0] != mask_phase[0])) force `END_A.det_samples = 2'b00;
+    else if (lift_det[0]) force `END_A.det_samples = 2'b11;
+    else release `END_A.det_samples;
+  end
+
+  always @(negedge clk_word_b) begin
+    if (drop_det[1] || (mask_det[1] && det_phase[1] != mask_phase[1])) force `END_B.det_samples = 2'b00;
+    else if (lift_det[1]) force `END_B.det_samples = 2'b11;
+    else release `END_B.det_samples;
+  end
+
+  task automatic wait_cycles(input int side, input int cycles);
+    repeat (cycles) begin
+      if (side == 0) @(negedge clk_word_a);
+      else @(negedge clk_word_b);
+    end
+  endtask
+
+  task automatic wait_state(input int side, input int wanted, input real limit, output bit reached);
+    reached = 1'b0;
+    while ($realtime < limit) begin
+      @(posedge clk_word_a);
+      if (state[side] == wanted) begin
+        reached = 1'b1;
+        break;
+      end
+    end
+  endtask
 
   // state changes, printed with +verbose
   bit       verbose = 1'b0;
@@ -540,6 +599,138 @@ module tb_logic;
     check(status[5] == 1'b1 && !flag_a, "end a does not show far_absent, or flagged");
   endtask
 
+  // An end that restarts during the slots is noticed by the far end in the
+  // guard after the slot of role A, or by its monitor, and both ends then
+  // come up from clock detect, at worst 11,201 word cycles after the restart.
+  localparam real RESTART_WITHIN = 11.5 * US;
+
+  // End a hears a far clock in the last cycles of its first marker, as role
+  // B waits for that marker. Role B must not take the absence for a marker.
+  task automatic marker_false_clock();
+    bit reached;
+    real aborted;
+    release_resets(0.0);
+    wait_state(0, ROLE_CONFIRM, RESET_RELEASE + READY_WITHIN, reached);
+    check(reached, "end a never reached role confirm");
+    while (clock_mute[0] !== 1'b1) @(negedge clk_word_a);
+    wait_cycles(0, 66);
+    lift_det[0] = 1'b1;
+    wait_cycles(0, 29);
+    lift_det[0] = 1'b0;
+    aborted = $realtime;
+    wait_cycles(0, 4);
+    $display("  end a after the false clock in its marker: state %0d, end b state %0d", state[0], state[1]);
+    check(state[0] == CLOCK_DETECT, $sformatf("end a did not return to clock detect (state %0d)", state[0]));
+    expect_link_up(aborted + RESTART_WITHIN, "after the false clock in the marker");
+    $display("  slot disagreements: %0d word cycles", slot_disagreements);
+    check(slot_disagreements <= SLOT_SKEW, $sformatf("the ends disagreed on the slots for %0d word cycles",
+                                                     slot_disagreements));
+    expect_prbs(1'b1, 1'b1, 1.0);
+  endtask
+
+  // End b loses the far clock for 130 cycles while it waits for the marker,
+  // longer than a marker and shorter than a lost clock, well before the marker.
+  localparam int LONG_ABSENCE = 130;
+
+  task automatic marker_long_absence();
+    bit reached;
+    real confirmed, ended, marker;
+    release_resets(0.0);
+    wait_state(0, ROLE_CONFIRM, RESET_RELEASE + READY_WITHIN, reached);
+    check(reached, "end a never reached role confirm");
+    confirmed = $realtime;
+    while (state[1] != ROLE_CONFIRM || clock_mute[1] !== 1'b1) @(negedge clk_word_b);
+    wait_cycles(1, 10);
+    drop_det[1] = 1'b1;
+    wait_cycles(1, LONG_ABSENCE);
+    drop_det[1] = 1'b0;
+    ended = $realtime;
+    while (clock_mute[0] !== 1'b1 && $realtime < confirmed + 2.0 * US) @(negedge clk_word_a);
+    marker = $realtime;
+    $display("  forced absence ended %.0f ns before the marker", (marker - ended) / 1e3);
+    check(marker - ended > 0.03 * US, "the forced absence reached the marker, so the case proves nothing");
+    expect_link_up(RESET_RELEASE + READY_WITHIN, "after a long absence before the marker");
+    $display("  slot disagreements: %0d word cycles", slot_disagreements);
+    check(slot_disagreements <= SLOT_SKEW, $sformatf("the ends disagreed on the slots for %0d word cycles",
+                                                     slot_disagreements));
+    expect_calibration_time();
+    expect_prbs(1'b1, 1'b1, 1.0);
+  endtask
+
+  // One end restarts as end a starts its slot. The other end must leave the
+  // slots by the end of the guard, and neither may calibrate or reply while
+  // the other is out of the slots once that time has passed. A step that the
+  // far end's restart starves of its receive clock times out with its sticky
+  // flag, and a flagged end waits for a restart, which the case then writes.
+  localparam real NOTICE_WITHIN = 2.5 * US;
+
+  task automatic restart_in_slot(input int side);
+    bit reached;
+    real restarted;
+    release_resets(0.0);
+    wait_state(0, OFFSET, RESET_RELEASE + READY_WITHIN, reached);
+    check(reached, "end a never started its slot");
+    while (state[1 - side] < OTHER_SLOT) @(posedge clk_word_a);
+    write_register(side, CONTROL, control_word(0, side, 1'b1));
+    restarted = $realtime;
+    counting_disagreements = 1'b0;
+    reached = 1'b0;
+    while ($realtime < restarted + NOTICE_WITHIN) begin
+      @(posedge clk_word_a);
+      if (state[1 - side] <= ROLE_CONFIRM) begin
+        reached = 1'b1;
+        break;
+      end
+    end
+    $display("  end %s restarted at %.2f us; end %s left the slots %0s at %.2f us", side_name(side), restarted / US,
+             side_name(1 - side), reached ? "" : "not", $realtime / US);
+    check(reached, $sformatf("end %s did not notice the restart within %.1f us", side_name(1 - side),
+                             NOTICE_WITHIN / US));
+    if ($realtime < restarted + NOTICE_WITHIN) wait_us((restarted + NOTICE_WITHIN - $realtime) / US);
+    slot_disagreements = 0;
+    counting_disagreements = 1'b1;
+    if (side == 0 ? flag_b : flag_a) begin
+      $display("  end %s flagged by the far end's restart, restarted at %.2f us", side_name(1 - side), $realtime / US);
+      write_register(1 - side, CONTROL, control_word(0, 1 - side, 1'b1));
+      restarted = $realtime;
+    end
+    expect_link_up(restarted + RESTART_WITHIN, $sformatf("after end %s restarted in the slots", side_name(side)));
+    $display("  slot disagreements after %.1f us: %0d word cycles", NOTICE_WITHIN / US, slot_disagreements);
+    check(slot_disagreements <= SLOT_SKEW, $sformatf("the ends disagreed on the slots for %0d word cycles",
+                                                     slot_disagreements));
+    expect_prbs(1'b1, 1'b1, 1.0);
+  endtask
+
+  // With the monitor of end a passing at one phase only, one short loss of
+  // the far clock must not take end a off that phase.
+  localparam int SHORT_LOSS = 14;
+
+  task automatic monitor_short_loss();
+    int dropped = 0;
+    real lost;
+    release_resets(0.0);
+    expect_link_up(RESET_RELEASE + READY_WITHIN, "bring-up");
+    mask_phase[0] = det_phase[0];
+    mask_det[0] = 1'b1;
+    wait_us(1.0);
+    check(ready_a, "end a lost the clock with only its monitor phase passing");
+    $display("  end a's monitor passes at phase %0d only; the far clock is dropped for %0d cycles", mask_phase[0],
+             SHORT_LOSS);
+    drop_det[0] = 1'b1;
+    wait_cycles(0, SHORT_LOSS);
+    drop_det[0] = 1'b0;
+    lost = $realtime;
+    while ($realtime < lost + 3.0 * US) begin
+      @(posedge clk_word_a);
+      if (!ready_a) dropped++;
+    end
+    mask_det[0] = 1'b0;
+    $display("  end a out of ready for %0d word cycles after the loss, monitor phase %0d", dropped, det_phase[0]);
+    check(dropped == 0, $sformatf("end a left ready after one short loss (%0d word cycles)", dropped));
+    expect_link_up($realtime + READY_WITHIN, "after the short loss");
+    expect_prbs(1'b1, 1'b1, 1.0);
+  endtask
+
   // every change of end a's mode, one-way pairs to full duplex first
   localparam int MODE_STEPS = 16;
   localparam int MODE_A [MODE_STEPS] = '{1, 0, 2, 0, 1, 2, 0, 2, 1, 0, 3, 1, 3, 2, 3, 0};
@@ -669,6 +860,11 @@ module tb_logic;
       "far_power_down":      far_power_down();
       "detector_offset":     detector_offset();
       "stuck":               stuck();
+      "marker_false_clock":  marker_false_clock();
+      "marker_long_absence": marker_long_absence();
+      "restart_a_in_slot":   restart_in_slot(0);
+      "restart_b_in_slot":   restart_in_slot(1);
+      "monitor_short_loss":  monitor_short_loss();
       default: $fatal(1, "tb_logic: unknown case %s", case_name);
     endcase
     if (case_name != "held_in_reset" && case_name != "far_clock_missing" && case_name != "own_clock_echo"

@@ -8,28 +8,38 @@ The two roles take turns, so that one end always runs its clock while the other 
 
 | Step | Role A | Role B |
 |---|---|---|
-| clock detect (state 3) | calls: runs its clock for 74 word cycles, then mutes it for a listen window of 37 cycles on one detector phase (4 to settle, then 56 passes of 64 samples), the next phase in the next window | keeps its clock muted and scans the four phases, 37 cycles each |
-| role confirm (state 4) | heard the reply in a listen window; runs its clock for 640 cycles, then mutes it for a marker of 96 cycles and starts its slot 10 cycles after the marker | heard role A; replies with its clock for 600 cycles, then mutes it and listens at the phase it found; the far clock's return after an absence of 64 cycles or more starts the slots |
-| slots (states 5 to 11) | both clocks run | both clocks run |
+| clock detect (state 3) | after its restart quiet, calls: runs its clock for 74 word cycles, then mutes it for a listen window of 37 cycles on one detector phase (4 to settle, then 56 passes of 64 samples), the next phase in the next window | keeps its clock muted and scans the four phases, 37 cycles each |
+| role confirm (state 4) | heard the reply in a listen window; runs its clock for 640 cycles, then mutes it for a marker of 96 cycles and starts its slot 10 cycles after the marker | heard role A; replies with its clock for 600 cycles, then mutes it and listens at the phase it found; the far clock's return after an absence of 80 to 112 cycles starts the slots |
+| slot of role A (states 5 to 10) | own clock runs | own clock runs |
+| guard after it | mutes its clock for one listen window at its found phase in the guard's first 37 cycles | mutes its clock for one listen window at its found phase from cycle 53 of the guard |
+| slot of role B, end of the slots (states 6 to 11) | own clock runs | own clock runs |
 
-Role B tells the marker from a listen window of role A by its length. An absence shorter than 64 cycles is a listen window and is ignored, and an absence of 160 cycles sends role B back to clock detect. With no marker 1,400 cycles after it heard role A, role B returns to bias settle. Role A listens during the last 32 cycles of its own marker as well. A far clock heard there means that the far end is not a listening role B (both ends strapped to role A, say), and role A returns to clock detect.
+Role B tells the marker from a listen window of role A by its length. An absence shorter than 80 cycles is a listen window, and one of 113 to 159 cycles is neither a marker nor a lost clock, so role B ignores both and waits on. An absence of 160 cycles sends role B back to clock detect. With no marker 1,400 cycles after it heard role A, role B returns to bias settle. Role A listens during the last 32 cycles of its own marker as well. A far clock heard there means that the far end is not a listening role B (both ends strapped to role A, say), and role A returns to clock detect.
 
-Far-absent is shown after 2,048 cycles in clock detect, as before. An end whose far end is absent, held in reset or powered down never leaves clock detect, whatever its own residual, because it never compares a sample while its own clock runs. Two ends strapped to role B both stay muted and show far-absent. Two ends strapped to role A that were reset together call and listen in step and show far-absent, and if one hears the other, the marker check returns it to clock detect until the repeated-restarts flag is raised.
+The guard between the two slots is 100 cycles long. In it each end listens once with its own clock muted, role A first and role B 16 cycles after role A's window has ended, so that the skew between the two ends' slot timers (3 cycles on the model) never puts both mutes together. A window that fails (fewer than 56 passes of 64 samples) means that the far end has restarted, and the end returns to clock detect, which counts as a restart. Role A's monitor pauses from the start of the guard until 8 cycles after its end.
 
-With both ends reset together the longest path, with every time-out taken, now ends 7,133 word cycles after reset. The sequencer refuses to elaborate with parameters that break that bound or any of the orderings that listening needs: a whole scan window of role B inside a run of role A, a reply that spans role A's listens at all four phases, role B listening before the marker, and a marker that is longer than a listen window and shorter than a lost clock.
+After every restart (reset, the restart bit, leaving power-down, the return to bias settle, and every return to clock detect after a clock was accepted) role A keeps its clock muted and takes no clock for 2,400 cycles, longer than a slot and two guards. A role A that restarts while the far end is in the slots therefore never covers the far end's guard listen with a call, and after a marker abort a waiting role B sees a lost clock rather than a marker. Role B needs no quiet, because it runs its clock only to reply, and the mute after its reply fails role A's guard listen or trips role A's monitor.
+
+Far-absent is shown after 2,048 cycles in clock detect, as before, and means that no far clock was heard: the far end is absent, in reset, powered down or strapped to the same role. Role A counts these cycles in its quiet as well. An end whose far end is absent, held in reset or powered down never leaves clock detect, whatever its own residual, because it never compares a sample while its own clock runs. Two ends strapped to role B both stay muted and show far-absent. Two ends strapped to role A that were reset together call and listen in step and show far-absent, and if one hears the other, the marker check returns it to clock detect until the repeated-restarts flag is raised.
+
+With both ends reset together the longest path, with every time-out taken, now ends 8,901 word cycles after reset, because role A's first call waits for its quiet of 2,400 cycles. The logic bench's bring-up reaches ready after 7,970 cycles. The sequencer refuses to elaborate with parameters that break that bound or any of the orderings that listening needs: a whole scan window of role B inside a run of role A, a reply that spans role A's listens at all four phases, role B listening before the marker, a marker window that is longer than a listen window and shorter than a lost clock, two guard listens inside the guard, and a quiet that outlasts a slot and a guard.
+
+An end that restarts during the slots is noticed by the far end at the latest in the guard after the slot of role A, or by the far end's monitor within 105 cycles once the far end has finished its own slot. Both ends are then in clock detect, and the link is up at worst 11,201 word cycles after the restart (a slot and a guard to notice, role A's quiet, then the handshake and both slots). No specification limit applies to this time, so the sequencer does not check it. A step that the far end's restart starves of its receive clock times out with its sticky flag, and the flagged end waits for a restart as before.
 
 | State | Step | Length or time-out (word cycles) |
 |---|---|---|
 | 2 | detector zero, then 7 steps of threshold | 640 |
 | 3 | clock detect, own clock muted while listening (role A calls between listens); far-absent after 2,048 | none |
+| 3 | role A's quiet after a restart | 2,400 |
 | 4 | role confirm: reply of role B, marker of role A | 600 reply, 640 and 96 for role A, 1,400 for role B |
+| 5 to 11 | guard after the slot of role A, one listen window for each end | 100 |
 | 11, 12 | end of the slots and ready: loss-of-clock monitor | four failed windows of 21 |
 
 ## Loss-of-clock monitor
 
-After its own calibration an end must keep its clock running, because the far end samples its data on it, so the monitor compares with the own clock running. It starts when the end reaches the end of the slots (state 11) after its own tap step, where the clock lane has the median of the data lanes' replica codes, and keeps running in ready. A phase found with the own clock muted can fail once the own clock runs, so the monitor tries one phase for a window of 16 cycles (24 passes of 32 samples), moves to the next phase after a failed window, and declares the far clock lost only after four failed windows in a row, 84 to 105 cycles after the far clock stops. It then returns to clock detect.
+After its own calibration an end must keep its clock running, because the far end samples its data on it, so the monitor compares with the own clock running. It starts when the end reaches the end of the slots (state 11) after its own tap step, where the clock lane has the median of the data lanes' replica codes, and keeps running in ready. A phase found with the own clock muted can fail once the own clock runs, so the monitor tries one phase for a window of 16 cycles (24 passes of 32 samples), moves to the next phase after a failed window, and declares the far clock lost only after four failed windows in a row, 84 to 105 cycles after the far clock stops. It then returns to clock detect. A phase whose last window passed is tried once more before the monitor moves on, so that a single short loss does not take the monitor off its only passing phase. The monitor uses the clock detect threshold. A lower threshold for the monitor would need transistor figures that have not been taken.
 
-The monitor is sound where the far clock at its worst phase, with the own clock added, passes on at least one of the four phases, and where the own residual alone passes on none. Both are measured by the detector bench at the reset code 16, and the replica sweep gives them at the other codes. Between the start of the slots and the end of its own slot an end takes no loss decision, because its clock lane still runs at the reset code, where at ss_hot the two figures lie only 3.8 mV apart. A far end that restarts during that time is seen at the end of the own slot, after the steps in between may have timed out with their flags.
+The monitor is sound where the far clock at its worst phase, with the own clock added, passes on at least one of the four phases, and where the own residual alone passes on none. Both are measured by the detector bench at the reset code 16, and the replica sweep gives them at the other codes. Between the start of the slots and the end of its own slot an end runs no monitor, because its clock lane still runs at the reset code, where at ss_hot the two figures lie only 3.8 mV apart. The guard listen, with the own clock muted, covers that interval instead.
 
 ## Detector bench
 
@@ -93,5 +103,9 @@ Every seed counts every far phase and no decision counts the own clock. At seed 
 | `own_clock_echo` | the own clock's echo alone never passes the detector |
 | `own_echo_large` | far end absent, end A at clock code 4 with its threshold held 2 steps over its zero: the own clock passes while it runs, and end A still never leaves clock detect and shows far-absent |
 | `residual_phase_0` to `residual_phase_7` | end B's clock at every offset against end A's four detector phases, both clock codes held at 4 until a clock is accepted: both ends accept a clock within 6 us and reach ready within 10 us with clean PRBS7 |
+| `marker_false_clock` | end A's detector samples forced high for 29 cycles at the end of its first marker: end A returns to clock detect, end B does not take the absence for a marker, the ends never disagree on the slots for more than 20 cycles, and both reach ready within 11.5 us of the abort |
+| `marker_long_absence` | end B's detector samples forced low for 130 cycles while it waits for the marker, ending before the marker: end B does not start its slots on it, and both reach ready within 10 us of reset |
+| `restart_a_in_slot`, `restart_b_in_slot` | one end restarted as end A starts its slot: the other end leaves the slots within 2.5 us, the ends then never disagree on the slots for more than 20 cycles, and both reach ready within 11.5 us of the restart, or of the restart written to an end that a starved step flagged |
+| `monitor_short_loss` | after ready, end A's detector samples forced low at every phase but the monitor's, then at every phase for 14 cycles, which fails exactly one monitor window: end A stays ready for the next 3 us |
 
-The model's own residual at tt does not hide the far clock at any offset, even at code 4, so the `residual_phase` cases check the calls, listens, reply and marker at every offset rather than the hiding itself. `own_echo_large` fails on a sequencer that compares while its own clock runs: the end then takes its own residual for a far clock.
+The model's own residual at tt does not hide the far clock at any offset, even at code 4, so the `residual_phase` cases check the calls, listens, reply and marker at every offset rather than the hiding itself. `own_echo_large` fails on a sequencer that compares while its own clock runs: the end then takes its own residual for a far clock. The new cases force the detector samples inside the logic, between the detector's capture and the sequencer, and each of them fails on the sequencer without the guard listen, the quiet, the marker window and the monitor's retry.
