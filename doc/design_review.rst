@@ -315,3 +315,43 @@ The fifth revision counts restarts between an accepted clock and ready, puts the
      - minor
      - Open. The offset bench runs with the tap off; its mismatch is for a later revision of the bench.
      - ``offset.residual_mv``.
+
+Review of the sixth revision
+----------------------------
+
+The sixth revision makes clock detect listen only with the own clock muted: role B stays muted and scans, role A calls with its clock between listen windows, role B replies, role A sends a marker, and a loss-of-clock monitor runs with the own clock on after the own slot. One fresh reviewer read the specification and a description of the revision alone, with the detector bench's figures, and worked the timing by hand and with small Python scripts, with no circuit simulation. Findings X1 to X3 were fixed in the logic at once; the logic bench cases named below fail on the sequencer before the fix and pass after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - X1
+     - The monitor compares with the own clock running. At ss_hot its margin at the reset clock code is -2.1 mV, 5.6 mV at code 20, and the mismatch seeds take about 6 mV off it, so the worst seed may miss far phases at the code the monitor uses. When only one phase passes, one loss of 14 cycles moves the monitor off it and can drop ready.
+     - serious
+     - Partly fixed. A phase whose last window passed is tried once more before the monitor moves on, so a short loss no longer drops ready. The threshold balance needs the median clock code on transistors at ss_hot, which was not measured; the monitor's margin stays on the pending list.
+     - Logic bench case ``monitor_short_loss``; the detector bench's ``monitor_missed_phases`` and ``monitor_margin_mv`` at every corner.
+   * - X2
+     - Role A's marker check falsely hears a far clock and A returns to clock detect, whose first call follows 96 cycles of silence, which a waiting role B takes as the marker. B starts its slots while A loops and raises the repeated-restarts flag within about 3,500 cycles.
+     - serious
+     - Fixed. Role A keeps its clock muted for 2,400 cycles after any restart, so a waiting role B sees a lost clock, and role B accepts a marker only for an absence of 80 to 112 cycles.
+     - Logic bench cases ``marker_false_clock`` and ``marker_long_absence``.
+   * - X3
+     - A far end that restarts during calibration is not noticed until the end of the own slot, and a role B that restarts in slot A takes role A's steady clock for a call and waits 1,400 cycles for a marker that never comes: over 10 us in all.
+     - serious
+     - Fixed in part. The guard after slot A grows to 100 cycles, and in it role A and then role B mute and listen for one window at the found phase; a failed window returns to clock detect. Recovery after a restart during the slots takes at most 11,201 cycles. A step that the restart starves of the far clock still times out with its sticky flag, so that end waits for a restart by register.
+     - Logic bench cases ``restart_a_in_slot`` and ``restart_b_in_slot``; the pending row ``restart_during_slots``.
+   * - X4
+     - The muted leak margin (5.9 mV at ss_hot, 6.8 mV at ff_cold) is not run over the mismatch seeds, and the seeds move margins by about 6 mV. A low-threshold seed with the far pad open would hear its own leak, never show far-absent and end in the repeated-restarts flag.
+     - minor
+     - Open. ``make detector-seeds`` ran 8 seeds at ss_hot only, on the design before this revision's sequencer fixes; the leak margin over seeds at ff_cold is not run.
+     - The detector bench's ``echo_margin_mv``; the pending row ``clock_lane_mute_leak``.
+   * - X5
+     - Two ends set to one role show far-absent for ever, or end in the repeated-restarts flag, and neither names the cause.
+     - minor
+     - No change to the logic. The far-absent status is documented as "no far clock: absent, in reset, powered down or set to the same role".
+     - Logic bench cases ``same_roles_a``, ``same_roles_a_apart`` and ``same_roles_b``.
