@@ -273,6 +273,51 @@ The slicer bench prints no figures at ss_hot and ss_cold, where its full negativ
 
 The transistor lane compares every bit that it simulates. A run of a few hundred bits shows no low error rate: it shows that the lane closes, with the stated eye, at that corner.
 
+### Link budget
+
+`aucbidi/budget.py` turns a corner's fitted model parameters into a statistical eye and a bathtub at a bit error ratio of 1e-12. The channel's mixed-mode S-parameters come from the RLGC values of `aucbidi/channel.py` through scikit-rf. The pulse at the slicer input follows the model's equations (the far launch through the line, the summing gain and pole, and what the replica and the delayed echo tap leave of the own launch at their codes). Every other far bit and every own bit enters as an independent cursor, and the eye adds 2 mV rms of noise at the slicer input, 0.5 ps rms of random jitter and a 3 ps dual-Dirac duty-cycle error, with the threshold one trim step from the eye's middle. The bench `model` prints `margin_ui` (the eye width at 1e-12, worst over the own launch's phase) and `budget_eye_mv` at every corner from its own fit, at the codes that the logic found for bit-lane 0. These are model estimates under the stated noise and jitter, not measured error rates. `doc/budget.md` gives the method, what it leaves out and its tests.
+
+![Bathtub at tt](doc/plots/bathtub.png)
+
+The plot is drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 12 and tap code -5, the codes that the logic finds on those parameters. It is a model estimate: 0.673 UI and 128.1 mV at 1e-12 at tt, against the stretch row's 0.2 UI.
+
+### Logic flow
+
+Bench `flow` (`python3 -m aucbidi.flow_bench`, `make flow`) runs the logic through the kit's stock OpenROAD flow on asap7, from synthesis on the slow Liberty to the routed layout and its final report at the slow and fast library corners (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C, the kit's corners, not the IP's). The constraints (`flow/constraint.sdc`) define the word clock (1 GHz), the serialiser clock (2 GHz) and the receive clock (2 GHz) on their own ports, give each port a fifth of its period outside the logic, and derate cell and net delays by 5 % early and late. The bench reads every figure from the flow's own reports, including the clock periods and the derate, which it measures as the ratio of the worst register path's arrival with and without the derate. `doc/flow.md` describes the configuration, the crossings and the figures.
+
+Bench `flow` of `signoff sim signoff/aucbidi.toml flow --out build/flow-sim`, on the RTL of commit 096ce05, three threads on a shared machine. Figures from the routed layout with OpenRCX parasitics.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Violations, DRC after routing plus antenna nets | 0 | 0 |
+| Worst setup slack, slow / fast (ns) | 0.029 / 0.262 | 0 or more |
+| Worst hold slack, slow / fast (ns) | 0.036 / 0.016 | 0 or more |
+| Derate, measured (%) | 5.0 | 5 or more |
+| Periods read from the flow, word / serialiser / receive (ns) | 1 / 0.5 / 0.5 | |
+| Cells after synthesis, core utilisation | 29,277, 46 % | |
+| Wall time (detailed routing 56 minutes) | 83 minutes | |
+
+Timing closed on the kit's low-threshold cells with the Kogge-Stone adder map, and with the port budgets counted from the built clock tree (three failure notes `doc/failures/flow-*.rst`). The sequencer of this release adds the guard listens and the restart quiet after that run; the flow's figures on it come from CI.
+
+### Wire loads
+
+No analog block is drawn, because the kit has no analog layout here. The schematics carry estimated wire loads, as capacitors whose schematic comment says "wire" (0.15 fF on a local net, 2 fF across the slice, scaled by `cscale`). In place of an extracted layout, `make wireload` (`python3 -m aucbidi.wireload`) copies the netlists with every wire load on the driver's and summing amplifier's nets doubled (pads, follower sources, summing nodes and outputs, and the wire loads of the pre-driver, replica, echo tap and `summing_short` on the nets they share with those two) and reruns `lane`, `swing`, `rloss` and `offset` at every locked corner through `signoff sim -D netlists=build/wireload/xschem`. `doc/wireload.md` lists every doubled capacitor and holds the whole table.
+
+The lane and offset figures below are from the design before the driver's steered current (commit b40d8f7, the tt and ss_cold lanes with its logic, the ss_hot and ff_cold lanes with a later detector threshold in the logic), against the clean-clone run of commit 61dc305 of the same circuits. The swing and return-loss figures are on this release's driver (commit 9a6e373), normal and doubled, through `signoff sim` at each corner. Figures from transistors on the schematic.
+
+| Figure, normal → doubled | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Bit errors, 264 bits each way | 0 → 0 | 0 → 0 | 43 → 41 | 0 → 0 |
+| Eye height (mV) | 102.1 → 99.7 | 84.1 → 88.4 | 154.2 → 150.7 | 120.4 → 118.3 |
+| Eye width (UI) | 0.722 → 0.722 | 0.815 → 0.814 | 0.812 → 0.793 | 0.841 → 0.837 |
+| Residual echo, worst phase (mV) | 17.4 → 17.6 | 15.6 → 14.8 | 11.4 → 11.3 | 23.6 → 23.0 |
+| Energy (pJ a bit) | 0.528 → 0.528 | 0.439 → 0.439 | 0.292 → 0.292 | 0.682 → 0.682 |
+| Residual offset after trim (mV) | 8.76 → 8.76 | no figure | no figure | 8.50 → 8.50 |
+| Far pad swing, this release (mVppd) | 270.8 → 270.8 | 207.9 → 207.9 | 212.9 → 212.9 | 333.3 → 333.3 |
+| Return loss, high = low, this release (dB) | -15.06 → -14.91 | -14.32 → -14.13 | -12.01 → -11.88 | -13.62 → -13.59 |
+
+Doubling the wire loads moves no margin by more than 4.3 mV or 0.02 UI. On the earlier driver it took the return loss at ss_hot from -10.07 to -9.95 dB, past the -10 dB limit; on this release's driver the return loss keeps 1.9 dB or more to the limit with the loads doubled. The lane and offset rows were not run again on this release's driver.
+
 ### Crossed corners
 
 The locked corners pair slow transistors with slow resistors and capacitors at the low supply, and fast transistors with fast passives at the high supply. The specification's ranges (0.7 V ±5 %, -40 to 125 °C, resistors ±15 %, capacitors ±10 %) also allow crossings that no locked corner covers. `make crossed` runs every block bench once at five of them, outside CI, through `signoff sim` with `--at` overrides on a locked corner:
