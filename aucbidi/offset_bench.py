@@ -56,8 +56,8 @@ FINE_STEP = 1e-12
 # Span of the ramp at a held pair of codes
 HOLD_SPAN = 30e-3
 
-# Muted launch run for the operating levels
-LEVELS_STOP = 1.4e-9
+# Muted launch run for the operating levels; the driver's constant-gm bias settles about 1.6 ns after the supplies
+LEVELS_STOP = 3.5e-9
 LEVELS_SETTLED = 2e-3
 
 RAMPS = ("trimmed", "falling", "untrimmed")
