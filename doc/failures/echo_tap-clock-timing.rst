@@ -36,7 +36,10 @@ ff_cold and an eighth early at ss_hot.
 Fix
 ---
 
-Not built. The current switches should take a clock that follows the data path,
-for example about one UI of inverter delay behind ``ck8`` with one latch stage
-less, so that the pulse moves earlier at ff_cold and later at ss_hot, as the
-table above asks.
+Not built at first. The current switches should take a clock that follows the
+data path, for example about one UI of inverter delay behind ``ck8`` with one
+latch stage less, so that the pulse moves earlier at ff_cold and later at
+ss_hot, as the table above asks.
+
+A delay line of gates on the switch clock was built next and took ff_cold to
+20.78 mV (see Echo tap switch clock through a delay line).
