@@ -42,4 +42,4 @@ latch stage less, so that the pulse moves earlier at ff_cold and later at
 ss_hot, as the table above asks.
 
 A delay line of gates on the switch clock was built next and took ff_cold to
-20.78 mV (see Echo tap switch clock through a delay line).
+20.78 mV, and was not kept (see Echo tap switch clock through a delay line).

@@ -92,8 +92,11 @@ errors, 0.442 pJ a bit and the model 21.0 % off (20.6 % before). The lane was
 not run at ss_cold. At ff_cold the model's eye now
 differs from the transistor eye by 24.5 % (6.4 % before), over the 20 % row,
 with the larger sampling offset of that run. The cell draws about 50 uW more
-at every corner, 0.004 pJ a bit at tt. The new cell is kept, because it lowers
-the row it was built for at ff_cold without a loss at tt.
+at every corner, 0.004 pJ a bit at tt. The new cell was not kept. It misses
+the row it was built for, it takes the model agreement at ff_cold over its
+limit, and the driver's steered current, built at the same time, lowers the
+replica's echo at ff_cold from 23.7 to 12.6 mV on the replica bench, so the
+release keeps the old cell and judges the residual echo with the new driver.
 
 The line's delay follows the gates more strongly than the launch path does, so
 the pulse now leads the reflection most at ff_cold and least at ss_hot. A line
