@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/config.mk"
 STAGE_FOLDERS = ("asap7", "aucbidi", "base")
-THREADS = 4
+# Detailed routing takes most of the run and scales with its threads
+THREADS = os.cpu_count() or 1
 
 # The slack figures only mean something at the specified clocks
 CLOCK_PERIODS_NS = {"clk_word": 1.0, "clk_ser": 0.5, "clk_rx": 0.5}
