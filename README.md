@@ -92,7 +92,7 @@ The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so
 
 ### Logic
 
-Bench `logic`: 47 cases of the self-checking bench on two model ends with the typical-corner parameters, and the Icarus reset test. Every case passes (`failures = 0`), and no output is X or Z after reset (`reset_unknowns = 0`). The bench takes about 90 s, most of it the Verilator build. The logic maps to about 24,000 generic cells in Yosys (`synth -top aucbidi_logic`), 3,852 of them flip-flops.
+Bench `logic`: 62 cases of the self-checking bench on two model ends with the typical-corner parameters, and the Icarus reset test. Every case passes (`failures = 0`), and no output is X or Z after reset (`reset_unknowns = 0`), in `signoff sim signoff/aucbidi.toml logic` on the logic of this release. The bench takes about 90 s, most of it the Verilator build. The stock flow maps the logic to 29,277 asap7 cells (see Logic flow).
 
 ### Delayed echo tap
 
@@ -558,23 +558,25 @@ The registers are 32 bits wide and word addressed.
 
 #### Bring-up
 
-After reset the sequencer steps through the states below. Clock detect has no failure time-out, because the far end may come up much later. Every later step has a time-out that sets its own flag, and with both ends reset together the longest path, with every time-out taken, ends 5,795 word cycles after reset, within the specification's 10 us. The sequencer refuses to elaborate with parameters that break either bound.
+After reset the sequencer steps through the states below. Clock detect has no failure time-out, because the far end may come up much later. Every later step has a time-out that sets its own flag, and with both ends reset together the longest path, with every time-out taken, ends 8,901 word cycles after reset, within the specification's 10 us. The sequencer refuses to elaborate with parameters that break that bound or the orderings that listening needs.
 
 | State | Step | Length or time-out (word cycles) |
 |---|---|---|
 | 1 | bias settle | 64 |
-| 2 | detector zero: the summing copy's inputs are shorted, the detector trim steps by sign-sign to its zero, then 13 steps of threshold (about 56 mV at tt) are added; a zero too high to take the whole threshold flags too | 640 |
-| 3 | clock detect on the four detector phases in turn, 56 passes of 64 on one phase; far-absent is shown after 2,048 | none |
-| 4 | role confirm: role A mutes its own clock for 48 cycles and the far clock must persist, which also marks the start of the slots for role B | 800 for role B |
+| 2 | detector zero: the summing copy's inputs are shorted, the detector trim steps by sign-sign to its zero, then 7 steps of threshold (28.9 mV at the slicer input at tt) are added; a zero too high to take the whole threshold flags too | 640 |
+| 3 | clock detect, listening only with the own clock muted: role B stays muted and scans the four detector phases, 37 cycles each (56 passes of 64 samples); role A, after a quiet of 2,400 cycles that follows every restart, calls with its clock for 74 cycles between listen windows; far-absent is shown after 2,048 | none |
+| 4 | role confirm: role B replies with its clock for 600 cycles and listens; role A runs 640 cycles more and mutes for a 96-cycle marker, which role B accepts as an absence of 80 to 112 cycles and which starts both slots | 1,400 for role B |
 | 5 | the other end's slot, data muted and clock running | |
 | 6 to 10 | own slot of 2,200 cycles: offset loop, quiet check, latency search, echo loop, tap loop | 700, about 90, 300, 600, 500 |
-| 11 | wait for both slots and the 64-cycle guards to end; a flagged end stays here, muted, until a restart | |
-| 12 | ready; a lost clock returns to clock detect | |
+| 11 | wait for both slots to end; in the 100-cycle guard after slot A each end mutes and listens once, and a failed window returns it to clock detect; a flagged end stays here, muted, until a restart | |
+| 12 | ready; the loss-of-clock monitor returns to clock detect after four failed windows of 21 cycles | |
 | 13 | power-down | |
+
+Clock detect never compares a detector sample while the own clock runs, so the own clock's residual and its reflection from an open far pad cannot pass for a far clock. After its own slot an end must keep its clock running, because the far end samples on it, so the loss-of-clock monitor compares with the own clock on at the clock lane's median code. It tries one phase for 16 cycles, tries a passing phase once more before moving on, and declares the far clock lost after four failed windows in a row. `doc/detector.md` describes the calls, the reply, the marker, the guard listens and the monitor in full, with their timing.
 
 In the offset loop both ends are silent and each slicer's trim steps by sign-sign on the majority of its decisions until the sign has reversed three times. The quiet check moves each trim three codes each way and flags an active far end when fewer than 99 % of the decisions stay constant. The latency search sends runs of 16 ones and 16 zeros with the replica muted and finds the round trip by correlation, for any offset from 0 to 31 bits. The echo loop keeps sending the runs, steps each replica code by sign-sign on the decisions 5 to 12 bits into each run, and the tap loop then steps the tap code on the decision one round trip after each edge. The round trip lands two or three bits after the edge depending on the sampling phase, so two probes with the tap at its ends pick the bit that responds before the loop starts. The clock lane takes the median of the eight replica codes.
 
-Trims are kept across mode changes, because the offset is static while the driver and replica stay biased. Changes among full duplex, transmit-only and receive-only take effect at once and never retrain. In receive-only mode the driver and replica stay biased and muted, so the pair stays terminated and the summing nodes keep their operating point. Power-down removes the data lanes' bias, but the clock lane stays biased and muted, so the clock pair stays terminated. Leaving power-down reruns the sequence from bias settle. An end that restarts first stops its clock, so the other end drops to clock detect and both pass through the slots again. Each return to bias settle or clock detect after a clock was accepted and before ready is counted, and the fourth raises the repeated-restarts flag, so two ends that keep missing each other (both strapped to one role, say) are reported rather than retrying unseen.
+Trims are kept across mode changes, because the offset is static while the driver and replica stay biased. Changes among full duplex, transmit-only and receive-only take effect at once and never retrain. In receive-only mode the driver and replica stay biased and muted, so the pair stays terminated and the summing nodes keep their operating point. Power-down removes the data lanes' bias, but the clock lane stays biased and muted, so the clock pair stays terminated. Leaving power-down reruns the sequence from bias settle. An end that restarts first stops its clock, so the other end drops to clock detect and both pass through the slots again. Each return to bias settle or clock detect after a clock was accepted and before ready is counted, and the fourth raises the repeated-restarts flag. Far-absent means that no far clock was heard: the far end is absent, in reset, powered down or strapped to the same role. A far end that restarts during the slots is noticed in the guard listens or by the monitor, and the link is up again within 11,201 cycles, but a step that the restart starved of the far clock keeps its sticky flag, and that end waits for a restart by register.
 
 ![Training of end A, bit-lane 0, on the model at tt](doc/plots/training_tt.png)
 
@@ -652,7 +654,7 @@ Each run lives in its own folder under `build/signoff`, with one ngspice thread 
 |---|---|
 | `bring_up` | both ends reach ready with no flag, codes inside their ranges, and neither end sends data in the other's slot |
 | `roles_swapped` | the same with the roles exchanged by register |
-| `same_roles_a`, `same_roles_b` | both ends set to one role: neither goes ready, and both raise the repeated-restarts flag within 20 us |
+| `same_roles_a`, `same_roles_a_apart`, `same_roles_b` | both ends set to one role, together or 0.5 us apart: neither goes ready; two role B ends stay in clock detect and show far-absent with no flag, and each role A end shows far-absent or a flag |
 | `late_reset_2us`, `late_reset_20us` | end B leaves reset late; both reach ready with no flag |
 | `held_in_reset` | end B stays in reset; end A shows far-absent, never ready and no flag |
 | `restart_while_ready` | a restart of either end after ready brings both back to ready |
@@ -660,10 +662,16 @@ Each run lives in its own folder under `build/signoff`, with one ngspice thread 
 | `far_active` | a far end that sends PRBS7 from reset is flagged by the quiet check, and neither end goes ready |
 | `far_clock_missing` | no far end at all: far-absent, no ready and no failure flag |
 | `own_clock_echo` | the own clock's echo alone never passes the detector |
+| `own_echo_large` | far end absent, end A at clock code 4 with its threshold 2 steps over its zero: the own clock passes while it runs, and end A still never leaves clock detect and shows far-absent |
+| `residual_phase_0` to `residual_phase_7` | end B's clock at every offset against end A's four detector phases, both clock codes held at 4 until a clock is accepted: both ends accept a clock and reach ready within 10 us with clean PRBS7 |
 | `mode_changes` | changes among full duplex, transmit-only and receive-only keep every code and raise no flag; power-down keeps the clock lane biased and muted, and leaving it retrains with every trim within one step of its value |
 | `far_power_down` | end B in power-down for 100 us after ready; both ready again afterwards with no flag |
 | `detector_offset` | 25 mV of extra offset on end A's summing copy and detector is found before the threshold is added |
 | `stuck` | a slicer offset beyond the trim range times out its offset step with its flag |
+| `marker_false_clock` | end A falsely hears a far clock in its marker: it returns to clock detect, end B does not take the abort for a marker, and both reach ready |
+| `marker_long_absence` | end B's detector loses the far clock for 130 cycles before the marker: end B does not start its slots early |
+| `restart_a_in_slot`, `restart_b_in_slot` | one end restarts in slot A: the other end notices it in a guard listen or by its monitor, and the link comes up again (after a restart by register of a flagged end) |
+| `monitor_short_loss` | the far clock passes on one phase only and drops for 14 cycles: the monitor stays on that phase and the end stays ready |
 
 ### Planted faults
 
