@@ -4,7 +4,7 @@ aucbidi is a simultaneous-bidirectional die-to-die PHY for chiplets on an organi
 
 Every pair is driven by a PMOS voltage-mode driver whose source followers also form the 50 ohm back-termination. A quarter-scale replica of the output stage, driven by the same pre-driver and loaded by a coded resistor and an R-C network that follows the line, reproduces the end's own launch. A resistive summing amplifier subtracts it from the pad, so what reaches the two StrongARM slicers is the far end's signal. The slicers sample on both edges of the far end's forwarded clock, which is received by a copy of the same summing amplifier and squared by `clock_buffer`.
 
-This release holds one end at transistor level with one bit-lane, its delayed echo tap and the clock lane, the channel model, a bench model of the far end, the link logic in SystemVerilog, and a real-number model of two whole ends that runs with the logic and takes its parameters from the transistor blocks at each corner. The logic trains itself on the model, and the transistor lane runs with the codes it found. Benches judge the far-end swing, the return loss, the slicer offset over mismatch seeds and the clock detector at every corner. The Python budget, the flow bench and the wire-load report are not built yet (see [Status](#status)).
+This release holds one end at transistor level with one bit-lane, its delayed echo tap and the clock lane, the channel model, a bench model of the far end, the link logic in SystemVerilog, and a real-number model of two whole ends that runs with the logic and takes its parameters from the transistor blocks at each corner. The logic trains itself on the model, and the transistor lane runs with the codes it found. Benches judge the far-end swing, the return loss, the slicer offset over mismatch seeds and the clock detector at every corner. A Python budget gives the statistical eye and bathtub from the fitted model, the logic goes through the kit's stock OpenROAD flow, and a report reruns the margins with the wire loads doubled, in place of a layout (see [Status](#status)).
 
 ## Block diagram
 
@@ -151,73 +151,24 @@ The clock detector is a `slicer` on the output of the clock lane's summing ampli
 
 #### Detector bench
 
-`aucbidi/detector_bench.py` is the command bench `detector`. It runs the clock lane as built, loaded by one bit-lane's slicers and deserialiser clock inputs, through the 12 mm line to the far-end bench source, and judges the detector as the sequencer uses it. Every deck powers up from zero. A decision counts when it falls at least 100 ps after a trim change or 250 ps after a phase change, and at least 100 ps before the next change.
-
-| Run | Far end | Own clock | What it measures |
-|---|---|---|---|
-| `zero_coarse`, `zero_fine` | clock at 8 GHz | muted, inputs shorted | decisions at trim codes -28 to +28 in steps of 7, then at every code between the last pass and the first fail, for the sequencer's sign-sign loop. The threshold code is its zero plus 13. The coarse run ends with 600 ps of the far clock alone, inputs open. |
-| `replica_sweep` | matched and silent | running | own residual at the clock lane's replica codes 4 to 28 |
-| `echo_matched`, `echo_open` | matched and silent, or open pad (150 fF) | running, code 16 | one decision on each detector phase at the threshold code |
-| `far_slip` | clock, one period slow in 32 | running, code 16 | the far clock's phase turns once in 4 ns, so every far phase meets every detector phase |
-| `threshold` | | | static threshold at the threshold code, from slow ramps on copies of the input short, summing copy and detector |
-
-The slicer input is sampled at each phase's effective sampling instant, the detector clock's crossing plus a delay fitted to every decision of the echo and far runs. A far phase (one of sixteen in a UI) is missed when no detector phase samples the far clock above the static threshold. The judged figures take the worst over every delay that fits the decisions equally well.
-
-| Figure | Meaning |
-|---|---|
-| `zero_code`, `threshold_code`, `zero_flag` | zero found by the sign-sign loop, zero plus 13, and 1 when the zero is not found or is too high to take the whole threshold |
-| `threshold_mv` | static threshold at the threshold code, at the slicer input |
-| `false_detects` (`_matched`, `_open`) | detector phases whose decisions count the own residual as a clock |
-| `missed_phases` | far phases, of 16, that no detector phase passes, worst over the fitting delays (`missed_phases_fit` at the best fit) |
-| `far_margin_mv`, `echo_margin_mv` | worst far phase's best sample less the threshold, and the threshold less the own residual's largest sample |
-| `far_peak_mv`, `far_alone_worst_mv`, `far_worst_mv` | far clock's peak with the own clock muted, and the worst far phase's best sample with the own clock muted and running |
-| `matched_peak_mv`, `open_peak_mv`, `echo_codeN_mv` | own residual's peak with the far end matched or its pad open, and at replica code N |
-| `far_worst8_mv`, `far_envelope_mv`, `far_alone8_mv`, `far_codeN_mv` | what the remedies of the failure note would see |
-| `aperture_ps`, `inconsistent` | effective sample after the detector clock's crossing, and the decisions it does not explain |
-| `cpu_seconds` | ngspice CPU time of the corner's runs |
-
-`make detector-seeds` runs the bench over the fixed seeds 1 to 8 (`DETECTOR_SEEDS`) at the corners in `DETECTOR_CORNERS`, with threshold draws of the specification's sigma on every device of the summing copy, its input short and the detector, and prints the worst of each figure with `seeds`. It takes about 400 CPU seconds a seed and corner.
+`aucbidi/detector_bench.py` is the command bench `detector`. It runs the clock lane as built, loaded by one bit-lane's slicers and deserialiser clock inputs, through the 12 mm line to the far-end bench source, and judges the detector as the sequencer uses it: the zero with the summing copy's inputs shorted, the far clock slipping through every phase against every detector phase with the own clock muted (as clock detect listens) and again with it running at code 16 (as the monitor compares), the own residual with the far end matched, and the muted own clock's tail and leak with the far pad open. `doc/detector.md` lists its runs and figures.
 
 #### Detector results
 
-Bench `detector` through `signoff sim signoff/aucbidi.toml detector --corner CORNER`, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
+Bench `detector` of the clean-clone `.ci/run` of commit 9a6e373, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Zero code with the inputs shorted | 0 | 0 | 0 | 0 | | |
-| Zero flag | 0 | 0 | 0 | 0 | 0 | met |
-| Static threshold at code 13 (mV) | 53.1 | 54.8 | 59.0 | 50.5 | | |
-| False detects, far end matched / pad open, of 4 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 1 | 0 | pending at ff_cold |
-| Far phases missed, of 16 | 3 | 10 | 4 | 0 | 0 | pending at tt, ss_hot and ss_cold |
-| Far clock's peak, own clock muted (mV) | 86.6 | 65.0 | 100.1 | 111.4 | | |
-| Worst far phase, best of four, own clock muted (mV) | 67.0 | 47.9 | 73.4 | 76.5 | | |
-| Worst far phase, best of four, own clock running (mV) | 49.9 | 27.6 | 56.5 | 61.8 | | |
-| Own residual's peak at code 16, matched / pad open (mV) | 21.0 / 54.9 | 25.5 / 31.3 | 18.2 / 36.9 | 12.1 / 83.1 | | |
-| Far margin / echo margin (mV) | -3.5 / -0.8 | -27.2 / 25.6 | -9.8 / 22.4 | 5.6 / -32.3 | | stretch |
-| Effective sample after the clock crossing (ps) | 14.0 | 17.8 | 18.8 | 6.0 | | |
-| Decisions not explained by the samples | 0 | 1 | 2 | 0 | | |
-| CPU seconds | 458 | 426 | 488 | 570 | | |
+| Zero code / zero flag | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | flag 0 | met |
+| Static threshold at code 7 (mV) | 28.9 | 29.7 | 30.5 | 25.4 | | |
+| False detects, far end matched / pad open, of 4 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
+| Far phases missed with the own clock muted, of 16 | 0 | 0 | 0 | 0 | 0 | met |
+| Far margin / echo margin (mV) | 18.4 / 14.6 | 9.1 / 15.4 | 22.4 / 18.0 | 25.2 / 4.6 | | stretch |
+| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.2 | 0, 14.9 | 0, 16.1 | | |
+| Muted own clock with the far pad open, largest sample (mV) | 11.0 | 8.2 | 9.4 | 13.3 | | |
+| CPU seconds | 429 | 391 | 411 | 434 | | |
 
-The zero is found at code 0 at every corner, and no zero flag is raised. With the far end matched and silent no detector phase counts the own residual as a clock. With the far pad open one phase counts it at ff_cold, where the residual reaches 83.1 mV, and the role confirm, which mutes the own clock, is what rejects that case. The far clock is missed at some far phases at tt, ss_hot and ss_cold, and at ss_hot at 10 of 16. Four phases see at worst 0.69 to 0.77 of the far clock's peak, the own residual at the reset code 16 takes a further 15 to 20 mV off the worst far phase, and 13 trim steps come to 50.5 to 59.0 mV at the slicer input, above the 40 to 45 mV that the architecture intends. The failure note on the detector's phase coverage gives the figures by corner and replica code and ranks the remedies by them: muting the own clock while a phase is scanned, a balanced clock lane code before the first detect, eight scan phases and an envelope detector, in that order. The threshold code must come down with any of them.
-
-The sampled figures depend on the effective sampling instant, which the decisions fix only to within 5 to 28 ps, so the judged figures take the worst over every instant that fits. The far clock in `far_slip` runs 3 % slow, so that its phase turns once in 4 ns. With the far pad open the time step collapsed near the end of the run at a 2 ps maximum step at three corners, so that run uses 1 ps, and any other run whose step collapses is run once more at 1 ps. A corner takes 426 to 570 CPU seconds on one ngspice thread a run, two runs at a time.
-
-#### Detector over mismatch seeds
-
-Bench `detector` with `DETECTOR_SEEDS=all` at ss_hot, where the margins are smallest, through `signoff sim signoff/aucbidi.toml detector --corner ss_hot` (the run that `make detector-seeds DETECTOR_CORNERS=ss_hot` makes). Each of the eight seeds draws 73 devices of the summing copy, its input short and the detector. Figures from transistors, at the best-fitting sampling instant except the margins, which are the worst over the instants that fit.
-
-| Seed | Zero code | Slicer input, inputs shorted (mV) | Threshold (mV) | Worst far sample, own muted / running (mV) | Own residual's largest sample, matched / open (mV) | False detects, matched / open | Far phases missed | Far margin / echo margin (mV) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | +1 | 3.1 | 53.4 | 51.6 / 30.8 | 26.0 / 31.0 | 0 / 0 | 6 | -22.8 / 21.2 |
-| 2 | +2 | -0.3 | 50.3 | 48.0 / 27.2 | 22.4 / 27.3 | 0 / 0 | 6 | -23.2 / 21.8 |
-| 3 | -7 | -18.5 | 38.4 | 30.8 / 10.0 | 4.6 / 9.6 | 0 / 0 | 10 | -28.6 / 26.9 |
-| 4 | -5 | -11.5 | 48.1 | 38.7 / 17.1 | 11.4 / 16.1 | 0 / 0 | 12 | -31.0 / 29.5 |
-| 5 | -3 | -6.5 | 54.7 | 42.2 / 22.1 | 15.1 / 19.3 | 0 / 0 | 12 | -33.7 / 32.2 |
-| 6 | +3 | 26.2 | 74.8 | 75.1 / 53.9 | 49.2 / 54.1 | 0 / 0 | 6 | -21.1 / 19.7 |
-| 7 | -3 | 3.4 | 64.1 | 51.7 / 31.9 | 24.7 / 29.0 | 0 / 0 | 12 | -33.4 / 31.9 |
-| 8 | -1 | 0.3 | 54.6 | 49.4 / 28.8 | 23.5 / 28.5 | 0 / 0 | 8 | -26.0 / 24.4 |
-
-The bench prints the worst over the seeds: `zero_flag` 0, `false_detects` 0, `missed_phases` 12, `far_margin_mv` -33.7, `echo_margin_mv` 19.7 and the zero between codes -7 and +3. The summing copy's offset moves the slicer input with the inputs shorted from -18.5 to +26.2 mV, and the zero follows it, so the threshold stays 48.6 to 61.2 mV above the shorted input. Every seed misses 6 to 12 of the 16 far phases, against 10 for the nominal circuit, and none counts the own residual as a clock. The run took 3,212 CPU seconds.
+Listening with the own clock muted takes the own residual out of every detection, so the far clock passes at every phase and the own reflection never does. The monitor, which must compare with the own clock running, keeps 1.2 mV at ss_hot at the reset code 16, and the margin grows with the clock lane's median code. Before this revision, with the own clock running through clock detect and 13 steps of threshold, 3, 10, 4 and 0 far phases were missed and one phase counted the own reflection at ff_cold (`doc/failures/detector-phase-coverage.rst`, `detector-own-clock-muted.rst`). `make detector-seeds` ran 8 mismatch seeds at ss_hot on the sequencer and driver before this release's fixes: no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and the monitor missed 1 to 3 phases at seven seeds at code 16.
 
 ### Pad benches
 
@@ -451,6 +402,8 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `make plots` | redraws the channel plot, and the eye plot from the last `make lane` run |
 | `make crossed` | installs the Python packages, netlists the schematics and runs every block bench at the five crossed corners through `signoff sim`, two at a time, then writes the crossed-corner table into this README; it takes about 85 minutes and exits non-zero when a bench cannot run |
 | `make cross` | runs two dies at different corners on the model and on the transistor lane and prints both tables; about 100 minutes |
+| `make flow` | runs the logic through the stock OpenROAD flow on asap7 and prints the flow's figures; about 45 to 85 minutes |
+| `make wireload` | reruns the lane, swing, return-loss and offset benches at every corner with the driver's and summing amplifier's wire loads doubled and writes the table into `doc/wireload.md`; about 100 minutes with two ngspice runs at a time |
 
 `make lane CORNER=ss_cold` (or `make model CORNER=ss_cold`) runs another corner. `.ci/run` calls `make test`. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest from PyPI (`requirements.txt`).
 
@@ -467,6 +420,11 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `aucbidi/mismatch.py`, `aucbidi/offset_bench.py`, `benches/offset/seed.sp` | mismatch copies of a cell with a drawn `delvtrand` on every transistor, and the offset bench |
 | `aucbidi/detector_bench.py` | the clock detector bench |
 | `aucbidi/crossed.py`, `aucbidi/cross_die.py` | the crossed corners and the cross-die pairing, outside CI |
+| `aucbidi/budget.py`, `aucbidi/plot_bathtub.py` | the link budget: S-parameters, pulse response, statistical eye and bathtub from a corner's fitted parameters |
+| `flow/`, `aucbidi/flow_bench.py` | the stock ORFS flow's design configuration, constraints and report hooks, and the bench `flow` |
+| `aucbidi/wireload.py` | the wire-load report |
+| `aucbidi/run_cache.py` | shares identical ngspice runs and Verilator builds between the benches of one run, keyed by the deck and the contents of every file it includes |
+| `doc/datasheet.md`, `doc/budget.md`, `doc/flow.md`, `doc/wireload.md`, `doc/detector.md` | the datasheet, and the budget, flow, wire-load and clock-detect descriptions in full |
 | `benches/pad/swing.sp`, `benches/pad/rloss.sp` | pad benches, with their measurements in `swing_measure.sp` and `rloss_measure.sp` |
 | `rtl/*.sv` | the link logic, synthesisable SystemVerilog, top `aucbidi_logic` |
 | `model/*.sv` | the real-number model, one block a file, with its own guide in `model/README.md` |
@@ -680,8 +638,9 @@ Each `[[fault]]` of `signoff/aucbidi.toml` applies a patch from `tests/faults/` 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `logic_offset_sign` | the offset loop steps each slicer trim the wrong way, so every trim runs to a rail | `logic.failures` |
-| `circuit_pad_esd_unit` | the `pad_esd` capacitor is entered as 150 pF instead of 150 fF a leg | `rloss.low_db`, which reads about 0 dB at every corner with the slip; the row already misses at ss_cold without it, so the fault stays on the pending list until the driver is mended |
+| `circuit_pad_esd_unit` | the `pad_esd` capacitor is entered as 150 pF instead of 150 fF a leg | `rloss.low_db`, which reads about 0 dB at every corner with the slip |
 | `circuit_sum_amp_replica_polarity` | the summing network's replica resistors take the opposite replica legs, so the replica adds to the pad | `model.calibration_us` at every corner: the fit carries the slip into the model, whose ends never reach ready |
+| `layout_derate_per_mille` | the flow's on-chip variation derate is typed as 0.995 and 1.005, half a percent instead of 5 % | `flow.derate_pct`, which the flow's own timing measures at 0.5 % |
 
 ## Status
 
