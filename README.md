@@ -182,17 +182,15 @@ Sending a one and sending a zero are mirror images of each other, so Sdd11 is th
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Far pad swing after 32 equal bits (mVppd) | 286.7 | 218.7 | 191.9 | 351.8 | 200 or more | pending at ss_cold |
-| Launch at this end's pad, same windows (mVppd) | 307.4 | 234.5 | 205.7 | 377.3 | | |
-| Worst differential return loss, 10 MHz to 8 GHz, driver high (dB) | -12.79 | -10.07 | -4.34 | -15.38 | -10 or less | pending at ss_cold |
-| Worst differential return loss, 10 MHz to 8 GHz, driver low (dB) | -12.79 | -10.07 | -4.34 | -15.38 | -10 or less | pending at ss_cold |
-| Frequency of the worst return loss (GHz) | 8 | 8 | 8 | 8 | | |
-| Pad DC level, driver high (mV) | 148.7 | 113.0 | 98.0 | 183.4 | | |
-| CPU seconds, swing / rloss | 19.0 / 3.6 | 18.8 / 2.5 | 19.7 / 4.0 | 18.3 / 3.5 | | |
+| Far pad swing after 32 equal bits (mVppd) | 270.8 | 207.9 | 212.9 | 333.3 | 200 or more | met |
+| Launch at this end's pad, same windows (mVppd) | 290.3 | 222.9 | 228.3 | 357.4 | | |
+| Worst differential return loss, 10 MHz to 8 GHz, driver high (dB) | -15.06 | -14.32 | -12.01 | -13.62 | -10 or less | met |
+| Worst differential return loss, 10 MHz to 8 GHz, driver low (dB) | -15.06 | -14.32 | -12.01 | -13.62 | -10 or less | met |
+| Frequency of the worst return loss (GHz) | 8 | 8 | 8 | 0.01 | | |
 
-The figures come from `signoff sim signoff/aucbidi.toml swing --corner CORNER` and `signoff sim signoff/aucbidi.toml rloss --corner CORNER` at each corner, run on the transistor schematics of this release with estimated wire loads. No layout exists. The swing bench simulates 68 UI: a lead-in of 4 UI and 64 bits.
+The figures come from the benches `swing` and `rloss` of the clean-clone `.ci/run` of commit 9a6e373, on the transistor schematics with estimated wire loads. No layout exists. The swing bench simulates 68 UI: a lead-in of 4 UI and 64 bits. Each bench takes under 20 CPU seconds a corner.
 
-At ss_cold both rows miss for one reason. The driver's high leg starves there and reads 413 ohm, so the launch falls to 205.7 mVppd and the far pad to 191.9 mVppd. The return loss at ss_cold is -7.5 dB from 10 MHz to about 1 GHz and falls to -4.3 dB at 8 GHz. The return loss meets the limit at ss_hot by 0.07 dB.
+The driver's steered current on a constant-gm bias keeps the high leg from starving at ss_cold, where the first cut read 413 ohm, a far pad swing of 191.9 mVppd and a return loss of -4.34 dB. The legs are now 38 ohm at tt and 33 to 34 ohm at ff_cold, under the 45 to 55 ohm the driver bench aims at, which costs return loss at low frequency at ff_cold but stays 3.6 dB inside the limit (`doc/failures/driver-gated-steering.rst`).
 
 ### Block benches
 
