@@ -194,15 +194,15 @@ The driver's steered current on a constant-gm bias keeps the high leg from starv
 
 ### Block benches
 
-Each block bench run by `signoff sim signoff/aucbidi.toml BENCH --corner CORNER` on the schematics of this release, while the designs were worked on. `signoff run` does not run them, because no row of the specification uses them. Figures from block benches.
+Each block bench run by `signoff sim signoff/aucbidi.toml BENCH --corner CORNER` while the designs were worked on; the driver rows are from the driver of this release, with its steered current (headroom of the cross-coupled sources), and the other rows from the blocks as they stand in it. `signoff run` does not run them, because no row of the specification uses them. Figures from block benches.
 
 | Bench, figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
-| driver, current-source headroom, far end driving a one (mV) | 129 | 160 | 127 | 103 | 100 or more (R4) |
-| driver, launch on long runs (mVppd) | 302 | 228 | 199 | 373 | 215 or more |
-| driver, output impedance high / low leg (ohm) | 52.7 / 51.4 | 59.0 / 58.3 | 413 / 62.4 | 44.7 / 47.7 | 45 to 55 |
-| driver, edge 20-80 % (ps) | 17.6 | 18.6 | 24.1 | 17.3 | 15 or less |
-| driver and pre-driver power (mW) | 3.71 | 3.08 | 1.70 | 5.05 | 4.5 at tt |
+| driver, current-source headroom, far end driving a one (mV) | 170 | 194 | 152 | 150 | 100 or more (R4) |
+| driver, launch on long runs (mVppd) | 285 | 218 | 223 | 354 | 215 or more |
+| driver, output impedance high / low leg (ohm) | 38.0 / 38.0 | 43.1 / 43.6 | 59.4 / 46.2 | 33.0 / 34.0 | 45 to 55 |
+| driver, edge 20-80 % (ps) | 18.7 | 20.9 | 21.4 | 16.6 | 15 or less |
+| driver and pre-driver power (mW) | 4.70 | 4.38 | 2.61 | 5.61 | 4.5 at tt |
 | replica, mid-run balance code | 12 | 21 | 18 | 5 | inside 0 to 31 |
 | replica, launch move to either end of the code range, up / down (%) | 23.6 / 22.1 | 42.0 / 11.9 | 43.7 / 16.8 | 10.1 / 29.5 | 7 / 8 or more (U6) |
 | replica, edge skew against the pad, positive when later (ps) | +0.68 | +2.49 | -1.00 | -0.93 | 0 (T8) |
