@@ -29,44 +29,43 @@ The figures below come from the transistor lane, from the real-number model fitt
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `signoff run` through `.ci/run` (commit 61dc305), with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 127 UI with the far end silent and then 290 UI in full duplex. Figures from the transistor lane, except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit 9a6e373, with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 3 ns of settling, 127 UI with the far end silent and then 290 UI in full duplex. Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, both directions together | 0 | 0 | 43 | 0 | 0 |  |
-| Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more |  |
-| Eye height at the slicer input (mV) | 102.1 | 84.0 | 154.2 | 120.4 | 50 or more |  |
-| Eye width (UI) | 0.722 | 0.815 | 0.812 | 0.841 | 0.6 or more (stretch) |  |
-| Sampling offset of the eye centre from the instants (UI) | -0.139 | -0.092 | -0.031 | +0.073 | within 0.1 (budget) |  |
-| Residual echo, worst phase (mV) | 17.4 | 15.6 | 11.4 | 23.6 | 20 or less |  |
-| Residual echo at this run's instants (mV) | 14.8 | 13.5 | 7.0 | 11.7 |  |  |
-| Energy of the end per bit sent (pJ) | 0.528 | 0.439 | 0.292 | 0.682 | 1.0 or less at tt |  |
-| Replica code from the logic on the model | 12 | 21 | 18 | 6 |  |  |
-| Tap code from the logic on the model | -4 | -2 | -4 | -2 |  |  |
-| Model's worst eye over alignment and phase (mV) | 125.7 | 101.3 | 125.1 | 128.1 |  | model |
-| Model's eye on the lane's streams (mV) | 125.7 | 101.3 | 125.1 | 128.1 |  | model |
-| Model against transistor eye (%) | 23.2 | 20.6 | 18.9 | 6.4 | 20 or less |  |
+| PRBS7 bit errors, both directions together | 0 | 0 | 2 | 0 | 0 | pending at ss_cold |
+| Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
+| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.6 | 95.8 | 50 or more | met |
+| Eye width (UI) | 0.750 | 0.790 | 0.776 | 0.877 | 0.6 or more (stretch) | met |
+| Sampling offset of the eye centre from the instants (UI) | -0.125 | -0.105 | -0.112 | -0.062 | within 0.1 (budget) | |
+| Residual echo, worst phase (mV) | 12.3 | 8.0 | 8.9 | 18.6 | 20 or less | met |
+| Residual echo at this run's instants (mV) | 10.6 | 7.4 | 5.6 | 16.9 |  |  |
+| Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.354 | 0.717 | 1.0 or less at tt | met |
+| Replica code from the logic on the model | 13 | 20 | 17 | 7 |  |  |
+| Tap code from the logic on the model | -2 | -3 | -2 | -2 |  |  |
+| Model's worst eye over alignment and phase (mV) | 106.0 | 94.4 | 128.8 | 100.4 |  | model |
+| Model against transistor eye (%) | 24.6 | 14.0 | 22.0 | 4.9 | 20 or less | pending at tt and ss_cold |
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.2 |  |  |
-| CPU seconds per simulated bit, loaded machine | 2.46 | 2.24 | 2.44 | 2.46 |  | benchmark |
+| CPU seconds per simulated bit, loaded machine | 2.11 | 1.98 | 2.17 | 2.19 |  | benchmark |
 
-The 43 errors at ss_cold are all in the far end's ideal receiver. The driver's high leg reads 413 ohm at ss_cold, so the far end's own launch reflects from this end. This end's slicers and deserialisers make no error at any corner. A negative sampling offset means that the slicers sample after the eye centre. At tt they sample 0.14 UI late and at ss_hot 0.09 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there. The tap takes the worst-phase echo under 20 mV at tt, ss_hot and ss_cold. At ff_cold (23.6 mV) the tap's pulse, which follows the transmit clock, runs late against the far pad's reflection, which follows the faster data path (`doc/failures/echo_tap-clock-timing.rst`).
+The 2 errors at ss_cold are both in the far end's ideal receiver, and their cause is not analysed. This end's slicers and deserialisers make no error at any corner. The driver's steered current on a constant-gm bias took the ss_cold count from 43 and the residual echo under 20 mV at every corner: the lower driver impedance and the replica's matching change lower the echo that the replica leaves, most at ff_cold (23.6 mV in the previous release). The bias starts through a leak and settles about 2 ns after the supplies at ss_cold, so the deck settles for 3 ns before its silent window (1 ns in the previous release). A negative sampling offset means that the slicers sample after the eye centre. At tt they sample 0.13 UI late and at ss_cold 0.11 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there.
 
 The energy splits by block group as below, from the supply currents of the same run (mW at 16 Gb/s; the clock lane's transmit path and replica count an eighth, as they serve eight bit-lanes).
 
 | Block group, power (mW) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| serialiser (mux8, echo tap data) | 0.604 | 0.496 | 0.404 | 0.805 |
-| pre-driver and driver | 3.850 | 3.192 | 1.995 | 5.285 |
-| replica | 0.671 | 0.657 | 0.231 | 0.803 |
-| summing amplifier and echo tap | 1.148 | 0.914 | 0.762 | 1.368 |
-| slicers and deserialisers | 0.118 | 0.107 | 0.104 | 0.134 |
-| clock lane transmit (an eighth counted) | 0.515 | 0.401 | 0.222 | 0.654 |
-| clock lane replica (an eighth counted) | 0.088 | 0.085 | 0.030 | 0.100 |
-| clock lane summing copy and detector | 1.111 | 0.901 | 0.742 | 1.309 |
-| clock buffer and divider | 0.349 | 0.275 | 0.180 | 0.456 |
-| energy of the end per bit (pJ) | 0.528 | 0.439 | 0.292 | 0.682 |
+| serialiser (mux8, echo tap data) | 0.604 | 0.497 | 0.405 | 0.807 |
+| pre-driver and driver | 4.741 | 4.491 | 2.613 | 5.582 |
+| replica | 0.927 | 0.977 | 0.464 | 0.982 |
+| summing amplifier and echo tap | 1.152 | 0.933 | 0.764 | 1.366 |
+| slicers and deserialisers | 0.118 | 0.105 | 0.104 | 0.134 |
+| clock lane transmit (an eighth counted) | 0.604 | 0.576 | 0.334 | 0.703 |
+| clock lane replica (an eighth counted) | 0.117 | 0.126 | 0.059 | 0.120 |
+| clock lane summing copy and detector | 1.113 | 0.917 | 0.741 | 1.304 |
+| clock buffer and divider | 0.355 | 0.281 | 0.186 | 0.468 |
+| energy of the end per bit (pJ) | 0.608 | 0.557 | 0.354 | 0.717 |
 
-The CPU time is the lane deck's own, on one ngspice thread, measured while other simulations shared the machine. The tap adds about 25 % to it (the first 3 ns of the tt deck in back-to-back runs took 107 to 116 CPU seconds with the tap against 88 to 91 without). Each lane run also fits the model (about 700 to 1,000 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a 64 UI run with the far end silent.
+The CPU time is the lane deck's own, on one ngspice thread, measured while other simulations shared the machine. The tap adds about 25 % to it. Each lane run also fits the model (about 700 to 1,000 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a 64 UI run with the far end silent. The fit's ngspice runs and the Verilator builds are shared with the model bench of the same corner through `aucbidi/run_cache.py`: the first bench to reach a run makes it, and the other waits for it and takes its files, so each corner fits once.
 
 ![Slicer-input eye at tt](doc/plots/eye_tt.png)
 
