@@ -641,12 +641,13 @@ Each `[[fault]]` of `signoff/aucbidi.toml` applies a patch from `tests/faults/` 
 
 ## Status
 
-The logic brings two model ends up within 10 us of reset at every corner and carries PRBS7 on all eight bit-lanes without error, and the transistor lane, with the delayed echo tap, runs with the codes it found. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met and every part of the specification that is not built yet. In short:
+Every row, bench, cell and fault of the specification is built. The logic brings two model ends up within 10 us of reset at every corner and carries PRBS7 on all eight bit-lanes without error, the transistor lane runs with the codes it found, the logic goes through the stock OpenROAD flow, the budget estimates the margins, and the datasheet (`doc/datasheet.md`) ships with the model. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met. Only a last line of `SIGNOFF PASS` is signed off. In short:
 
-- Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height and bit count, and at tt the transistor lane's PRBS7 and the energy.
-- Open at the corners: the driver's upper sources starve the high leg at ss_cold (413 ohm), so the far end's receiver makes errors there, and the far-end swing and the return loss miss at ss_cold; the residual echo exceeds 20 mV at ff_cold, where the tap's pulse runs late against the reflection; the model's eye misses 20 % of the transistors' at some corners; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds, because the trim's larger bits are not binary in effect and the slicer keeps its last decision at the slow corners; the clock detector misses far-clock phases (four phases and the own clock's residual leave too little margin, W1); the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves 27 to 72 mV across the pad.
-- Outside CI: the crossed corners and the cross-die pairing are run and tabled above, with their misses on the pending list.
-- Not built: the Python budget, the `flow` bench, the layout fault and the wire-load report.
-- CI takes well over the 30 minutes it aims at: the echo tap's bench in every fit, the tap in the lane deck and the `offset` and `detector` benches (500 to 770 CPU seconds a corner each) were added in this release.
+- Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height, eye width, bit count and residual echo, the far-end swing and the return loss, the clock detector's rows, and at tt the transistor lane's PRBS7 and the energy. The flow's rows were met on the logic of commit 096ce05; this release's figures come from CI.
+- Open: 2 errors in 264 bits at the far end's receiver at ss_cold; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves a difference across the pad; the monitor's margin at ss_hot and three findings of the last design review.
+- Rows with three or more recorded attempts got one more design change each in this release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
+- Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section.
+- CI takes longer than the 30 minutes it aims at. The bench `flow` alone took 83 minutes on three threads on a loaded machine, and the layout fault runs the flow a second time. The fit's ngspice runs and the Verilator builds are now shared by the lane and model benches of a corner.
+- `signoff run signoff/aucbidi.toml --release` was started once on this release and runs every bench as the full run does; it was stopped after its first minute, before any bench had finished, because a whole run takes well over an hour, so its last line is not known. The release bars admit no open item, and every row of `signoff/pending` is open.
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.
