@@ -284,6 +284,8 @@ A run that signoff refuses or that fails shows as `no run` and makes the command
 
 At the crossings the summing amplifier's gain follows the resistor scale, so it leaves 0.9 to 1.1 at every passive crossing and at `ff_hot_low_vdd`. Slow transistors with fast resistors take the far-end swing under the specification's 200 mVppd. The driver's legs leave 45 to 55 ohm at both supply crossings, and the return loss misses at `ss_cold_high_vdd`. The detector misses far-clock phases wherever it runs and counts the own clock's echo at two crossings. The offset loop leaves far more than 8 mV at `ff_cold_slow_rc`, and the offset bench loses seeds at three crossings. The slicer bench fails at `ss_cold_high_vdd` as it does at ss_cold.
 
+The table below was made on the previous release, before the driver's steered current and clock detect with the own clock muted. On this release's driver, `signoff sim --at` gave legs of 52.1 / 46.1 ohm at ss_cold with 0.735 V and 29.6 / 31.7 ohm at ff with 125 C and 0.665 V, far swings of 275.5 and 265.2 mVppd and return losses of -12.85 and -12.17 dB; the other crossings were not run again.
+
 <!-- crossed corners: start -->
 `make crossed` runs each block bench once through `signoff sim` at the 5 crossings below, outside CI, and writes this section. The figures come from the block benches on the schematics with estimated wire loads. A value in bold misses its target. `no run` marks a run that signoff refused or that failed, and `no figure` a figure that the run did not print.
 
