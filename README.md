@@ -48,7 +48,7 @@ Bench `lane` of the clean-clone `.ci/run` of commit 9a6e373, with the delayed ec
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.2 |  |  |
 | CPU seconds per simulated bit, loaded machine | 2.11 | 1.98 | 2.17 | 2.19 |  | benchmark |
 
-The 2 errors at ss_cold are both in the far end's ideal receiver, and their cause is not analysed. This end's slicers and deserialisers make no error at any corner. The driver's steered current on a constant-gm bias took the ss_cold count from 43 and the residual echo under 20 mV at every corner: the lower driver impedance and the replica's matching change lower the echo that the replica leaves, most at ff_cold (23.6 mV in the previous release). The bias starts through a leak and settles about 2 ns after the supplies at ss_cold, so the deck settles for 3 ns before its silent window (1 ns in the previous release). A negative sampling offset means that the slicers sample after the eye centre. At tt they sample 0.13 UI late and at ss_cold 0.11 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there.
+The 2 errors at ss_cold are both in the far end's ideal receiver, which samples there about 20 ps after its eye centre; 20 ps earlier every sample clears 37.6 mV (`doc/failures/lane-far-sampling-ss_cold.rst`). This end's slicers and deserialisers make no error at any corner. The driver's steered current on a constant-gm bias took the ss_cold count from 43 and the residual echo under 20 mV at every corner: the lower driver impedance and the replica's matching change lower the echo that the replica leaves, most at ff_cold (23.6 mV in the previous release). The bias starts through a leak and settles about 2 ns after the supplies at ss_cold, so the deck settles for 3 ns before its silent window (1 ns in the previous release). A negative sampling offset means that the slicers sample after the eye centre. At tt they sample 0.13 UI late and at ss_cold 0.11 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there.
 
 The energy splits by block group as below, from the supply currents of the same run (mW at 16 Gb/s; the clock lane's transmit path and replica count an eighth, as they serve eight bit-lanes).
 
@@ -646,7 +646,7 @@ Each `[[fault]]` of `signoff/aucbidi.toml` applies a patch from `tests/faults/` 
 Every row, bench, cell and fault of the specification is built. The logic brings two model ends up within 10 us of reset at every corner and carries PRBS7 on all eight bit-lanes without error, the transistor lane runs with the codes it found, the logic goes through the stock OpenROAD flow, the budget estimates the margins, and the datasheet (`doc/datasheet.md`) ships with the model. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met. Only a last line of `SIGNOFF PASS` is signed off. In short:
 
 - Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height, eye width, bit count and residual echo, the far-end swing and the return loss, the clock detector's rows, and at tt the transistor lane's PRBS7 and the energy. The flow's rows were met on the logic of commit 096ce05; this release's figures come from CI.
-- Open: 2 errors in 264 bits at the far end's receiver at ss_cold; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves a difference across the pad; the monitor's margin at ss_hot and three findings of the last design review.
+- Open: 2 errors in 264 bits at the far end's receiver at ss_cold, which samples about 20 ps after its eye centre; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves a difference across the pad; the monitor's margin at ss_hot and three findings of the last design review.
 - Rows with three or more recorded attempts got one more design change each in this release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
 - Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section.
 - CI takes longer than the 30 minutes it aims at. The bench `flow` alone took 83 minutes on three threads on a loaded machine, and the layout fault runs the flow a second time. The fit's ngspice runs and the Verilator builds are now shared by the lane and model benches of a corner.
