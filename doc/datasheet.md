@@ -1,10 +1,10 @@
 # aucbidi datasheet
 
-aucbidi is a simultaneous-bidirectional die-to-die PHY for chiplets on an organic package. Each 100 ohm differential pair carries 16 Gb/s in both directions at the same time over 12 mm of package stripline. A link end has eight bit-lanes and one clock lane, which forwards a half-rate 8 GHz clock, so one end sends and receives 128 Gb/s each way. The IP is designed on the ASAP7 low-threshold FinFETs (`nmos_lvt`, `pmos_lvt`) at 0.7 V ±5 % from -40 to 125 °C. It is pre-layout. No block has been drawn, and every transistor figure in this datasheet comes from the schematics with estimated wire loads and junction areas.
+aucbidi is a simultaneous-bidirectional die-to-die PHY for chiplets on an organic package. Each 100 ohm differential pair carries 16 Gb/s in both directions at the same time over 12 mm of package stripline. A link end has eight bit-lanes and one clock lane, which forwards a half-rate 8 GHz clock, so one end sends and receives 128 Gb/s each way. The IP is designed on the ASAP7 low-threshold FinFETs (`nmos_lvt`, `pmos_lvt`) at 0.7 V ±5 % from -40 to 125 °C. It is pre-layout. No analog block has been drawn, and every transistor figure in this datasheet comes from the schematics with estimated wire loads and junction areas. Only the link logic has a routed layout, from the kit's stock OpenROAD flow (see [Logic implementation](#logic-implementation)).
 
-A PMOS voltage-mode driver launches each bit, and its source followers also form the 50 ohm back-termination. A quarter-scale replica of the output stage, driven by the same pre-driver and loaded by a coded resistor and an R-C network, reproduces the end's own launch, and a resistive summing amplifier subtracts it from the pad. A delayed echo tap cancels the far pad's reflection of the own launch, which returns about 2.6 UI later. What remains is the far end's signal, which two StrongARM slicers sample on both edges of the far end's forwarded clock. The received clock passes a copy of the summing amplifier and a clock buffer, and each end launches its data through a loaded copy of that buffer, so the clock and data delays track without a phase trim.
+A PMOS voltage-mode driver launches each bit, and its source followers also form the 50 ohm back-termination. The followers are fed by cross-coupled sources and by a current from a constant-gm bias, which the pre-driver steers to the high leg. A quarter-scale replica of the output stage, built the same way, driven by the same pre-driver and loaded by a coded resistor and an R-C network, reproduces the end's own launch, and a resistive summing amplifier subtracts it from the pad. A delayed echo tap cancels the far pad's reflection of the own launch, which returns about 2.6 UI later. What remains is the far end's signal, which two StrongARM slicers sample on both edges of the far end's forwarded clock. The received clock passes a copy of the summing amplifier and a clock buffer, and each end launches its data through a loaded copy of that buffer, so the clock and data delays track without a phase trim.
 
-The link logic (`rtl/`, top `aucbidi_logic`) is synthesisable SystemVerilog on a 1 GHz word clock with 16 bits per bit-lane. It serialises to 2 GHz, brings the link up from reset, trims every slicer, balances the replica and the echo tap, and holds the registers. A real-number model of two whole ends with this logic (`model/`) ships with the IP. Its parameters are fitted to the transistor blocks at each corner.
+The link logic (`rtl/`, top `aucbidi_logic`) is synthesisable SystemVerilog on a 1 GHz word clock with 16 bits per bit-lane. It serialises to 2 GHz, brings the link up from reset, trims every slicer, balances the replica and the echo tap, watches the far clock and holds the registers. A real-number model of two whole ends with this logic (`model/`) ships with the IP. Its parameters are fitted to the transistor blocks at each corner.
 
 The transistor netlist of an end (`spice/end.sp`) holds one bit-lane and the clock lane. An end places eight bit-lanes, and the model runs all eight.
 
@@ -198,43 +198,47 @@ Flags are sticky. A write of 1 clears a bit, and a restart clears them all. The 
 
 ### Bring-up
 
-After reset each end steps through the states below on its own, and the two ends meet in clock detect. Clock detect has no failure time-out, because the far end may come up much later. Every later step has a time-out that sets its flag. Role A trains in the first slot while role B waits, and then the roles swap. A slot lasts 2,200 word cycles and is followed by a guard of 64.
+After reset each end steps through the states below on its own, and the two ends meet in clock detect. The clock detector listens only while the end's own clock is muted, so neither the own clock's residual nor its reflection from an open far pad can pass for a far clock. The two roles take turns. Role B keeps its clock muted and listens, while role A calls by running its clock between listen windows. Role B then replies with its clock, and role A ends the handshake with a muted marker that starts both slots. Role A trains in the first slot while role B waits, and then the roles swap. A slot lasts 2,200 word cycles and is followed by a guard of 100.
+
+Clock detect has no failure time-out, because the far end may come up much later. Every later step has a time-out that sets its flag.
 
 | STATUS state | Step | Length or time-out (word cycles) | Flag |
 |---|---|---|---|
 | 0 | reset, also while CONTROL.start is 0 | | |
 | 1 | bias settle | 64 | |
-| 2 | detector zero: the summing copy's inputs are shorted, the detector trim steps by sign-sign to its zero, then 13 trim steps of threshold are added | 640 | [0] |
-| 3 | clock detect on the four detector phases in turn, 37 cycles each, passing at 56 of 64 decisions | none (far end absent shown after 2,048) | |
-| 4 | role confirm, in which role A waits 320 cycles, mutes its own clock for 48 (the far clock must persist) and starts the slots 10 cycles later, and role B takes that mute as the start of the slots | 800 for role B, then back to bias settle | |
-| 5 | the other end's slot, data muted and clock running | 2,264 for role B | |
+| 2 | detector zero: the summing copy's inputs are shorted, the detector trim steps by sign-sign to its zero, then 7 trim steps of threshold are added (28.9 mV at the slicer input at tt) | 640 | [0] |
+| 3 | clock detect, listening with the own clock muted. Role B scans the four detector phases, 37 cycles each, and passes a phase at 56 of 64 samples. Role A waits out a quiet of 2,400 cycles after every restart, then calls with its clock for 74 cycles between listen windows of 37 | none (far end absent shown after 2,048) | |
+| 4 | role confirm. Role B replies with its clock for 600 cycles and then listens at the phase it found. Role A runs its clock 640 cycles more, mutes it for a marker of 96 and starts its slot 10 cycles later. Role B takes an absence of 80 to 112 cycles as the marker | 1,400 for role B, then back to bias settle | |
+| 5 | the other end's slot, data muted and clock running | | |
 | 6 | offset loop, both ends silent | 700 | [1] |
 | 7 | quiet check, each trim moved three codes each way | about 89 | [2] |
 | 8 | latency search on runs of 16 ones and 16 zeros, replica muted | 300 | [3] |
 | 9 | echo loop on the replica code | 600 | [4] |
 | 10 | tap loop on the tap code | 500 | [5] |
-| 11 | wait for both slots and guards to end (a flagged end stays here, muted, until a restart) | until 4,528 after the slots start | [6] on a slot overrun |
-| 12 | ready, left for clock detect when the far clock is lost | | |
+| 11 | wait for both slots and guards to end (a flagged end stays here, muted, until a restart) | until 4,600 after the slots start | [6] on a slot overrun |
+| 12 | ready, with the loss-of-clock monitor | | |
 | 13 | power-down | | |
 
 Steps 6 to 10 run in the end's own slot, and their time-outs add to 2,189 cycles, inside the 2,200 of a slot. The clock lane takes the median of the eight replica codes when the echo loop ends. An end that does not finish a step flags the bit-lanes that failed in STATUS [15:8] and goes on with the rest.
 
-With both ends reset together and every time-out taken, the longest bring-up is 5,795 word cycles, or 5.80 us at the 1 GHz word clock. This is inside the specification's 10 us. The sequencer refuses to elaborate with parameters that break either this bound or the fit of the steps in a slot.
+In the guard after slot A each end mutes its clock once and listens at the phase it found, role A first and role B 16 cycles after role A's window has ended. A failed window means that the far end has restarted, and the end returns to clock detect. After its own slot an end must keep its clock running, because the far end samples its data on it. The loss-of-clock monitor, which runs from the end of the end's own slot and in ready, therefore compares with the own clock running at the clock lane's median code. It tries one phase for 16 cycles (24 passes of 32 samples), tries a passing phase once more before it moves on, and returns to clock detect after four failed windows in a row, 84 to 105 cycles after the far clock stops. The monitor uses the clock detect threshold.
+
+With both ends reset together and every time-out taken, the longest bring-up is 8,901 word cycles, or 8.90 us at the 1 GHz word clock. This is inside the specification's 10 us. The sequencer refuses to elaborate with parameters that break this bound, the fit of the steps in a slot or the orderings that listening needs.
 
 | Part of the longest bring-up | Word cycles |
 |---|---|
-| bias settle | 64 |
-| detector zero time-out | 640 |
-| clock detect, five phase windows of 37 | 185 |
-| role confirm: wait, own clock muted, marker | 320 + 48 + 10 |
-| two slots and their guards | 4,528 |
-| total | 5,795 |
+| role A's quiet after reset, with bias settle and the detector zero (704) inside it | 2,400 |
+| five call periods of 111, within which role B hears role A | 555 |
+| role B's reply | 600 |
+| role A's run, marker and start delay | 640 + 96 + 10 |
+| two slots and their guards | 4,600 |
+| total | 8,901 |
 
-The model reaches ready 5.13 to 5.17 us after reset at every corner (see [Model](#model)). When one end leaves reset later, the other waits in clock detect, so bring-up ends later by that delay. The logic bench checks delays of 2 and 20 us, and both ends reach ready with no flag. You read the time an end took in CALIB_CYCLES.
+On the sequencer of this release the logic bench's bring-up case reaches ready 7,970 word cycles after reset at end A and 7,973 at end B, with the typical-corner parameters. The model runs of the [Model](#model) table were made on the sequencer before the restart quiet, the guard listens and the marker window, and they reached ready 5.76 us after reset. When one end leaves reset later, the other waits in clock detect, so bring-up ends later by that delay. The logic bench checks delays of 2 and 20 us, and both ends reach ready with no flag. You read the time an end took in CALIB_CYCLES.
 
 ![Training of end A, bit-lane 0, on the model at tt](plots/training_tt.png)
 
-The trace shows the codes and trims of end A's bit-lane 0, the sequencer's state and the flags during bring-up on the model, from `tb_model +run=echo +seed=1` with the typical-corner parameters of `tests/cases/model/`. It was drawn on an earlier parameter set than the one committed now, so its final tap code (about -9) differs from the -5 that the committed set gives. Figures from the model.
+The trace shows the codes and trims of end A's bit-lane 0, the sequencer's state and the flags during bring-up on the model, from `tb_model +run=echo +seed=1` with the typical-corner parameters of `tests/cases/model/`, on the sequencer of this release (drawn for commit 5b8f407). End A reaches ready about 8.2 us into the run, with replica code 12 and tap code -5. That parameter set was fitted on the driver before its steered current. Figures from the model.
 
 ### Modes
 
@@ -249,11 +253,13 @@ You set the mode in CONTROL [1:0].
 
 For one-way traffic you set one end to transmit-only and the other to receive-only. Changes among full duplex, transmit-only and receive-only take effect at once, keep every code and never retrain, because the offset is static while the driver and replica stay biased. Leaving power-down reruns the sequence from bias settle, and the logic bench finds every trim within one step of its earlier value afterwards.
 
-An end that restarts first stops its clock, so the other end drops to clock detect and both pass through the slots again. A far end that is held in reset shows as far end absent, with no ready and no flag. Two ends strapped to the same role never go ready and raise FLAGS [7] within 20 us.
+An end that restarts mutes its clock. The far end notices this in its guard listen or by its loss-of-clock monitor and returns to clock detect, so both ends pass through the slots again. After a restart during the slots the link is up again within 11,201 word cycles, but a step that the restart starved of the far clock keeps its sticky flag, and that end waits for a restart by register. A far end that is absent, held in reset or powered down shows as far end absent, with no ready and no flag. Two ends strapped to the same role never go ready. Two role B ends stay in clock detect and show far end absent with no flag, and a role A end shows far end absent or a flag.
 
-Bench `logic` (`signoff sim signoff/aucbidi.toml logic`) runs 47 cases of a self-checking testbench on two model ends with the typical-corner parameters, among them every case above, a stuck bit-lane, every round-trip offset from 0 to 31 bits, a far end that is active from reset and a missing far clock. Every case passes (`failures = 0`), and the Icarus reset test finds no output or register at X or Z (`reset_unknowns = 0`). Figures from the model and the logic.
+Bench `logic` (`signoff sim signoff/aucbidi.toml logic`) runs 62 cases of a self-checking testbench on two model ends with the typical-corner parameters. Among them are every case above, a stuck bit-lane, every round-trip offset from 0 to 31 bits, a far end that is active from reset, a missing far clock, the own clock's echo alone, the far clock at every offset against the four detector phases, a false far clock in role A's marker, a long absence before the marker, a restart of either end in slot A and a short loss of the far clock in ready. In a `signoff sim` run of the logic bench on the sequencer of this release every case passes (`failures = 0`), and the Icarus reset test finds no output or register at X or Z (`reset_unknowns = 0`). The clean-clone run of commit 9a6e373 ran the 57 cases of its sequencer with the same result. Figures from the model and the logic.
 
 ## Electrical characteristics
+
+The electrical figures of this release come from the clean-clone `.ci/run` of commit 9a6e373 (the clean-clone run below), on the transistor schematics unless the bench is `model`. Where a figure comes from another run, the run is named.
 
 ### Corners
 
@@ -270,102 +276,115 @@ Resistors and capacitors are ideal elements scaled at each corner, because the P
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `signoff run` at commit 61dc305. The whole end (one bit-lane with its delayed echo tap, and the clock lane) runs through pads and two channels against the far-end model, with the codes that the logic found on the model of the same corner and the far end started at the model's worst alignment and phase. The run holds 127 UI with the far end silent and then 290 UI in full duplex. Figures from transistors (schematic), except the model row.
+Bench `lane` of the clean-clone run. The whole end (one bit-lane with its delayed echo tap, and the clock lane) runs through pads and two channels against the far-end model, with the codes that the logic found on the model of the same corner and the far end started at the model's worst alignment and phase. The deck settles for 3 ns, then holds 127 UI with the far end silent and 290 UI in full duplex. Figures from transistors (schematic), except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, both directions together | 0 | 0 | 43 | 0 | 0 | not met at ss_cold |
+| PRBS7 bit errors, both directions together | 0 | 0 | 2 | 0 | 0 | not met at ss_cold |
+| Errors at this end's slicers / at the far end's receiver | 0 / 0 | 0 / 0 | 0 / 2 | 0 / 0 | | |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 102.1 | 84.0 | 154.2 | 120.4 | 50 or more | met |
-| Eye width (UI) | 0.722 | 0.815 | 0.812 | 0.841 | 0.6 or more, stretch | met |
-| Residual echo, worst sampling phase (mV) | 17.4 | 15.6 | 11.4 | 23.6 | 20 or less | not met at ff_cold |
-| Residual echo at this run's sampling instants (mV) | 14.8 | 13.5 | 7.0 | 11.7 | | |
-| Energy of the end per bit sent (pJ) | 0.528 | 0.439 | 0.292 | 0.682 | 1.0 or less at tt | met |
-| Model's eye on the lane's streams (mV), model | 125.7 | 101.3 | 125.1 | 128.1 | | |
-| Model against transistor eye (%) | 23.2 | 20.6 | 18.9 | 6.4 | 20 or less | not met at tt and ss_hot |
-| Eye centre from the sampling instants (UI) | -0.139 | -0.092 | -0.031 | +0.073 | within 0.1, design budget | outside at tt |
-| Replica code, tap code from the logic on the model | 12, -4 | 21, -2 | 18, -4 | 6, -2 | | |
+| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.6 | 95.8 | 50 or more | met |
+| Eye width (UI) | 0.750 | 0.790 | 0.776 | 0.877 | 0.6 or more, stretch | met |
+| Residual echo, worst sampling phase (mV) | 12.3 | 8.0 | 8.9 | 18.6 | 20 or less | met |
+| Residual echo at this run's sampling instants (mV) | 10.6 | 7.4 | 5.6 | 16.9 | | |
+| Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.354 | 0.717 | 1.0 or less at tt | met |
+| Model's eye on the lane's streams (mV), model | 106.0 | 94.4 | 128.8 | 100.4 | | |
+| Model against transistor eye (%) | 24.6 | 14.0 | 22.0 | 4.9 | 20 or less | not met at tt and ss_cold |
+| Eye centre from the sampling instants (UI) | -0.125 | -0.105 | -0.112 | -0.062 | within 0.1, design budget | outside at tt, ss_hot and ss_cold |
+| Replica code, tap code from the logic on the model | 13, -2 | 20, -3 | 17, -2 | 7, -2 | | |
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.2 | | |
+| CPU seconds of ngspice per simulated bit, loaded machine | 2.11 | 1.98 | 2.17 | 2.19 | | |
 
-The residual echo is judged at the worst sampling phase, because the far clock's phase against this end's data is free in a real link. A negative eye-centre figure means that the slicers sample after the eye centre. The 43 errors at ss_cold are all at the far end's ideal receiver, which compared 289 bits. The driver's high leg reads 413 ohm there, so the far end's own launch reflects from this end. This end's slicers and deserialisers made no error at any corner.
+The residual echo is judged at the worst sampling phase, because the far clock's phase against this end's data is free in a real link. It meets the limit at every corner in this run. At ff_cold it was 23.6 mV on the driver before its steered current. The replica carries the steered current too, and on the replica bench this lowers the echo over every phase at ff_cold from 23.7 to 12.6 mV. A negative eye-centre figure means that the slicers sample after the eye centre. The 2 errors at ss_cold are both at the far end's ideal receiver, which compared 289 bits, and their cause has not been analysed. This end's slicers made no error in 280 decisions and its deserialisers none in 264 bits at any corner. On the driver before its steered current the clean-clone run of commit 61dc305 made 43 errors at ss_cold, where the driver's high leg starved (413 ohm).
 
 A run of 264 bits shows that the lane closes with the stated eye at its corner. It proves no low error rate, and the transistors in ngspice's transient carry no noise.
 
 ![Slicer-input eye at tt](plots/eye_tt.png)
 
-The eye is the summing amplifier's differential output around every slicer clock edge of a tt lane run (`signoff sim signoff/aucbidi.toml lane --corner tt`), with the 127 UI of silent far end on the left and the full-duplex window on the right. The plot was committed with commit cd0dca7, before the delayed echo tap was placed in the transistor lane, when the tt lane measured 115.7 mV of eye height and 23.6 mV of worst-phase echo. It therefore shows the eye without the tap and not the run of the table above. Figures from transistors (schematic).
+The eye is the summing amplifier's differential output around every slicer clock edge of the tt lane run of the table, drawn by `python3 -m aucbidi.plot_eye` and committed with commit f3cc198. The 127 UI of silent far end are on the left and the full-duplex window is on the right. Figures from transistors (schematic).
 
 ### Power
 
-From the supply currents of the same lane run, at 16 Gb/s. The clock lane's transmit path and replica count an eighth, as they serve eight bit-lanes. Figures from transistors (schematic).
+From the supply currents of the same lane runs, at 16 Gb/s. The clock lane's transmit path and replica count an eighth, as they serve eight bit-lanes. Figures from transistors (schematic).
 
 | Block group, power (mW) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| serialiser (mux tree, echo tap data) | 0.604 | 0.496 | 0.404 | 0.805 |
-| pre-driver and driver | 3.850 | 3.192 | 1.995 | 5.285 |
-| replica | 0.671 | 0.657 | 0.231 | 0.803 |
-| summing amplifier and echo tap | 1.148 | 0.914 | 0.762 | 1.368 |
-| slicers and deserialisers | 0.118 | 0.107 | 0.104 | 0.134 |
-| clock lane transmit, an eighth | 0.515 | 0.401 | 0.222 | 0.654 |
-| clock lane replica, an eighth | 0.088 | 0.085 | 0.030 | 0.100 |
-| clock lane summing copy and detector | 1.111 | 0.901 | 0.742 | 1.309 |
-| clock buffer and divider | 0.349 | 0.275 | 0.180 | 0.456 |
-| energy of the end per bit (pJ) | 0.528 | 0.439 | 0.292 | 0.682 |
+| serialiser (mux tree, echo tap data) | 0.604 | 0.497 | 0.405 | 0.807 |
+| pre-driver and driver | 4.741 | 4.491 | 2.613 | 5.582 |
+| replica | 0.927 | 0.977 | 0.464 | 0.982 |
+| summing amplifier and echo tap | 1.152 | 0.933 | 0.764 | 1.366 |
+| slicers and deserialisers | 0.118 | 0.105 | 0.104 | 0.134 |
+| clock lane transmit, an eighth | 0.604 | 0.576 | 0.334 | 0.703 |
+| clock lane replica, an eighth | 0.117 | 0.126 | 0.059 | 0.120 |
+| clock lane summing copy and detector | 1.113 | 0.917 | 0.741 | 1.304 |
+| clock buffer and divider | 0.355 | 0.281 | 0.186 | 0.468 |
+| energy of the end per bit (pJ) | 0.608 | 0.557 | 0.354 | 0.717 |
+
+The driver's steered current adds about 0.08 pJ a bit at tt against the driver before it (0.528 pJ).
 
 ### Pad
 
-Benches `swing` and `rloss` through `signoff sim signoff/aucbidi.toml swing --corner CORNER` and `... rloss --corner CORNER`, with the replica at code 16 and the common-mode code at 4. The swing bench sends 32 ones and 32 zeros into a silent matched far end. The return loss is the mixed-mode Sdd11 from 10 MHz to 8 GHz, with the driver held high and then low. Figures from transistors (schematic).
+Benches `swing` and `rloss` of the clean-clone run, with the replica at code 16 and the common-mode code at 4. The swing bench sends 32 ones and 32 zeros into a silent matched far end. The return loss is the mixed-mode Sdd11 from 10 MHz to 8 GHz, with the driver held high and then low. Figures from transistors (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Far pad swing after 32 equal bits (mVppd) | 286.7 | 218.7 | 191.9 | 351.8 | 200 or more | not met at ss_cold |
-| Launch at this end's pad (mVppd) | 307.4 | 234.5 | 205.7 | 377.3 | | |
-| Worst return loss, driver high (dB) | -12.79 | -10.07 | -4.34 | -15.38 | -10 or less | not met at ss_cold |
-| Worst return loss, driver low (dB) | -12.79 | -10.07 | -4.34 | -15.38 | -10 or less | not met at ss_cold |
-| Frequency of the worst return loss (GHz) | 8 | 8 | 8 | 8 | | |
+| Far pad swing after 32 equal bits (mVppd) | 270.8 | 207.9 | 212.9 | 333.3 | 200 or more | met |
+| Launch at this end's pad (mVppd) | 290.3 | 222.9 | 228.3 | 357.4 | | |
+| Worst return loss, driver high (dB) | -15.06 | -14.32 | -12.01 | -13.62 | -10 or less | met |
+| Worst return loss, driver low (dB) | -15.06 | -14.32 | -12.01 | -13.62 | -10 or less | met |
+| Frequency of the worst return loss (GHz) | 8 | 8 | 8 | 0.01 | | |
+
+At ff_cold the driver's legs read 33 to 34 ohm, so the worst return loss lies at the low end of the sweep there.
 
 ### Slicer offset
 
-Bench `offset` of the clean-clone `signoff run` at commit 61dc305, with 20 fixed mismatch seeds at each corner on the summing amplifier and both slicers. The mismatch is a threshold offset of 25 mV sigma on a one-fin device, falling with the square root of the fin count. Offsets are at the slicer input. Figures from transistors (schematic).
+Bench `offset` of the clean-clone run, with 20 fixed mismatch seeds at each corner on the summing amplifier and both slicers. The mismatch is a threshold offset of 25 mV sigma on a one-fin device, falling with the square root of the fin count. Offsets are at the slicer input. Figures from transistors (schematic).
+
+The run gives no figure at any corner. At tt and ff_cold the bench stopped before its first seed with "padp is still moving at the end of the muted launch run", because its muted launch run was too short for the bias start-up of the driver's steered current. Commit 495493f lengthens that run, and the bench has not been run since. At ss_hot and ss_cold some seeds gave no threshold, so the bench stopped with an error after every other seed had run. The figures over the seeds that gave one are those that the run's log prints for each seed.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Residual offset after trim, worst seed and slicer (mV) | 8.76 | no figure | no figure | 8.50 | 8 or less | not met |
-| Offset before trim, worst (mV) | 52.9 | no figure | no figure | 58.0 | printed, stretch | |
-| Seeds with a result | 20 | 17 | 18 | 20 | 20 or more | not met at ss_hot and ss_cold |
-| Offset loops that timed out | 0 | no figure | no figure | 0 | | |
+| Residual offset after trim, worst seed and slicer (mV) | no figure | no figure | no figure | no figure | 8 or less | not met |
+| Seeds with a result, from the log | none | 15 | 18 | none | 20 or more | not met |
+| Seeds without a threshold | | 3, 4, 6, 10, 20 | 3, 4 | | | |
+| Worst residual over the seeds with a result, from the log (mV) | | 66.5 (seed 15, b) | 17.1 (seed 15, a) | | | |
+| Worst offset before trim over the same seeds, from the log (mV) | | 21.7 (seed 9, b) | 52.3 (seed 6, b) | | | |
 
-At ss_hot seeds 3, 4 and 6 and at ss_cold seeds 3 and 4 give no threshold, so the bench prints no figure there. Over the seeds that gave one, the residual reaches 53.9 mV at ss_hot and 17.1 mV at ss_cold. The trim step is about 3.2 mV at most codes.
+At ss_hot slicer b of seed 15 keeps its last decision, so its falling threshold lies 66.5 mV from zero while its rising one lies 1.0 mV from zero. On the driver before its steered current (clean-clone run of commit 61dc305, same seeds) the residual was 8.76 mV at tt and 8.50 mV at ff_cold over 20 seeds, and 53.9 mV over 17 seeds at ss_hot and 17.1 mV over 18 at ss_cold. The trim step is about 3.2 mV at most codes, but two steps are not binary in effect (7.1 to 9.7 mV from code 3 to 4, and 4.5 to 8.4 mV from 7 to 8), and the sign-sign loop can keep a whole step.
 
 ![Slicer offset before and after trim](plots/offset_histogram.png)
 
-The histogram holds both slicers of every seed that gave a result, from `signoff sim` runs of the offset bench at each corner, drawn by `python3 -m aucbidi.plot_offset`. It was committed with the offset bench at commit 6b44d7e, before the clean-clone run of the table, and its seed counts agree with the table. Figures from transistors (schematic).
+The histogram holds both slicers of every seed that gave a result, from `signoff sim` runs of the offset bench at each corner, drawn by `python3 -m aucbidi.plot_offset`. It was committed with the offset bench at commit 6b44d7e, on the driver before its steered current, and does not show the clean-clone run. Figures from transistors (schematic).
 
 ### Clock detector
 
-Bench `detector` through `signoff sim signoff/aucbidi.toml detector --corner CORNER`, with nominal devices. It runs the clock lane as built through the 12 mm line to the far-end model. A far phase, of sixteen in a UI, is missed when no detector phase samples the far clock above the threshold. Figures from transistors (schematic).
+Bench `detector` of the clean-clone run, with nominal devices. It runs the clock lane as built through the 12 mm line to the far-end model and judges the detector as the sequencer uses it: the zero with the summing copy's inputs shorted, the far clock slipping through every phase against every detector phase with the own clock muted (as clock detect listens) and again with it running at code 16 (as the monitor compares), the own residual with the far end matched, and the muted own clock with the far pad open. A far phase, of sixteen in a UI, is missed when no detector phase samples the far clock above the threshold. Figures from transistors (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Target | Status |
 |---|---|---|---|---|---|---|
-| Zero flag | 0 | 0 | 0 | 0 | 0 | met |
-| Static threshold at 13 steps above the zero (mV) | 53.1 | 54.8 | 59.0 | 50.5 | | |
-| Detector phases of 4 counting the own clock as a clock, far end matched / pad open | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 1 | 0 | not met at ff_cold |
-| Far phases missed, of 16 | 3 | 10 | 4 | 0 | 0 | not met at tt, ss_hot and ss_cold |
-| Far margin / echo margin (mV) | -3.5 / -0.8 | -27.2 / 25.6 | -9.8 / 22.4 | 5.6 / -32.3 | printed, stretch | |
+| Zero code / zero flag | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | flag 0 | met |
+| Static threshold at code 7 (mV) | 28.9 | 29.7 | 30.5 | 25.4 | | |
+| Detector phases of 4 counting the own clock as a clock, far end matched / pad open | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
+| Far phases missed with the own clock muted, of 16 | 0 | 0 | 0 | 0 | 0 | met |
+| Far margin / echo margin (mV) | 18.4 / 14.6 | 9.1 / 15.4 | 22.4 / 18.0 | 25.2 / 4.6 | | |
+| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.2 | 0, 14.9 | 0, 16.1 | | |
+| Muted own clock with the far pad open, largest sample (mV) | 11.0 | 8.2 | 9.4 | 13.3 | | |
 
-The targets of this table are the project's own and not rows of the specification. Over eight mismatch seeds at ss_hot (`make detector-seeds DETECTOR_CORNERS=ss_hot`) every seed misses 6 to 12 far phases, and none counts the own clock as a clock.
+The targets of this table are the project's own and not rows of the specification. The far margin is the worst far phase's best sample less the threshold, and the echo margin is the threshold less the largest sample of the own runs. The monitor keeps 1.2 mV at ss_hot at the reset code 16, and its margin grows with the clock lane's median code. Over eight mismatch seeds at ss_hot (`make detector-seeds`), run on the sequencer and driver before this release's fixes, no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and at code 16 the monitor missed 1 to 3 far phases at seven seeds.
 
 ### Blocks
 
-Block benches (`benches/blocks/`) each run through `signoff sim signoff/aucbidi.toml BENCH --corner CORNER` on the schematics of this release. No row of the specification uses them, and the targets are the design's. Figures from transistors (schematic).
+Block benches (`benches/blocks/`) each run through `signoff sim signoff/aucbidi.toml BENCH --corner CORNER` on the schematics. The driver and replica rows are from the driver and replica of this release, and the other rows from blocks that this release did not change. No row of the specification uses these benches, and the targets are the design's. Figures from transistors (schematic).
 
 | Bench, figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
-| driver, output impedance high / low leg (ohm) | 52.7 / 51.4 | 59.0 / 58.3 | 413 / 62.4 | 44.7 / 47.7 | 45 to 55 |
-| driver, launch on long runs (mVppd) | 302 | 228 | 199 | 373 | 215 or more |
-| driver, edge 20-80 % (ps) | 17.6 | 18.6 | 24.1 | 17.3 | 15 or less |
-| driver and pre-driver power (mW) | 3.71 | 3.08 | 1.70 | 5.05 | 4.5 at tt |
-| replica, mid-run balance code | 12 | 21 | 18 | 5 | inside 0 to 31 |
+| driver, current-source headroom, far end driving a one (mV) | 170 | 194 | 152 | 150 | 100 or more |
+| driver, output impedance high / low leg (ohm) | 38.0 / 38.0 | 43.1 / 43.6 | 59.4 / 46.2 | 33.0 / 34.0 | 45 to 55 |
+| driver, launch on long runs (mVppd) | 285 | 218 | 223 | 354 | 215 or more |
+| driver, edge 20-80 % (ps) | 18.7 | 20.9 | 21.4 | 16.6 | 15 or less |
+| driver and pre-driver power (mW) | 4.70 | 4.38 | 2.61 | 5.61 | 4.5 at tt |
+| replica, mid-run balance code | 12 | 20 | 17 | 7 | inside 0 to 31 |
+| replica, edge skew against the pad, positive when later (ps) | +1.09 | +1.57 | +0.20 | +0.77 | 0 |
 | sum_amp, net gain | 0.92 | 0.75 | 0.92 | 1.06 | 0.9 to 1.1 |
 | sum_amp, bandwidth into two slicers (GHz) | 25.8 | 24.4 | 22.7 | 28.1 | 12 or more |
 | sum_amp, output common mode (mV) | 451 | 400 | 473 | 505 | 400 to 550 |
@@ -381,7 +400,7 @@ The slicer bench prints no figure at ss_hot and ss_cold, where its full negative
 
 ### Delayed echo tap
 
-Bench `echo_tap` (`benches/blocks/echo_tap.sp`) run with ngspice outside signoff at three corners. ss_cold was not run. Figures from transistors (schematic).
+Bench `echo_tap` (`benches/blocks/echo_tap.sp`) run with ngspice outside signoff at three corners. ss_cold was not run. The last row comes from the fit of the clean-clone run's `model` bench, which runs the same bench at every corner. Figures from transistors (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -390,58 +409,118 @@ Bench `echo_tap` (`benches/blocks/echo_tap.sp`) run with ngspice outside signoff
 | Pulse width (UI) | 0.96 | 0.94 | not run | 0.96 |
 | Code 0 off the line through codes -16 and 15 (mV) | 0.55 | 0.42 | not run | 1.38 |
 | Power (uW) | 28 | 21 | not run | 33 |
+| Step in the fit, mean of a rising and a negated falling edge (mV a code) | 1.51 | 1.03 | 1.41 | 1.91 |
 
-A positive tap code gives a negative pulse after a rising own edge. `en` low or `mute` high turns the tap's current off.
+A positive tap code gives a negative pulse after a rising own edge. `en` low or `mute` high turns the tap's current off. The tap is unchanged in this release. A switch clock taken through a delay line inside the cell was tried and not kept, because it left 20.8 mV of residual echo at ff_cold and took the model agreement there past its limit.
 
 ### Model
 
-Bench `model` of the clean-clone `signoff run` at commit 61dc305. Two model ends with the logic, each fitted to the transistor blocks at the corner, come up from reset and then run PRBS7 in full duplex on all eight bit-lanes. Figures from the model.
+Bench `model` of the clean-clone run. Two model ends with the logic, each fitted to the transistor blocks at the corner, come up from reset and then run PRBS7 in full duplex on all eight bit-lanes. The logic of that run is the sequencer before this release's restart quiet, guard listens and marker window. Figures from the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Reset to ready, both ends (us) | 5.13 | 5.17 | 5.17 | 5.13 | 10 or less | met |
+| Reset to ready, both ends (us) | 5.76 | 5.76 | 5.76 | 5.76 | 10 or less | met |
 | Stuck bit-lane timed out with its flag | 1 | 1 | 1 | 1 | 1 | met |
 | PRBS7 bit errors, both directions, eight bit-lanes | 0 | 0 | 0 | 0 | 0 | met |
 | Bits compared in each direction, eight bit-lanes | 912,768 | 912,768 | 912,768 | 912,768 | 100,000 or more | met |
-| Replica code, tap code of end A's bit-lane 0 | 12, -9 | 21, -5 | 18, -6 | 6, -8 | | |
-| Residual echo, worst phase, with the tap (mV) | 20.0 | 17.5 | 15.5 | 21.1 | | |
-| Residual echo, worst phase, without the tap (mV) | 23.4 | 20.0 | 17.9 | 26.4 | | |
+| Replica code, tap code of end A's bit-lane 0 | 13, -4 | 20, 0 | 17, -2 | 7, -3 | | |
+| Slicer trims a, b of end A's bit-lane 0 | 0, -7 | 0, -7 | 0, -8 | 0, -7 | | |
+| Clock lane replica code | 14 | 21 | 18 | 7 | | |
+| Residual echo, worst phase, with the tap (mV) | 15.1 | 12.7 | 10.3 | 19.5 | | |
+| Residual echo, worst phase, without the tap (mV) | 14.9 | 11.3 | 11.6 | 18.3 | | |
+| Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.1 | 9.3 | 12.8 | | |
 
-The model holds no noise or jitter, and its slicers take a fixed-seed offset draw. Its bit counts show that the trained link carries data at the corner's fitted responses, and they prove no error rate.
+On the sequencer of this release the worst bring-up is 8.90 us (see [Bring-up](#bring-up)), and the model bench has not been run on it at the corners. The model's slicers take a fixed-seed offset draw, so its trims differ from those of the transistor lane, which trains without mismatch. The echo without the tap comes from a second run in which the tap's step is 0 at both ends (`+no_tap`) and the link trains again. On this release's driver the tap lowers the model's worst-phase echo only at ss_cold, and at the other corners the run without it reads 0.2 to 1.5 mV lower.
+
+The model holds no noise or jitter. Its bit counts show that the trained link carries data at the corner's fitted responses, and they prove no error rate.
 
 ### Link budget
 
-The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into a statistical eye at a bit error ratio of 1e-12. Bench `model` through `signoff sim signoff/aucbidi.toml model --corner tt --out build/budget-sim`, at the replica code 12 and tap code -5 that the logic found for end A's bit-lane 0. The other corners were not run. Figures are model estimates under the assumptions listed after the table, and none is a measured error rate.
+The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into a statistical eye at a bit error ratio of 1e-12. Bench `model` prints two of its figures at every corner, from its own fit and at the replica and tap codes that the logic found for end A's bit-lane 0. The table gives them from the clean-clone run. They are model estimates under the assumptions listed below, and none is a measured error rate.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| Eye width at 1e-12 (UI) | 0.673 | not run | not run | not run | horizontal margin 0.2 or more, stretch |
-| Eye height at 1e-12 at the centre of that width (mV) | 128.1 | not run | not run | not run |  |
-| Width and height without noise or jitter (UI, mV) | 0.819, 147.5 | not run | not run | not run |  |
-| Width and height without the own echo (UI, mV) | 0.751, 160.4 | not run | not run | not run |  |
-| Centre of the 1e-12 opening from the model's sampling instant (UI) | -0.024 | not run | not run | not run |  |
-| Main cursor at the model's instant (mV) | 110.9 | not run | not run | not run |  |
-| Residual echo, peak distortion at the worst phase (mV) | 18.9 | not run | not run | not run |  |
-| Threshold offset, one trim step (mV) | 4.26 | not run | not run | not run |  |
-| Line alone, Sdd21 at 8 GHz (dB) and pulse peak | -3.0, 0.850 | not run | not run | not run |  |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
+|---|---|---|---|---|---|---|
+| Eye width at 1e-12, worst own-launch phase (UI) | 0.646 | 0.516 | 0.602 | 0.683 | horizontal margin 0.2 or more, stretch | met |
+| Eye height at 1e-12 at the centre of that width (mV) | 104.1 | 47.4 | 73.7 | 162.0 | | |
+| Replica code, tap code | 13, -4 | 20, 0 | 17, -2 | 7, -3 | | |
+
+The breakdown below was run at tt only, on the committed typical-corner parameters (`tests/cases/model/tt_params.txt`), at the replica code 12 and tap code -5 that the logic finds on them. It comes from bench `model` through `signoff sim signoff/aucbidi.toml model --corner tt --out build/budget-sim`, whose fit reused the runs of that parameter file. Those parameters were fitted on the driver before its steered current. The breakdown was not run at the other corners or on the parameters of this release.
+
+| Figure at tt, committed parameters | Value |
+|---|---|
+| Eye width at 1e-12 (UI) | 0.673 |
+| Eye height at 1e-12 at the centre of that width (mV) | 128.1 |
+| Width and height without noise or jitter (UI, mV) | 0.819, 147.5 |
+| Width and height without the own echo (UI, mV) | 0.751, 160.4 |
+| Centre of the 1e-12 opening from the model's sampling instant (UI) | -0.024 |
+| Main cursor at the model's instant (mV) | 110.9 |
+| Residual echo, peak distortion at the worst phase (mV) | 18.9 |
+| Threshold offset, one trim step (mV) | 4.26 |
+| Line alone, Sdd21 at 8 GHz (dB) and pulse peak | -3.0, 0.850 |
 
 The budget assumes the following:
 
 - Noise of 2 mV rms, Gaussian, at the slicer input (1.8 mV at the pad with the fitted summing gain of 0.90 at tt).
 - Jitter of a dual Dirac of 3 ps peak to peak (the duty-cycle error) and 0.5 ps rms of Gaussian random jitter on the sampling instant.
-- A decision threshold one trim step (4.26 mV at tt) from the eye's middle, because the trim loop leaves up to one step of offset.
+- A decision threshold one trim step from the eye's middle, because the trim loop leaves up to one step of offset. The step is the largest threshold change per code in the fitted trim table (4.26 mV at tt on the committed parameters).
 - Far bits that are independent and equally likely, with every pattern counted, so the eye is smaller than that of a PRBS7 run.
 - Own bits independent of the far bits, and the worst of the 16 phases of the own launch against the far sampling instant.
 
-It leaves out the summing amplifier's and the slicers' mismatch beyond one trim step, the muted driver's level during the offset loop, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise and ends at different corners. With the transistors' worst residual offset at tt (8.76 mV) as the threshold, the width at tt is 0.648 UI.
+It leaves out the summing amplifier's and the slicers' mismatch beyond one trim step, the muted driver's level during the offset loop, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise and ends at different corners. With the worst residual offset that the transistors gave at tt on the earlier driver (8.76 mV) as the threshold, the width at tt on the committed parameters is 0.648 UI. The height at ss_hot (47.4 mV) is the smallest of the four corners, and what sets it has not been analysed.
 
 ![Bathtub at tt](plots/bathtub.png)
 
-The bathtubs are drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 12 and tap code -5. The left panel holds every own-launch phase with the worst in colour, and the right panel the error ratio against the threshold at the centre of the worst phase for height. Model estimate.
+The bathtubs are drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 12 and tap code -5, the parameters of the breakdown above. The left panel holds every own-launch phase with the worst in colour, and the right panel the error ratio against the threshold at the centre of the worst phase for height. Model estimate.
+
+### Wire loads
+
+No analog block is drawn, so the schematics carry estimated wire loads, 0.15 fF on a local net and 2 fF on a net that crosses the slice, scaled by `cscale`. In place of an extracted layout, `make wireload` (`python3 -m aucbidi.wireload`) copies the netlists with every wire load on the driver's and summing amplifier's nets doubled and reruns `lane`, `swing`, `rloss` and `offset` at every corner through `signoff sim` on the copy. The doubled loads are those on the pads, the follower sources, the summing nodes and outputs, and the loads that the pre-driver, replica, echo tap and `summing_short` place on the nets they share with those two cells. The pad's own 150 fF is not a wire load and is unchanged. The wire-load report of the project lists every doubled capacitor.
+
+The lane and offset rows are from the design before the driver's steered current (commit b40d8f7), against the clean-clone run of commit 61dc305 of the same circuits. The tt and ss_cold lanes used the logic of that commit. The ss_hot and ff_cold lanes used a sequencer with a detector threshold of 7 steps in place of 13, and there the logic chose tap code -3 in place of -2. The swing and return-loss rows are on this release's driver (commit 9a6e373), normal and doubled, through `signoff sim` at each corner. Figures from transistors (schematic).
+
+| Figure, normal → doubled | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Bit errors, 264 bits each way | 0 → 0 | 0 → 0 | 43 → 41 | 0 → 0 |
+| Eye height (mV) | 102.1 → 99.7 | 84.1 → 88.4 | 154.2 → 150.7 | 120.4 → 118.3 |
+| Eye width (UI) | 0.722 → 0.722 | 0.815 → 0.814 | 0.812 → 0.793 | 0.841 → 0.837 |
+| Residual echo, worst phase (mV) | 17.4 → 17.6 | 15.6 → 14.8 | 11.4 → 11.3 | 23.6 → 23.0 |
+| Energy (pJ a bit) | 0.528 → 0.528 | 0.439 → 0.439 | 0.292 → 0.292 | 0.682 → 0.682 |
+| Residual offset after trim (mV) | 8.76 → 8.76 | no figure | no figure | 8.50 → 8.50 |
+| Far pad swing, this release (mVppd) | 270.8 → 270.8 | 207.9 → 207.9 | 212.9 → 212.9 | 333.3 → 333.3 |
+| Return loss, high = low, this release (dB) | -15.06 → -14.91 | -14.32 → -14.13 | -12.01 → -11.88 | -13.62 → -13.59 |
+
+Doubling the wire loads moves no margin by more than 4.3 mV or 0.02 UI, and the 4.3 mV that the ss_hot eye gains comes with the change of logic and tap code. The errors at ss_cold are all at the far end's ideal receiver, in both runs. On this release's driver the return loss keeps 1.88 dB or more to the limit with the loads doubled. On the earlier driver the doubled loads took it from -10.07 to -9.95 dB at ss_hot, past the limit. The lane and offset rows were not run again on this release's driver, and at ss_hot and ss_cold the offset bench gave no figure in either run.
+
+## Logic implementation
+
+The link logic goes through the kit's stock OpenROAD flow on asap7, from synthesis to the routed layout and its final report (bench `flow`, `make flow`). Synthesis maps to the slow Liberty. Placement, the clock tree, routing and the final report then time the logic at the kit's two library corners in one session, SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C. These are the library's corners and not the IP's. The logic uses the kit's low-threshold cells.
+
+| Clock and port | Period | Drives |
+|---|---|---|
+| `clk_word` | 1000 ps (1 GHz) | registers, sequencer, calibration loops, PRBS7, the word side of both gearboxes |
+| `clk_ser` | 500 ps (2 GHz) | transmit gearbox output `tx_d`, detector samples `det` |
+| `clk_rx` | 500 ps (2 GHz) | receive gearbox input `rx_d` and its FIFO write side |
+
+Each port has a fifth of its clock's period outside the logic, input and output alike. `clk_word` and `clk_ser` come from one source, so their crossings are timed as synchronous. The crossing from `clk_rx` into `clk_word` passes a Gray-coded pointer through two flip-flops, and it is bounded to one receive period with no hold check. A derate of 5 %, early and late, applies to cell and net delays on data and clock paths. The bench measures the derate as the ratio of the worst register path's arrival with and without it, rather than reading it back from the constraints.
+
+The figures come from bench `flow` through `signoff sim signoff/aucbidi.toml flow --out build/flow-sim`, on the RTL of commit 096ce05, run on three threads while other simulations shared the machine. The flow bench of the clean-clone run had not finished when this datasheet was written, and the sequencer of this release (restart quiet, guard listens and marker window) has not been through the flow. Figures from the routed layout with the parasitics that OpenRCX extracted.
+
+| Figure | Value | Limit | Status |
+|---|---|---|---|
+| Violations, DRC after routing plus antenna nets | 0 | 0 | met |
+| Worst setup slack, slow / fast (ns) | 0.029 / 0.262 | 0 or more | met |
+| Worst hold slack, slow / fast (ns) | 0.036 / 0.016 | 0 or more | met |
+| Derate, measured (%) | 5.0 | 5 or more | met |
+| Periods read from the flow, `clk_word` / `clk_ser` / `clk_rx` (ns) | 1 / 0.5 / 0.5 | | |
+| Cells after synthesis | 29,277 (3,935 um2) | | |
+| Core utilisation after floorplan | 46 % | | |
+| Wall time, whole bench (detailed routing) | 83 min (56 min) | | |
+
+The run took 145 CPU minutes. The planted layout fault of the flow rows types the derate as 0.995 and 1.005. On the synthesised netlist, in one OpenSTA session at both corners, it measures 0.5 %, below the limit, but a whole flow run with it has not been made.
 
 ## Running the model without the PDK
 
-The model and the logic need only Verilator 5 (the model uses `--timing`). You need no ngspice, PDK or signoff, because the typical-corner parameters are committed in `tests/cases/model/tt_params.txt`. Parameter files for the other corners are written by the fit (`python3 -m aucbidi.fit`), which runs ngspice on the transistor blocks and so needs the PDK. The model does not run in Icarus.
+The model and the logic need only Verilator 5 (the model uses `--timing`). You need no ngspice, PDK or signoff, because the typical-corner parameters are committed in `tests/cases/model/tt_params.txt`. That parameter set was fitted on the driver before its steered current. Parameter files for the other corners, and for the driver of this release, are written by the fit (`python3 -m aucbidi.fit`), which runs ngspice on the transistor blocks and so needs the PDK. The model does not run in Icarus.
 
 From the repository root, build the testbench and run two ends from reset:
 
@@ -450,28 +529,32 @@ From the repository root, build the testbench and run two ends from reset:
 
 The run `bringup_prbs` waits up to 50 us for both ends, prints the codes and trims of every bit-lane, turns PRBS7 on at both ends and runs until every bit-lane has counted 100,000 bits each way. `+run=stuck +stuck_a=5` checks that a bit-lane whose slicer offset lies beyond its trim range times out with its flag, and `+run=echo` measures the residual echo at the codes found. The model's guide (Real-number model, section Building and running) lists every plusarg.
 
-These two commands were run on the committed `model/`, `rtl/` and parameter file of commit 8c21f19, with Verilator 5.046 on eight cores shared with other simulations (load average about 7). The build took 32 s of wall time (45 CPU seconds) and the run 1.1 s. It printed `calibration_us = 5.130`, `bit_errors = 0` and `bits_each_way = 912768`, with replica code 12 and tap code -5 on end A's bit-lane 0 and `level_warnings = 0`. These are figures from the model, without noise or jitter, and they prove no error rate.
+These two commands were run on the committed `model/`, `rtl/` and parameter file of commit 8c21f19, before this release's sequencer, with Verilator 5.046 on eight cores shared with other simulations (load average about 7). The build took 32 s of wall time (45 CPU seconds) and the run 1.1 s. It printed `calibration_us = 5.130`, `bit_errors = 0` and `bits_each_way = 912768`, with replica code 12 and tap code -5 on end A's bit-lane 0 and `level_warnings = 0`. The commands were not run again on this release, whose sequencer brings the same parameters up later (the logic bench reaches ready after 7,970 word cycles). These are figures from the model, without noise or jitter, and they prove no error rate.
 
 The logic's reset test runs in Icarus Verilog. It holds reset with every clock running and counts the output bits and registers that are X or Z during and after reset:
 
     iverilog -g2012 -o reset_test.vvp -s reset_test rtl/*.sv benches/logic/reset_test.sv
     vvp -n reset_test.vvp
 
-On the same commit it printed `reset_unknowns = 0` in under a second.
+On commit 8c21f19 it printed `reset_unknowns = 0` in under a second, and the logic bench of this release prints the same.
 
 ## What is not met
 
-This release is not signed off. The rows below miss the specification's limits or the design's own targets, each with its best figure.
+This release is not signed off. The items below miss the specification's limits or the design's own targets, or were not run. Each gives its figure from the clean-clone run of commit 9a6e373 unless another run is named.
 
-- At ss_cold the far end's ideal receiver makes 43 errors in 289 bits on the transistor lane, while this end's slicers and deserialisers make none. The driver's cross-coupled sources starve the high leg there (413 ohm against 45 to 55 ohm), so the far end's launch reflects from this end. Three attempts at the driver bias did not mend it.
-- The same starved leg takes the far pad swing at ss_cold to 191.9 mVppd against 200 mVppd, and the return loss to -4.34 dB at 8 GHz against -10 dB, with the driver in either state. The return loss meets the limit at ss_hot by 0.07 dB.
-- The residual echo at the worst sampling phase is 23.6 mV at ff_cold against 20 mV, with the tap at code -2. The tap's pulse follows the transmit clock while the far pad's reflection follows the data path, which is faster at ff_cold. On the model, moving the tap four grid points earlier gives 19.8 mV there.
-- The model's eye is 23.2 % above the transistors' at tt (125.7 against 102.1 mV) and 20.6 % at ss_hot, against 20 %. At tt the transistor slicers sample 0.139 UI after the eye centre, outside the design's budget of 0.1 UI, where the model's clock path places the centre at the instants.
-- The residual slicer offset after trim is 8.76 mV at tt and 8.50 mV at ff_cold over 20 seeds, against 8 mV. Two steps of the trim are not binary in effect (7.1 to 9.7 mV from code 3 to 4, and 4.5 to 8.4 mV from 7 to 8, against 3.2 mV). At ss_hot and ss_cold the slicer keeps its last decision, so its rising and falling thresholds differ by up to 61 mV, three and two seeds give no threshold, and the row has no figure.
-- The clock detector misses 3 of 16 far-clock phases at tt, 10 at ss_hot and 4 at ss_cold, because four sampling phases and the own clock's residual leave too little margin over the 13-step threshold. At ff_cold with the far pad open, one detector phase counts the own clock's reflection (83.1 mV against a 50.5 mV threshold) as a clock, and role A's muted confirm is what rejects it.
-- The summing amplifier's gain falls to 0.75 at ss_hot against 0.9 to 1.1, with its output common mode at 400 mV, on the edge of its range.
-- The driver's edges take 17 to 24 ps against 15 ps. The muted driver leaves -47.5 mV across the pad at tt (-26.9 mV at ss_cold and -72.3 mV at ff_cold), so the offset loop, which runs with the data muted, trims against a level the running lane does not have.
-- The slicer bench prints no figure at ss_hot and ss_cold, and the trim range is 81 mV at ff_cold against 90 mV.
-- Across two dies at different corners, the receiver samples late by its own buffer delay less the sender's copy delay, up to 9.3 ps. The transistor lane at ss_hot against an ff_cold far end makes 25 errors in 264 bits each way (23 at this end's slicers). On the model, pairs with one end at ss_hot and the other at ss_hot or ff_cold do not reach ready on the cut of this release, and ss_cold was not fitted.
-- At corners that cross the locked ones (outside CI), the summing amplifier's gain spans 0.62 to 1.22, the driver's legs span 37.1 to 92.2 ohm, the far pad swing falls to 176 mVppd with slow transistors and fast passives, the return loss reaches -7.72 dB at ss_cold with the high supply, the offset residual reaches 102 mV at ff_cold with slow passives, and the detector misses 3 to 6 far phases wherever it ran. Benches whose decks do not name the passive scale have no figure at the three crossings that set it.
-- The link budget was run at tt only, and the echo tap bench was not run at ss_cold.
+- At ss_cold the far end's ideal receiver makes 2 errors in 289 bits on the transistor lane, while this end's slicers and deserialisers make none. The cause has not been analysed. On the driver before its steered current the lane made 43 errors there. Four attempts at the driver bias are recorded in the failure notes.
+- The model's eye is 24.6 % above the transistors' at tt (106.0 against 85.1 mV) and 22.0 % at ss_cold (128.8 against 105.6 mV), against 20 %.
+- The transistor slicers sample 0.125 UI after the eye centre at tt, 0.105 UI at ss_hot and 0.112 UI at ss_cold, outside the design's budget of 0.1 UI, while the model's clock path puts the eye centre at the instants. The launch copy follows the receive buffer within 3.9 ps over corners, and the own clock's residual on the clock pair moves the received clock with the far phase by up to about 8 ps.
+- The residual slicer offset after trim has no figure at any corner. At tt and ff_cold the bench stopped before its first seed, because the muted launch run was too short for the driver's bias start-up. Commit 495493f lengthens that run, and the bench has not been run since. At ss_hot 15 seeds and at ss_cold 18 gave a threshold, against 20, and over them the worst residual is 66.5 and 17.1 mV, against 8 mV. On the earlier driver it was 8.76 mV at tt and 8.50 mV at ff_cold over 20 seeds. Two steps of the trim are not binary in effect, and at the slow corners the slicer keeps its last decision, with rising and falling thresholds up to 67 mV apart at ss_hot in this run. A fourth attempt, a trim of identical unit switches, evened the steps (1.3 to 1.8 mV) but made the slicer keep its last decision at every corner and cut the range to 52 mV at ff_cold, so it was not kept.
+- On the driver bench the driver's legs read 38.0 / 38.0 ohm at tt, 43.1 / 43.6 at ss_hot, 59.4 / 46.2 at ss_cold and 33.0 / 34.0 at ff_cold, against the design's 45 to 55 ohm, and its edges take 16.6 to 21.4 ps against 15 ps. The follower's current moves with the line current (1 to 2 mA a leg), which is as large as its bias, so no bias holds its gm. The pad rows are met all the same. Finding V3 of the review of the fourth revision stays open in part for this reason. The driver and pre-driver draw 4.70 mW at tt against the design's 4.5 mW.
+- The muted driver leaves -40.7 mV across the pad at tt (-34.4 mV at ss_hot, -18.4 mV at ss_cold and -51.0 mV at ff_cold, from the fit's launch runs), so the offset loop, which runs with the data muted, trims against a level the running lane does not have. The model takes a muted driver as silent.
+- On its block bench the summing amplifier's gain falls to 0.75 at ss_hot against 0.9 to 1.1 (0.74 in the fit of the clean-clone run), with its output common mode at 400 mV, on the edge of its range. The pair gain is bounded by the load drop at 0.665 V. Seven cuts are recorded, the last a gain servo that held the gain within 0.87 to 1.08 but left 9 to 27 mV of linearity error.
+- The slicer bench prints no figure at ss_hot and ss_cold. Through the summing amplifier at ss_hot the slicer's thresholds at large codes depend on its previous decision (code +16: 134.9 mV after zeros and 0.7 mV after ones), because its decision comes late at the amplifier's 400 mV output common mode. The trim range is 81 mV at ff_cold against 90 mV.
+- The loss-of-clock monitor keeps 1.2 mV of margin at ss_hot at the clock lane's reset code 16. On the earlier driver seven of eight mismatch seeds at ss_hot missed 1 to 3 far phases at that code (down to -8.1 mV). The model puts the clock lane's code at 21 at ss_hot, and the margin at that code has not been measured on transistors.
+- With the far pad open the muted clock lane leaves 8.2 to 13.3 mV at its own detector, 12.1 mV under the threshold at ff_cold. With its clock running and the far end matched and silent, its own residual comes within 4.6 mV of the threshold at ff_cold, which is the monitor's margin against a stopped far clock.
+- A far end that restarts during the slots is noticed and the link is up again within 11,201 word cycles, but a step that the restart starved of the far clock keeps its sticky flag, and that end waits for a restart by register. Findings X1, X3 and X4 of the review of the sixth revision stay open in part: the monitor's margin at ss_hot under mismatch (only the retry rule is built), this starved step, and the muted leak, which has not been run over mismatch seeds.
+- Across two dies at different corners the receiver samples late by its own buffer delay less the sender's copy delay, up to 9.3 ps. The transistor lane at ss_hot against an ff_cold far end made 25 errors in 264 bits each way (23 at this end's slicers). On the model, pairs with one end at ss_hot and the other at ss_hot or ff_cold did not reach ready, and ss_cold was not fitted. These runs were made on earlier cuts, before this release's driver and sequencer.
+- The corners that cross the locked ones were last run as a whole, outside CI, before the driver's steered current and this release's clock detect. There the summing amplifier's gain spanned 0.62 to 1.22, the far pad swing fell to 176 mVppd with slow transistors and fast passives, the offset residual reached 102 mV at ff_cold with slow passives, and the detector missed 3 to 6 far phases wherever it ran. Benches whose decks do not name the passive scale have no figure at the three crossings that set it. On this release's driver the two crossings that move only the supply and temperature give legs of 52.1 / 46.1 ohm (ss at -40 °C and 0.735 V) and 29.6 / 31.7 ohm (ff at 125 °C and 0.665 V), far pad swings of 275.5 and 265.2 mVppd and return losses of -12.85 and -12.17 dB.
+- The transistor end (`end_one_lane`) ties the clock lane's enable, mutes, common-mode code and replica code to the bit-lane's nets, so the transistor lane runs the clock lane at the bit-lane's replica code. The logic drives the clock lane from its own controls and the median of the eight replica codes.
+- The flow bench alone took 83 minutes of wall time, against the 30 minutes that CI aims at, and the layout fault runs the flow a second time.
+- Not run on this release: the offset bench after its fix, the flow and the model bench at the corners on this release's sequencer, the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), the lane and offset rows of the wire-load report on this release's driver, and the layout fault through a whole flow.
