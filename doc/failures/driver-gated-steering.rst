@@ -160,3 +160,14 @@ largest at ss_cold and smallest at ff_cold for the cross-coupled stage, or a
 bias that sets the follower's own current (for example from a replica leg that
 carries the line current) rather than the steered current. The kept change is
 the best version found for the pad rows.
+
+Residual echo at ss_cold
+------------------------
+
+The 35.7 mV of residual echo at ss_cold came from the bias start-up. The lane's
+silent window began 1 ns after the supplies, and the slicer input held 35.7 mV
+in the first nanosecond of it and 7 to 9 mV after 3 ns. With the lane deck
+settling for 3 ns the clean-clone run of 9a6e373 gives 8.9 mV at ss_cold,
+12.3 mV at tt, 8.0 mV at ss_hot and 18.6 mV at ff_cold, all within 20 mV. The
+sequencer's own bias settle is 64 word cycles.
+

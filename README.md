@@ -48,7 +48,7 @@ Bench `lane` of the clean-clone `.ci/run` of commit 9a6e373, with the delayed ec
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.2 |  |  |
 | CPU seconds per simulated bit, loaded machine | 2.11 | 1.98 | 2.17 | 2.19 |  | benchmark |
 
-The 2 errors at ss_cold are both in the far end's ideal receiver, which samples there about 20 ps after its eye centre; 20 ps earlier every sample clears 37.6 mV (`doc/failures/lane-far-sampling-ss_cold.rst`). This end's slicers and deserialisers make no error at any corner. The driver's steered current on a constant-gm bias took the ss_cold count from 43 and the residual echo under 20 mV at every corner: the lower driver impedance and the replica's matching change lower the echo that the replica leaves, most at ff_cold (23.6 mV in the previous release). The bias starts through a leak and settles about 2 ns after the supplies at ss_cold, so the deck settles for 3 ns before its silent window (1 ns in the previous release). A negative sampling offset means that the slicers sample after the eye centre. At tt they sample 0.13 UI late and at ss_cold 0.11 UI late, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement there.
+The 2 errors at ss_cold are both in the far end's ideal receiver, which samples there about 20 ps after its eye centre; 20 ps earlier every sample clears 37.6 mV (`doc/failures/lane-far-sampling-ss_cold.rst`). This end's slicers and deserialisers make no error at any corner. The driver's steered current on a constant-gm bias took the ss_cold count from 43 and the residual echo under 20 mV at every corner: the lower driver impedance and the replica's matching change lower the echo that the replica leaves, most at ff_cold (23.6 mV in the previous release). The bias starts through a leak and settles about 2 ns after the supplies at ss_cold, so the deck settles for 3 ns before its silent window (1 ns in the previous release). A negative sampling offset means that the slicers sample after the eye centre. They sample 0.13 UI late at tt, 0.11 at ss_cold and 0.10 at ss_hot, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement at tt and ss_cold.
 
 The energy splits by block group as below, from the supply currents of the same run (mW at 16 Gb/s; the clock lane's transmit path and replica count an eighth, as they serve eight bit-lanes).
 
@@ -551,7 +551,7 @@ The model is built with Verilator. Two ends from reset to ready and 100,000 bits
 
 `aucbidi/offset_bench.py` is the command bench `offset`. For each of seeds 1 to 20 it copies the summing amplifier and the slicer from the corner's netlist, one slicer copy each for slicers a and b, and gives every transistor an instance parameter `delvtrand` drawn from a normal distribution with a sigma of 25 mV over the square root of its fin count (`nfin` times `nf`). The draws come from numpy's `default_rng(seed)` in netlist order, the summing amplifier first and then slicers a and b, so a seed has the same mismatch at every corner. `aucbidi/mismatch.py` makes the copies.
 
-Each seed runs one deck, `benches/offset/seed.sp`: the summing amplifier into slicers a and b on opposite phases of an 8 GHz clock from kit inverters, each slicer output loaded by a kit inverter in place of its deserialiser. The pad pair sits at the muted lane's pad common mode behind 25 ohm (driver and line in parallel), and the replica inputs at the muted replica's common mode behind 100 ohm. A short muted launch run at the same corner (`benches/blocks/launch.sp`, far end silent) gives both levels. The muted driver's own difference across the pad (-47.5 mV at tt) is not applied, because it is not an offset of the receiver.
+Each seed runs one deck, `benches/offset/seed.sp`: the summing amplifier into slicers a and b on opposite phases of an 8 GHz clock from kit inverters, each slicer output loaded by a kit inverter in place of its deserialiser. The pad pair sits at the muted lane's pad common mode behind 25 ohm (driver and line in parallel), and the replica inputs at the muted replica's common mode behind 100 ohm. A short muted launch run at the same corner (`benches/blocks/launch.sp`, far end silent) gives both levels. The muted driver's own difference across the pad (-40.7 mV at tt in the fit of this release) is not applied, because it is not an offset of the receiver.
 
 The deck runs the offset loop of the link logic in one transient. Both trims start at code 0. Each step sets the trims, lets one precharge phase pass and takes one decision from each slicer with the pad at zero, and each trim steps up on a one and down on a zero until its direction has reversed three times, within 46 steps (the loop's 700-cycle time-out at 15 cycles a step). One decision stands for the logic's majority of 32, because the transient has no noise. The bench replays every logged step against the logic's sign-sign rule and reads every decision again from the waveforms.
 
@@ -577,7 +577,7 @@ For work outside `signoff`, `--seed N` runs one seed (0 for no mismatch), `--hol
 2. times the own launch on transistors with a short run of the lane deck with the far end silent, while the model builds;
 3. brings two model ends up with the logic, without slicer mismatch because the transistor lane has none, and takes the codes of end A's bit-lane 0 (replica code, both slicer trims and the detector trim);
 4. sweeps all 127 alignments of the near and far PRBS7 and the 16 sub-phases of the far clock on the model, and places the far end at the worst one by rotating its PRBS7 and moving its phase;
-5. runs the whole end, one bit-lane and the clock lane, through pads and two channels against the far-end model with those codes: 1 ns to settle, 127 UI with the far end silent, then 290 UI in full duplex;
+5. runs the whole end, one bit-lane and the clock lane, through pads and two channels against the far-end model with those codes: 3 ns to settle (the driver's bias settles in about 2 ns), 127 UI with the far end silent, then 290 UI in full duplex;
 6. compares both directions, measures the eye, the residual echo and the energy, and runs the model's lane on the same streams, far start and codes for its eye.
 
 The transmit word (PRBS7, seed 0x7F) comes from PWL sources and the transmit clocks from rail-to-rail sine sources, each through a kit inverter, so the IP sees real edges. A sine adds no breakpoints to the transient, which keeps the lane near one CPU second per bit. Every deck powers up from zero with the supplies ramped over 100 ps, because the operating point of the whole end does not converge at the cold corners. The far end sends PRBS7 from seed 0x1D. The figures printed are:

@@ -64,7 +64,7 @@ The monitor is sound where the far clock at its worst phase, with the own clock 
 
 ## Results
 
-Bench `detector` through `signoff sim signoff/aucbidi.toml detector --corner CORNER`, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
+Bench `detector` through `signoff sim signoff/aucbidi.toml detector --corner CORNER`, on the transistor schematics with estimated wire loads and nominal devices, with the driver before its steered current. Figures from transistors. The README gives the figures of the clean-clone run of this release's driver, where every far phase passes with the own clock muted and the monitor misses none at code 16 (1.2 mV at ss_hot).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
