@@ -121,23 +121,23 @@ The fit runs the same bench at every corner and gives the model the measured tab
 
 ### Slicer offset
 
-Bench `offset` of the clean-clone `signoff run` through `.ci/run` (commit 61dc305), on the schematics with 20 fixed mismatch seeds at each corner. Offsets are given at the slicer input, the summing amplifier's own offset included. Figures from transistors (schematic).
+Bench `offset` of the clean-clone `.ci/run` of commit 58aa84a, on the schematics with 20 fixed mismatch seeds at each corner. Offsets are given at the slicer input, the summing amplifier's own offset included. Figures from transistors (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Residual offset after trim, worst seed and slicer (mV) | 8.76 (seed 10 b) | no figure (53.9 over 17 seeds) | no figure (17.1 over 18 seeds) | 8.50 (seed 6 a) | 8 or less | pending |
-| Offset before trim, worst (mV) | 52.9 | | | 58.0 | | printed (stretch) |
-| Seeds with a result | 20 | 17 | 18 | 20 | 20 or more | pending at ss_hot and ss_cold |
-| Offset loops that timed out | 0 | | | 0 | | |
-| CPU seconds, on a machine loaded by the whole run | 721 | 750 | 674 | 771 | | benchmark |
+| Residual offset after trim, worst seed and slicer (mV) | 136.6 (seed 3 b) | no figure (66.5 over 15 seeds) | no figure (107.0 over 17 seeds) | 9.80 | 8 or less | pending |
+| Offset before trim, worst (mV) | 53.0 | | | 58.0 | | printed (stretch) |
+| Seeds with a result | 20 | 15 | 17 | 20 | 20 or more | pending at ss_hot and ss_cold |
+| Offset loops that timed out | 1 | | | 0 | | |
+| CPU seconds, on a machine loaded by the whole run | 598 | | | 584 | | benchmark |
 
-At ss_hot seeds 3, 4 and 6 and at ss_cold seeds 3 and 4 give no threshold, so the bench stops with an error after every other seed has run and the rows have no figure there.
+At ss_hot seeds 3, 4, 6, 10 and 20 and at ss_cold seeds 3, 4 and 15 give no threshold, so the bench stops with an error after every other seed has run and the rows have no figure there. At tt the loop of seed 3's slicer b ran to code -31 and timed out, and that slicer's rising and falling thresholds lie at +32.0 and -136.6 mV. The pads sit at the muted driver's common mode, which the driver's steered current moved, and the previous release's run, with the first driver, gave 8.76 mV at tt and 8.50 mV at ff_cold.
 
 Two faults of the slicer set the residual. At tt and ff_cold the trim's carries are not binary in effect: most codes move the threshold by about 3.2 mV, but the step from code 3 to 4 is 7.1 to 9.7 mV and from 7 to 8 is 4.5 to 8.4 mV, and the sign-sign loop, which ends on either side of the threshold, can keep a whole step (`doc/failures/offset-trim-weights.rst`). At the slow corners the slicer keeps its last decision, so its rising and falling thresholds differ by up to 61 mV, and some loops run to a rail and leave no threshold within the ramp (`doc/failures/offset-slicer-memory.rst`). The bench then stops with an error after every seed has run, so the rows have no figure at those corners.
 
 ![Slicer offset before and after trim](doc/plots/offset_histogram.png)
 
-The histogram holds both slicers of every seed that gave a result, from the runs in the table (`python3 -m aucbidi.plot_offset` on their `results.csv`).
+The histogram holds both slicers of every seed that gave a result, from the previous release's clean-clone run of commit 61dc305 (`python3 -m aucbidi.plot_offset` on its `results.csv`).
 
 ### Clock detector
 
