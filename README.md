@@ -137,7 +137,7 @@ Two faults of the slicer set the residual. At tt and ff_cold the trim's carries 
 
 ![Slicer offset before and after trim](doc/plots/offset_histogram.png)
 
-The histogram holds both slicers of every seed that gave a result, from the runs in the table (`python3 -m aucbidi.plot_offset` on their `results.csv`); its axis ends at ±60 mV, so seed 3's slicer b at tt lies off the plot.
+The histogram holds both slicers of every seed that gave a result, from the runs in the table (`python3 -m aucbidi.plot_offset` on their `results.csv`); values beyond ±60 mV are drawn in the end bins.
 
 ### Clock detector
 
