@@ -338,23 +338,21 @@ At ff_cold the driver's legs read 33 to 34 ohm, so the worst return loss lies at
 
 ### Slicer offset
 
-Bench `offset` of the clean-clone run, with 20 fixed mismatch seeds at each corner on the summing amplifier and both slicers. The mismatch is a threshold offset of 25 mV sigma on a one-fin device, falling with the square root of the fin count. Offsets are at the slicer input. Figures from transistors (schematic).
-
-The run gives no figure at any corner. At tt and ff_cold the bench stopped before its first seed with "padp is still moving at the end of the muted launch run", because its muted launch run was too short for the bias start-up of the driver's steered current. Commit 495493f lengthens that run, and the bench has not been run since. At ss_hot and ss_cold some seeds gave no threshold, so the bench stopped with an error after every other seed had run. The figures over the seeds that gave one are those that the run's log prints for each seed.
+Bench `offset` of the clean-clone `.ci/run` of commit 58aa84a, with 20 fixed mismatch seeds at each corner on the summing amplifier and both slicers. The mismatch is a threshold offset of 25 mV sigma on a one-fin device, falling with the square root of the fin count. Offsets are at the slicer input. Figures from transistors (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Residual offset after trim, worst seed and slicer (mV) | no figure | no figure | no figure | no figure | 8 or less | not met |
-| Seeds with a result, from the log | none | 15 | 18 | none | 20 or more | not met |
-| Seeds without a threshold | | 3, 4, 6, 10, 20 | 3, 4 | | | |
-| Worst residual over the seeds with a result, from the log (mV) | | 66.5 (seed 15, b) | 17.1 (seed 15, a) | | | |
-| Worst offset before trim over the same seeds, from the log (mV) | | 21.7 (seed 9, b) | 52.3 (seed 6, b) | | | |
+| Residual offset after trim, worst seed and slicer (mV) | 136.6 (seed 3, b) | no figure | no figure | 9.80 | 8 or less | not met |
+| Seeds with a result | 20 | 15 | 17 | 20 | 20 or more | not met at ss_hot and ss_cold |
+| Seeds without a threshold | | 3, 4, 6, 10, 20 | 3, 4, 15 | | | |
+| Worst residual over the seeds with a result (mV) | | 66.5 (seed 15, b) | 107.0 (seed 6, b) | | | |
+| Worst offset before trim (mV) | 53.0 | | | 58.0 | | |
 
-At ss_hot slicer b of seed 15 keeps its last decision, so its falling threshold lies 66.5 mV from zero while its rising one lies 1.0 mV from zero. On the driver before its steered current (clean-clone run of commit 61dc305, same seeds) the residual was 8.76 mV at tt and 8.50 mV at ff_cold over 20 seeds, and 53.9 mV over 17 seeds at ss_hot and 17.1 mV over 18 at ss_cold. The trim step is about 3.2 mV at most codes, but two steps are not binary in effect (7.1 to 9.7 mV from code 3 to 4, and 4.5 to 8.4 mV from 7 to 8), and the sign-sign loop can keep a whole step.
+At tt slicer b of seed 3 keeps its last decision, and its trim loop runs to code -31 and times out, so its rising and falling thresholds lie at +32.0 and -136.6 mV. The trim step is about 3.2 mV at most codes, but two steps are not binary in effect (7.1 to 9.7 mV from code 3 to 4, and 4.5 to 8.4 mV from 7 to 8), and the sign-sign loop can keep a whole step. On the driver before its steered current (clean-clone run of commit 61dc305, same seeds) the residual was 8.76 mV at tt and 8.50 mV at ff_cold.
 
 ![Slicer offset before and after trim](plots/offset_histogram.png)
 
-The histogram holds both slicers of every seed that gave a result, from `signoff sim` runs of the offset bench at each corner, drawn by `python3 -m aucbidi.plot_offset`. It was committed with the offset bench at commit 6b44d7e, on the driver before its steered current, and does not show the clean-clone run. Figures from transistors (schematic).
+The histogram holds both slicers of every seed that gave a result in the run of the table, drawn by `python3 -m aucbidi.plot_offset`; values beyond ±60 mV are drawn in the end bins. Figures from transistors (schematic).
 
 ### Clock detector
 
