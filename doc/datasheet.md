@@ -543,7 +543,7 @@ This release is not signed off. The items below miss the specification's limits 
 - At ss_cold the far end's ideal receiver makes 2 errors in 289 bits on the transistor lane, while this end's slicers and deserialisers make none. The cause has not been analysed. On the driver before its steered current the lane made 43 errors there. Four attempts at the driver bias are recorded in the failure notes.
 - The model's eye is 24.6 % above the transistors' at tt (106.0 against 85.1 mV) and 22.0 % at ss_cold (128.8 against 105.6 mV), against 20 %.
 - The transistor slicers sample 0.125 UI after the eye centre at tt, 0.105 UI at ss_hot and 0.112 UI at ss_cold, outside the design's budget of 0.1 UI, while the model's clock path puts the eye centre at the instants. The launch copy follows the receive buffer within 3.9 ps over corners, and the own clock's residual on the clock pair moves the received clock with the far phase by up to about 8 ps.
-- The residual slicer offset after trim has no figure at any corner. At tt and ff_cold the bench stopped before its first seed, because the muted launch run was too short for the driver's bias start-up. Commit 495493f lengthens that run, and the bench has not been run since. At ss_hot 15 seeds and at ss_cold 18 gave a threshold, against 20, and over them the worst residual is 66.5 and 17.1 mV, against 8 mV. On the earlier driver it was 8.76 mV at tt and 8.50 mV at ff_cold over 20 seeds. Two steps of the trim are not binary in effect, and at the slow corners the slicer keeps its last decision, with rising and falling thresholds up to 67 mV apart at ss_hot in this run. A fourth attempt, a trim of identical unit switches, evened the steps (1.3 to 1.8 mV) but made the slicer keep its last decision at every corner and cut the range to 52 mV at ff_cold, so it was not kept.
+- The residual slicer offset after trim is 136.6 mV at tt and 9.80 mV at ff_cold over 20 seeds, and has no figure at ss_hot (15 seeds gave a threshold, worst 66.5 mV) and ss_cold (17 seeds, worst 107.0 mV), against 8 mV and 20 seeds (clean-clone run of 58aa84a). At tt slicer b of seed 3 keeps its last decision and its loop runs to code -31. On the earlier driver it was 8.76 mV at tt and 8.50 mV at ff_cold. Two steps of the trim are not binary in effect, and the slicer keeps its last decision. A fourth attempt, a trim of identical unit switches, evened the steps (1.3 to 1.8 mV) but made the slicer keep its last decision at every corner and cut the range to 52 mV at ff_cold, so it was not kept.
 - On the driver bench the driver's legs read 38.0 / 38.0 ohm at tt, 43.1 / 43.6 at ss_hot, 59.4 / 46.2 at ss_cold and 33.0 / 34.0 at ff_cold, against the design's 45 to 55 ohm, and its edges take 16.6 to 21.4 ps against 15 ps. The follower's current moves with the line current (1 to 2 mA a leg), which is as large as its bias, so no bias holds its gm. The pad rows are met all the same. Finding V3 of the review of the fourth revision stays open in part for this reason. The driver and pre-driver draw 4.70 mW at tt against the design's 4.5 mW.
 - The muted driver leaves -40.7 mV across the pad at tt (-34.4 mV at ss_hot, -18.4 mV at ss_cold and -51.0 mV at ff_cold, from the fit's launch runs), so the offset loop, which runs with the data muted, trims against a level the running lane does not have. The model takes a muted driver as silent.
 - On its block bench the summing amplifier's gain falls to 0.75 at ss_hot against 0.9 to 1.1 (0.74 in the fit of the clean-clone run), with its output common mode at 400 mV, on the edge of its range. The pair gain is bounded by the load drop at 0.665 V. Seven cuts are recorded, the last a gain servo that held the gain within 0.87 to 1.08 but left 9 to 27 mV of linearity error.
@@ -555,4 +555,4 @@ This release is not signed off. The items below miss the specification's limits 
 - The corners that cross the locked ones were last run as a whole, outside CI, before the driver's steered current and this release's clock detect. There the summing amplifier's gain spanned 0.62 to 1.22, the far pad swing fell to 176 mVppd with slow transistors and fast passives, the offset residual reached 102 mV at ff_cold with slow passives, and the detector missed 3 to 6 far phases wherever it ran. Benches whose decks do not name the passive scale have no figure at the three crossings that set it. On this release's driver the two crossings that move only the supply and temperature give legs of 52.1 / 46.1 ohm (ss at -40 °C and 0.735 V) and 29.6 / 31.7 ohm (ff at 125 °C and 0.665 V), far pad swings of 275.5 and 265.2 mVppd and return losses of -12.85 and -12.17 dB.
 - The transistor end (`end_one_lane`) ties the clock lane's enable, mutes, common-mode code and replica code to the bit-lane's nets, so the transistor lane runs the clock lane at the bit-lane's replica code. The logic drives the clock lane from its own controls and the median of the eight replica codes.
 - The flow bench alone took 83 minutes of wall time, against the 30 minutes that CI aims at, and the layout fault runs the flow a second time.
-- Not run on this release: the offset bench after its fix, the flow and the model bench at the corners on this release's sequencer, the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), the lane and offset rows of the wire-load report on this release's driver, and the layout fault through a whole flow.
+- Not run on this release when this was written: the flow and the model bench at the corners on this release's sequencer, the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), the lane and offset rows of the wire-load report on this release's driver, and the layout fault through a whole flow.
