@@ -73,21 +73,24 @@ The eye above is the summing amplifier's differential output around every slicer
 
 ### Model
 
-Bench `model` of the same `signoff run`, two model ends with the logic, each fitted to the transistor blocks at the corner. Figures from the model.
+Bench `model` of the clean-clone `.ci/run` of commit 58aa84a, two model ends with the logic, each fitted to the transistor blocks at the corner. Figures from the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Reset to ready, both ends (us) | 5.13 | 5.17 | 5.17 | 5.13 | 10 or less | met |
+| Reset to ready, both ends (us) | 7.98 | 8.42 | 7.98 | 7.98 | 10 or less | met |
 | Stuck bit-lane timed out with its flag | 1 | 1 | 1 | 1 | 1 | met |
 | PRBS7 bit errors, both directions, eight bit-lanes | 0 | 0 | 0 | 0 | 0 | met |
 | Bits compared in each direction, eight bit-lanes | 912,768 | 912,768 | 912,768 | 912,768 | 100,000 or more | met |
-| Replica code, tap code of end A's bit-lane 0 | 12, -9 | 21, -5 | 18, -6 | 6, -8 | | |
-| Residual echo, worst phase, with the tap (mV) | 20.0 | 17.5 | 15.5 | 21.1 | | model |
-| Residual echo, worst phase, without the tap (mV) | 23.4 | 20.0 | 17.9 | 26.4 | | model |
-| Far pad's part of the echo, later than 1.5 UI (mV) | 14.0 | 9.6 | 10.8 | 17.2 | | model |
-| CPU seconds per simulated bit, eight bit-lanes | 8.4e-7 | 1.0e-6 | 9.0e-7 | 1.0e-6 | | benchmark |
+| Replica code, tap code of end A's bit-lane 0 | 13, -4 | 20, 0 | 17, -2 | 7, -3 | | |
+| Clock lane code (median of the eight) | 14 | 21 | 18 | 7 | | |
+| Residual echo, worst phase, with the tap (mV) | 15.1 | 12.7 | 10.3 | 19.5 | | model |
+| Residual echo, worst phase, without the tap (mV) | 14.9 | 11.3 | 11.6 | 18.3 | | model |
+| Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.1 | 9.3 | 12.8 | | model |
+| Horizontal margin at 1e-12, budget (UI) | 0.646 | 0.516 | 0.602 | 0.683 | 0.2 or more (stretch) | estimate |
+| Eye height at 1e-12, budget (mV) | 104.1 | 47.4 | 73.7 | 162.0 | | estimate |
+| CPU seconds per simulated bit, eight bit-lanes | 1.3e-6 | 1.2e-6 | 1.2e-6 | 1.3e-6 | | benchmark |
 
-The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 15 CPU minutes at each corner, almost all of it the fit's ngspice runs (about 800 CPU seconds, of which the `echo_tap` bench takes about 300) and two Verilator builds (about 20 s of wall time each); its four model runs take under 10 CPU seconds together. The model carries the delayed echo tap at the code the logic sets, with the tap's contribution at each corner measured on the `echo_tap` bench by the fit.
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot one restart of the handshake adds 0.44 us. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller, and the tap's code settles near zero at ss_hot, where the run without the tap reads lower by 1.5 mV. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 15 CPU minutes at a corner when it fits alone, almost all of it the fit's ngspice runs (about 800 CPU seconds, of which the `echo_tap` bench takes about 300), and in CI it takes the fit and the Verilator builds from the lane bench of the same corner.
 
 ### Logic
 
