@@ -90,7 +90,7 @@ Bench `model` of the clean-clone `.ci/run` of commit 58aa84a, two model ends wit
 | Eye height at 1e-12, budget (mV) | 104.1 | 47.4 | 73.7 | 162.0 | | estimate |
 | CPU seconds per simulated bit, eight bit-lanes | 1.3e-6 | 1.2e-6 | 1.2e-6 | 1.3e-6 | | benchmark |
 
-The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot one restart of the handshake adds 0.44 us. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller, and the tap's code settles near zero at ss_hot, where the run without the tap reads lower by 1.5 mV. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 15 CPU minutes at a corner when it fits alone, almost all of it the fit's ngspice runs (about 800 CPU seconds, of which the `echo_tap` bench takes about 300), and in CI it takes the fit and the Verilator builds from the lane bench of the same corner.
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot ready comes 0.44 us later, and why was not analysed. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller, and the tap's code settles near zero at ss_hot, where the run without the tap reads lower by 1.5 mV. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 15 CPU minutes at a corner when it fits alone, almost all of it the fit's ngspice runs (about 800 CPU seconds, of which the `echo_tap` bench takes about 300), and in CI it takes the fit and the Verilator builds from the lane bench of the same corner.
 
 ### Logic
 
