@@ -413,11 +413,11 @@ A positive tap code gives a negative pulse after a rising own edge. `en` low or 
 
 ### Model
 
-Bench `model` of the clean-clone run. Two model ends with the logic, each fitted to the transistor blocks at the corner, come up from reset and then run PRBS7 in full duplex on all eight bit-lanes. The logic of that run is the sequencer before this release's restart quiet, guard listens and marker window. Figures from the model.
+Bench `model` of the clean-clone `.ci/run` of commit 58aa84a, on the logic and driver of this release. Two model ends with the logic, each fitted to the transistor blocks at the corner, come up from reset and then run PRBS7 in full duplex on all eight bit-lanes. Figures from the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Reset to ready, both ends (us) | 5.76 | 5.76 | 5.76 | 5.76 | 10 or less | met |
+| Reset to ready, both ends (us) | 7.98 | 8.42 | 7.98 | 7.98 | 10 or less | met |
 | Stuck bit-lane timed out with its flag | 1 | 1 | 1 | 1 | 1 | met |
 | PRBS7 bit errors, both directions, eight bit-lanes | 0 | 0 | 0 | 0 | 0 | met |
 | Bits compared in each direction, eight bit-lanes | 912,768 | 912,768 | 912,768 | 912,768 | 100,000 or more | met |
@@ -428,13 +428,13 @@ Bench `model` of the clean-clone run. Two model ends with the logic, each fitted
 | Residual echo, worst phase, without the tap (mV) | 14.9 | 11.3 | 11.6 | 18.3 | | |
 | Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.1 | 9.3 | 12.8 | | |
 
-On the sequencer of this release the worst bring-up is 8.90 us (see [Bring-up](#bring-up)), and the model bench has not been run on it at the corners. The model's slicers take a fixed-seed offset draw, so its trims differ from those of the transistor lane, which trains without mismatch. The echo without the tap comes from a second run in which the tap's step is 0 at both ends (`+no_tap`) and the link trains again. On this release's driver the tap lowers the model's worst-phase echo only at ss_cold, and at the other corners the run without it reads 0.2 to 1.5 mV lower.
+The worst bring-up that the sequencer allows is 8.90 us (see [Bring-up](#bring-up)). At ss_hot ready comes 0.44 us later than at the other corners, and why was not analysed. The model's slicers take a fixed-seed offset draw, so its trims differ from those of the transistor lane, which trains without mismatch. The echo without the tap comes from a second run in which the tap's step is 0 at both ends (`+no_tap`) and the link trains again. On this release's driver the tap lowers the model's worst-phase echo only at ss_cold, and at the other corners the run without it reads 0.2 to 1.5 mV lower.
 
 The model holds no noise or jitter. Its bit counts show that the trained link carries data at the corner's fitted responses, and they prove no error rate.
 
 ### Link budget
 
-The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into a statistical eye at a bit error ratio of 1e-12. Bench `model` prints two of its figures at every corner, from its own fit and at the replica and tap codes that the logic found for end A's bit-lane 0. The table gives them from the clean-clone run. They are model estimates under the assumptions listed below, and none is a measured error rate.
+The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into a statistical eye at a bit error ratio of 1e-12. Bench `model` prints two of its figures at every corner, from its own fit and at the replica and tap codes that the logic found for end A's bit-lane 0. The table gives them from the clean-clone run of commit 58aa84a (the same figures as the run of 9a6e373, whose fit it reused). They are model estimates under the assumptions listed below, and none is a measured error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -555,4 +555,4 @@ This release is not signed off. The items below miss the specification's limits 
 - The corners that cross the locked ones were last run as a whole, outside CI, before the driver's steered current and this release's clock detect. There the summing amplifier's gain spanned 0.62 to 1.22, the far pad swing fell to 176 mVppd with slow transistors and fast passives, the offset residual reached 102 mV at ff_cold with slow passives, and the detector missed 3 to 6 far phases wherever it ran. Benches whose decks do not name the passive scale have no figure at the three crossings that set it. On this release's driver the two crossings that move only the supply and temperature give legs of 52.1 / 46.1 ohm (ss at -40 °C and 0.735 V) and 29.6 / 31.7 ohm (ff at 125 °C and 0.665 V), far pad swings of 275.5 and 265.2 mVppd and return losses of -12.85 and -12.17 dB.
 - The transistor end (`end_one_lane`) ties the clock lane's enable, mutes, common-mode code and replica code to the bit-lane's nets, so the transistor lane runs the clock lane at the bit-lane's replica code. The logic drives the clock lane from its own controls and the median of the eight replica codes.
 - The flow bench alone took 83 minutes of wall time, against the 30 minutes that CI aims at, and the layout fault runs the flow a second time.
-- Not run on this release when this was written: the flow and the model bench at the corners on this release's sequencer, the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), the lane and offset rows of the wire-load report on this release's driver, and the layout fault through a whole flow.
+- Not run on this release when this was written: the flow on this release's sequencer, the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), the lane and offset rows of the wire-load report on this release's driver, and the layout fault through a whole flow.
