@@ -434,7 +434,7 @@ The model holds no noise or jitter. Its bit counts show that the trained link ca
 
 ### Link budget
 
-The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into a statistical eye at a bit error ratio of 1e-12. Bench `model` prints two of its figures at every corner, from its own fit and at the replica and tap codes that the logic found for end A's bit-lane 0. The table gives them from the clean-clone run of commit 58aa84a (the same figures as the run of 9a6e373, whose fit it reused). They are model estimates under the assumptions listed below, and none is a measured error rate.
+The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into a statistical eye at a bit error ratio of 1e-12. Bench `model` prints two of its figures at every corner, from its own fit and at the replica and tap codes that the logic found for end A's bit-lane 0. The table gives them from the clean-clone run of commit 58aa84a (identical to those of the run of 9a6e373, whose circuits are the same). They are model estimates under the assumptions listed below, and none is a measured error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
