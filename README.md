@@ -230,7 +230,7 @@ The transistor lane compares every bit that it simulates. A run of a few hundred
 
 ![Bathtub at tt](doc/plots/bathtub.png)
 
-The plot is drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 12 and tap code -5, the codes that the logic finds on those parameters. It is a model estimate: 0.673 UI and 128.1 mV at 1e-12 at tt, against the stretch row's 0.2 UI.
+The plot is drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 12 and tap code -5, the codes that the logic finds on those parameters, which were fitted on the driver before its steered current. The model bench's table above gives the budget of this release at every corner. It is a model estimate: 0.673 UI and 128.1 mV at 1e-12 at tt, against the stretch row's 0.2 UI.
 
 ### Logic flow
 
@@ -434,7 +434,7 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `aucbidi/model_bench.py` | the model bench: fit, Verilator build, bring-up, PRBS7, stuck lane and echo runs |
 | `aucbidi/lane.py` | the lane bench: fit and training on the model, the lane deck with the logic's codes, its measurements and the model's eye on the same streams |
 | `aucbidi/logic_bench.py`, `benches/logic/*.sv` | the logic bench around the model, the Icarus reset test and small unit benches |
-| `tests/cases/model/tt_params.txt` | the typical-corner parameter set of the logic bench, written by `python3 -m aucbidi.fit` (its first line says so) |
+| `tests/cases/model/tt_params.txt` | the typical-corner parameter set of the logic bench, written by `python3 -m aucbidi.fit` (its first line says so), fitted on the driver before its steered current |
 | `tests/faults/*.patch` | planted slips for the `[[fault]]` entries, each saying so in its first lines |
 | `aucbidi/measure.py` | waveform measurements (bit alignment, eye, echo, energy) |
 | `aucbidi/channel.py`, `aucbidi/farend.py`, `aucbidi/prbs.py` | channel model, far-end source, PRBS7 |
