@@ -29,7 +29,7 @@ The figures below come from the transistor lane, from the real-number model fitt
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `.ci/run` of commit 9a6e373, with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 3 ns of settling, 127 UI with the far end silent and then 290 UI in full duplex. Figures from the transistor lane, except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit 9a6e373 (the run of commit 58aa84a, on the same circuits, gave the same figures), with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 3 ns of settling, 127 UI with the far end silent and then 290 UI in full duplex. Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
