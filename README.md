@@ -236,19 +236,19 @@ The plot is drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/t
 
 Bench `flow` (`python3 -m aucbidi.flow_bench`, `make flow`) runs the logic through the kit's stock OpenROAD flow on asap7, from synthesis on the slow Liberty to the routed layout and its final report at the slow and fast library corners (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C, the kit's corners, not the IP's). The constraints (`flow/constraint.sdc`) define the word clock (1 GHz), the serialiser clock (2 GHz) and the receive clock (2 GHz) on their own ports, give each port a fifth of its period outside the logic, and derate cell and net delays by 5 % early and late. The bench reads every figure from the flow's own reports, including the clock periods and the derate, which it measures as the ratio of the worst register path's arrival with and without the derate. `doc/flow.md` describes the configuration, the crossings and the figures.
 
-Bench `flow` of `signoff sim signoff/aucbidi.toml flow --out build/flow-sim`, on the RTL of commit 096ce05, three threads on a shared machine. Figures from the routed layout with OpenRCX parasitics.
+Bench `flow` of the clean-clone `.ci/run` of commit 58aa84a, on the logic of this release, on eight threads. Figures from the routed layout with OpenRCX parasitics. The first run, on the RTL of commit 096ce05 (before the guard listens and the restart quiet) on three threads of a loaded machine, gave the figures in brackets.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Violations, DRC after routing plus antenna nets | 0 | 0 |
-| Worst setup slack, slow / fast (ns) | 0.029 / 0.262 | 0 or more |
-| Worst hold slack, slow / fast (ns) | 0.036 / 0.016 | 0 or more |
-| Derate, measured (%) | 5.0 | 5 or more |
+| Violations, DRC after routing plus antenna nets | 0 (0) | 0 |
+| Worst setup slack, slow / fast (ns) | 0.029 / 0.248 (0.029 / 0.262) | 0 or more |
+| Worst hold slack, slow / fast (ns) | 0.044 / 0.022 (0.036 / 0.016) | 0 or more |
+| Derate, measured (%) | 5.0 (5.0) | 5 or more |
 | Periods read from the flow, word / serialiser / receive (ns) | 1 / 0.5 / 0.5 | |
-| Cells after synthesis, core utilisation | 29,277, 46 % | |
-| Wall time (detailed routing 56 minutes) | 83 minutes | |
+| Cells after synthesis, core utilisation (first run) | 29,277, 46 % | |
+| Wall time, CPU time | 40 minutes, 157 CPU minutes (83 minutes on three threads) | |
 
-Timing closed on the kit's low-threshold cells with the Kogge-Stone adder map, and with the port budgets counted from the built clock tree (three failure notes `doc/failures/flow-*.rst`). The sequencer of this release adds the guard listens and the restart quiet after that run; the flow's figures on it come from CI.
+Timing closed on the kit's low-threshold cells with the Kogge-Stone adder map, and with the port budgets counted from the built clock tree (three failure notes `doc/failures/flow-*.rst`).
 
 ### Wire loads
 
@@ -648,11 +648,11 @@ Each `[[fault]]` of `signoff/aucbidi.toml` applies a patch from `tests/faults/` 
 
 Every row, bench, cell and fault of the specification is built. The logic brings two model ends up within 10 us of reset at every corner and carries PRBS7 on all eight bit-lanes without error, the transistor lane runs with the codes it found, the logic goes through the stock OpenROAD flow, the budget estimates the margins, and the datasheet (`doc/datasheet.md`) ships with the model. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met. Only a last line of `SIGNOFF PASS` is signed off. In short:
 
-- Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height, eye width, bit count and residual echo, the far-end swing and the return loss, the clock detector's rows, and at tt the transistor lane's PRBS7 and the energy. The flow's rows were met on the logic of commit 096ce05; this release's figures come from CI.
+- Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height, eye width, bit count and residual echo, the far-end swing and the return loss, the clock detector's rows, and at tt the transistor lane's PRBS7 and the energy. The flow's rows are met on the logic of this release.
 - Open: 2 errors in 264 bits at the far end's receiver at ss_cold, which samples about 20 ps after its eye centre; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves a difference across the pad; the monitor's margin at ss_hot and three findings of the last design review.
 - Rows with three or more recorded attempts got one more design change each in this release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
 - Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section.
-- CI takes longer than the 30 minutes it aims at. The bench `flow` alone took 83 minutes on three threads on a loaded machine, and the layout fault runs the flow a second time. The fit's ngspice runs and the Verilator builds are now shared by the lane and model benches of a corner.
+- CI takes longer than the 30 minutes it aims at. The bench `flow` alone takes 40 minutes on eight threads (83 on three), and the layout fault runs the flow a second time; the clean-clone run of commit 58aa84a judged every specification row in 58 minutes before its faults. The fit's ngspice runs and the Verilator builds are now shared by the lane and model benches of a corner.
 - `signoff run signoff/aucbidi.toml --release` was started once on this release and runs every bench as the full run does; it was stopped after its first minute, before any bench had finished, because a whole run takes well over an hour, so its last line is not known. The release bars admit no open item, and every row of `signoff/pending` is open.
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.
