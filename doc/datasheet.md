@@ -501,20 +501,20 @@ The link logic goes through the kit's stock OpenROAD flow on asap7, from synthes
 
 Each port has a fifth of its clock's period outside the logic, input and output alike. `clk_word` and `clk_ser` come from one source, so their crossings are timed as synchronous. The crossing from `clk_rx` into `clk_word` passes a Gray-coded pointer through two flip-flops, and it is bounded to one receive period with no hold check. A derate of 5 %, early and late, applies to cell and net delays on data and clock paths. The bench measures the derate as the ratio of the worst register path's arrival with and without it, rather than reading it back from the constraints.
 
-The figures come from bench `flow` through `signoff sim signoff/aucbidi.toml flow --out build/flow-sim`, on the RTL of commit 096ce05, run on three threads while other simulations shared the machine. The flow bench of the clean-clone run had not finished when this datasheet was written, and the sequencer of this release (restart quiet, guard listens and marker window) has not been through the flow. Figures from the routed layout with the parasitics that OpenRCX extracted.
+The figures come from bench `flow` of the clean-clone `.ci/run` of commit 58aa84a, on the logic of this release, on eight threads. The first run, on the RTL of commit 096ce05 on three threads of a loaded machine, gave the figures in brackets. Figures from the routed layout with the parasitics that OpenRCX extracted.
 
 | Figure | Value | Limit | Status |
 |---|---|---|---|
-| Violations, DRC after routing plus antenna nets | 0 | 0 | met |
-| Worst setup slack, slow / fast (ns) | 0.029 / 0.262 | 0 or more | met |
-| Worst hold slack, slow / fast (ns) | 0.036 / 0.016 | 0 or more | met |
-| Derate, measured (%) | 5.0 | 5 or more | met |
+| Violations, DRC after routing plus antenna nets | 0 (0) | 0 | met |
+| Worst setup slack, slow / fast (ns) | 0.029 / 0.248 (0.029 / 0.262) | 0 or more | met |
+| Worst hold slack, slow / fast (ns) | 0.044 / 0.022 (0.036 / 0.016) | 0 or more | met |
+| Derate, measured (%) | 5.0 (5.0) | 5 or more | met |
 | Periods read from the flow, `clk_word` / `clk_ser` / `clk_rx` (ns) | 1 / 0.5 / 0.5 | | |
-| Cells after synthesis | 29,277 (3,935 um2) | | |
-| Core utilisation after floorplan | 46 % | | |
-| Wall time, whole bench (detailed routing) | 83 min (56 min) | | |
+| Cells after synthesis, first run | 29,277 (3,935 um2) | | |
+| Core utilisation after floorplan, first run | 46 % | | |
+| Wall time, whole bench | 40 min, 157 CPU minutes (83 min on three threads) | | |
 
-The run took 145 CPU minutes. The planted layout fault of the flow rows types the derate as 0.995 and 1.005. On the synthesised netlist, in one OpenSTA session at both corners, it measures 0.5 %, below the limit, but a whole flow run with it has not been made.
+The planted layout fault of the flow rows types the derate as 0.995 and 1.005. On the synthesised netlist, in one OpenSTA session at both corners, it measures 0.5 %, below the limit. CI runs it through a whole flow in its fault stage.
 
 ## Running the model without the PDK
 
@@ -555,4 +555,4 @@ This release is not signed off. The items below miss the specification's limits 
 - The corners that cross the locked ones were last run as a whole, outside CI, before the driver's steered current and this release's clock detect. There the summing amplifier's gain spanned 0.62 to 1.22, the far pad swing fell to 176 mVppd with slow transistors and fast passives, the offset residual reached 102 mV at ff_cold with slow passives, and the detector missed 3 to 6 far phases wherever it ran. Benches whose decks do not name the passive scale have no figure at the three crossings that set it. On this release's driver the two crossings that move only the supply and temperature give legs of 52.1 / 46.1 ohm (ss at -40 °C and 0.735 V) and 29.6 / 31.7 ohm (ff at 125 °C and 0.665 V), far pad swings of 275.5 and 265.2 mVppd and return losses of -12.85 and -12.17 dB.
 - The transistor end (`end_one_lane`) ties the clock lane's enable, mutes, common-mode code and replica code to the bit-lane's nets, so the transistor lane runs the clock lane at the bit-lane's replica code. The logic drives the clock lane from its own controls and the median of the eight replica codes.
 - The flow bench alone took 83 minutes of wall time, against the 30 minutes that CI aims at, and the layout fault runs the flow a second time.
-- Not run on this release when this was written: the flow on this release's sequencer, the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), the lane and offset rows of the wire-load report on this release's driver, and the layout fault through a whole flow.
+- Not run on this release when this was written: the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), the lane and offset rows of the wire-load report on this release's driver, and the layout fault through a whole flow.

@@ -48,3 +48,5 @@ Bench `flow` of `signoff sim signoff/aucbidi.toml flow --out build/flow-sim`, on
 | whole bench | 83 min wall, 145 CPU minutes |
 
 The bench takes almost three times CI's aim of 30 minutes, and it allows 180. The layout fault `layout_derate_per_mille` types the derate as 0.995 and 1.005. On the synthesised netlist (outside the flow, in one OpenSTA session at both corners with the same report script) the measured derate reads 5.0 % with the committed constraints and 0.5 % with the fault, below the row's limit of 5 %. A second whole flow run with the fault was not made, so the fault has not yet been run as CI would run it.
+
+The clean-clone `.ci/run` of commit 58aa84a ran the bench on the logic of that release (with the guard listens and the restart quiet) on eight threads in 40 minutes (157 CPU minutes): 0 violations, setup slack 0.029 / 0.248 ns and hold slack 0.044 / 0.022 ns at slow / fast, and a measured derate of 5.0 %.
