@@ -234,7 +234,7 @@ With both ends reset together and every time-out taken, the longest bring-up is 
 | two slots and their guards | 4,600 |
 | total | 8,901 |
 
-On the sequencer of this release the logic bench's bring-up case reaches ready 7,970 word cycles after reset at end A and 7,973 at end B, with the typical-corner parameters. The model runs of the [Model](#model) table were made on the sequencer before the restart quiet, the guard listens and the marker window, and they reached ready 5.76 us after reset. When one end leaves reset later, the other waits in clock detect, so bring-up ends later by that delay. The logic bench checks delays of 2 and 20 us, and both ends reach ready with no flag. You read the time an end took in CALIB_CYCLES.
+On the sequencer of this release the logic bench's bring-up case reaches ready 7,970 word cycles after reset at end A and 7,973 at end B, with the typical-corner parameters. The model runs of the [Model](#model) table, on this release's sequencer, reached ready 7.98 us after reset at tt, ss_cold and ff_cold and 8.42 us at ss_hot. When one end leaves reset later, the other waits in clock detect, so bring-up ends later by that delay. The logic bench checks delays of 2 and 20 us, and both ends reach ready with no flag. You read the time an end took in CALIB_CYCLES.
 
 ![Training of end A, bit-lane 0, on the model at tt](plots/training_tt.png)
 
@@ -255,11 +255,11 @@ For one-way traffic you set one end to transmit-only and the other to receive-on
 
 An end that restarts mutes its clock. The far end notices this in its guard listen or by its loss-of-clock monitor and returns to clock detect, so both ends pass through the slots again. After a restart during the slots the link is up again within 11,201 word cycles, but a step that the restart starved of the far clock keeps its sticky flag, and that end waits for a restart by register. A far end that is absent, held in reset or powered down shows as far end absent, with no ready and no flag. Two ends strapped to the same role never go ready. Two role B ends stay in clock detect and show far end absent with no flag, and a role A end shows far end absent or a flag.
 
-Bench `logic` (`signoff sim signoff/aucbidi.toml logic`) runs 62 cases of a self-checking testbench on two model ends with the typical-corner parameters. Among them are every case above, a stuck bit-lane, every round-trip offset from 0 to 31 bits, a far end that is active from reset, a missing far clock, the own clock's echo alone, the far clock at every offset against the four detector phases, a false far clock in role A's marker, a long absence before the marker, a restart of either end in slot A and a short loss of the far clock in ready. In a `signoff sim` run of the logic bench on the sequencer of this release every case passes (`failures = 0`), and the Icarus reset test finds no output or register at X or Z (`reset_unknowns = 0`). The clean-clone run of commit 9a6e373 ran the 57 cases of its sequencer with the same result. Figures from the model and the logic.
+Bench `logic` (`signoff sim signoff/aucbidi.toml logic`) runs 62 cases of a self-checking testbench on two model ends with the typical-corner parameters. Among them are every case above, a stuck bit-lane, every round-trip offset from 0 to 31 bits, a far end that is active from reset, a missing far clock, the own clock's echo alone, the far clock at every offset against the four detector phases, a false far clock in role A's marker, a long absence before the marker, a restart of either end in slot A and a short loss of the far clock in ready. In a `signoff sim` run of the logic bench on the sequencer of this release every case passes (`failures = 0`), and the Icarus reset test finds no output or register at X or Z (`reset_unknowns = 0`). The clean-clone run of commit 58aa84a ran the 62 cases with the same result. Figures from the model and the logic.
 
 ## Electrical characteristics
 
-The electrical figures of this release come from the clean-clone `.ci/run` of commit 9a6e373 (the clean-clone run below), on the transistor schematics unless the bench is `model`. Where a figure comes from another run, the run is named.
+The electrical figures of this release come from the clean-clone `.ci/run` of commit 9a6e373 (the clean-clone run below), on the transistor schematics unless the bench is `model`. The clean-clone run of commit 58aa84a, on the same circuits and this release's logic, gave the same lane, pad and detector figures, and the offset and model figures are taken from it. Where a figure comes from another run, the run is named.
 
 ### Corners
 
