@@ -57,6 +57,7 @@ CASES = [
 
 VERDICT = re.compile(r"^case (\S+): (PASS|FAIL)(?: (.*))?$")
 UNKNOWNS = re.compile(r"^reset_unknowns = (\d+)$")
+ASSERTION = re.compile(r"%Error: .*Assertion failed")
 
 
 class BenchError(RuntimeError):
@@ -140,7 +141,12 @@ def run_case(executable, name, plusargs, params, folder):
     case_folder.mkdir(parents=True, exist_ok=True)
     command = [str(executable), f"+case={name}", f"+params={params}", *plusargs]
     code, output, seconds = run_tool(command, case_folder, case_folder / "run.log")
+
+    # A model assertion that stops the case is a failed check, not a crash of the bench
     if code != 0:
+        assertions = [line.strip() for line in output.splitlines() if ASSERTION.search(line)]
+        if assertions:
+            return False, f"stopped by a model assertion: {assertions[0]}", seconds
         tail = "\n".join(output.splitlines()[-10:])
         raise BenchError(f"case {name} crashed (exit {code}), see {case_folder / 'run.log'}\n{tail}")
     passed, reason = parse_verdict(output, name)

@@ -182,6 +182,23 @@ def test_missing_tool_and_crashed_run_fail(tmp_path):
     assert code < 0
 
 
+def test_case_stopped_by_an_assertion_fails_and_a_crash_is_an_error(tmp_path, monkeypatch):
+    stopped = ("case restart_b_in_slot: started\n"
+               "[5228000000] %Error: end.sv:139: Assertion failed in tb_logic.link.end_a: end 0: no clk_rx\n"
+               "%Error: model/end.sv:139: Verilog $stop\nAborting...\n")
+    monkeypatch.setattr(logic_bench, "run_tool", lambda command, folder, log: (134, stopped, 0.5))
+    passed, reason, _ = logic_bench.run_case("tb", "restart_b_in_slot", [], "p.txt", tmp_path)
+    assert not passed
+    assert "no clk_rx" in reason
+
+    # an exit without an assertion, or a case that passes its verdict, is judged as before
+    monkeypatch.setattr(logic_bench, "run_tool", lambda command, folder, log: (-11, "case x: started\n", 0.5))
+    with pytest.raises(logic_bench.BenchError, match="crashed"):
+        logic_bench.run_case("tb", "x", [], "p.txt", tmp_path)
+    monkeypatch.setattr(logic_bench, "run_tool", lambda command, folder, log: (0, "case x: PASS\n", 0.5))
+    assert logic_bench.run_case("tb", "x", [], "p.txt", tmp_path)[0]
+
+
 # Sequencer parameters that break the bring-up orderings
 
 def elaborate_sequencer(*overrides):

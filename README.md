@@ -653,6 +653,7 @@ Every row, bench, cell and fault of the specification is built. The logic brings
 - Rows with three or more recorded attempts got one more design change each in this release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
 - Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section.
 - CI takes longer than the 30 minutes it aims at. The bench `flow` alone takes 40 minutes on eight threads (83 on three), and the layout fault runs the flow a second time; the clean-clone run of commit 58aa84a judged every specification row in 58 minutes before its faults. The fit's ngspice runs and the Verilator builds are now shared by the lane and model benches of a corner.
+- The clean-clone `.ci/run` of commit 58aa84a (empty HOME) ran 96 minutes on 8 cores and ended `SIGNOFF FAIL`: every specification row was met or on the pending list, and three of the four faults were caught, but under the logic fault `logic_offset_sign` the new case `restart_b_in_slot` stopped on a model assertion, which the logic bench then took for a crash. The bench now counts a case that a model assertion stops as a failed case. On a patched copy `signoff sim signoff/aucbidi.toml logic` then gives 54 failures, and on the release 0; the whole run was not repeated after that change.
 - `signoff run signoff/aucbidi.toml --release` was started once on this release and runs every bench as the full run does; it was stopped after its first minute, before any bench had finished, because a whole run takes well over an hour, so its last line is not known. The release bars admit no open item, and every row of `signoff/pending` is open.
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.
