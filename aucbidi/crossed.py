@@ -415,6 +415,19 @@ def command(bench, crossing, out):
     return ["signoff", "sim", CONFIG, bench, *crossing.arguments(), "-j", "1", "--out", str(out)]
 
 
+def run_measured(words, stem, environment):
+    """Run a command with its output in stem.out and stem.err; its exit code and CPU seconds, children included.
+
+    OSError when the command cannot start.
+    """
+    with open(f"{stem}.out", "w") as stdout, open(f"{stem}.err", "w") as stderr:
+        process = subprocess.Popen(words, cwd=ROOT, stdout=stdout, stderr=stderr, env=os.environ | environment)
+        _, status, usage = os.wait4(process.pid, 0)
+
+    # Reap the child here, so the kernel's usage covers signoff and its ngspice runs
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def launch(bench, crossing, out):
     """One signoff sim run, with its CPU time from the kernel."""
     folder = out / "runs" / bench / crossing.key
@@ -422,18 +435,11 @@ def launch(bench, crossing, out):
     (out / "logs").mkdir(parents=True, exist_ok=True)
     stem = out / "logs" / f"{bench}.{crossing.key}"
     words = command(bench, crossing, folder)
-    with open(f"{stem}.out", "w") as stdout, open(f"{stem}.err", "w") as stderr:
-        try:
-            process = subprocess.Popen(words, cwd=ROOT, stdout=stdout, stderr=stderr, env=os.environ | ENVIRONMENT)
-        except OSError as error:
-            return Run(bench, crossing.key, None, problem=f"cannot start signoff: {error}")
-        _, status, usage = os.wait4(process.pid, 0)
-
-    # Reap the child here, so the kernel's usage covers signoff and its ngspice runs
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-
-    Path(f"{stem}.json").write_text(json.dumps({"command": words, "returncode": process.returncode, "cpu_seconds": cpu}))
+    try:
+        returncode, cpu = run_measured(words, stem, ENVIRONMENT)
+    except OSError as error:
+        return Run(bench, crossing.key, None, problem=f"cannot start signoff: {error}")
+    Path(f"{stem}.json").write_text(json.dumps({"command": words, "returncode": returncode, "cpu_seconds": cpu}))
     return collect_one(bench, crossing, out)
 
 

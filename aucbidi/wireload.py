@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -254,19 +253,14 @@ def launch(bench, corner, out, side, netlists, slots):
     cores = NGSPICE if bench in ALONE else max(1, NGSPICE // slots)
     words = command(bench, corner, folder, netlists, cores)
     start = time.monotonic()
-    with open(f"{stem}.out", "w") as stdout, open(f"{stem}.err", "w") as stderr:
-        try:
-            process = subprocess.Popen(words, cwd=ROOT, stdout=stdout, stderr=stderr,
-                                       env=os.environ | environment(1 if bench in ALONE else slots))
-        except OSError as error:
-            raise WireLoadError(f"cannot start signoff: {error}") from None
-        _, status, usage = os.wait4(process.pid, 0)
-
-    # Reap the child here, so the kernel's usage covers signoff and its ngspice runs
+    try:
+        returncode, cpu = crossed.run_measured(words, stem, environment(1 if bench in ALONE else slots))
+    except OSError as error:
+        raise WireLoadError(f"cannot start signoff: {error}") from None
     record = {
         "command": words,
-        "returncode": os.waitstatus_to_exitcode(status),
-        "cpu_seconds": usage.ru_utime + usage.ru_stime,
+        "returncode": returncode,
+        "cpu_seconds": cpu,
         "wall_seconds": time.monotonic() - start,
         "revision": revision(),
     }
