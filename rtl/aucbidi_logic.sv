@@ -83,8 +83,8 @@ module aucbidi_logic #(
   logic [7:0]       flags;
   logic [7:0]       lane_flags;
   logic [5:0]       det_zero;
-  logic [7:0][31:0] prbs_errors;
-  logic [7:0][31:0] prbs_bits;
+  logic [7:0][15:0] prbs_errors;
+  logic [31:0]      prbs_bits;
   logic [7:0][4:0]  latency;
   logic [19:0]      calib_cycles;
 
@@ -168,17 +168,57 @@ module aucbidi_logic #(
     else             run_phase <= ~run_phase;
   end
 
-  // lanes
-  logic [7:0][15:0] prbs_word;
+  // counts shared by the lanes' calibration: decisions in the current window,
+  // and the run pattern of the latency candidate under test
+  localparam logic [2:0] FUNCTION_OFFSET = 3'd1;
+  localparam logic [2:0] FUNCTION_QUIET  = 3'd2;
+  localparam logic [2:0] FUNCTION_ECHO   = 3'd4;
+  localparam logic [2:0] FUNCTION_TAP    = 3'd5;
+
+  logic [9:0]  count_total;
+  logic [15:0] expected;
+
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      count_total <= '0;
+    end else if (begin_step || (evaluate && function_select != FUNCTION_QUIET)) begin
+      count_total <= '0;
+    end else if (accumulate && rx_valid) begin
+      // the echo loop counts eight mid-run decisions a word at every latency
+      case (function_select)
+        FUNCTION_OFFSET, FUNCTION_QUIET, FUNCTION_ECHO: count_total <= count_total + 10'd8;
+        FUNCTION_TAP:                                   count_total <= count_total + 10'd1;
+        default: ;
+      endcase
+    end
+  end
+
+  for (genvar position = 0; position < 16; position++) begin : candidate_runs
+    logic [4:0] candidate_offset;
+    assign candidate_offset   = 5'(position) - candidate;
+    assign expected[position] = candidate_offset < 5'd16;
+  end
+
+  // PRBS7 on every lane, one pattern and one bit count for all
+  logic [15:0]      prbs_word;
+  logic [7:0]       prbs_locked;
+  logic             prbs_counting;
   logic [7:0][15:0] tx_word;
 
-  for (genvar lane = 0; lane < 8; lane++) begin : lanes
-    prbs7_generator generator (.clk(clk_word), .rst_n(rst_word_n), .word(prbs_word[lane]));
+  prbs7_generator generator (.clk(clk_word), .rst_n(rst_word_n), .word(prbs_word));
 
+  prbs7_bit_counter bit_counter (
+    .clk(clk_word), .rst_n(rst_word_n),
+    .enable(prbs && receive_data), .valid(rx_valid), .locked(prbs_locked), .clear(clear_counters),
+    .counting(prbs_counting), .bits(prbs_bits)
+  );
+
+  // lanes
+  for (genvar lane = 0; lane < 8; lane++) begin : lanes
     prbs7_checker error_checker (
       .clk(clk_word), .rst_n(rst_word_n),
       .enable(prbs && receive_data), .valid(rx_valid), .word(rx_word[lane]), .clear(clear_counters),
-      .errors(prbs_errors[lane]), .bits(prbs_bits[lane])
+      .counting(prbs_counting), .locked(prbs_locked[lane]), .errors(prbs_errors[lane])
     );
 
     lane_calibration #(
@@ -189,6 +229,7 @@ module aucbidi_logic #(
       .clk(clk_word), .rst_n(rst_word_n),
       .rx_word(rx_word[lane]), .rx_valid, .run_phase,
       .function_select, .begin_step, .accumulate, .evaluate, .quiet_shift, .tap_probe, .correlate, .candidate,
+      .expected, .count_total,
       .override_code(override_select[0]), .override_tap(override_select[1]), .override_trim(override_select[2]),
       .tap_enable,
       .code_override(code_override[lane]), .tap_override(tap_override[lane]),
@@ -199,7 +240,7 @@ module aucbidi_logic #(
 
     assign tx_word[lane] = send_runs ? {16{run_phase}}
                          : !send_data ? 16'd0
-                         : prbs ? prbs_word[lane] : tx_data[lane];
+                         : prbs ? prbs_word : tx_data[lane];
   end
 
   // transmit path

@@ -25,6 +25,8 @@ module lane_calibration #(
   input  logic [1:0]  tap_probe,
   input  logic        correlate,
   input  logic [4:0]  candidate,
+  input  logic [15:0] expected,
+  input  logic [9:0]  count_total,
 
   input  logic        override_code,
   input  logic        override_tap,
@@ -52,6 +54,13 @@ module lane_calibration #(
 
   localparam logic [1:0] SHIFT_UP   = 2'd1;
   localparam logic [1:0] SHIFT_DOWN = 2'd2;
+
+  localparam int MIDDLE = MID_LAST - MID_FIRST + 1;
+
+  if (MID_FIRST < 0 || MID_LAST > 15 || MIDDLE < 1 || TAP_FIRST < 0 || TAP_FIRST > 14) begin : window_range
+    $error("lane_calibration: decision positions %0d to %0d or tap %0d lie outside a word", MID_FIRST, MID_LAST,
+           TAP_FIRST);
+  end
 
   // sign-magnitude conversions
   function automatic logic signed [5:0] from_sign_magnitude(input logic [5:0] value);
@@ -83,80 +92,85 @@ module lane_calibration #(
 
   // Bit position i of a word counts from the oldest bit (word bit 15). The
   // run that holds position i started (i - latency) mod 16 bits earlier, and
-  // it carries run_phase when (i - latency) mod 32 is below 16.
+  // it carries run_phase when (i - latency) mod 32 is below 16. Rotating the
+  // word by the latency puts the bit that is k bits into its run at index k,
+  // so the middle and tap positions become fixed indices. Index k has wrapped
+  // past the word's end when k + latency mod 16 reaches 16, which flips the
+  // run it belongs to.
   logic [15:0] received;
-  logic [15:0] transmitted;
-  logic [15:0] in_middle;
+  logic [15:0] rotated;
+  logic [15:0] into_run;
   logic [15:0] agree;
-  logic [15:0] first_tap;
-  logic [15:0] second_tap;
 
   for (genvar position = 0; position < 16; position++) begin : positions
-    logic [4:0] offset_from_run;
-    assign offset_from_run       = 5'(position) - latency;
-    assign received[position]    = rx_word[15 - position];
-    assign transmitted[position] = offset_from_run[4] ? ~run_phase : run_phase;
-    assign in_middle[position]   = offset_from_run[3:0] >= 4'(MID_FIRST) && offset_from_run[3:0] <= 4'(MID_LAST);
-    assign first_tap[position]   = offset_from_run[3:0] == 4'(TAP_FIRST);
-    assign second_tap[position]  = offset_from_run[3:0] == 4'(TAP_FIRST + 1);
+    assign received[position] = rx_word[15 - position];
   end
 
-  assign agree = ~(received ^ transmitted);
+  assign rotated = 16'({received, received} >> latency[3:0]);
 
-  // decision counts of the current window
+  for (genvar index = 0; index < 16; index++) begin : run_indices
+    logic wrapped;
+    assign wrapped         = 5'(index) + 5'(latency[3:0]) >= 5'd16;
+    assign into_run[index] = rotated[index];
+    assign agree[index]    = ~(into_run[index] ^ run_phase ^ latency[4] ^ wrapped);
+  end
+
+  // decision counts of the current window, against the shared total
   logic [9:0]  count_a;
   logic [9:0]  count_b;
-  logic [9:0]  count_total;
   logic [4:0]  ones_a;
   logic [4:0]  ones_b;
-  logic [4:0]  wrong_a;
-  logic [4:0]  wrong_b;
   logic [4:0]  agreements;
-  logic [4:0]  votes;
+  logic [15:0] quiet_flip;
+  logic        first_agrees;
+  logic        second_agrees;
+  logic        first_moves;
+  logic        second_moves;
 
-  assign ones_a     = popcount(rx_word & 16'hAAAA);
-  assign ones_b     = popcount(rx_word & 16'h5555);
-  assign wrong_a    = (quiet_shift == SHIFT_UP) ? ones_a : 5'd8 - ones_a;
-  assign wrong_b    = (quiet_shift == SHIFT_UP) ? ones_b : 5'd8 - ones_b;
-  assign votes      = popcount(in_middle);
-  assign agreements = popcount(in_middle & agree);
+  // above the offset every decision should be 0, below it 1
+  assign quiet_flip    = (function_select == FUNCTION_QUIET && quiet_shift != SHIFT_UP) ? 16'hFFFF : 16'h0000;
+  assign ones_a        = popcount((rx_word ^ quiet_flip) & 16'hAAAA);
+  assign ones_b        = popcount((rx_word ^ quiet_flip) & 16'h5555);
+  assign agreements    = popcount(16'(agree[MID_LAST:MID_FIRST]));
+  assign first_agrees  = agree[TAP_FIRST];
+  assign second_agrees = agree[TAP_FIRST + 1];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count_a     <= '0;
-      count_b     <= '0;
-      count_total <= '0;
+      count_a <= '0;
+      count_b <= '0;
     end else if (begin_step || (evaluate && function_select != FUNCTION_QUIET)) begin
-      count_a     <= '0;
-      count_b     <= '0;
-      count_total <= '0;
+      count_a <= '0;
+      count_b <= '0;
     end else if (accumulate && rx_valid) begin
       case (function_select)
-        FUNCTION_OFFSET: begin
-          count_a     <= count_a + 10'(ones_a);
-          count_b     <= count_b + 10'(ones_b);
-          count_total <= count_total + 10'd8;
+        FUNCTION_OFFSET, FUNCTION_QUIET: begin
+          count_a <= count_a + 10'(ones_a);
+          count_b <= count_b + 10'(ones_b);
         end
-        // above the offset every decision should be 0, below it 1
-        FUNCTION_QUIET: begin
-          count_a     <= count_a + 10'(wrong_a);
-          count_b     <= count_b + 10'(wrong_b);
-          count_total <= count_total + 10'd8;
-        end
-        FUNCTION_ECHO: begin
-          count_a     <= count_a + 10'(agreements);
-          count_total <= count_total + 10'(votes);
-        end
-        // one decision a word at each tap position
+        FUNCTION_ECHO: count_a <= count_a + 10'(agreements);
+        // One decision a word at each tap position. Once the probes are
+        // over, count_a sums the positions that the tap moves.
         FUNCTION_TAP: begin
-          count_a     <= count_a + 10'(|(first_tap & agree));
-          count_b     <= count_b + 10'(|(second_tap & agree));
-          count_total <= count_total + 10'd1;
+          if (tap_probe != 2'd0) begin
+            count_a <= count_a + 10'(first_agrees);
+            count_b <= count_b + 10'(second_agrees);
+          end else begin
+            count_a <= count_a + 10'(first_moves && first_agrees) + 10'(second_moves && second_agrees);
+          end
         end
         default: ;
       endcase
     end
   end
+
+  logic a_majority;
+  logic b_majority;
+  logic sum_majority;
+
+  assign a_majority   = {count_a, 1'b0} > {1'b0, count_total};
+  assign b_majority   = {count_b, 1'b0} > {1'b0, count_total};
+  assign sum_majority = count_a > count_total;
 
   // offset loop, one stepper per slicer
   logic signed [5:0] trim_a_value;
@@ -170,14 +184,14 @@ module lane_calibration #(
   sign_sign #(.MINIMUM(-31), .MAXIMUM(31), .RESET_VALUE(0), .REVERSALS(REVERSALS)) trim_a_loop (
     .clk, .rst_n,
     .load(override_trim), .load_value(from_sign_magnitude(trim_a_override)),
-    .clear(begin_step), .step(offset_step), .up({count_a, 1'b0} > {1'b0, count_total}),
+    .clear(begin_step), .step(offset_step), .up(a_majority),
     .value(trim_a_value), .done(trim_a_done)
   );
 
   sign_sign #(.MINIMUM(-31), .MAXIMUM(31), .RESET_VALUE(0), .REVERSALS(REVERSALS)) trim_b_loop (
     .clk, .rst_n,
     .load(override_trim), .load_value(from_sign_magnitude(trim_b_override)),
-    .clear(begin_step), .step(offset_step), .up({count_b, 1'b0} > {1'b0, count_total}),
+    .clear(begin_step), .step(offset_step), .up(b_majority),
     .value(trim_b_value), .done(trim_b_done)
   );
 
@@ -188,16 +202,14 @@ module lane_calibration #(
   logic signed [5:0] code_value;
   logic              code_done;
   logic              echo_step;
-  logic              residual_follows_data;
 
-  assign residual_follows_data = {count_a, 1'b0} > {1'b0, count_total};
   assign echo_step = evaluate && function_select == FUNCTION_ECHO && !override_code;
 
   sign_sign #(.MINIMUM(0), .MAXIMUM(31), .RESET_VALUE(CODE_RESET), .REVERSALS(REVERSALS)) code_loop (
     .clk, .rst_n,
     .load(override_code), .load_value({1'b0, code_override}),
     .clear(begin_step), .step(echo_step),
-    .up(residual_follows_data == CODE_RAISES_AMPLITUDE),
+    .up(a_majority == CODE_RAISES_AMPLITUDE),
     .value(code_value), .done(code_done)
   );
 
@@ -215,8 +227,7 @@ module lane_calibration #(
 
   logic [1:0]        first_follows;
   logic [1:0]        second_follows;
-  logic [10:0]       tap_agreements;
-  logic [10:0]       tap_votes;
+  logic              tap_majority;
   logic signed [4:0] tap_value;
   logic              tap_done;
   logic              tap_step;
@@ -226,18 +237,15 @@ module lane_calibration #(
       first_follows  <= '0;
       second_follows <= '0;
     end else if (evaluate && function_select == FUNCTION_TAP && tap_probe != 2'd0) begin
-      first_follows[tap_probe == PROBE_HIGH]  <= {count_a, 1'b0} > {1'b0, count_total};
-      second_follows[tap_probe == PROBE_HIGH] <= {count_b, 1'b0} > {1'b0, count_total};
+      first_follows[tap_probe == PROBE_HIGH]  <= a_majority;
+      second_follows[tap_probe == PROBE_HIGH] <= b_majority;
     end
   end
 
-  logic first_moves;
-  logic second_moves;
-
-  assign first_moves    = ^first_follows || !(^second_follows);
-  assign second_moves   = ^second_follows || !(^first_follows);
-  assign tap_agreements = (first_moves ? {1'b0, count_a} : 11'd0) + (second_moves ? {1'b0, count_b} : 11'd0);
-  assign tap_votes      = (first_moves ? {1'b0, count_total} : 11'd0) + (second_moves ? {1'b0, count_total} : 11'd0);
+  // At least one position moves. With both, count_a holds two decisions a word.
+  assign first_moves  = ^first_follows || !(^second_follows);
+  assign second_moves = ^second_follows || !(^first_follows);
+  assign tap_majority = (first_moves && second_moves) ? sum_majority : a_majority;
 
   assign tap_step = evaluate && function_select == FUNCTION_TAP && tap_probe == 2'd0 && !override_tap && tap_enable;
 
@@ -245,7 +253,7 @@ module lane_calibration #(
     .clk, .rst_n,
     .load(override_tap), .load_value(tap_override),
     .clear(begin_step), .step(tap_step),
-    .up(({tap_agreements, 1'b0} > {1'b0, tap_votes}) == TAP_UP_ON_MATCH),
+    .up(tap_majority == TAP_UP_ON_MATCH),
     .value(tap_value), .done(tap_done)
   );
 
@@ -255,20 +263,17 @@ module lane_calibration #(
     else                                                                 tap_code = tap_enable ? tap_value : 5'd0;
   end
 
-  // latency search: majority of each bit position against the run phase
+  // Latency search: majority of each bit position against the run phase.
+  // A position's count stops at 8, which is all the majority needs.
   logic [3:0]  position_count [16];
   logic [15:0] majority;
-  logic [15:0] expected;
   logic [4:0]  score;
   logic [4:0]  best_score;
   logic [4:0]  best_candidate;
   logic        latency_found;
 
   for (genvar position = 0; position < 16; position++) begin : correlation
-    logic [4:0] candidate_offset;
-    assign candidate_offset   = 5'(position) - candidate;
-    assign majority[position] = position_count[position] >= 4'd8;
-    assign expected[position] = candidate_offset < 5'd16;
+    assign majority[position] = position_count[position][3];
   end
 
   assign score = popcount(~(majority ^ expected));
@@ -294,7 +299,7 @@ module lane_calibration #(
     end else begin
       if (accumulate && rx_valid)
         for (int position = 0; position < 16; position++)
-          if (received[position] == run_phase && position_count[position] != 4'd15)
+          if (received[position] == run_phase && !majority[position])
             position_count[position] <= position_count[position] + 4'd1;
       if (correlate && score > best_score) begin
         best_score     <= score;

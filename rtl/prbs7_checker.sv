@@ -9,20 +9,17 @@ module prbs7_checker #(
   input  logic        valid,
   input  logic [15:0] word,
   input  logic        clear,
-  output logic [31:0] errors,
-  output logic [31:0] bits
+  input  logic        counting,
+  output logic        locked,
+  output logic [15:0] errors
 );
 
-  logic [6:0] history;
-  logic [6:0] history_next;
-  logic [4:0] word_errors;
+  logic [6:0]  history;
+  logic [4:0]  word_errors;
   logic [2:0]  clean_words;
-  logic        locked;
-  logic [27:0] words;
-  logic [32:0] error_sum;
+  logic [16:0] error_sum;
 
-  assign error_sum = {1'b0, errors} + 33'(word_errors);
-  assign bits      = {words, 4'd0};
+  assign error_sum = {1'b0, errors} + 17'(word_errors);
 
   // predict each bit from the seven received before it
   function automatic logic [4:0] count_errors(input logic [6:0] start, input logic [15:0] received);
@@ -37,8 +34,7 @@ module prbs7_checker #(
     return count;
   endfunction
 
-  assign word_errors  = count_errors(history, word);
-  assign history_next = word[6:0];
+  assign word_errors = count_errors(history, word);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -46,9 +42,8 @@ module prbs7_checker #(
       clean_words <= '0;
       locked      <= 1'b0;
       errors      <= '0;
-      words       <= '0;
     end else begin
-      if (valid) history <= history_next;
+      if (valid) history <= word[6:0];
 
       // lock on a few clean words, drop the lock when disabled
       if (!enable) begin
@@ -60,15 +55,9 @@ module prbs7_checker #(
         else clean_words <= clean_words + 3'd1;
       end
 
-      // count once locked, saturating
-      if (clear) begin
-        errors <= '0;
-        words  <= '0;
-      end else if (enable && valid && locked) begin
-        if (!error_sum[32]) errors <= error_sum[31:0];
-        else                errors <= '1;
-        if (words != '1) words <= words + 28'd1;
-      end
+      // count the words of the shared bit counter, saturating
+      if (clear) errors <= '0;
+      else if (counting) errors <= error_sum[16] ? '1 : error_sum[15:0];
     end
   end
 

@@ -45,8 +45,8 @@ module registers #(
   input  logic [7:0][4:0]  tap_code,
   input  logic [7:0][5:0]  trim_a,
   input  logic [7:0][5:0]  trim_b,
-  input  logic [7:0][31:0] prbs_errors,
-  input  logic [7:0][31:0] prbs_bits,
+  input  logic [7:0][15:0] prbs_errors,
+  input  logic [31:0]      prbs_bits,
   input  logic [7:0][4:0]  latency,
   input  logic [19:0]      calib_cycles
 );
@@ -153,9 +153,10 @@ module registers #(
         if (group == 5'b00001)
           reg_read_data = {2'd0, trim_b[lane], 2'd0, trim_a[lane], 3'd0, tap_code[lane], 3'd0, code[lane]};
         else if (group == 5'b00010)
-          reg_read_data = prbs_errors[lane];
+          reg_read_data = {16'd0, prbs_errors[lane]};
+        // every bit-lane's address reads the one shared count
         else if (group == 5'b00011)
-          reg_read_data = prbs_bits[lane];
+          reg_read_data = prbs_bits;
         else if (group == 5'b00101)
           reg_read_data = {27'd0, latency[lane]};
       end

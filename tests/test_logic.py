@@ -39,8 +39,11 @@ def test_rtl_lints_clean():
 
 # PRBS7
 
+PRBS_SOURCES = [RTL / "prbs7_generator.sv", RTL / "prbs7_checker.sv", RTL / "prbs7_bit_counter.sv",
+                BENCHES / "prbs_test.sv"]
+
 def test_prbs_generator_matches_python(tmp_path):
-    lines = icarus(tmp_path, [RTL / "prbs7_generator.sv", RTL / "prbs7_checker.sv", BENCHES / "prbs_test.sv"],
+    lines = icarus(tmp_path, PRBS_SOURCES,
                    "prbs_test")
     words = [match.group(1) for match in map(re.compile(r"^word \d+ ([01]{16})$").match, lines) if match]
     assert len(words) == 20
@@ -51,7 +54,7 @@ def test_prbs_generator_matches_python(tmp_path):
 
 @pytest.mark.parametrize("flip", [0, 9, 15])
 def test_prbs_checker_counts(tmp_path, flip):
-    lines = icarus(tmp_path, [RTL / "prbs7_generator.sv", RTL / "prbs7_checker.sv", BENCHES / "prbs_test.sv"],
+    lines = icarus(tmp_path, PRBS_SOURCES,
                    "prbs_test", [f"+flip={flip}"])
     counts = {}
     for line in lines:

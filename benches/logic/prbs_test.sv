@@ -11,14 +11,19 @@ module prbs_test;
   logic        valid = 1'b0;
   logic        enable = 1'b0;
   logic        clear = 1'b0;
-  logic [31:0] errors, bits;
+  logic [15:0] errors;
+  logic [31:0] bits;
+  logic        locked;
+  logic        counting;
   int          flip = -1;
   int          flip_bit = 9;
 
   always #500 clk = ~clk;
 
   prbs7_generator generator (.clk, .rst_n, .word);
-  prbs7_checker checker_under_test (.clk, .rst_n, .enable, .valid, .word(received), .clear, .errors, .bits);
+  prbs7_checker checker_under_test (.clk, .rst_n, .enable, .valid, .word(received), .clear, .counting, .locked,
+                                    .errors);
+  prbs7_bit_counter #(.LANES(1)) bit_counter (.clk, .rst_n, .enable, .valid, .locked, .clear, .counting, .bits);
 
   // loop the generator into the checker, flipping one bit on request
   always @(posedge clk) begin
