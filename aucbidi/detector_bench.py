@@ -1,6 +1,7 @@
 # Clock detector bench
 
 import os
+import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,7 +30,9 @@ CLOCK_CODE_RESET = 16
 DETECT_PHASES = 4
 FAR_PHASES = 16
 REPLICA_CODES = (4, 8, 12, 16, 20, 24, 28)
+NEAR_CODES = (-1, 0, 1)
 COARSE_CODES = tuple(range(-28, 29, 7))
+ZERO_RUNS = 2
 
 # The detector runs at 2 GHz, and det is read this long after its clock rises
 DETECT_PERIOD = 4 * PERIOD
@@ -48,7 +51,7 @@ GUARD = 100e-12
 # The sequencer's first counted sample comes later (four word cycles after it
 # mutes), so any tail is judged where it is larger. The muted clock lane also
 # leaks a steady 8 GHz signal, which this run holds as well.
-TAIL_RUN = 1.0e-9
+TAIL_RUN = 0.5e-9
 TAIL_SETTLE = 1.0e-9
 
 # A code segment holds exactly one detector edge between its guards. After a
@@ -58,10 +61,16 @@ TAIL_SETTLE = 1.0e-9
 # detector period counts.
 CODE_DWELL = DETECT_PERIOD + 2 * GUARD
 PHASE_GUARD = 250e-12
-PHASE_DWELL = PHASE_GUARD + DETECT_PERIOD + GUARD
 REPLICA_DWELL = 0.5e-9
 WAVE_DWELL = 0.6e-9
 WHOLE = 0.8 * DETECT_PERIOD
+
+# Listening segments are cut to the detector edges that the first zero run
+# shows. After a phase step the next edge comes a quarter period later than the
+# old phase's would have, and its segment starts LISTEN_LEAD before it, so the
+# change comes 309 ps ahead of the old phase's edge and moves it.
+LISTEN_LEAD = 340e-12
+LISTEN_TOLERANCE = 25e-12
 
 # The slipping far clock falls one period behind this end's clock every this many
 # periods, so their phase turns once in 4 ns, a 32nd of a period at a time.
@@ -199,6 +208,15 @@ class Case:
         return (start if length is None else stop - length), stop
 
 
+def stop_time(stop, step):
+    """A stop time half a step off the step grid.
+
+    A run that steps at its limit up to a stop time on that grid can end on a
+    rounding remainder of 1e-24 s and stop on a too small time step.
+    """
+    return (np.ceil(stop / step) + 0.5) * step
+
+
 def deck_text(case, header, netlist, skew, step=None):
     if not case.segments:
         raise DetectorError(f"{case.name}: no segments")
@@ -256,7 +274,7 @@ def deck_text(case, header, netlist, skew, step=None):
     saved = ["v(xclock.clkinp)", "v(xclock.clkinn)", "v(xclock.dclk)", "v(det)"]
     deck += [".save " + " ".join(saved),
              ".options method=gear reltol=1e-3 rshunt=1e9",
-             f".tran 1p {case.stop:.6e} 0 {step or case.step:.3e} uic",
+             f".tran 1p {stop_time(case.stop, step or case.step):.7e} 0 {step or case.step:.3e} uic",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {case.name}.txt " + " ".join(saved),
              f"echo {case.name}_done", ".endc", ".end"]
@@ -319,7 +337,7 @@ def threshold_deck(code, header, netlist, windows):
                                      for node in ("sump", "sumn", "qa", "qb")]
     deck += [".save " + " ".join(saved),
              ".options method=gear reltol=1e-3 rshunt=1e9",
-             f".tran 1p {RAMP_STOP + READ + 20e-12:.6e} 0 2p uic",
+             f".tran 1p {stop_time(RAMP_STOP + READ + 20e-12, 2e-12):.7e} 0 2p uic",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata threshold.txt " + " ".join(saved), "echo threshold_done", ".endc", ".end"]
     return "\n".join(deck) + "\n"
@@ -579,6 +597,12 @@ def bracket(measured):
     return [code for code in range(max(low + 1, -31), min(high, 32))]
 
 
+def next_codes(measured):
+    """Codes of the next zero run: coarse codes inside the bracket, or else every code inside it."""
+    codes = bracket(measured)
+    return [code for code in codes if code in COARSE_CODES] or codes
+
+
 # Effective sampling instant and margins
 
 def aperture(runs, threshold, span=20e-12, step=0.25e-12):
@@ -648,21 +672,27 @@ class Bench:
     workers: int = 2
     cpu: list = field(default_factory=list)
 
+    def counter(self, name):
+        def count(seconds):
+            self.cpu.append(seconds)
+            say(f"{name}: {seconds:.1f} CPU s")
+        return count
+
     def run(self, case):
         folder = self.folder / case.name
         try:
             lane.run_spice(folder, case.name, deck_text(case, self.header, self.netlist, self.skew),
-                           cpu=self.cpu.append)
+                           cpu=self.counter(case.name))
         except lane.LaneError as error:
             # Rerun once at a 1 ps maximum step when the step collapsed. Any other fault
-            # stands. The open-pad run collapsed near its end at three corners at 2 ps,
-            # so it starts at 1 ps.
+            # stands. The open-pad run always takes 1 ps, because at 2 ps its muted
+            # leak read 0.3 mV lower at tt.
             log = (folder / f"{case.name}.log").read_text(errors="replace")
             if "timestep too small" not in log.lower():
                 raise
             say(f"{case.name}: time step too small ({error}); running again with a 1 ps maximum step")
             lane.run_spice(folder, case.name, deck_text(case, self.header, self.netlist, self.skew, 1e-12),
-                           cpu=self.cpu.append)
+                           cpu=self.counter(case.name))
         data = measure.read_wrdata(folder / f"{case.name}.txt")
         summed = data["v(xclock.clkinp)"] - data["v(xclock.clkinn)"]
         return data, summed, decisions(data, case, self.vdd)
@@ -674,7 +704,7 @@ class Bench:
     def threshold(self, code, windows):
         folder = self.folder / "threshold"
         lane.run_spice(folder, "threshold", threshold_deck(code, self.header, self.netlist, windows),
-                       cpu=self.cpu.append)
+                       cpu=self.counter("threshold"))
         return read_threshold(measure.read_wrdata(folder / "threshold.txt"), self.vdd)
 
 
@@ -686,14 +716,50 @@ def zero_segments(codes, far_wave):
     return segments
 
 
-def echo_segments(code):
-    return [Segment(PHASE_DWELL, code=code, phase=phase) for phase in range(DETECT_PHASES)]
+def edge_reference(found):
+    """Time of a phase-0 detector edge modulo the detector period, from the decisions on phase 0."""
+    instants = np.asarray(found["instant"], dtype=float)[np.asarray(found["phase"]) == 0]
+    if instants.size == 0:
+        raise DetectorError("no phase-0 detector edge to cut the listening segments to")
+    angles = 2 * np.pi * (instants % DETECT_PERIOD) / DETECT_PERIOD
+    return float((np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) * DETECT_PERIOD / (2 * np.pi))
 
 
-def tail_segments(code):
+def listening_segments(code, start, reference, mute=None):
+    """The four phase segments from start, each holding one whole detector period.
+
+    Returns the segments and the detector edge that each is expected to decide on.
+    """
+    step = DETECT_PERIOD + PERIOD / DETECT_PHASES
+    first = reference + np.ceil((start + GUARD + LISTEN_TOLERANCE - reference) / DETECT_PERIOD) * DETECT_PERIOD
+    edges = first + step * np.arange(DETECT_PHASES)
+    bounds = np.concatenate(([start], edges + step - LISTEN_LEAD))
+    segments = [Segment(float(bounds[phase + 1] - bounds[phase]), code=code, phase=phase, mute=mute)
+                for phase in range(DETECT_PHASES)]
+    return segments, edges
+
+
+def check_listening(found, case, edges):
+    """The last decision of each listening segment must come at its expected edge."""
+    first = len(case.segments) - DETECT_PHASES
+    segments = np.asarray(found["segment"])
+    for phase, expected in enumerate(edges):
+        instants = np.asarray(found["instant"])[segments == first + phase]
+        if instants.size == 0 or abs(instants[-1] - expected) > LISTEN_TOLERANCE:
+            seen = f"{instants[-1] * 1e12:.1f} ps" if instants.size else "no edge"
+            raise DetectorError(f"{case.name}: phase {phase} decided at {seen}, its edge was due at "
+                                f"{expected * 1e12:.1f} ps")
+
+
+def echo_segments(code, reference):
+    return listening_segments(code, SETTLE, reference)
+
+
+def tail_segments(code, reference):
     """Own clock running, then muted, then the four phases listening as the sequencer does."""
-    return ([Segment(TAIL_RUN, code=code, mute=0, decide=False), Segment(TAIL_SETTLE, code=code, mute=1, decide=False)]
-            + [Segment(PHASE_DWELL, code=code, phase=phase, mute=1) for phase in range(DETECT_PHASES)])
+    listening, edges = listening_segments(code, OPEN_SETTLE + TAIL_RUN + TAIL_SETTLE, reference, mute=1)
+    return [Segment(TAIL_RUN, code=code, mute=0, decide=False),
+            Segment(TAIL_SETTLE, code=code, mute=1, decide=False)] + listening, edges
 
 
 def corner_run(bench, seed_text=""):
@@ -701,21 +767,26 @@ def corner_run(bench, seed_text=""):
     say(f"corner {bench.corner}{seed_text}: zero of summing copy and detector, and the own residual "
         f"over replica codes {', '.join(map(str, REPLICA_CODES))}")
 
-    # coarse zero with the far clock alone after it, beside the replica code sweep
-    coarse = Case("zero_coarse", zero_segments(COARSE_CODES, True), far="clock", muted=True)
+    # Find the zero near code 0 first, where the loop starts, with the far clock
+    # alone after it, beside the replica code sweep. Further runs take coarse
+    # steps past an open end of the bracket and then every code inside it.
+    near = Case("zero_near", zero_segments(NEAR_CODES, True), far="clock", muted=True)
     sweep = Case("replica_sweep", [Segment(REPLICA_DWELL, replica=code, decide=False) for code in REPLICA_CODES],
                  far="silent")
-    (coarse_data, coarse_sum, coarse_found), (sweep_data, sweep_sum, _) = bench.run_all([coarse, sweep])
-    measured = {code: float(passed) for code, passed in zip(COARSE_CODES, settled(coarse_found))}
-    say("zero_coarse: " + ", ".join(f"{code:+d} {'pass' if passed else 'fail'}" for code, passed in measured.items()))
+    (near_data, near_sum, near_found), (sweep_data, sweep_sum, _) = bench.run_all([near, sweep])
+    measured = {code: float(passed) for code, passed in zip(NEAR_CODES, settled(near_found))}
+    say("zero_near: " + ", ".join(f"{code:+d} {'pass' if passed else 'fail'}" for code, passed in measured.items()))
 
-    # fine zero between the last pass and the first fail
-    codes = bracket(measured)
-    if codes:
-        fine = Case("zero_fine", zero_segments(codes, False), far="clock", muted=True)
-        _, _, fine_found = bench.run(fine)
-        measured.update({code: float(passed) for code, passed in zip(codes, settled(fine_found))})
-        say("zero_fine: " + ", ".join(f"{code:+d} {'pass' if measured[code] else 'fail'}" for code in codes))
+    # measure what the loop may still need
+    runs = 0
+    while codes := next_codes(measured):
+        if runs == ZERO_RUNS:
+            raise DetectorError(f"the zero's bracket is still open after {ZERO_RUNS} further runs")
+        runs += 1
+        name = "zero_coarse" if set(codes) <= set(COARSE_CODES) else "zero_fine"
+        _, _, found = bench.run(Case(name, zero_segments(codes, False), far="clock", muted=True))
+        measured.update({code: float(passed) for code, passed in zip(codes, settled(found))})
+        say(f"{name}: " + ", ".join(f"{code:+d} {'pass' if measured[code] else 'fail'}" for code in codes))
     zero, done, path = sign_sign(zero_table(measured))
     reversed_codes = reversals(measured)
     if reversed_codes:
@@ -727,17 +798,20 @@ def corner_run(bench, seed_text=""):
         + ("" if done else " (stopped by the time-out)") + f"; threshold code {code:+d}")
 
     # slicer input with the inputs shorted, and the far clock's leak through the open gates
-    time = coarse_data["time"]
-    start, stop = coarse.window(len(COARSE_CODES) - 1)
-    shorted = coarse_sum[(time >= start + GUARD) & (time < stop)]
+    time = near_data["time"]
+    start, stop = near.window(len(NEAR_CODES) - 1)
+    shorted = near_sum[(time >= start + GUARD) & (time < stop)]
     shorted_mv, leak_mv = float(np.mean(shorted)) * 1e3, float(np.ptp(shorted)) * 1e3
     say(f"slicer input with the inputs shorted {shorted_mv:.2f} mV, far clock leak {leak_mv:.2f} mV peak to peak")
 
     # Own residual with the far end matched and the own clock running, as the
     # loss-of-clock monitor sees a stopped far clock after the own calibration,
     # and the muted own clock in a listen window with the far pad open.
-    matched = Case("echo_matched", echo_segments(code), far="silent")
-    tail = Case("tail_open", tail_segments(code), far="open", settle=OPEN_SETTLE, step=1e-12)
+    detector_edge = edge_reference(near_found)
+    matched_segments, matched_edges = echo_segments(code, detector_edge)
+    tail_list, tail_edges = tail_segments(code, detector_edge)
+    matched = Case("echo_matched", matched_segments, far="silent")
+    tail = Case("tail_open", tail_list, far="open", settle=OPEN_SETTLE, step=1e-12)
 
     # slipping far clock with the own clock muted, as clock detect listens, and
     # with it running at the reset code, as the monitor compares
@@ -749,20 +823,24 @@ def corner_run(bench, seed_text=""):
 
     # The ramps are set at the pads, so the summing copy's own offset rides on them as it does in the lane.
     windows = threshold_windows(0.005, 0.060)
+
+    # start the longest run first, the open-pad one at 1 ps
     with ThreadPoolExecutor(bench.workers) as pool:
+        pending = [pool.submit(bench.run, case) for case in (tail, slipping, running, matched)]
         static = pool.submit(bench.threshold, code, windows)
-        pending = [pool.submit(bench.run, case) for case in (slipping, matched, tail, running)]
-        threshold, disagree = static.result()
-        ((slip_data, slip_sum, slip_found), (matched_data, matched_sum, matched_found),
-         (tail_data, tail_sum, tail_found), (running_data, running_sum, running_found)) = [
+        ((tail_data, tail_sum, tail_found), (slip_data, slip_sum, slip_found),
+         (running_data, running_sum, running_found), (matched_data, matched_sum, matched_found)) = [
             future.result() for future in pending]
+        threshold, disagree = static.result()
+    check_listening(matched_found, matched, matched_edges)
+    check_listening(tail_found, tail, tail_edges)
     say(f"static threshold at code {code:+d}: {threshold * 1e3:.2f} mV at the slicer input "
         f"({disagree} ramp decisions off it)")
 
     # sampling instants: the four phases' spacing, and the effective sample from every decision
     runs = [(matched_data["time"], matched_sum, matched_found), (tail_data["time"], tail_sum, tail_found),
             (slip_data["time"], slip_sum, slip_found), (running_data["time"], running_sum, running_found)]
-    everything = {key: np.concatenate([found[key] for _, _, found in runs] + [coarse_found[key]])
+    everything = {key: np.concatenate([found[key] for _, _, found in runs] + [near_found[key]])
                   for key in ("instant", "phase")}
     reference, spread = phase_reference(everything)
     delay, wrong, fitting = aperture(runs, threshold)
@@ -776,14 +854,14 @@ def corner_run(bench, seed_text=""):
                    aperture_high_ps=fitting.max() * 1e12, inconsistent=wrong, phase_spread_ps=spread * 1e12)
 
     # far clock alone: peak, and the best of four phases at the worst far phase
-    start, stop = coarse.window(len(coarse.segments) - 1, 2 * PERIOD)
+    start, stop = near.window(len(near.segments) - 1, 2 * PERIOD)
     inside = (time >= start) & (time < stop)
-    far_peak = float(coarse_sum[inside].max())
-    far_amplitude = float(np.ptp(coarse_sum[inside]) / 2)
+    far_peak = float(near_sum[inside].max())
+    far_amplitude = float(np.ptp(near_sum[inside]) / 2)
     row = phase_instants(reference, start, stop, delay)[-1]
-    far_alone = float(shifted_best(time, coarse_sum, row).min())
-    far_alone8 = float(shifted_best(time, coarse_sum, phase_instants(reference, start, stop, delay, 8)[-1]).min())
-    baseline = float(np.mean(coarse_sum[inside]))
+    far_alone = float(shifted_best(time, near_sum, row).min())
+    far_alone8 = float(shifted_best(time, near_sum, phase_instants(reference, start, stop, delay, 8)[-1]).min())
+    baseline = float(np.mean(near_sum[inside]))
     say(f"far clock alone: peak {far_peak * 1e3:.1f} mV, amplitude {far_amplitude * 1e3:.1f} mV, "
         f"worst far phase's best sample {far_alone * 1e3:.1f} mV on four phases, {far_alone8 * 1e3:.1f} mV on eight")
 
@@ -794,7 +872,7 @@ def corner_run(bench, seed_text=""):
         inside = (sweep_data["time"] >= start) & (sweep_data["time"] < stop)
         instants = phase_instants(reference, start, stop, delay)
         best = sampled(sweep_data["time"], sweep_sum, instants).max()
-        combined = superposed_best(time, coarse_sum, row, baseline, sweep_data["time"], sweep_sum, instants[-1])
+        combined = superposed_best(time, near_sum, row, baseline, sweep_data["time"], sweep_sum, instants[-1])
         peaks[replica] = (float(sweep_sum[inside].max()), float(best), float(combined.min()))
         figures[f"echo_code{replica}_mv"] = peaks[replica][0] * 1e3
         figures[f"echo_best{replica}_mv"] = peaks[replica][1] * 1e3
@@ -886,6 +964,12 @@ def corner_run(bench, seed_text=""):
     return figures
 
 
+def cpu_minutes():
+    """User and system time of this process and of every child it has waited for, in minutes."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
@@ -954,6 +1038,7 @@ def main():
     figures["cpu_seconds"] = sum(cpu)
     for name, value in figures.items():
         report(name, value)
+    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
 
 
 def run():

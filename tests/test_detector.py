@@ -13,6 +13,7 @@ from aucbidi import detector_bench as bench
 ROOT = Path(__file__).resolve().parent.parent
 UI = bench.UI
 PERIOD = bench.PERIOD
+PHASE_DWELL = bench.PHASE_GUARD + bench.DETECT_PERIOD + bench.GUARD
 
 
 def table(crossing):
@@ -91,6 +92,43 @@ def test_bracket():
     assert bench.bracket({0: 1.0, 1: 0.0}) == []
 
 
+def near_run(crossing):
+    """Decisions of the first zero run for a detector that passes below the crossing code."""
+    return {code: float(code < crossing) for code in bench.NEAR_CODES}
+
+
+def test_next_codes_after_a_closed_bracket():
+    print("a crossing near code 0 needs no further zero run")
+    assert bench.next_codes(near_run(1)) == []
+    assert bench.next_codes(near_run(0)) == []
+
+
+def test_next_codes_past_an_open_end():
+    print("an open bracket takes the coarse codes on its side first, then every code inside")
+    measured = near_run(10)
+    assert bench.next_codes(measured) == [7, 14, 21, 28]
+    measured.update({7: 1.0, 14: 0.0, 21: 0.0, 28: 0.0})
+    assert bench.next_codes(measured) == [8, 9, 10, 11, 12, 13]
+    measured = near_run(3)
+    assert bench.next_codes(measured) == [7, 14, 21, 28]
+    measured.update({7: 0.0, 14: 0.0, 21: 0.0, 28: 0.0})
+    assert bench.next_codes(measured) == [2, 3, 4, 5, 6]
+    measured = near_run(-12)
+    assert bench.next_codes(measured) == [-28, -21, -14, -7]
+    measured.update({-28: 1.0, -21: 1.0, -14: 1.0, -7: 0.0})
+    assert bench.next_codes(measured) == [-13, -12, -11, -10, -9, -8]
+
+
+def test_next_codes_at_the_rails():
+    print("a detector that passes everywhere is measured up to code +31")
+    measured = near_run(40)
+    measured.update({code: 1.0 for code in (7, 14, 21, 28)})
+    assert bench.next_codes(measured) == [29, 30, 31]
+    measured = near_run(-40)
+    measured.update({code: 0.0 for code in (-28, -21, -14, -7)})
+    assert bench.next_codes(measured) == list(range(-31, -28))
+
+
 def test_scan_count():
     print("a settled decision counts all 64 samples of a phase or none")
     assert bench.scan_count(1) == 64
@@ -136,6 +174,15 @@ def test_stepped_control():
         bench.stepped("td0", "td0", [0, 1], [0.6e-9])
 
 
+def test_stop_time_off_the_step_grid():
+    print("a run stops half a step past the step grid, never before the wanted time")
+    assert bench.stop_time(6.83e-9, 2e-12) == pytest.approx(6.831e-9, abs=1e-16)
+    assert bench.stop_time(6.83e-9, 1e-12) == pytest.approx(6.8305e-9, abs=1e-16)
+    assert bench.stop_time(6.8311e-9, 2e-12) == pytest.approx(6.833e-9, abs=1e-16)
+    case = bench.Case("test", [bench.Segment(bench.CODE_DWELL)])
+    assert f"{bench.stop_time(case.stop, 2e-12):.7e}" in bench.deck_text(case, "header", "cells", 7.4e-12)
+
+
 def test_case_segments():
     print("segments follow the settle time back to back")
     case = bench.Case("test", [bench.Segment(0.6e-9), bench.Segment(0.75e-9), bench.Segment(0.5e-9)])
@@ -177,7 +224,7 @@ def test_decisions_by_segment():
 def test_decisions_skip_analog_segments():
     print("segments that take no decision are left out")
     case = bench.Case("test", [bench.Segment(bench.CODE_DWELL), bench.Segment(0.6e-9, decide=False),
-                               bench.Segment(bench.PHASE_DWELL, phase=2)])
+                               bench.Segment(PHASE_DWELL, phase=2)])
     found = bench.decisions(synthetic_run(case, [1, 0, 0]), case, 0.7)
     assert sorted(set(found["segment"].tolist())) == [0, 2]
     assert bench.settled(found).tolist() == [1, 0]
@@ -195,7 +242,7 @@ def test_decisions_keep_clear_of_the_next_change():
 def test_decisions_wait_longer_after_a_phase_change():
     print("the first edge after a phase change does not count, the next does")
     case = bench.Case("test", [bench.Segment(bench.CODE_DWELL, phase=0), bench.Segment(0.7e-9, phase=1),
-                               bench.Segment(bench.PHASE_DWELL, phase=2)])
+                               bench.Segment(PHASE_DWELL, phase=2)])
     data = synthetic_run(case, [0, 1, 1], offset=-50e-12)
     with pytest.raises(bench.DetectorError, match="segment 1"):
         bench.decisions(data, case, 0.7)
@@ -405,9 +452,62 @@ def test_found_drops_refuses_garbled_rows():
         bench.found_drops(values, values, labels[:-1], 0.045)
 
 
+def listening_run(case, edges, vdd=0.7):
+    """A detector clock that rises at the given edges and at whole periods before the first."""
+    before = edges[0] - bench.DETECT_PERIOD * np.arange(1, 8)
+    rises = np.sort(np.concatenate((before[before > 0], edges)))
+    time = np.arange(0.0, case.stop, 0.5e-12)
+    since = time[:, None] - rises[None, :]
+    clock = np.where(((since >= 0) & (since < bench.DETECT_PERIOD / 2)).any(axis=1), vdd, 0.0)
+    return {"time": time, "v(xclock.dclk)": clock, "v(det)": np.zeros_like(time)}
+
+
+def test_listening_segments_hold_one_edge_each():
+    print("listening segments cut to the detector edges decide once each, at the expected edge")
+    reference = 338.6e-12
+    segments, edges = bench.listening_segments(7, bench.SETTLE, reference)
+    assert [segment.phase for segment in segments] == [0, 1, 2, 3]
+    assert edges * 1e12 == pytest.approx([838.6, 1369.85, 1901.1, 2432.35], abs=0.01)
+    case = bench.Case("echo_matched", segments)
+    assert case.end == pytest.approx(edges[-1] + bench.DETECT_PERIOD + PERIOD / 4 - bench.LISTEN_LEAD)
+    found = bench.decisions(listening_run(case, edges), case, 0.7)
+    assert found["segment"].tolist() == [0, 1, 2, 3]
+    bench.check_listening(found, case, edges)
+
+
+def test_listening_segments_wrap_the_reference():
+    print("a reference late in the detector period still gives the first edge after the guard")
+    segments, edges = bench.listening_segments(7, 1.2e-9, 490e-12)
+    assert edges[0] == pytest.approx(1.49e-9)
+    segments, edges = bench.listening_segments(7, 1.2e-9, 310e-12)
+    assert edges[0] == pytest.approx(1.81e-9)
+    assert segments[0].dwell == pytest.approx(1.81e-9 + 531.25e-12 - bench.LISTEN_LEAD - 1.2e-9)
+
+
+def test_listening_edge_on_the_old_phase_fails():
+    print("a decision on the old phase's edge, a quarter period early, fails the check")
+    segments, edges = bench.listening_segments(7, bench.SETTLE, 338.6e-12)
+    case = bench.Case("echo_matched", segments)
+    early = edges - np.array([0.0, 0.0, PERIOD / 4, 0.0])
+    found = bench.decisions(listening_run(case, early), case, 0.7)
+    with pytest.raises(bench.DetectorError, match="phase 2"):
+        bench.check_listening(found, case, edges)
+
+
+def test_edge_reference():
+    print("the phase-0 reference is the edges' time modulo the detector period, across its wrap")
+    found = {"instant": np.array([0.8386e-9, 1.3386e-9, 1.9e-9]), "phase": np.array([0, 0, 1])}
+    assert bench.edge_reference(found) == pytest.approx(338.6e-12, abs=1e-15)
+    found = {"instant": np.array([0.998e-9, 1.502e-9]), "phase": np.array([0, 0])}
+    assert bench.edge_reference(found) % bench.DETECT_PERIOD in (pytest.approx(0.0, abs=1e-15),
+                                                                  pytest.approx(bench.DETECT_PERIOD, abs=1e-15))
+    with pytest.raises(bench.DetectorError):
+        bench.edge_reference({"instant": np.array([1e-9]), "phase": np.array([2])})
+
+
 def test_tail_case_mutes_before_it_listens():
     print("the tail case runs the own clock, mutes it, and decides only while muted")
-    segments = bench.tail_segments(7)
+    segments, _ = bench.tail_segments(7, 338.6e-12)
     assert [segment.mute for segment in segments] == [0, 1, 1, 1, 1, 1]
     assert [segment.decide for segment in segments] == [False, False, True, True, True, True]
     assert [segment.phase for segment in segments[2:]] == [0, 1, 2, 3]
@@ -415,7 +515,7 @@ def test_tail_case_mutes_before_it_listens():
     text = bench.deck_text(case, "header.sp", "cells.spice", 7.4e-12)
     mute_line = next(line for line in text.splitlines() if line.startswith("vmute "))
     assert "pwl(" in mute_line and mute_line.count("{1*vdd}") == 1
-    plain = bench.deck_text(bench.Case("far_slip", bench.echo_segments(7), far="clock", muted=True),
+    plain = bench.deck_text(bench.Case("far_slip", bench.echo_segments(7, 338.6e-12)[0], far="clock", muted=True),
                             "header.sp", "cells.spice", 7.4e-12)
     assert next(line for line in plain.splitlines() if line.startswith("vmute ")).endswith("{vdd})")
 
@@ -557,3 +657,25 @@ def test_worst_seed_in_either_order():
         assert figures["seeds"] == 2
     with pytest.raises(bench.DetectorError):
         bench.worst([])
+
+
+# CPU count
+
+BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}: pass\n"
+
+
+def test_cpu_minutes_counts_a_child():
+    print("a child that burns 1.5 CPU seconds adds about 0.025 CPU minutes")
+    before = bench.cpu_minutes()
+    subprocess.run([sys.executable, "-c", BURN.format(seconds=1.5)], check=True)
+    added = (bench.cpu_minutes() - before) * 60
+    print(f"counted {added:.2f} CPU s")
+    assert 1.4 < added < 2.2
+
+
+def test_cpu_minutes_counts_own_work():
+    print("the bench's own CPU counts as well")
+    before = bench.cpu_minutes()
+    exec(BURN.format(seconds=1.0))
+    added = (bench.cpu_minutes() - before) * 60
+    assert 0.95 < added < 1.5

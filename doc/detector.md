@@ -45,13 +45,19 @@ The monitor is sound where the far clock at its worst phase, with the own clock 
 
 | Run | Far end | Own clock | What it measures |
 |---|---|---|---|
-| `zero_coarse`, `zero_fine` | clock at 8 GHz | muted, inputs shorted | decisions at trim codes -28 to +28 in steps of 7, then at every code between the last pass and the first fail, for the sequencer's sign-sign loop; the threshold code is its zero plus 7 |
+| `zero_near`, `zero_coarse`, `zero_fine` | clock at 8 GHz | muted, inputs shorted | decisions at trim codes -1, 0 and +1; where no pass and fail among them bracket the zero, at the codes -28 to +28 in steps of 7 past the open end, then at every code between the last pass and the first fail, for the sequencer's sign-sign loop; the threshold code is its zero plus 7 |
 | `replica_sweep` | matched and silent | running | own residual at the clock lane's replica codes 4 to 28 |
 | `echo_matched` | matched and silent | running, code 16 | one decision on each detector phase at the threshold code, as the monitor sees a stopped far clock |
-| `tail_open` | open pad (150 fF) | running for 1 ns, then muted | one decision on each detector phase from 1 ns after the mute, earlier than the sequencer's first counted sample |
+| `tail_open` | open pad (150 fF) | running for 1.7 ns, then muted | one decision on each detector phase from 1 ns after the mute, earlier than the sequencer's first counted sample |
 | `far_slip` | clock, one period slow in 32 | muted | every far phase against every detector phase, as clock detect listens |
 | `far_running` | clock, one period slow in 32 | running, code 16 | the same with the own clock running, as the monitor compares |
 | `threshold` | | | static threshold at the threshold code |
+
+The sign-sign loop starts at code 0 and only visits the codes between 0 and its zero, so the first run decides codes -1, 0 and +1 and the bench measures further codes only where that run leaves the bracket open. At every corner of the nominal circuit the zero is 0, so `zero_near` alone gives it. A reversal of the trim, a higher code that passes where a lower one failed, is reported only among the codes measured.
+
+The phase segments of `echo_matched` and `tail_open` are cut to the detector clock's edges, which `zero_near` shows. Each segment holds exactly one whole detector period, and the step to the next phase comes 340 ps before that phase's first edge, which is 309 ps before the old phase's next edge would have come. The bench checks that each decision came within 25 ps of its expected edge and stops with an error otherwise. A segment is then 531 ps long instead of 850 ps.
+
+The open-pad run keeps a 1 ps time step limit. At 2 ps its muted leak read 0.3 mV lower at tt, and the run stopped on a too small time step at its last point, because its stop time lay on the step grid (failure note "Detector run stopped on its last time step"). Every run now stops half a step off that grid.
 
 | Figure | Meaning |
 |---|---|
