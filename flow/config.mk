@@ -10,8 +10,8 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
-# The platform's adder map ripples the 28- and 32-bit counters through
-# half adders (about 2 ns at the slow corner), so leave adders to the
+# The platform's adder map ripples the wide counters through half adders
+# (about 2 ns at the slow corner for 32 bits), so leave adders to the
 # Kogge-Stone carry map instead.
 export ADDER_MAP_FILE =
 
@@ -24,11 +24,12 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# floorplan and placement
-export CORE_UTILIZATION = 45
+# Floorplan and placement. Detailed routing takes most of the run, and at
+# this utilisation its first pass leaves few violations to fix.
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.45
 
 # repair margins, in ps
 export SETUP_SLACK_MARGIN = 10

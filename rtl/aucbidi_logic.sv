@@ -51,6 +51,11 @@ module aucbidi_logic #(
   // quiet check: more than 1 % of the decisions wrong flags the lane
   localparam int QUIET_LIMIT = (2 * 8 * QUIET_WINDOW) / 100;
 
+  // windows of the loops, in words, and the most votes a lane counts in one
+  localparam int LOOP_WINDOW = 4;
+  localparam int TAP_WINDOW  = 8;
+  localparam int MOST_VOTES  = (8 * LOOP_WINDOW > 2 * TAP_WINDOW) ? 8 * LOOP_WINDOW : 2 * TAP_WINDOW;
+
   // resets, one per clock
   logic rst_word_n;
   logic rst_ser_n;
@@ -70,10 +75,7 @@ module aucbidi_logic #(
   logic [4:0]       override_select;
   logic [5:0]       trim_d_override;
   logic [4:0]       clock_code_override;
-  logic [7:0][4:0]  code_override;
-  logic [7:0][4:0]  tap_override;
-  logic [7:0][5:0]  trim_a_override;
-  logic [7:0][5:0]  trim_b_override;
+  logic [7:0]       write_codes;
   logic             clear_counters;
   logic [3:0]       state;
   logic             far_absent;
@@ -88,11 +90,11 @@ module aucbidi_logic #(
   logic [7:0][4:0]  latency;
   logic [19:0]      calib_cycles;
 
-  registers #(.CODE_RESET(CODE_RESET), .CLOCK_CODE_RESET(CLOCK_CODE_RESET)) register_block (
+  registers #(.CLOCK_CODE_RESET(CLOCK_CODE_RESET)) register_block (
     .clk(clk_word), .rst_n(rst_word_n), .role_strap,
     .reg_write, .reg_address, .reg_write_data, .reg_read_data,
     .mode, .role, .start, .prbs, .restart, .tap_enable, .override_select, .cm_code,
-    .trim_d_override, .clock_code_override, .code_override, .tap_override, .trim_a_override, .trim_b_override,
+    .trim_d_override, .clock_code_override, .write_codes,
     .clear_counters,
     .state, .ready, .far_absent, .clock_present, .flag_set, .lane_flag_set, .flags, .lane_flags,
     .trim_d, .det_zero, .clock_code, .code, .tap_code, .trim_a, .trim_b,
@@ -108,13 +110,15 @@ module aucbidi_logic #(
     .clk_ser, .rst_ser_n, .det, .clk_word, .rst_word_n, .samples(det_samples)
   );
 
+  // receive words, one valid flag for every lane
+  logic [7:0][15:0] rx_word;
+  logic             rx_valid;
+
   // sequencer
   logic [2:0] function_select;
   logic       begin_step;
   logic       accumulate;
   logic       evaluate;
-  logic       correlate;
-  logic [4:0] candidate;
   logic [1:0] quiet_shift;
   logic [1:0] tap_probe;
   logic       lanes_enabled;
@@ -129,16 +133,17 @@ module aucbidi_logic #(
 
   sequencer #(
     .THRESHOLD_STEPS(THRESHOLD_STEPS), .SLOT_CYCLES(SLOT_CYCLES), .GUARD_CYCLES(GUARD_CYCLES),
-    .FAR_ABSENT_CYCLES(FAR_ABSENT_CYCLES), .QUIET_WINDOW(QUIET_WINDOW), .CLOCK_CODE_RESET(CLOCK_CODE_RESET)
+    .FAR_ABSENT_CYCLES(FAR_ABSENT_CYCLES), .QUIET_WINDOW(QUIET_WINDOW), .LOOP_WINDOW(LOOP_WINDOW),
+    .TAP_WINDOW(TAP_WINDOW), .CLOCK_CODE_RESET(CLOCK_CODE_RESET)
   ) bring_up (
     .clk(clk_word), .rst_n(rst_word_n),
     .start, .restart, .role, .mode,
     .override_trim_d(override_select[3]), .override_clock_code(override_select[4]),
     .trim_d_override, .clock_code_override,
     .any_flag(flag), .lane_flags,
-    .det_samples, .lane_done, .lane_quiet_fail, .lane_codes(code),
+    .det_samples, .rx_valid, .lane_done, .lane_quiet_fail, .lane_codes(code),
     .state, .ready, .far_absent, .clock_present, .flag_set, .lane_flag_set,
-    .function_select, .begin_step, .accumulate, .evaluate, .correlate, .candidate, .quiet_shift, .tap_probe,
+    .function_select, .begin_step, .accumulate, .evaluate, .quiet_shift, .tap_probe,
     .lanes_enabled, .data_muted, .replica_muted, .send_runs, .send_data, .receive_data,
     .clock_muted, .clock_short, .det_phase, .trim_d, .det_zero, .clock_code, .calib_cycles
   );
@@ -151,9 +156,6 @@ module aucbidi_logic #(
   assign clock_rmute = 1'b0;
 
   // receive path, never reset after power-up
-  logic [7:0][15:0] rx_word;
-  logic             rx_valid;
-
   rx_gearbox receive_gearbox (
     .clk_rx, .rst_rx_n, .rx_d, .clk_word, .rst_word_n, .rx_word, .valid(rx_valid)
   );
@@ -168,48 +170,54 @@ module aucbidi_logic #(
     else             run_phase <= ~run_phase;
   end
 
-  // counts shared by the lanes' calibration: decisions in the current window,
-  // and the run pattern of the latency candidate under test
-  localparam logic [2:0] FUNCTION_OFFSET = 3'd1;
-  localparam logic [2:0] FUNCTION_QUIET  = 3'd2;
-  localparam logic [2:0] FUNCTION_ECHO   = 3'd4;
-  localparam logic [2:0] FUNCTION_TAP    = 3'd5;
+  localparam logic [2:0] FUNCTION_LATENCY = 3'd3;
 
-  logic [9:0]  count_total;
-  logic [15:0] expected;
+  // The quiet check moves every trim three codes up, then three codes down
+  // from its value, one code a cycle within the settle of each window. The
+  // trims count the shift applied so far and return by it afterwards, so an
+  // override is loaded only while no shift is applied.
+  logic signed [2:0] quiet_applied;
+  logic signed [2:0] quiet_target;
+  logic              shift_step;
+  logic              shift_up;
+  logic              trims_held;
+
+  assign quiet_target = (quiet_shift == 2'd1) ? 3'sd3 : (quiet_shift == 2'd2) ? -3'sd3 : 3'sd0;
+  assign shift_step   = quiet_applied != quiet_target;
+  assign shift_up     = quiet_applied < quiet_target;
+  assign trims_held   = shift_step || quiet_applied != 3'sd0;
 
   always_ff @(posedge clk_word or negedge rst_word_n) begin
-    if (!rst_word_n) begin
-      count_total <= '0;
-    end else if (begin_step || (evaluate && function_select != FUNCTION_QUIET)) begin
-      count_total <= '0;
-    end else if (accumulate && rx_valid) begin
-      // the echo loop counts eight mid-run decisions a word at every latency
-      case (function_select)
-        FUNCTION_OFFSET, FUNCTION_QUIET, FUNCTION_ECHO: count_total <= count_total + 10'd8;
-        FUNCTION_TAP:                                   count_total <= count_total + 10'd1;
-        default: ;
-      endcase
-    end
+    if (!rst_word_n)     quiet_applied <= '0;
+    else if (shift_step) quiet_applied <= shift_up ? quiet_applied + 3'sd1 : quiet_applied - 3'sd1;
   end
 
-  for (genvar position = 0; position < 16; position++) begin : candidate_runs
-    logic [4:0] candidate_offset;
-    assign candidate_offset   = 5'(position) - candidate;
-    assign expected[position] = candidate_offset < 5'd16;
-  end
+  // latency search, one unit for every lane
+  logic [7:0] latency_found;
+
+  latency_search #(.LANES(8)) round_trip (
+    .clk(clk_word), .rst_n(rst_word_n),
+    .active(function_select == FUNCTION_LATENCY), .begin_step,
+    .rx_word, .rx_valid, .run_phase, .latency, .found(latency_found)
+  );
 
   // PRBS7 on every lane, one pattern and one bit count for all
   logic [15:0]      prbs_word;
-  logic [7:0]       prbs_locked;
+  logic [7:0]       prbs_clean;
   logic             prbs_counting;
   logic [7:0][15:0] tx_word;
+  logic [15:0]      shared_word;
+  logic             host_data;
+
+  // runs, PRBS7 or silence are the same on every lane, host data is not
+  assign host_data   = send_data && !send_runs && !prbs;
+  assign shared_word = send_runs ? {16{run_phase}} : (send_data && prbs) ? prbs_word : 16'd0;
 
   prbs7_generator generator (.clk(clk_word), .rst_n(rst_word_n), .word(prbs_word));
 
   prbs7_bit_counter bit_counter (
     .clk(clk_word), .rst_n(rst_word_n),
-    .enable(prbs && receive_data), .valid(rx_valid), .locked(prbs_locked), .clear(clear_counters),
+    .enable(prbs && receive_data), .valid(rx_valid), .clean(prbs_clean), .clear(clear_counters),
     .counting(prbs_counting), .bits(prbs_bits)
   );
 
@@ -217,30 +225,29 @@ module aucbidi_logic #(
   for (genvar lane = 0; lane < 8; lane++) begin : lanes
     prbs7_checker error_checker (
       .clk(clk_word), .rst_n(rst_word_n),
-      .enable(prbs && receive_data), .valid(rx_valid), .word(rx_word[lane]), .clear(clear_counters),
-      .counting(prbs_counting), .locked(prbs_locked[lane]), .errors(prbs_errors[lane])
+      .valid(rx_valid), .word(rx_word[lane]), .clear(clear_counters),
+      .counting(prbs_counting), .clean(prbs_clean[lane]), .errors(prbs_errors[lane])
     );
 
     lane_calibration #(
       .CODE_RAISES_AMPLITUDE(CODE_RAISES_AMPLITUDE), .TAP_UP_ON_MATCH(TAP_UP_ON_MATCH),
       .MID_FIRST(MID_FIRST), .MID_LAST(MID_LAST), .TAP_FIRST(TAP_FIRST),
-      .QUIET_LIMIT(QUIET_LIMIT), .CODE_RESET(CODE_RESET)
+      .QUIET_LIMIT(QUIET_LIMIT), .CODE_RESET(CODE_RESET),
+      .MOST_VOTES((MOST_VOTES > QUIET_LIMIT + 8) ? MOST_VOTES : QUIET_LIMIT + 8)
     ) calibration (
       .clk(clk_word), .rst_n(rst_word_n),
       .rx_word(rx_word[lane]), .rx_valid, .run_phase,
-      .function_select, .begin_step, .accumulate, .evaluate, .quiet_shift, .tap_probe, .correlate, .candidate,
-      .expected, .count_total,
+      .function_select, .begin_step, .accumulate, .evaluate, .quiet_shift, .tap_probe,
+      .latency(latency[lane]), .latency_found(latency_found[lane]),
       .override_code(override_select[0]), .override_tap(override_select[1]), .override_trim(override_select[2]),
-      .tap_enable,
-      .code_override(code_override[lane]), .tap_override(tap_override[lane]),
-      .trim_a_override(trim_a_override[lane]), .trim_b_override(trim_b_override[lane]),
+      .trims_held, .shift_step, .shift_up, .tap_enable,
+      .write_codes(write_codes[lane]), .written_code(reg_write_data[4:0]), .written_tap(reg_write_data[12:8]),
+      .written_trim_a(reg_write_data[21:16]), .written_trim_b(reg_write_data[29:24]),
       .trim_a(trim_a[lane]), .trim_b(trim_b[lane]), .code(code[lane]), .tap_code(tap_code[lane]),
-      .latency(latency[lane]), .done(lane_done[lane]), .quiet_fail(lane_quiet_fail[lane])
+.done(lane_done[lane]), .quiet_fail(lane_quiet_fail[lane])
     );
 
-    assign tx_word[lane] = send_runs ? {16{run_phase}}
-                         : !send_data ? 16'd0
-                         : prbs ? prbs_word : tx_data[lane];
+    assign tx_word[lane] = (tx_data[lane] & {16{host_data}}) | shared_word;
   end
 
   // transmit path

@@ -8,7 +8,8 @@ module lane_calibration #(
   parameter int       TAP_FIRST             = 2,
   parameter int       QUIET_LIMIT           = 5,
   parameter int       REVERSALS             = 3,
-  parameter int       CODE_RESET            = 16
+  parameter int       CODE_RESET            = 16,
+  parameter int       MOST_VOTES            = 32
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -23,25 +24,26 @@ module lane_calibration #(
   input  logic        evaluate,
   input  logic [1:0]  quiet_shift,
   input  logic [1:0]  tap_probe,
-  input  logic        correlate,
-  input  logic [4:0]  candidate,
-  input  logic [15:0] expected,
-  input  logic [9:0]  count_total,
+  input  logic [4:0]  latency,
+  input  logic        latency_found,
 
   input  logic        override_code,
   input  logic        override_tap,
   input  logic        override_trim,
+  input  logic        trims_held,
+  input  logic        shift_step,
+  input  logic        shift_up,
   input  logic        tap_enable,
-  input  logic [4:0]  code_override,
-  input  logic [4:0]  tap_override,
-  input  logic [5:0]  trim_a_override,
-  input  logic [5:0]  trim_b_override,
+  input  logic        write_codes,
+  input  logic [4:0]  written_code,
+  input  logic [4:0]  written_tap,
+  input  logic [5:0]  written_trim_a,
+  input  logic [5:0]  written_trim_b,
 
   output logic [5:0]  trim_a,
   output logic [5:0]  trim_b,
   output logic [4:0]  code,
   output logic [4:0]  tap_code,
-  output logic [4:0]  latency,
   output logic        done,
   output logic        quiet_fail
 );
@@ -52,36 +54,23 @@ module lane_calibration #(
   localparam logic [2:0] FUNCTION_ECHO    = 3'd4;
   localparam logic [2:0] FUNCTION_TAP     = 3'd5;
 
-  localparam logic [1:0] SHIFT_UP   = 2'd1;
-  localparam logic [1:0] SHIFT_DOWN = 2'd2;
+  localparam logic [1:0] SHIFT_UP = 2'd1;
 
-  localparam int MIDDLE = MID_LAST - MID_FIRST + 1;
+  localparam int MIDDLE    = MID_LAST - MID_FIRST + 1;
+  localparam int VOTE_BITS = $clog2(MOST_VOTES + 1) + 1;
 
-  if (MID_FIRST < 0 || MID_LAST > 15 || MIDDLE < 1 || TAP_FIRST < 0 || TAP_FIRST > 14) begin : window_range
+  localparam logic signed [VOTE_BITS-1:0] NO_VOTES    = '0;
+  localparam logic signed [VOTE_BITS-1:0] QUIET_VOTES = VOTE_BITS'(QUIET_LIMIT);
+
+  if (MOST_VOTES < QUIET_LIMIT + 8) begin : votes_range
+    $error("lane_calibration: %0d votes leave no room for the quiet limit of %0d", MOST_VOTES, QUIET_LIMIT);
+  end
+
+  if (MID_FIRST < 0 || MID_LAST > 15 || MIDDLE < 1 || MIDDLE > 8 || TAP_FIRST < 0 || TAP_FIRST > 14)
+  begin : window_range
     $error("lane_calibration: decision positions %0d to %0d or tap %0d lie outside a word", MID_FIRST, MID_LAST,
            TAP_FIRST);
   end
-
-  // sign-magnitude conversions
-  function automatic logic signed [5:0] from_sign_magnitude(input logic [5:0] value);
-    return value[5] ? $signed({1'b0, value[4:0]}) : -$signed({1'b0, value[4:0]});
-  endfunction
-
-  function automatic logic [5:0] to_sign_magnitude(input logic signed [5:0] value);
-    logic [4:0] magnitude;
-    magnitude = (value < 0) ? 5'(-value) : 5'(value);
-    return {value > 0, magnitude};
-  endfunction
-
-  function automatic logic signed [5:0] shifted(input logic signed [5:0] value, input logic [1:0] shift);
-    logic signed [6:0] wide;
-    wide = 7'(value);
-    if (shift == SHIFT_UP) wide = wide + 7'sd3;
-    else if (shift == SHIFT_DOWN) wide = wide - 7'sd3;
-    if (wide > 7'sd31) wide = 7'sd31;
-    if (wide < -7'sd31) wide = -7'sd31;
-    return 6'(wide);
-  endfunction
 
   function automatic logic [4:0] popcount(input logic [15:0] bits);
     logic [4:0] count;
@@ -115,108 +104,117 @@ module lane_calibration #(
     assign agree[index]    = ~(into_run[index] ^ run_phase ^ latency[4] ^ wrapped);
   end
 
-  // decision counts of the current window, against the shared total
-  logic [9:0]  count_a;
-  logic [9:0]  count_b;
-  logic [4:0]  ones_a;
-  logic [4:0]  ones_b;
-  logic [4:0]  agreements;
-  logic [15:0] quiet_flip;
-  logic        first_agrees;
-  logic        second_agrees;
-  logic        first_moves;
-  logic        second_moves;
+  // Votes of the current window, +1 for each decision that agrees and -1 for
+  // each that does not, so that a positive tally is a majority. The quiet
+  // check counts its wrong decisions instead.
+  logic signed [VOTE_BITS-1:0] votes_a;
+  logic signed [VOTE_BITS-1:0] votes_b;
+  logic [7:0]         a_bits;
+  logic [7:0]         b_bits;
+  logic [4:0]         ones_a;
+  logic [4:0]         ones_b;
+  logic [3:0]         decisions_a;
+  logic [3:0]         decisions_b;
+  logic               quiet;
+  logic               flip;
+  logic               probing;
+  logic               first_agrees;
+  logic               second_agrees;
+  logic               first_moves;
+  logic               second_moves;
 
-  // above the offset every decision should be 0, below it 1
-  assign quiet_flip    = (function_select == FUNCTION_QUIET && quiet_shift != SHIFT_UP) ? 16'hFFFF : 16'h0000;
-  assign ones_a        = popcount((rx_word ^ quiet_flip) & 16'hAAAA);
-  assign ones_b        = popcount((rx_word ^ quiet_flip) & 16'h5555);
-  assign agreements    = popcount(16'(agree[MID_LAST:MID_FIRST]));
+  function automatic logic signed [VOTE_BITS-1:0] tally(input logic [4:0] ones, input logic [3:0] decisions,
+                                                         input logic raw);
+    return raw ? VOTE_BITS'(ones) : VOTE_BITS'({ones, 1'b0}) - VOTE_BITS'(decisions);
+  endfunction
+
+  // Above the offset every decision should be 0, below it 1
+  assign quiet         = function_select == FUNCTION_QUIET;
+  assign flip          = quiet && quiet_shift != SHIFT_UP;
+  assign probing       = tap_probe != 2'd0;
   assign first_agrees  = agree[TAP_FIRST];
   assign second_agrees = agree[TAP_FIRST + 1];
 
+  // The echo loop votes with its mid-run positions in b. The tap loop votes
+  // once a word at each tap position, and once the probes are over, a holds
+  // the votes of the positions that the tap moves.
+  always_comb begin
+    a_bits      = '0;
+    b_bits      = '0;
+    decisions_a = '0;
+    decisions_b = '0;
+    case (function_select)
+      FUNCTION_OFFSET, FUNCTION_QUIET: begin
+        for (int pair = 0; pair < 8; pair++) begin
+          a_bits[pair] = rx_word[2 * pair + 1] ^ flip;
+          b_bits[pair] = rx_word[2 * pair] ^ flip;
+        end
+        decisions_a = 4'd8;
+        decisions_b = 4'd8;
+      end
+      FUNCTION_ECHO: begin
+        b_bits      = 8'(agree[MID_LAST:MID_FIRST]);
+        decisions_b = 4'(MIDDLE);
+      end
+      FUNCTION_TAP: begin
+        if (probing) begin
+          a_bits[0]   = first_agrees;
+          b_bits[0]   = second_agrees;
+          decisions_a = 4'd1;
+          decisions_b = 4'd1;
+        end else begin
+          a_bits[0]   = first_moves && first_agrees;
+          a_bits[1]   = second_moves && second_agrees;
+          decisions_a = 4'(first_moves) + 4'(second_moves);
+        end
+      end
+      default: ;
+    endcase
+  end
+
+  assign ones_a = popcount(16'(a_bits));
+  assign ones_b = popcount(16'(b_bits));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count_a <= '0;
-      count_b <= '0;
-    end else if (begin_step || (evaluate && function_select != FUNCTION_QUIET)) begin
-      count_a <= '0;
-      count_b <= '0;
+      votes_a <= '0;
+      votes_b <= '0;
+    end else if (begin_step || (evaluate && !quiet)) begin
+      votes_a <= '0;
+      votes_b <= '0;
     end else if (accumulate && rx_valid) begin
-      case (function_select)
-        FUNCTION_OFFSET, FUNCTION_QUIET: begin
-          count_a <= count_a + 10'(ones_a);
-          count_b <= count_b + 10'(ones_b);
-        end
-        FUNCTION_ECHO: count_a <= count_a + 10'(agreements);
-        // One decision a word at each tap position. Once the probes are
-        // over, count_a sums the positions that the tap moves.
-        FUNCTION_TAP: begin
-          if (tap_probe != 2'd0) begin
-            count_a <= count_a + 10'(first_agrees);
-            count_b <= count_b + 10'(second_agrees);
-          end else begin
-            count_a <= count_a + 10'(first_moves && first_agrees) + 10'(second_moves && second_agrees);
-          end
-        end
-        default: ;
-      endcase
+      // the quiet verdict needs no count past its limit
+      if (!(quiet && votes_a > QUIET_VOTES)) votes_a <= votes_a + tally(ones_a, decisions_a, quiet);
+      if (!(quiet && votes_b > QUIET_VOTES)) votes_b <= votes_b + tally(ones_b, decisions_b, quiet);
     end
   end
 
   logic a_majority;
   logic b_majority;
-  logic sum_majority;
 
-  assign a_majority   = {count_a, 1'b0} > {1'b0, count_total};
-  assign b_majority   = {count_b, 1'b0} > {1'b0, count_total};
-  assign sum_majority = count_a > count_total;
+  assign a_majority = votes_a > NO_VOTES;
+  assign b_majority = votes_b > NO_VOTES;
 
   // offset loop, one stepper per slicer
-  logic signed [5:0] trim_a_value;
-  logic signed [5:0] trim_b_value;
-  logic              trim_a_done;
-  logic              trim_b_done;
-  logic              offset_step;
+  logic       trim_a_done;
+  logic       trim_b_done;
+  logic       offset_step;
 
   assign offset_step = evaluate && function_select == FUNCTION_OFFSET && !override_trim;
 
-  sign_sign #(.MINIMUM(-31), .MAXIMUM(31), .RESET_VALUE(0), .REVERSALS(REVERSALS)) trim_a_loop (
+  trim_loop #(.REVERSALS(REVERSALS)) trim_a_loop (
     .clk, .rst_n,
-    .load(override_trim), .load_value(from_sign_magnitude(trim_a_override)),
-    .clear(begin_step), .step(offset_step), .up(a_majority),
-    .value(trim_a_value), .done(trim_a_done)
+    .load(write_codes && !trims_held), .load_value(written_trim_a),
+    .clear(begin_step), .step(offset_step), .up(a_majority), .shift_step, .shift_up,
+    .trim(trim_a), .done(trim_a_done)
   );
 
-  sign_sign #(.MINIMUM(-31), .MAXIMUM(31), .RESET_VALUE(0), .REVERSALS(REVERSALS)) trim_b_loop (
+  trim_loop #(.REVERSALS(REVERSALS)) trim_b_loop (
     .clk, .rst_n,
-    .load(override_trim), .load_value(from_sign_magnitude(trim_b_override)),
-    .clear(begin_step), .step(offset_step), .up(b_majority),
-    .value(trim_b_value), .done(trim_b_done)
+    .load(write_codes && !trims_held), .load_value(written_trim_b),
+    .clear(begin_step), .step(offset_step), .up(b_majority), .shift_step, .shift_up,
+    .trim(trim_b), .done(trim_b_done)
   );
-
-  assign trim_a = to_sign_magnitude(shifted(trim_a_value, (function_select == FUNCTION_QUIET) ? quiet_shift : 2'd0));
-  assign trim_b = to_sign_magnitude(shifted(trim_b_value, (function_select == FUNCTION_QUIET) ? quiet_shift : 2'd0));
-
-  // echo loop on the replica code, from mid-run decisions
-  logic signed [5:0] code_value;
-  logic              code_done;
-  logic              echo_step;
-
-  assign echo_step = evaluate && function_select == FUNCTION_ECHO && !override_code;
-
-  sign_sign #(.MINIMUM(0), .MAXIMUM(31), .RESET_VALUE(CODE_RESET), .REVERSALS(REVERSALS)) code_loop (
-    .clk, .rst_n,
-    .load(override_code), .load_value({1'b0, code_override}),
-    .clear(begin_step), .step(echo_step),
-    .up(a_majority == CODE_RAISES_AMPLITUDE),
-    .value(code_value), .done(code_done)
-  );
-
-  // the code never goes below 0, so its sign bit is always clear
-  logic unused_code_sign;
-  assign unused_code_sign = code_value[5];
-  assign code = code_value[4:0];
 
   // The far pad's echo lands one round trip after each edge, which is one of
   // the two tap positions depending on the sampling phase. Two probes, with
@@ -225,12 +223,8 @@ module lane_calibration #(
   localparam logic [1:0] PROBE_LOW  = 2'd1;
   localparam logic [1:0] PROBE_HIGH = 2'd2;
 
-  logic [1:0]        first_follows;
-  logic [1:0]        second_follows;
-  logic              tap_majority;
-  logic signed [4:0] tap_value;
-  logic              tap_done;
-  logic              tap_step;
+  logic [1:0] first_follows;
+  logic [1:0] second_follows;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -242,70 +236,77 @@ module lane_calibration #(
     end
   end
 
-  // At least one position moves. With both, count_a holds two decisions a word.
+  // at least one position moves
   assign first_moves  = ^first_follows || !(^second_follows);
   assign second_moves = ^second_follows || !(^first_follows);
-  assign tap_majority = (first_moves && second_moves) ? sum_majority : a_majority;
 
-  assign tap_step = evaluate && function_select == FUNCTION_TAP && tap_probe == 2'd0 && !override_tap && tap_enable;
+  // Echo loop on the replica code from mid-run decisions, then the tap loop.
+  // They run in different steps, so one sign-sign count serves both.
+  localparam int COUNT_BITS = $clog2(REVERSALS + 1);
 
-  sign_sign #(.WIDTH(5), .MINIMUM(-16), .MAXIMUM(15), .RESET_VALUE(0), .REVERSALS(REVERSALS)) tap_loop (
-    .clk, .rst_n,
-    .load(override_tap), .load_value(tap_override),
-    .clear(begin_step), .step(tap_step),
-    .up(tap_majority == TAP_UP_ON_MATCH),
-    .value(tap_value), .done(tap_done)
-  );
+  logic                  echo_step;
+  logic                  tap_step;
+  logic                  loop_step;
+  logic                  loop_up;
+  logic                  loop_moved;
+  logic                  loop_last_up;
+  logic [COUNT_BITS-1:0] loop_reversals;
+  logic                  loop_done;
+  logic [4:0]            code_value;
+  logic signed [4:0]     tap_value;
+
+  assign echo_step = evaluate && function_select == FUNCTION_ECHO && !override_code;
+  assign tap_step  = evaluate && function_select == FUNCTION_TAP && tap_probe == 2'd0 && !override_tap && tap_enable;
+  assign loop_step = (echo_step || tap_step) && !loop_done;
+  assign loop_up   = echo_step ? b_majority == CODE_RAISES_AMPLITUDE : a_majority == TAP_UP_ON_MATCH;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      loop_moved     <= 1'b0;
+      loop_last_up   <= 1'b0;
+      loop_reversals <= '0;
+      loop_done      <= 1'b0;
+    end else if (begin_step) begin
+      loop_moved     <= 1'b0;
+      loop_reversals <= '0;
+      loop_done      <= 1'b0;
+    end else if (loop_step) begin
+      loop_moved   <= 1'b1;
+      loop_last_up <= loop_up;
+
+      // stop once the direction has turned often enough
+      if (loop_moved && loop_up != loop_last_up) begin
+        loop_reversals <= loop_reversals + COUNT_BITS'(1);
+        if (32'(loop_reversals) + 1 >= REVERSALS) loop_done <= 1'b1;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_value <= 5'(CODE_RESET);
+      tap_value  <= '0;
+    end else begin
+      if (write_codes) code_value <= written_code;
+      else if (echo_step && !loop_done) begin
+        if (loop_up && code_value != 5'd31) code_value <= code_value + 5'd1;
+        else if (!loop_up && code_value != 5'd0) code_value <= code_value - 5'd1;
+      end
+
+      if (write_codes) tap_value <= written_tap;
+      else if (tap_step && !loop_done) begin
+        if (loop_up && tap_value != 5'sd15) tap_value <= tap_value + 5'sd1;
+        else if (!loop_up && tap_value != -5'sd16) tap_value <= tap_value - 5'sd1;
+      end
+    end
+  end
+
+  assign code = code_value;
 
   always_comb begin
     if (function_select == FUNCTION_TAP && tap_probe == PROBE_LOW)       tap_code = 5'b10000;
     else if (function_select == FUNCTION_TAP && tap_probe == PROBE_HIGH) tap_code = 5'b01111;
     else                                                                 tap_code = tap_enable ? tap_value : 5'd0;
-  end
-
-  // Latency search: majority of each bit position against the run phase.
-  // A position's count stops at 8, which is all the majority needs.
-  logic [3:0]  position_count [16];
-  logic [15:0] majority;
-  logic [4:0]  score;
-  logic [4:0]  best_score;
-  logic [4:0]  best_candidate;
-  logic        latency_found;
-
-  for (genvar position = 0; position < 16; position++) begin : correlation
-    assign majority[position] = position_count[position][3];
-  end
-
-  assign score = popcount(~(majority ^ expected));
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int position = 0; position < 16; position++) position_count[position] <= '0;
-      best_score     <= '0;
-      best_candidate <= '0;
-      latency        <= '0;
-      latency_found  <= 1'b0;
-    end else if (function_select != FUNCTION_LATENCY || begin_step) begin
-      for (int position = 0; position < 16; position++) position_count[position] <= '0;
-      best_score    <= '0;
-      latency_found <= 1'b0;
-    end else if (evaluate) begin
-      for (int position = 0; position < 16; position++) position_count[position] <= '0;
-      best_score <= '0;
-      if (best_score >= 5'd15) begin
-        latency       <= best_candidate;
-        latency_found <= 1'b1;
-      end
-    end else begin
-      if (accumulate && rx_valid)
-        for (int position = 0; position < 16; position++)
-          if (received[position] == run_phase && !majority[position])
-            position_count[position] <= position_count[position] + 4'd1;
-      if (correlate && score > best_score) begin
-        best_score     <= score;
-        best_candidate <= candidate;
-      end
-    end
   end
 
   // quiet check verdict
@@ -319,7 +320,7 @@ module lane_calibration #(
       quiet_fail    <= 1'b0;
       quiet_checked <= 1'b0;
     end else if (evaluate && function_select == FUNCTION_QUIET) begin
-      quiet_fail    <= count_a > 10'(QUIET_LIMIT) || count_b > 10'(QUIET_LIMIT);
+      quiet_fail    <= votes_a > QUIET_VOTES || votes_b > QUIET_VOTES;
       quiet_checked <= 1'b1;
     end
   end
@@ -330,8 +331,8 @@ module lane_calibration #(
       FUNCTION_OFFSET:  done = override_trim || (trim_a_done && trim_b_done);
       FUNCTION_QUIET:   done = quiet_checked;
       FUNCTION_LATENCY: done = latency_found;
-      FUNCTION_ECHO:    done = override_code || code_done;
-      FUNCTION_TAP:     done = override_tap || !tap_enable || tap_done;
+      FUNCTION_ECHO:    done = override_code || loop_done;
+      FUNCTION_TAP:     done = override_tap || !tap_enable || loop_done;
       default:          done = 1'b0;
     endcase
   end

@@ -1,22 +1,18 @@
 // PRBS7 checker, self-synchronising
 
-module prbs7_checker #(
-  parameter int LOCK_WORDS = 4
-) (
+module prbs7_checker (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        enable,
   input  logic        valid,
   input  logic [15:0] word,
   input  logic        clear,
   input  logic        counting,
-  output logic        locked,
+  output logic        clean,
   output logic [15:0] errors
 );
 
   logic [6:0]  history;
   logic [4:0]  word_errors;
-  logic [2:0]  clean_words;
   logic [16:0] error_sum;
 
   assign error_sum = {1'b0, errors} + 17'(word_errors);
@@ -35,25 +31,14 @@ module prbs7_checker #(
   endfunction
 
   assign word_errors = count_errors(history, word);
+  assign clean       = word_errors == 5'd0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history     <= '0;
-      clean_words <= '0;
-      locked      <= 1'b0;
-      errors      <= '0;
+      history <= '0;
+      errors  <= '0;
     end else begin
       if (valid) history <= word[6:0];
-
-      // lock on a few clean words, drop the lock when disabled
-      if (!enable) begin
-        clean_words <= '0;
-        locked      <= 1'b0;
-      end else if (valid && !locked) begin
-        if (word_errors != 5'd0) clean_words <= '0;
-        else if (clean_words == 3'(LOCK_WORDS - 1)) locked <= 1'b1;
-        else clean_words <= clean_words + 3'd1;
-      end
 
       // count the words of the shared bit counter, saturating
       if (clear) errors <= '0;

@@ -1,7 +1,6 @@
 // Register block
 
 module registers #(
-  parameter int CODE_RESET       = 16,
   parameter int CLOCK_CODE_RESET = 16
 ) (
   input  logic             clk,
@@ -23,10 +22,7 @@ module registers #(
   output logic [2:0]       cm_code,
   output logic [5:0]       trim_d_override,
   output logic [4:0]       clock_code_override,
-  output logic [7:0][4:0]  code_override,
-  output logic [7:0][4:0]  tap_override,
-  output logic [7:0][5:0]  trim_a_override,
-  output logic [7:0][5:0]  trim_b_override,
+  output logic [7:0]       write_codes,
   output logic             clear_counters,
 
   input  logic [3:0]       state,
@@ -87,10 +83,6 @@ module registers #(
       cm_code             <= 3'd4;
       trim_d_override     <= '0;
       clock_code_override <= 5'(CLOCK_CODE_RESET);
-      code_override       <= {8{5'(CODE_RESET)}};
-      tap_override        <= '0;
-      trim_a_override     <= '0;
-      trim_b_override     <= '0;
       clear_counters      <= 1'b0;
     end else begin
       restart        <= reg_write && reg_address == CONTROL && reg_write_data[5];
@@ -108,20 +100,21 @@ module registers #(
           CM_CODE:    cm_code             <= reg_write_data[2:0];
           DETECT:     trim_d_override     <= reg_write_data[5:0];
           CLOCK_CODE: clock_code_override <= reg_write_data[4:0];
-          8'h08, 8'h09, 8'h0A, 8'h0B, 8'h0C, 8'h0D, 8'h0E, 8'h0F: begin
-            code_override[lane]   <= reg_write_data[4:0];
-            tap_override[lane]    <= reg_write_data[12:8];
-            trim_a_override[lane] <= reg_write_data[21:16];
-            trim_b_override[lane] <= reg_write_data[29:24];
-          end
           default: ;
         endcase
       end
     end
   end
 
-  logic [7:0] unused_write_data;
-  assign unused_write_data = {reg_write_data[31:30], reg_write_data[23:22], reg_write_data[15:13], reg_write_data[7]};
+  // the lane fields go from the port to the lanes
+  logic unused_write_data;
+  assign unused_write_data = ^reg_write_data[31:8];
+
+  // A lane's codes are written straight into its loops, which hold them
+  // while their override bits are set
+  for (genvar index = 0; index < 8; index++) begin : lane_writes
+    assign write_codes[index] = reg_write && reg_address == 8'h08 + 8'(index);
+  end
 
   // sticky flags, cleared by a restart or by writing 1
   always_ff @(posedge clk or negedge rst_n) begin

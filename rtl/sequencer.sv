@@ -29,12 +29,11 @@ module sequencer #(
   parameter int LOOP_WINDOW       = 4,
   parameter int TAP_WINDOW        = 8,
   parameter int QUIET_WINDOW      = 32,
-  parameter int LATENCY_SETTLE    = 16,
-  parameter int LATENCY_WINDOW    = 15,
   parameter int OFFSET_TIMEOUT    = 700,
   parameter int LATENCY_TIMEOUT   = 300,
   parameter int ECHO_TIMEOUT      = 600,
   parameter int TAP_TIMEOUT       = 500,
+  parameter int STARVE_CYCLES     = 256,
   parameter int REVERSALS         = 3,
   parameter int CLOCK_CODE_RESET  = 16,
   parameter int RESTART_LIMIT     = 4
@@ -54,6 +53,7 @@ module sequencer #(
   input  logic [7:0]     lane_flags,
 
   input  logic [1:0]     det_samples,
+  input  logic           rx_valid,
   input  logic [7:0]     lane_done,
   input  logic [7:0]     lane_quiet_fail,
   input  logic [7:0][4:0] lane_codes,
@@ -69,8 +69,6 @@ module sequencer #(
   output logic           begin_step,
   output logic           accumulate,
   output logic           evaluate,
-  output logic           correlate,
-  output logic [4:0]     candidate,
   output logic [1:0]     quiet_shift,
   output logic [1:0]     tap_probe,
 
@@ -111,7 +109,6 @@ module sequencer #(
   localparam logic [1:0] RECEIVE_ONLY      = 2'd2;
   localparam int         OWN_START_B       = SLOT_CYCLES + GUARD_CYCLES;
   localparam int         ALL_SLOTS_END     = 2 * (SLOT_CYCLES + GUARD_CYCLES);
-  localparam int         CORRELATE_CYCLES  = 32;
   localparam int         LISTEN_CYCLES     = SCAN_SETTLE + SCAN_WINDOW + 1;
   localparam int         CALL_PERIOD       = RUN_CYCLES + LISTEN_CYCLES;
   localparam int         HYSTERESIS        = 8;
@@ -232,13 +229,11 @@ module sequencer #(
   // cadence of settle, accumulate and evaluate
   logic [9:0] settle_cycles;
   logic [9:0] window_cycles;
-  logic [9:0] extra_cycles;
   logic       cadence_state;
 
   always_comb begin
     settle_cycles = '0;
     window_cycles = '0;
-    extra_cycles  = '0;
     cadence_state = 1'b1;
     case (state_q)
       DETECTOR_ZERO: begin settle_cycles = 10'(DETECT_SETTLE);  window_cycles = 10'(DETECT_WINDOW);  end
@@ -249,24 +244,16 @@ module sequencer #(
       OFFSET, ECHO:  begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(LOOP_WINDOW);    end
       QUIET:         begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(QUIET_WINDOW);   end
       TAP:           begin settle_cycles = 10'(LOOP_SETTLE);    window_cycles = 10'(TAP_WINDOW);     end
-      LATENCY: begin
-        settle_cycles = 10'(LATENCY_SETTLE);
-        window_cycles = 10'(LATENCY_WINDOW);
-        extra_cycles  = 10'(CORRELATE_CYCLES);
-      end
       default: cadence_state = 1'b0;
     endcase
   end
-
-  localparam int LATENCY_END = LATENCY_SETTLE + LATENCY_WINDOW;
 
   logic [9:0] window_end;
   logic       evaluate_now;
 
   assign window_end     = settle_cycles + window_cycles;
   assign accumulate     = cadence_state && cadence >= settle_cycles && cadence < window_end && !(state_q == QUIET && sub_q == 2'd2);
-  assign evaluate_now   = cadence_state && cadence == window_end + extra_cycles;
-  assign correlate      = state_q == LATENCY && cadence >= window_end && cadence < window_end + extra_cycles;
+  assign evaluate_now   = cadence_state && cadence == window_end;
 
   // lane controls
   always_comb begin
@@ -321,6 +308,27 @@ module sequencer #(
   assign lanes_settled = step_timer > 12'd1;
   assign slot_state_q  = state_q == OTHER_SLOT || state_q == OFFSET || state_q == QUIET || state_q == LATENCY
                          || state_q == ECHO || state_q == TAP || state_q == SLOTS_END;
+
+  // A far end that restarts stops the receive clock. Every step that reads
+  // the receive words then times out once none has come for STARVE_CYCLES,
+  // rather than waiting out its own time-out, so that the end leaves its
+  // steps well within the microsecond that the receive path may go without
+  // its clock.
+  logic       starved;
+  logic [8:0] starve_timer;
+
+  if (STARVE_CYCLES < 1 || STARVE_CYCLES > 511) begin : starve_range
+    $error("sequencer: STARVE_CYCLES of %0d is outside 1 to 511", STARVE_CYCLES);
+  end
+
+  assign starved = starve_timer == 9'(STARVE_CYCLES);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) starve_timer <= '0;
+    else if (rx_valid || !(state_q == OFFSET || state_q == QUIET || state_q == LATENCY || state_q == ECHO
+                           || state_q == TAP)) starve_timer <= '0;
+    else if (!starved) starve_timer <= starve_timer + 9'd1;
+  end
 
   // In the guard after the slot of role A each end in turn mutes its clock
   // for one listen window at its found phase, role A first. A far clock that
@@ -455,7 +463,7 @@ module sequencer #(
           flag_set[6] = 1'b1;
           state_d     = SLOTS_END;
         end else if (lanes_settled && (&lane_done)) state_d = QUIET;
-        else if (step_timer >= 12'(OFFSET_TIMEOUT)) begin
+        else if (step_timer >= 12'(OFFSET_TIMEOUT) || starved) begin
           flag_set[1]   = 1'b1;
           lane_flag_set = ~lane_done;
           state_d       = QUIET;
@@ -483,7 +491,7 @@ module sequencer #(
           flag_set[6] = 1'b1;
           state_d     = SLOTS_END;
         end else if (lanes_settled && (&lane_done)) state_d = ECHO;
-        else if (step_timer >= 12'(LATENCY_TIMEOUT)) begin
+        else if (step_timer >= 12'(LATENCY_TIMEOUT) || starved) begin
           flag_set[3]   = 1'b1;
           lane_flag_set = ~lane_done;
           state_d       = ECHO;
@@ -497,7 +505,7 @@ module sequencer #(
         end else if (lanes_settled && (&lane_done)) begin
           median_start = 1'b1;
           state_d      = TAP;
-        end else if (step_timer >= 12'(ECHO_TIMEOUT)) begin
+        end else if (step_timer >= 12'(ECHO_TIMEOUT) || starved) begin
           flag_set[4]   = 1'b1;
           lane_flag_set = ~lane_done;
           median_start  = 1'b1;
@@ -511,7 +519,7 @@ module sequencer #(
           state_d     = SLOTS_END;
         end else if (lanes_settled && (&lane_done)) state_d = SLOTS_END;
         else if (sub_q != 2'd2 && evaluate_now) sub_d = sub_q + 2'd1;
-        else if (step_timer >= 12'(TAP_TIMEOUT)) begin
+        else if (step_timer >= 12'(TAP_TIMEOUT) || starved) begin
           flag_set[5]   = 1'b1;
           lane_flag_set = ~lane_done;
           state_d       = SLOTS_END;
@@ -569,7 +577,6 @@ module sequencer #(
       sub_q        <= '0;
       step_timer   <= '0;
       cadence      <= '0;
-      candidate    <= 5'(-LATENCY_END);
       slot_timer   <= '0;
       slot_active  <= 1'b0;
       absent_timer <= '0;
@@ -583,16 +590,8 @@ module sequencer #(
       if (state_d != state_q) step_timer <= '0;
       else if (step_timer != '1) step_timer <= step_timer + 12'd1;
 
-      // The candidate counts beside the cadence as its offset from the end of
-      // the latency window, so that the correlation of every lane starts at a
-      // register. It is read only while correlating, in LATENCY.
-      if (cadence_restart) begin
-        cadence   <= '0;
-        candidate <= 5'(-LATENCY_END);
-      end else if (cadence != '1) begin
-        cadence   <= cadence + 10'd1;
-        candidate <= candidate + 5'd1;
-      end
+      if (cadence_restart) cadence <= '0;
+      else if (cadence != '1) cadence <= cadence + 10'd1;
 
       // detector samples of the current window
       if (cadence_restart) det_count <= '0;

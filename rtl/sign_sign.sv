@@ -18,9 +18,11 @@ module sign_sign #(
   output logic              done
 );
 
-  logic       moved;
-  logic       last_up;
-  logic [2:0] reversals;
+  localparam int COUNT_BITS = $clog2(REVERSALS + 1);
+
+  logic                  moved;
+  logic                  last_up;
+  logic [COUNT_BITS-1:0] reversals;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -46,8 +48,8 @@ module sign_sign #(
 
       // stop once the direction has turned often enough
       if (moved && up != last_up) begin
-        reversals <= reversals + 3'd1;
-        if (reversals + 3'd1 >= 3'(REVERSALS)) done <= 1'b1;
+        reversals <= reversals + COUNT_BITS'(1);
+        if (32'(reversals) + 1 >= REVERSALS) done <= 1'b1;
       end
     end
   end

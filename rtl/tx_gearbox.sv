@@ -9,27 +9,22 @@ module tx_gearbox (
   output logic [7:0][7:0]  tx_d
 );
 
-  logic [7:0][15:0] word_q;
   logic             toggle_word;
   logic             toggle_ser;
   logic [7:0][7:0]  byte_next;
 
-  // hold the word for two clk_ser cycles
   always_ff @(posedge clk_word or negedge rst_word_n) begin
-    if (!rst_word_n) begin
-      word_q      <= '0;
-      toggle_word <= 1'b0;
-    end else begin
-      word_q      <= word;
-      toggle_word <= ~toggle_word;
-    end
+    if (!rst_word_n) toggle_word <= 1'b0;
+    else             toggle_word <= ~toggle_word;
   end
 
   // Both clocks come from one source, so this crossing is synchronous. The
-  // toggle differs from its last clk_ser sample only on the clk_ser edge that
-  // follows a clk_word edge, which therefore takes the first byte.
+  // word comes from clk_word registers and ports and holds for the whole
+  // word cycle. The toggle differs from its last clk_ser sample only on the
+  // clk_ser edge half a cycle after a clk_word edge, which therefore takes
+  // the first byte, and the next edge takes the second.
   for (genvar lane = 0; lane < 8; lane++) begin : lanes
-    assign byte_next[lane] = (toggle_word != toggle_ser) ? word_q[lane][15:8] : word_q[lane][7:0];
+    assign byte_next[lane] = (toggle_word != toggle_ser) ? word[lane][15:8] : word[lane][7:0];
   end
 
   always_ff @(posedge clk_ser or negedge rst_ser_n) begin

@@ -73,7 +73,7 @@ def test_prbs_checker_counts(tmp_path, flip):
 
 # Gearboxes
 
-@pytest.mark.parametrize("rx_phase", [0, 130, 250, 420])
+@pytest.mark.parametrize("rx_phase", [0, 1, 130, 249, 250, 251, 420, 499])
 def test_gearbox_bit_order(tmp_path, rx_phase):
     sources = [RTL / name for name in ("reset_sync.sv", "sync_bits.sv", "tx_gearbox.sv", "rx_gearbox.sv")]
     lines = icarus(tmp_path, [*sources, BENCHES / "gearbox_test.sv"], "gearbox_test", [f"+rx_phase={rx_phase}"])

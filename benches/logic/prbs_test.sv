@@ -13,7 +13,7 @@ module prbs_test;
   logic        clear = 1'b0;
   logic [15:0] errors;
   logic [31:0] bits;
-  logic        locked;
+  logic        clean;
   logic        counting;
   int          flip = -1;
   int          flip_bit = 9;
@@ -21,9 +21,8 @@ module prbs_test;
   always #500 clk = ~clk;
 
   prbs7_generator generator (.clk, .rst_n, .word);
-  prbs7_checker checker_under_test (.clk, .rst_n, .enable, .valid, .word(received), .clear, .counting, .locked,
-                                    .errors);
-  prbs7_bit_counter #(.LANES(1)) bit_counter (.clk, .rst_n, .enable, .valid, .locked, .clear, .counting, .bits);
+  prbs7_checker checker_under_test (.clk, .rst_n, .valid, .word(received), .clear, .counting, .clean, .errors);
+  prbs7_bit_counter #(.LANES(1)) bit_counter (.clk, .rst_n, .enable, .valid, .clean, .clear, .counting, .bits);
 
   // loop the generator into the checker, flipping one bit on request
   always @(posedge clk) begin
