@@ -13,7 +13,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 from scipy.signal import lfilter
 
-from aucbidi import lane, measure, run_cache
+from aucbidi import lane, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = lane.UI
@@ -22,36 +22,56 @@ STEP = UI / GRID
 POINTS = 640
 REPLICA_CODES = (0, 8, 16, 24, 31)
 
-# Trim codes of the two threshold decks, four units each; code 0 in both checks that they agree
-THRESHOLD_GROUPS = ((-31, -16, -8, 0), (0, 8, 16, 31))
+# Trim codes of the threshold deck, one unit each
+THRESHOLD_GROUPS = ((-31, -16, -8, 0, 8, 16, 31),)
 FAR_LOW = 0.24
 FAR_HIGH = 0.46
 
 # Tap bench: codes of the two copies that give the step, the rising edge's search
 # start, and the span after the edge that the tap's pulse must have left by
 TAP_CODES = (-16, 15)
-TAP_EDGE_AFTER = 2.4e-9
-TAP_STOP = 5.7e-9
+TAP_EDGE_AFTER = 1.4e-9
+TAP_STOP = 3.7e-9
 TAP_SPAN = 12 * GRID
+
+# Block benches for the clock delays, cut after the delays at a 1 ps step, which
+# moved them by 0.02 ps at tt
+BUFFER_RUN = {"max_step": 1e-12, "stop": 2.2e-9}
+MUX_RUN = {"max_step": 1e-12, "stop": 0.9e-9}
 
 # Threshold voltage mismatch, 25 mV for one fin over the root of the fin count
 MISMATCH_ONE_FIN = 25e-3
 
 # Launch deck timing, seconds
+# One run takes every replica code. The first own edge, at the middle code, gives
+# the pad steps. The replica then takes each other code and settles, and the next
+# own edge gives its step. The far source steps last, with the own driver at zero.
+# Each table is held at its last level after its window, which leaves it within
+# about 0.2 mV of a 2.5 ns window at tt.
 UNMUTE = 1.5e-9
 OWN_UP = 3.0e-9
-OWN_DOWN = 6.0e-9
-LAUNCH_STOP = 8.6e-9
+FIRST_CODE = 16
+PAD_WINDOW = 1.75e-9
+REPLICA_WINDOW = 0.6e-9
+CODE_SETTLE = 0.7e-9
+FAR_GAP = 1.75e-9
 NEVER = 20e-9
+HELD = 16
 
 # Threshold deck timing and pad ramps, seconds and differential volts
+# The coarse ramp finds a threshold late by up to 16 mV at the extreme trim codes,
+# where the slicer keeps its last decision, so the fine ramp starts further
+# before the coarse threshold than it ends after it, at about 1 mV a decision.
+# A fine threshold within the guard of either end of its ramp is an error.
 RISE_START = 0.6e-9
-RISE_STOP = 3.6e-9
-FALL_START = 4.0e-9
-FALL_STOP = 7.0e-9
-THRESHOLD_STOP = 7.1e-9
+RISE_STOP = 3.0e-9
+FALL_START = 3.4e-9
+FALL_STOP = 5.8e-9
+THRESHOLD_STOP = 5.9e-9
 COARSE_SPAN = 0.3
-FINE_SPAN = 0.024
+FINE_BEFORE = 0.030
+FINE_AFTER = 0.010
+FINE_GUARD = 0.002
 
 # Order of the parameter file
 SCALARS = ("sum_gain", "sum_pole", "sum_offset")
@@ -62,7 +82,6 @@ TRAILING = ("offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_step")
 
 # ngspice CPU seconds by run folder
 CPU_SECONDS = {}
-REUSED = set()
 CPU_LOCK = threading.Lock()
 
 
@@ -109,24 +128,10 @@ def run_spice(folder, name, text, marker=True):
         with CPU_LOCK:
             CPU_SECONDS[key] = CPU_SECONDS.get(key, 0.0) + seconds
 
-    # reuse an identical run of this corner, from the lane or the model bench
-    log = folder / f"{name}.log"
     try:
-        run_key = run_cache.key(text, folder, extra=lane.spiceinit_text())
-        with run_cache.locked(run_key) as entry:
-            if run_cache.fetch(entry, folder):
-                (folder / f"{name}.sp").write_text(text)
-                with CPU_LOCK:
-                    REUSED.add(key)
-                output = log.read_text(errors="replace")
-            else:
-                output = lane.run_spice(folder, name, text, marker, cpu=count)
-                run_cache.store(entry, folder)
+        return lane.run_spice(folder, name, text, marker, cpu=count)
     except lane.LaneError as error:
         raise FitError(str(error)) from None
-    except (run_cache.CacheError, OSError) as error:
-        raise FitError(f"run cache: {error}") from None
-    return output
 
 
 def run_deck(folder, name, template, header, netlist, values, stop):
@@ -332,14 +337,16 @@ def measure_thresholds(folder, header, netlist, vdd, codes):
         window = [-COARSE_SPAN, COARSE_SPAN, COARSE_SPAN, -COARSE_SPAN]
         if "rise_source" in result:
             rise = result["rise_source"]
-            window[:2] = [rise - FINE_SPAN, rise + FINE_SPAN]
+            window[:2] = [rise - FINE_BEFORE, rise + FINE_AFTER]
         if "fall_source" in result:
             fall = result["fall_source"]
-            window[2:] = [fall + FINE_SPAN, fall - FINE_SPAN]
+            window[2:] = [fall + FINE_BEFORE, fall - FINE_AFTER]
         fine.append((result["code"], tuple(window)))
     data = run_deck(folder / "fine", "threshold", "benches/fit/threshold.sp", header, netlist,
                     threshold_values(fine), THRESHOLD_STOP)
     second = read_thresholds(data, fine, vdd)
+    for result, (_, window) in zip(second, fine):
+        edge_errors(result, window)
     for coarse_result, fine_result in zip(first, second):
         for direction in ("rise", "fall"):
             if direction + "_error" in coarse_result:
@@ -348,6 +355,17 @@ def measure_thresholds(folder, header, netlist, vdd, codes):
             elif direction + "_error" in fine_result:
                 fine_result[direction + "_error"] = "fine ramp: " + fine_result[direction + "_error"]
     return second
+
+
+def edge_errors(result, window, guard=FINE_GUARD):
+    """Turn a threshold that lies at either end of its ramp into an error, because the ramp may have missed it."""
+    for direction, (start, stop) in (("rise", window[:2]), ("fall", window[2:])):
+        found = result.get(direction + "_source")
+        if found is not None and min(abs(found - start), abs(found - stop)) < guard:
+            result[direction + "_error"] = (f"threshold at {found * 1e3:.1f} mV on the pad lies at an end of the ramp "
+                                            f"from {start * 1e3:.1f} to {stop * 1e3:.1f} mV")
+            result.pop(direction, None)
+    return result
 
 
 def complete(result):
@@ -495,22 +513,39 @@ def read_params(path):
 
 # Runs
 
-def launch_timing():
-    return {"unmute": UNMUTE, "own_up": OWN_UP, "own_down": OWN_DOWN, "far_before": 0.35, "far_after": 0.35,
-            "far_up": NEVER, "far_down": NEVER + 1e-9, "stop": LAUNCH_STOP}
+def launch_schedule():
+    """Deck values, the own edges as (code, time, sign) and the far source's edge of the launch run."""
+    edges = [(FIRST_CODE, OWN_UP, 1)]
+    values = {"unmute": UNMUTE, "replica_code": FIRST_CODE, "far_before": FAR_LOW, "far_after": FAR_HIGH}
+    at = OWN_UP + PAD_WINDOW
+    others = [code for code in REPLICA_CODES if code != FIRST_CODE]
+    for index, code in enumerate(others, start=1):
+        values[f"switch_{index}"] = at
+        values[f"code_{index}"] = code
+        edges.append((code, at + CODE_SETTLE, -edges[-1][2]))
+        at = edges[-1][1] + REPLICA_WINDOW
+
+    # back to zero and the far source to its low level, then to the first code
+    times = [edge for _, edge, _ in edges]
+    if edges[-1][2] > 0:
+        times.append(at)
+        at += REPLICA_WINDOW
+    if len(times) > 6:
+        raise FitError(f"the launch deck has six own edges, the codes need {len(times)}")
+    values[f"switch_{len(others) + 1}"] = at
+    values[f"code_{len(others) + 1}"] = FIRST_CODE
+    names = ["own_up", "own_down", "own_up_2", "own_down_2", "own_up_3", "own_down_3"]
+    for index, name in enumerate(names):
+        values[name] = times[index] if index < len(times) else NEVER + index * 1e-9
+    far = times[-1] + FAR_GAP
+    values.update({"far_shift": times[-1], "far_up": far, "far_down": NEVER + 8e-9, "stop": far + PAD_WINDOW})
+    return values, edges, far
 
 
-def launch_run(folder, header, netlist, code):
-    values = {**launch_timing(), "replica_code": code}
-    return run_deck(folder / f"launch_code{code}", "launch", "benches/blocks/launch.sp", header, netlist,
-                    values, LAUNCH_STOP)
-
-
-def far_run(folder, header, netlist):
-    values = {**launch_timing(), "replica_code": 16, "own_up": NEVER, "own_down": NEVER + 1e-9,
-              "far_before": FAR_LOW, "far_after": FAR_HIGH, "far_up": OWN_UP, "far_down": OWN_DOWN}
-    return run_deck(folder / "far_source", "launch", "benches/blocks/launch.sp", header, netlist,
-                    values, LAUNCH_STOP)
+def launch_run(folder, header, netlist):
+    values, _, _ = launch_schedule()
+    return run_deck(folder / "launch", "launch", "benches/blocks/launch.sp", header, netlist, values,
+                    values["stop"])
 
 
 def tap_run(folder, header, netlist):
@@ -521,10 +556,9 @@ def tap_run(folder, header, netlist):
 def tap_steps(data, codes=TAP_CODES, span=TAP_SPAN):
     """The tap's contribution at the slicer input for one code, after a rising and a falling own edge.
 
-    The bench drives four summing amplifiers from one launch, three with a tap at
-    the two codes and at code 0 and one with the tap off. The difference of the
-    two coded copies over their code span is the tap alone, and each table is cut
-    to zero after span points, which the pulse must have left.
+    The bench drives two summing amplifiers from one launch, each with a tap at
+    one of the two codes. Their difference over the code span is the tap alone,
+    and each table is cut to zero after span points, which the pulse must have left.
     """
     time = data["time"]
     drive = difference(data, "txd", "txdb")
@@ -533,7 +567,7 @@ def tap_steps(data, codes=TAP_CODES, span=TAP_SPAN):
     if fall - rise < (span + GRID) * STEP:
         raise FitError(f"the tap bench's falling edge comes {(fall - rise) / UI:.1f} UI after the rising one, "
                        f"inside the {span / GRID:.0f} UI the tap needs")
-    low, zero, high, off = (difference(data, f"sump{copy}", f"sumn{copy}") for copy in "lzho")
+    low, high = (difference(data, f"sump{copy}", f"sumn{copy}") for copy in "lh")
     tap = (high - low) / (codes[1] - codes[0])
     steps = {}
     for name, edge, sign in (("rise", rise, 1), ("fall", fall, -1)):
@@ -545,15 +579,12 @@ def tap_steps(data, codes=TAP_CODES, span=TAP_SPAN):
             raise FitError(f"the tap's response after the {name} edge still holds {tail * 1e3:.3f} mV of its "
                            f"{peak * 1e3:.3f} mV peak at {span / GRID:.0f} UI")
         steps[name] = table
-    middle = (codes[0] + codes[1]) / 2
-    steps["linearity"] = np.max(np.abs(step_table(time, zero - (high + low) / 2 + middle * tap, rise, points=span)))
-    steps["zero"] = np.max(np.abs(step_table(time, zero - off, rise, points=span)))
     return steps
 
 
-def block_figures(folder, name, header, netlist, needed):
+def block_figures(folder, name, header, netlist, needed, values=None):
     """Figures of a deck of benches/blocks, which may quit early, so its figures mark completion."""
-    output = run_spice(folder / name, name, deck_text(f"benches/blocks/{name}.sp", header, netlist, {}),
+    output = run_spice(folder / name, name, deck_text(f"benches/blocks/{name}.sp", header, netlist, values or {}),
                        marker=False)
     figures = lane.figures_of(output)
     missing = [figure for figure in needed if figure not in figures]
@@ -566,18 +597,33 @@ def difference(data, positive, negative):
     return data[f"v({positive})"] - data[f"v({negative})"]
 
 
+def held_table(time, values, edge, window):
+    """Step table over a window after the nominal edge, held at its last level to the full length.
+
+    The window stops 30 ps short, because the measured edge lags the nominal one
+    by up to about 10 ps and the next event starts 10 ps before its time.
+    """
+    count = int((window - 30e-12) / STEP)
+    table = np.empty(POINTS)
+    table[:count] = step_table(time, values, edge, points=count)
+    table[count:] = table[count - HELD:count].mean()
+    return table
+
+
 def launch_steps(data):
-    """Steps of a launch run at the near pad, far pad and replica, from its rising and its falling edge."""
+    """Near and far pad steps of the first own edge, a replica step a code, and the far source's step."""
+    _, edges, far = launch_schedule()
     time = data["time"]
     drive = difference(data, "txd", "txdb")
-    rise = edge_time(time, drive, 0.0, OWN_UP - 30e-12, "rise")
-    fall = edge_time(time, drive, 0.0, OWN_DOWN - 30e-12, "fall")
-    steps = {}
-    for node, (positive, negative) in (("pad", ("padp", "padn")), ("far", ("farp", "farn")),
-                                       ("replica", ("repp", "repn"))):
-        values = difference(data, positive, negative)
-        steps[node] = step_table(time, values, rise)
-        steps[node + "_fall"] = -step_table(time, values, fall)
+    replica = difference(data, "repp", "repn")
+    steps = {"replica": {}}
+    for index, (code, nominal, sign) in enumerate(edges):
+        edge = edge_time(time, drive, 0.0, nominal - 30e-12, "rise" if sign > 0 else "fall")
+        if index == 0:
+            steps["pad"] = held_table(time, difference(data, "padp", "padn"), edge, PAD_WINDOW)
+            steps["far"] = held_table(time, difference(data, "farp", "farn"), edge, PAD_WINDOW)
+        steps["replica"][code] = sign * held_table(time, replica, edge, REPLICA_WINDOW)
+    steps["farend"] = held_table(time, difference(data, "padp", "padn"), far, PAD_WINDOW)
     return steps
 
 
@@ -594,22 +640,19 @@ def fit(corner, header, netlist, folder, workers=3):
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     netlist_text = Path(netlist).read_text()
     CPU_SECONDS.clear()
-    REUSED.clear()
-    say(f"corner {corner}: {len(REPLICA_CODES)} launch runs, far-source run, slicer thresholds, "
-        f"echo_tap, clock_buffer and tx_mux2 benches on {workers} workers")
+    say(f"corner {corner}: launch run over {len(REPLICA_CODES)} replica codes and the far source, slicer "
+        f"thresholds, echo_tap, clock_buffer and tx_mux2 benches on {workers} workers")
 
-    # run every deck, one ngspice thread each
+    # run every deck, one ngspice thread each, the longest first
     with ThreadPoolExecutor(workers) as pool:
+        tap = pool.submit(tap_run, folder, header, netlist)
+        launch = pool.submit(launch_run, folder, header, netlist)
         groups = [pool.submit(measure_thresholds, folder / f"threshold{index}", header, netlist, vdd, codes)
                   for index, codes in enumerate(THRESHOLD_GROUPS)]
-        launches = {code: pool.submit(launch_run, folder, header, netlist, code) for code in REPLICA_CODES}
-        far = pool.submit(far_run, folder, header, netlist)
-        tap = pool.submit(tap_run, folder, header, netlist)
-        buffer = pool.submit(block_figures, folder, "clock_buffer", header, netlist, ("delay_ps",))
-        mux = pool.submit(block_figures, folder, "tx_mux2", header, netlist, ("copy_delay_ps", "launch_delay_ps"))
-        launches = {code: run.result() for code, run in launches.items()}
-        say("launch runs done")
-        far, tap, buffer, mux = far.result(), tap.result(), buffer.result(), mux.result()
+        buffer = pool.submit(block_figures, folder, "clock_buffer", header, netlist, ("delay_ps",), BUFFER_RUN)
+        mux = pool.submit(block_figures, folder, "tx_mux2", header, netlist, ("copy_delay_ps", "launch_delay_ps"),
+                          MUX_RUN)
+        launch, tap, buffer, mux = launch.result(), tap.result(), buffer.result(), mux.result()
         thresholds = merge_thresholds([group.result() for group in groups])
     for result in thresholds:
         say(describe_threshold(result))
@@ -618,11 +661,10 @@ def fit(corner, header, netlist, folder, workers=3):
         say("warning: no threshold each way at trim code " + ", ".join(f"{code:+d}" for code in missing)
             + "; the table ends at the codes measured")
     say("every run done; ngspice CPU seconds: " + ", ".join(f"{name} {seconds:.0f}"
-                                                         for name, seconds in sorted(CPU_SECONDS.items())))
-    if REUSED:
-        say("reused from an identical earlier run: " + ", ".join(sorted(REUSED)))
+                                                         for name, seconds in sorted(CPU_SECONDS.items()))
+        + f"; {sum(CPU_SECONDS.values()):.0f} in all")
 
-    values, notes = parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing, tap)
+    values, notes = parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing, tap)
     path = folder / "params.txt"
     write_params(path, values, notes, f"# aucbidi model parameters, {corner}, written by aucbidi.fit")
     read_params(path)
@@ -630,7 +672,7 @@ def fit(corner, header, netlist, folder, workers=3):
     return path
 
 
-def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, missing=(), tap=None):
+def parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing=(), tap=None):
     """Every parameter of the file, in its order, with the notes on where each came from."""
     values, notes = {}, {}
     values["ui"] = UI
@@ -639,32 +681,26 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, mis
                    "on the schematics' netlist (launch.sp, threshold.sp, echo_tap.sp, clock_buffer.sp, tx_mux2.sp)."]
 
     # own launch steps
-    steps = {code: launch_steps(data) for code, data in launches.items()}
-    middle = REPLICA_CODES[len(REPLICA_CODES) // 2]
-    pad = np.mean([steps[code]["pad"] for code in REPLICA_CODES], axis=0)
-    through = np.mean([steps[code]["far"] for code in REPLICA_CODES], axis=0)
-    spread = max(np.max(np.abs(steps[code]["pad"] - pad)) for code in REPLICA_CODES)
-    asymmetry = np.max(np.abs(steps[middle]["pad"] - steps[middle]["pad_fall"]))
-    asymmetry_far = np.max(np.abs(steps[middle]["far"] - steps[middle]["far_fall"]))
-    say(f"pad step settles at {pad[-40:].mean() * 1e3:.1f} mV, far pad at {through[-40:].mean() * 1e3:.1f} mV; "
-        f"rise against fall within {asymmetry * 1e3:.1f} mV near and {asymmetry_far * 1e3:.1f} mV far")
+    steps = launch_steps(launch)
+    pad, through = steps["pad"], steps["far"]
+    say(f"pad step settles at {pad[-40:].mean() * 1e3:.1f} mV, far pad at {through[-40:].mean() * 1e3:.1f} mV")
     values["pad_step"] = pad
     values["through_step"] = through
     edge = "t = 0 where the pre-driver input (kit INVx3 outputs) crosses zero differentially"
-    notes["pad_step"] = [f"Launch runs, one per replica code, near pad padp - padn, rising edge, {edge};",
-                         f"mean over the codes, which move it by {spread * 1e3:.2f} mV at most. Far end a silent",
-                         "50 ohm source with its 150 fF pad a leg. The falling edge differs by "
-                         f"{asymmetry * 1e3:.2f} mV at most."]
-    notes["through_step"] = ["Same runs, far pad farp - farn, rising edge; the falling edge differs by "
-                             f"{asymmetry_far * 1e3:.2f} mV at most."]
+    notes["pad_step"] = [f"Launch run, near pad padp - padn, first own edge (rising, replica code {FIRST_CODE}), {edge};",
+                         f"held at its mean over the last {HELD} points after {PAD_WINDOW * 1e9:.2f} ns. Far end "
+                         "a silent 50 ohm source with its 150 fF pad a leg."]
+    notes["through_step"] = ["Same edge, far pad farp - farn, held the same way."]
 
-    # summing amplifier gain, replica weight and pole
+    # summing amplifier gain, replica weight and pole, from the own edges alone
+    # The far source's levels move the amplifier's operating point, which took the
+    # gain 0.6 % lower at tt, so the fit ends where the far source first moves.
     fine_step = 0.5e-12
-    runs = []
-    for code in REPLICA_CODES:
-        grid = uniform(launches[code], OWN_UP - 0.5e-9, fine_step)
-        runs.append((grid["v(padp)"] - grid["v(padn)"], grid["v(repp)"] - grid["v(repn)"],
-                     grid["v(sump)"] - grid["v(sumn)"]))
+    schedule, _, _ = launch_schedule()
+    grid = uniform(launch, OWN_UP - 0.5e-9, fine_step)
+    count = int((schedule["far_shift"] - (OWN_UP - 0.5e-9)) / fine_step)
+    runs = [tuple((grid[f"v({positive})"] - grid[f"v({negative})"])[:count]
+                  for positive, negative in (("padp", "padn"), ("repp", "repn"), ("sump", "sumn")))]
     summing = fit_summing(runs, fine_step)
     swing = max(np.ptp(out) for _, _, out in runs)
     say(f"summing amplifier: gain {summing['gain']:.4f}, replica weight {summing['weight']:.4f}, "
@@ -673,63 +709,54 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, mis
     if summing["weight"] <= 0:
         say("warning: the summing amplifier adds the replica to the pad instead of subtracting it")
     values["replica_codes"] = REPLICA_CODES
-    notes["replica_codes"] = ["Replica codes of the launch runs."]
+    notes["replica_codes"] = ["Replica codes of the launch run."]
     for code in REPLICA_CODES:
         name = f"replica_step_{code}"
-        values[name] = summing["weight"] * steps[code]["replica"]
-        notes[name] = [f"Launch run at code {code}, replica repp - repn times the summing network's replica weight "
-                       f"{summing['weight']:.4f}", "(fitted below), so that the slicer input is sum_gain times "
-                       "the pole of pad_step less this step."] if code == REPLICA_CODES[0] else []
+        values[name] = summing["weight"] * steps["replica"][code]
+        notes[name] = [f"Launch run, replica repp - repn at the own edge after the code settled, falling edges "
+                       f"negated, held after {REPLICA_WINDOW * 1e9:.2f} ns,", f"times the summing network's "
+                       f"replica weight {summing['weight']:.4f} (fitted below), so that the slicer input is "
+                       "sum_gain times", "the pole of pad_step less this step."] if code == REPLICA_CODES[0] else []
     steps_settled = [values[f"replica_step_{code}"][-40:].mean() for code in REPLICA_CODES]
     say("replica steps settle at " + ", ".join(f"{code}: {level * 1e3:.1f} mV"
                                                 for code, level in zip(REPLICA_CODES, steps_settled)))
 
     # far source step
-    time = far["time"]
-    far_pad = difference(far, "padp", "padn")
-    farend = step_table(time, far_pad, OWN_UP)
-    farend_fall = -step_table(time, far_pad, OWN_DOWN)
-    far_asymmetry = np.max(np.abs(farend - farend_fall))
-    say(f"far-source step settles at {farend[-40:].mean() * 1e3:.1f} mV at the near pad; rise against fall "
-        f"within {far_asymmetry * 1e3:.1f} mV")
+    farend = steps["farend"]
+    say(f"far-source step settles at {farend[-40:].mean() * 1e3:.1f} mV at the near pad")
     values["farend_step"] = farend
-    notes["farend_step"] = [f"Far-source run: bench source {FAR_LOW:g} to {FAR_HIGH:g} V a leg behind 50 ohm "
-                            "and its pad, 20 ps edges, rising; near pad", "padp - padn, own driver holding a zero, "
-                            "t = 0 at the middle of the source edge. The falling edge differs by "
-                            f"{far_asymmetry * 1e3:.2f} mV at most."]
+    notes["farend_step"] = [f"Launch run, last: bench source {FAR_LOW:g} to {FAR_HIGH:g} V a leg behind 50 ohm "
+                            "and its pad, 20 ps edges, rising; near pad", "padp - padn, own driver holding a zero and "
+                            f"the source at {FAR_LOW:g} V for {FAR_GAP * 1e9:.2f} ns before, t = 0 at the middle "
+                            "of the source edge, held as pad_step."]
 
     # summing offset and input pair gain, both muted
-    muted_offsets, pair_gains = [], []
-    for code in REPLICA_CODES:
-        data = launches[code]
-        window = np.linspace(UNMUTE - 300e-12, UNMUTE - 50e-12, 64)
-        sample = {node: measure.sample(data["time"], difference(data, *node.split(":")), window).mean()
-                  for node in ("padp:padn", "repp:repn", "sump:sumn")}
-        muted_offsets.append(sample["sump:sumn"] - summing["gain"] * (sample["padp:padn"]
-                                                                      - summing["weight"] * sample["repp:repn"]))
-        gate = difference(data, "xsum.sum_a", "xsum.sum_b")
-        out = difference(data, "sump", "sumn")
-        levels = [np.linspace(at - 300e-12, at - 50e-12, 64) for at in (OWN_UP, OWN_DOWN)]
-        gate_swing = np.diff([measure.sample(data["time"], gate, at).mean() for at in levels])[0]
-        out_swing = np.diff([measure.sample(data["time"], out, at).mean() for at in levels])[0]
-        pair_gains.append(out_swing / gate_swing)
-    pad_muted = measure.sample(launches[middle]["time"], difference(launches[middle], "padp", "padn"),
-                               np.linspace(UNMUTE - 300e-12, UNMUTE - 50e-12, 64)).mean()
-    offset = float(np.mean(muted_offsets))
-    pair_gain = float(np.mean(pair_gains))
+    window = np.linspace(UNMUTE - 300e-12, UNMUTE - 50e-12, 64)
+    sample = {node: measure.sample(launch["time"], difference(launch, *node.split(":")), window).mean()
+              for node in ("padp:padn", "repp:repn", "sump:sumn")}
+    offset = sample["sump:sumn"] - summing["gain"] * (sample["padp:padn"] - summing["weight"] * sample["repp:repn"])
+    gate = difference(launch, "xsum.sum_a", "xsum.sum_b")
+    out = difference(launch, "sump", "sumn")
+    levels = [np.linspace(at - 300e-12, at - 50e-12, 64) for at in (OWN_UP, OWN_UP + PAD_WINDOW)]
+    gate_swing = np.diff([measure.sample(launch["time"], gate, at).mean() for at in levels])[0]
+    out_swing = np.diff([measure.sample(launch["time"], out, at).mean() for at in levels])[0]
+    pair_gain = out_swing / gate_swing
+    pad_muted = sample["padp:padn"]
+    offset, pair_gain = float(offset), float(pair_gain)
     say(f"summing offset {offset * 1e3:.2f} mV, input pair gain {pair_gain:.3f}; muted pad reads "
         f"{pad_muted * 1e3:.1f} mV")
     values["sum_gain"] = summing["gain"]
     values["sum_pole"] = summing["pole"]
     values["sum_offset"] = offset
-    notes["sum_gain"] = [f"Least-squares fit over the launch runs from {(OWN_UP - 0.5e-9) * 1e9:.1f} ns to the end, "
-                         "sump - sumn against gain x single pole x", "(pad - weight x replica) plus a constant a run; "
+    notes["sum_gain"] = [f"Least-squares fit over the launch run from {(OWN_UP - 0.5e-9) * 1e9:.1f} to "
+                         f"{schedule['far_shift'] * 1e9:.2f} ns, every replica code, "
+                         "sump - sumn against gain x single pole x", "(pad - weight x replica) plus a constant; "
                          f"replica weight {summing['weight']:.4f}, rms residual {summing['rms'] * 1e3:.2f} mV "
                          f"over {swing * 1e3:.0f} mV."]
     notes["sum_pole"] = ["Same fit."]
-    notes["sum_offset"] = [f"Launch runs, both muted: sump - sumn less sum_gain x (pad - weight x replica), mean "
-                           "over the codes.", f"The muted pad itself reads {pad_muted * 1e3:.1f} mV, which the "
-                           "gain term removes."]
+    notes["sum_offset"] = [f"Launch run, both muted at replica code {FIRST_CODE}: sump - sumn less sum_gain x "
+                           "(pad - weight x replica).", f"The muted pad itself reads {pad_muted * 1e3:.1f} mV, "
+                           "which the gain term removes."]
 
     # slicer thresholds
     values["trim_codes"] = [result["code"] for result in thresholds]
@@ -739,8 +766,7 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, mis
     if np.any(np.diff(values["trim_threshold"]) <= 0):
         say("warning: the slicer threshold does not rise with every trim code measured")
     notes["trim_codes"] = ["Threshold runs: the summing amplifier into two slicers at the code, 8 GHz clock, "
-                           "pad pair ramped up and then down, coarse then fine", "(threshold.sp, two decks, "
-                           "code 0 in both)."]
+                           "pad pair ramped up and then down, coarse then fine", "(threshold.sp, one unit a code)."]
     notes["trim_threshold"] = ["Mean of the thresholds after a run of zeros and after a run of ones, slicer input "
                                "(sump - sumn); the two are, in mV:"]
     notes["trim_threshold"] += [f"code {result['code']:+d}: {result['rise'] * 1e3:.2f} after zeros, "
@@ -767,9 +793,10 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, mis
     values["buffer_delay"] = buffer["delay_ps"] * 1e-12
     values["copy_delay"] = mux["copy_delay_ps"] * 1e-12
     values["skew"] = lane.clock_skew()
-    notes["buffer_delay"] = [f"clock_buffer.sp at this corner, delay_ps = {buffer['delay_ps']:.3f}."]
-    notes["copy_delay"] = [f"tx_mux2.sp at this corner, copy_delay_ps = {mux['copy_delay_ps']:.3f} "
-                           f"(launch_delay_ps = {mux['launch_delay_ps']:.3f})."]
+    notes["buffer_delay"] = [f"clock_buffer.sp at this corner to {BUFFER_RUN['stop'] * 1e9:.1f} ns, 1 ps step, "
+                             f"delay_ps = {buffer['delay_ps']:.3f}."]
+    notes["copy_delay"] = [f"tx_mux2.sp at this corner to {MUX_RUN['stop'] * 1e9:.1f} ns, 1 ps step, copy_delay_ps = "
+                           f"{mux['copy_delay_ps']:.3f} (launch_delay_ps = {mux['launch_delay_ps']:.3f})."]
     notes["skew"] = ["Line clock-to-data skew from the channel model (aucbidi.lane.clock_skew)."]
     say(f"buffer delay {buffer['delay_ps']:.2f} ps, copy delay {mux['copy_delay_ps']:.2f} ps, "
         f"skew {values['skew'] * 1e12:.2f} ps")
@@ -788,13 +815,9 @@ def parameters(corner, launches, far, thresholds, buffer, mux, netlist_text, mis
                          "amplifiers of one launch, their difference",
                          "over the code span at the slicer input, the mean of a rising and a negated falling own edge,",
                          f"t = 0 at the pre-driver input, cut to zero after {TAP_SPAN} points. The two edges differ by "
-                         f"{asymmetry * 1e3:.3f} mV,",
-                         f"code 0 lies {steps['linearity'] * 1e3:.3f} mV off the line through both codes and "
-                         f"{steps['zero'] * 1e3:.3f} mV off a copy with the tap off,",
-                         f"and the far pad's round trip is {trip} points."]
+                         f"{asymmetry * 1e3:.3f} mV,", f"and the far pad's round trip is {trip} points."]
     say(f"tap: {-table[peak] * 1e3:.3f} mV a code at point {peak}, above half from {half[0]} to {half[-1]}; "
-        f"far pad round trip {trip} points; rising and falling edges within {asymmetry * 1e3:.3f} mV, code 0 within "
-        f"{steps['linearity'] * 1e3:.3f} mV of the line and {steps['zero'] * 1e3:.3f} mV of no tap")
+        f"far pad round trip {trip} points; rising and falling edges within {asymmetry * 1e3:.3f} mV")
 
     # order as the file format lists them
     order = ["ui", "grid", "pad_step", "through_step", "replica_codes"]

@@ -520,11 +520,11 @@ def run_lane(corner, header, netlist, folder, far_delay=None):
     report("far_buffer_delay_ps", setup.far_buffer * 1e12)
     report("clock_skew_ps", setup.skew * 1e12)
 
-    # build the model, and time the own launch on transistors meanwhile
+    # build the model on one job a build, and time the own launch on transistors meanwhile
     say("model builds and the own launch timing run")
     with ThreadPoolExecutor(3) as pool:
-        trainer = pool.submit(model_bench.build, "tb_model", models / "tb_model")
-        agree = pool.submit(model_bench.build, "tb_agree", models / "tb_agree")
+        trainer = pool.submit(model_bench.build, "tb_model", models / "tb_model", jobs=1)
+        agree = pool.submit(model_bench.build, "tb_agree", models / "tb_agree", jobs=1)
         timing = pool.submit(timing_run, setup, header, netlist, work / "timing")
         trainer, agree, launch = trainer.result(), agree.result(), timing.result()
 
@@ -596,6 +596,7 @@ def run_lane(corner, header, netlist, folder, far_delay=None):
 def main():
     corner, header, netlist, folder = environment()
     run_lane(corner, header, netlist, folder)
+    print(f"cpu_minutes = {model_bench.cpu_seconds() / 60:.4g}", flush=True)
 
 
 def run():

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -9,10 +10,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aucbidi import fit, lane, measure, run_cache
+from aucbidi import fit, lane, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD_JOBS = 2
+# ngspice runs and Verilator jobs that a bench keeps going at once
+MOST_AT_ONCE = 4
 STUCK_LANE = 5
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$|^0x[0-9a-fA-F]+$")
@@ -63,7 +66,7 @@ def sources(root=ROOT):
     return options + [str(path) for path in logic]
 
 
-def build(top, folder, root=ROOT):
+def build(top, folder, root=ROOT, jobs=BUILD_JOBS):
     """Build one testbench top of model/ with the model and the logic in Verilator."""
     require_tools("verilator")
     bench = root / "model" / f"{top}.sv"
@@ -74,33 +77,30 @@ def build(top, folder, root=ROOT):
     if objects.exists():
         shutil.rmtree(objects)
     folder.mkdir(parents=True, exist_ok=True)
-    options = ["--binary", "--timing", "-j", str(BUILD_JOBS), "--top-module", top,
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-o", top, *sources(root), str(bench)]
-    command = ["verilator", *options, "--Mdir", str(objects)]
+    command = ["verilator", "--binary", "--timing", "-j", str(jobs), "--top-module", top,
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-o", top, *sources(root), str(bench),
+               "--Mdir", str(objects)]
     executable = objects / top
 
-    # the model reads its parameters at run time, so one build serves every corner and bench
-    try:
-        version = subprocess.run(["verilator", "--version"], stdout=subprocess.PIPE, text=True).stdout
-        files = [path for part in ("model", "rtl") for path in (root / part).rglob("*") if path.is_file()]
-        extra = version + " ".join(option.replace(str(root), "ROOT") for option in options)
-        with run_cache.locked(run_cache.files_key(files, root, extra)) as entry:
-            if run_cache.fetch(entry, objects):
-                say(f"took {top} from an identical earlier build")
-                return executable
-            start = time.monotonic()
-            result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                    text=True)
-            (folder / "build.log").write_text(result.stdout)
-            if result.returncode != 0 or not executable.is_file():
-                tail = "\n".join(result.stdout.splitlines()[-15:])
-                raise ModelError(f"Verilator build of {top} failed (exit {result.returncode}), see "
-                                 f"{folder / 'build.log'}\n{tail}")
-            run_cache.store(entry, objects, names={top})
-    except (run_cache.CacheError, OSError) as error:
-        raise ModelError(f"build cache of {top}: {error}") from None
+    # build in this bench's own folder
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "build.log").write_text(result.stdout)
+    if result.returncode != 0 or not executable.is_file():
+        tail = "\n".join(result.stdout.splitlines()[-15:])
+        raise ModelError(f"Verilator build of {top} failed (exit {result.returncode}), see "
+                         f"{folder / 'build.log'}\n{tail}")
     say(f"built {top} in {time.monotonic() - start:.0f} s")
     return executable
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 # Runs
@@ -148,12 +148,12 @@ def measure_and_fit(corner, header, netlist, folder, workers=None):
     """Measure the transistor blocks at the corner and write the parameter file.
 
     The fit runs three ngspice processes at once unless AUCBIDI_FIT_WORKERS says
-    otherwise, for a machine shared with other runs.
+    otherwise, for a machine shared with other runs, and never more than four.
     """
     if workers is None:
         text = os.environ.get("AUCBIDI_FIT_WORKERS", "3")
-        if not text.isdigit() or int(text) < 1:
-            raise ModelError(f"AUCBIDI_FIT_WORKERS must be a whole number of 1 or more, not {text!r}")
+        if not text.isdigit() or not 1 <= int(text) <= MOST_AT_ONCE:
+            raise ModelError(f"AUCBIDI_FIT_WORKERS must be a whole number from 1 to {MOST_AT_ONCE}, not {text!r}")
         workers = int(text)
     try:
         return fit.fit(corner, header, netlist, Path(folder) / "fit", workers)
@@ -246,6 +246,7 @@ def main():
     if figure(prbs, "ready_a", "bringup_prbs") != 1 or figure(prbs, "ready_b", "bringup_prbs") != 1:
         say(f"the model did not reach ready; see {work / 'bringup_prbs' / 'run.log'}")
         report("calibration_us", figure(prbs, "calibration_us", "bringup_prbs"))
+        report("cpu_minutes", cpu_seconds() / 60)
         return
 
     for name in ("echo", "echo_no_tap"):
@@ -280,6 +281,7 @@ def main():
         raise ModelError(f"budget at {corner}: {error}") from None
     report("margin_ui", estimate.eye.width_ui)
     report("budget_eye_mv", estimate.eye.height * 1e3)
+    report("cpu_minutes", cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

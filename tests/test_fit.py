@@ -1,6 +1,10 @@
 # Model fit and model bench tests
 
 import math
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -58,11 +62,84 @@ def test_edge_time_finds_first_crossing_after():
 
 
 
+# Launch run
+
+def launch_record(replica_levels=None, pad_level=0.3, far_level=0.18, tau=30e-12):
+    """Waveforms of the launch run's schedule: single-pole steps at every own edge and the far source's edge."""
+    values, edges, far = fit.launch_schedule()
+    replica_levels = replica_levels or {code: 0.36 - 0.004 * code for code in fit.REPLICA_CODES}
+    time = np.arange(0, values["stop"], 0.5e-12)
+    drive = np.full(time.size, -0.3)
+    pad = np.zeros(time.size)
+    replica = np.zeros(time.size)
+    times = [values[name] for name in ("own_up", "own_down", "own_up_2", "own_down_2", "own_up_3", "own_down_3")
+             if values[name] < values["stop"]]
+    level = -1
+    for at in times:
+        drive = np.where(time >= at, 0.3 * -level, drive)
+        pad += -level * single_pole(time, at, pad_level, tau, base=0)
+        level = -level
+    for code, at, sign in edges:
+        replica += sign * single_pole(time, at, replica_levels[code], tau, base=0)
+    pad += single_pole(time, far, far_level, tau, base=0)
+    return {"time": time, "v(txd)": 0.35 + drive / 2, "v(txdb)": 0.35 - drive / 2,
+            "v(padp)": 0.4 + pad / 2, "v(padn)": 0.4 - pad / 2, "v(farp)": 0.4 + 0.9 * pad / 2,
+            "v(farn)": 0.4 - 0.9 * pad / 2, "v(repp)": 0.3 + replica / 2, "v(repn)": 0.3 - replica / 2}
+
+
+def test_launch_schedule_takes_every_code_once():
+    values, edges, far = fit.launch_schedule()
+    codes = [code for code, _, _ in edges]
+    print("launch edges:", [(code, f"{at * 1e9:.2f} ns", sign) for code, at, sign in edges])
+    assert sorted(codes) == sorted(fit.REPLICA_CODES) and codes[0] == fit.FIRST_CODE
+    assert [sign for _, _, sign in edges] == [1, -1, 1, -1, 1]
+    times = [at for _, at, _ in edges]
+    assert times[0] == fit.OWN_UP and np.all(np.diff(times) > fit.REPLICA_WINDOW)
+    for index, (code, at, _) in enumerate(edges[1:], start=1):
+        assert values[f"code_{index}"] == code
+        assert values[f"switch_{index}"] == pytest.approx(at - fit.CODE_SETTLE)
+    assert values["own_down_3"] > times[-1] and values["far_shift"] == values["own_down_3"]
+    assert far == pytest.approx(values["far_shift"] + fit.FAR_GAP)
+    assert values["stop"] == pytest.approx(far + fit.PAD_WINDOW)
+
+
+def test_held_table_holds_the_last_level():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    table = fit.held_table(time, single_pole(time, 1e-9, 0.3, 100e-12), 1e-9, 0.6e-9)
+    count = int((0.6e-9 - 30e-12) / STEP)
+    assert table.size == fit.POINTS
+    assert table[count - 1] == pytest.approx(0.3 * (1 - math.exp(-(count - 1) * STEP / 100e-12)), rel=1e-3)
+    assert np.all(table[count:] == table[count - fit.HELD:count].mean())
+    assert table[-1] < 0.3 * (1 - math.exp(-5.6))
+
+
+def test_launch_steps_give_each_code_its_own_step():
+    levels = {code: 0.36 - 0.004 * code for code in fit.REPLICA_CODES}
+    steps = fit.launch_steps(launch_record(levels))
+    for code in fit.REPLICA_CODES:
+        print(f"replica code {code}: {steps['replica'][code][-1] * 1e3:.1f} mV")
+        assert steps["replica"][code][-1] == pytest.approx(levels[code], rel=1e-3)
+        assert steps["replica"][code][0] == pytest.approx(0, abs=0.02)
+    assert steps["pad"][-1] == pytest.approx(0.3, rel=2e-3)
+    assert steps["far"][-1] == pytest.approx(0.27, rel=2e-3)
+    assert steps["farend"][-1] == pytest.approx(0.18, rel=2e-3)
+
+
+def test_launch_steps_fail_on_a_short_or_garbled_record():
+    record = launch_record()
+    short = {name: values[record["time"] < 9e-9] for name, values in record.items()}
+    with pytest.raises((fit.FitError, fit.measure.MeasureError)):
+        fit.launch_steps(short)
+    del record["v(repn)"]
+    with pytest.raises(KeyError):
+        fit.launch_steps(record)
+
+
 # Tap bench
 
-def tap_record(pulse_mv=-1.0, zero_mv=0.0, rise=2.8e-9, fall=3.8e-9, width=62.5e-12, start=160e-12):
-    """Four summing outputs of the tap bench, a pulse of pulse_mv a code after each edge."""
-    time = np.arange(0, 5.7e-9, 0.5e-12)
+def tap_record(pulse_mv=-1.0, rise=1.8e-9, fall=2.8e-9, width=62.5e-12, start=160e-12):
+    """Both summing outputs of the tap bench, a pulse of pulse_mv a code after each edge."""
+    time = np.arange(0, 3.7e-9, 0.5e-12)
     drive = np.where((time > rise) & (time < fall), 0.3, -0.3) + 1e-4 * (time - rise) / 1e-9
 
     def pulse(edge, sign):
@@ -72,8 +149,7 @@ def tap_record(pulse_mv=-1.0, zero_mv=0.0, rise=2.8e-9, fall=3.8e-9, width=62.5e
     per_code = pulse(rise, 1) + pulse(fall, -1)
     base = 0.02 * np.sin(2 * math.pi * 3e9 * time)
     data = {"time": time, "v(txd)": 0.35 + drive / 2, "v(txdb)": 0.35 - drive / 2}
-    for copy, level in (("l", -16 * per_code), ("z", zero_mv * 1e-3 * (np.abs(per_code) > 0)),
-                        ("h", 15 * per_code), ("o", np.zeros(time.size))):
+    for copy, level in (("l", -16 * per_code), ("h", 15 * per_code)):
         data[f"v(sump{copy})"] = 0.45 + (base + level) / 2
         data[f"v(sumn{copy})"] = 0.45 - (base + level) / 2
     return data
@@ -83,14 +159,12 @@ def test_tap_steps_give_the_pulse_a_code_after_either_edge():
     steps = fit.tap_steps(tap_record())
     rise, fall = steps["rise"], steps["fall"]
     assert rise.size == fit.POINTS
-    peak = int(np.argmin(rise))
+    peak = int(np.argmin(rise)) + fit.GRID // 2
     assert rise[peak] == pytest.approx(-1e-3, rel=0.02)
     assert fall[peak] == pytest.approx(-1e-3, rel=0.02)
     assert 160e-12 / STEP <= peak < 222.5e-12 / STEP
     assert np.all(rise[:int(150e-12 / STEP)] == pytest.approx(0, abs=1e-6))
     assert np.all(rise[fit.TAP_SPAN:] == 0)
-    assert steps["linearity"] == pytest.approx(0, abs=1e-6)
-    assert steps["zero"] == pytest.approx(0, abs=1e-6)
     print(f"tap pulse {rise[peak] * 1e3:.3f} mV a code at point {peak}")
 
     # a stronger tap doubles the table, and one of the other sign flips it
@@ -98,21 +172,13 @@ def test_tap_steps_give_the_pulse_a_code_after_either_edge():
     assert fit.tap_steps(tap_record(pulse_mv=1.0))["rise"][peak] == pytest.approx(1e-3, rel=0.02)
 
 
-def test_tap_steps_report_code_zero():
-    steps = fit.tap_steps(tap_record(zero_mv=0.4))
-    assert steps["zero"] == pytest.approx(0.4e-3, rel=0.02)
-    assert steps["linearity"] == pytest.approx(0.4e-3, rel=0.02)
-    steps = fit.tap_steps(tap_record(zero_mv=-0.7))
-    assert steps["zero"] == pytest.approx(0.7e-3, rel=0.02)
-
-
 def test_tap_steps_fail_on_a_late_or_missing_response():
     with pytest.raises(fit.FitError, match="still holds"):
         fit.tap_steps(tap_record(start=700e-12, width=100e-12))
     with pytest.raises(fit.FitError, match="falling edge"):
-        fit.tap_steps(tap_record(fall=3.2e-9))
+        fit.tap_steps(tap_record(fall=2.2e-9))
     with pytest.raises(fit.FitError, match="no rise crossing"):
-        fit.tap_steps(tap_record(rise=6e-9, fall=7e-9))
+        fit.tap_steps(tap_record(rise=4e-9, fall=5e-9))
     record = tap_record()
     del record["v(sumph)"]
     with pytest.raises(KeyError):
@@ -424,8 +490,60 @@ def test_missing_testbench_fails(tmp_path):
 
 
 def test_fit_worker_count_from_the_environment(monkeypatch, tmp_path):
-    for text in ("0", "two", "-1", ""):
+    for text in ("0", "two", "-1", "", "5"):
         monkeypatch.setenv("AUCBIDI_FIT_WORKERS", text)
         with pytest.raises(model_bench.ModelError, match="AUCBIDI_FIT_WORKERS"):
             model_bench.measure_and_fit("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
         print(f"worker count {text!r} rejected")
+
+
+def test_model_build_runs_in_its_own_folder(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    for part in ("model", "rtl"):
+        (root / part).mkdir(parents=True)
+    (root / "model" / "tb_model.sv").write_text("module tb_model; endmodule\n")
+    builds = []
+
+    def fake_verilator(command, cwd=None, **options):
+        builds.append(command)
+        objects = Path(command[command.index("--Mdir") + 1])
+        objects.mkdir(parents=True, exist_ok=True)
+        (objects / "tb_model").write_text(f"binary {len(builds)}")
+        return subprocess.CompletedProcess(command, 0, stdout="")
+
+    monkeypatch.setattr(model_bench, "sources", lambda root: [str(root / "rtl" / "logic.sv")])
+    monkeypatch.setattr(model_bench, "require_tools", lambda *names: None)
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_verilator)
+    first = model_bench.build("tb_model", tmp_path / "a", root)
+    second = model_bench.build("tb_model", tmp_path / "b", root, jobs=1)
+    print("two builds:", first, second)
+    assert len(builds) == 2
+    assert first.parent == tmp_path / "a" / "obj" and second.parent == tmp_path / "b" / "obj"
+    assert first.read_text() == "binary 1" and second.read_text() == "binary 2"
+    assert builds[0][builds[0].index("-j") + 1] == "2" and builds[1][builds[1].index("-j") + 1] == "1"
+
+
+def test_cpu_seconds_count_self_and_children():
+    # burn a known CPU time in a child, then in this process
+    child = "import time\nwhile time.process_time() < 1.5:\n    pass\n"
+    before = model_bench.cpu_seconds()
+    subprocess.run([sys.executable, "-c", child], check=True)
+    after_child = model_bench.cpu_seconds()
+    start = time.process_time()
+    while time.process_time() - start < 0.6:
+        pass
+    after_self = model_bench.cpu_seconds()
+    print(f"child {after_child - before:.2f} s, self {after_self - after_child:.2f} s")
+    assert 1.2 <= after_child - before <= 2.2
+    assert 0.45 <= after_self - after_child <= 0.9
+
+
+def test_edge_errors_flag_a_threshold_at_either_end_of_its_ramp():
+    window = (0.100, 0.140, 0.080, 0.040)
+    inside = fit.edge_errors({"rise": 0.11, "rise_source": 0.12, "fall": 0.05, "fall_source": 0.06}, window)
+    assert fit.complete(inside) and inside["rise"] == 0.11
+    start = fit.edge_errors({"rise": 0.09, "rise_source": 0.1005, "fall": 0.05, "fall_source": 0.06}, window)
+    assert "rise" not in start and "end of the ramp" in start["rise_error"] and start["fall"] == 0.05
+    end = fit.edge_errors({"rise": 0.11, "rise_source": 0.12, "fall": 0.04, "fall_source": 0.0405}, window)
+    assert "fall" not in end and "fall_error" in end and end["rise"] == 0.11
+    print(start["rise_error"])

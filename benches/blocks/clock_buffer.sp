@@ -31,8 +31,12 @@ Xslicer_small sense sense clk_small 0 0 0 0 0 0 qs qsb vdd_load 0 slicer
 Xslicerb_small sense sense clkb_small 0 0 0 0 0 0 qse qseb vdd_load 0 slicer
 Xdivider_small clk_small clkb_small clk4_small clk2_small vdd_load 0 clock_divider
 
+* Time step and stop; the delay is measured by 2.2 ns and the power from 1 ns to the stop
+.param max_step=0.5p stop=3n
+.csparam stop={stop}
+
 * Start from zero because the divider flip-flops leave no unique operating point
-.tran 0.5p 3n uic
+.tran {max_step} {stop} uic
 
 .control
 set num_threads=1
@@ -64,7 +68,7 @@ meas tran t_clk_fall when v(clk)=half fall=1 td=$&t_clk
 meas tran t_clk_next when v(clk)=half rise=1 td=$&t_clk_fall
 meas tran t_in_small when vin_small=0 rise=16
 meas tran t_clk_small when v(clk_small)=half rise=1 td=$&t_in_small
-meas tran supply_avg avg i(Vdd) from=1n to=3n
+meas tran supply_avg avg i(Vdd) from=1n to=$&stop
 
 if rail < 0 or t_in < 0 or t_clk < 0 or t_clk_fall < 0 or t_clk_next < 0 or t_clkb < 0 or t_in_small < 0 or t_clk_small < 0 or supply_avg > 0
   echo "error: a measurement failed"

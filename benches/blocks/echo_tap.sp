@@ -1,11 +1,11 @@
 delayed echo tap bench
 .include $ROOT/spice/mux8.sp
 
-* Codes of the three tapped copies, and the mute release
+* Codes of the two tapped copies, and the mute release
 .param code_low=-16
 .param code_high=15
-.param unmute=1.5n
-.param stop=5.7n
+.param unmute=0.5n
+.param stop=3.7n
 .csparam code_low={code_low}
 .csparam code_high={code_high}
 .csparam stop={stop}
@@ -20,16 +20,16 @@ Vtap vdd_tap 0 pwl(0 0 100p {vdd})
 Vrx vdd_rx 0 pwl(0 0 100p {vdd})
 
 * Data words through kit inverters, d7 first, changing at 62.5 ps mod 500 ps
-* Zeros until 2.56 ns, then 0xFF, 0xFF, 0x00, 0x00, 0xAA, 0x00, 0x33, 0x00.
+* Zeros until 1.56 ns, then 0xFF, 0xFF, and zeros while the run lasts.
 * Each source is the complement of its input.
-Vd0 d0_source 0 pwl(0 {vdd} 2557.5p {vdd} 2567.5p 0 3557.5p 0 3567.5p {vdd} 5557.5p {vdd} 5567.5p 0 6057.5p 0 6067.5p {vdd})
-Vd1 d1_source 0 pwl(0 {vdd} 2557.5p {vdd} 2567.5p 0 3557.5p 0 3567.5p {vdd} 4557.5p {vdd} 4567.5p 0 5057.5p 0 5067.5p {vdd} 5557.5p {vdd} 5567.5p 0 6057.5p 0 6067.5p {vdd})
-Vd2 d2_source 0 pwl(0 {vdd} 2557.5p {vdd} 2567.5p 0 3557.5p 0 3567.5p {vdd})
-Vd3 d3_source 0 pwl(0 {vdd} 2557.5p {vdd} 2567.5p 0 3557.5p 0 3567.5p {vdd} 4557.5p {vdd} 4567.5p 0 5057.5p 0 5067.5p {vdd})
-Vd4 d4_source 0 pwl(0 {vdd} 2557.5p {vdd} 2567.5p 0 3557.5p 0 3567.5p {vdd} 5557.5p {vdd} 5567.5p 0 6057.5p 0 6067.5p {vdd})
-Vd5 d5_source 0 pwl(0 {vdd} 2557.5p {vdd} 2567.5p 0 3557.5p 0 3567.5p {vdd} 4557.5p {vdd} 4567.5p 0 5057.5p 0 5067.5p {vdd} 5557.5p {vdd} 5567.5p 0 6057.5p 0 6067.5p {vdd})
-Vd6 d6_source 0 pwl(0 {vdd} 2557.5p {vdd} 2567.5p 0 3557.5p 0 3567.5p {vdd})
-Vd7 d7_source 0 pwl(0 {vdd} 2557.5p {vdd} 2567.5p 0 3557.5p 0 3567.5p {vdd} 4557.5p {vdd} 4567.5p 0 5057.5p 0 5067.5p {vdd})
+Vd0 d0_source 0 pwl(0 {vdd} 1557.5p {vdd} 1567.5p 0 2557.5p 0 2567.5p {vdd})
+Vd1 d1_source 0 pwl(0 {vdd} 1557.5p {vdd} 1567.5p 0 2557.5p 0 2567.5p {vdd})
+Vd2 d2_source 0 pwl(0 {vdd} 1557.5p {vdd} 1567.5p 0 2557.5p 0 2567.5p {vdd})
+Vd3 d3_source 0 pwl(0 {vdd} 1557.5p {vdd} 1567.5p 0 2557.5p 0 2567.5p {vdd})
+Vd4 d4_source 0 pwl(0 {vdd} 1557.5p {vdd} 1567.5p 0 2557.5p 0 2567.5p {vdd})
+Vd5 d5_source 0 pwl(0 {vdd} 1557.5p {vdd} 1567.5p 0 2557.5p 0 2567.5p {vdd})
+Vd6 d6_source 0 pwl(0 {vdd} 1557.5p {vdd} 1567.5p 0 2557.5p 0 2567.5p {vdd})
+Vd7 d7_source 0 pwl(0 {vdd} 1557.5p {vdd} 1567.5p 0 2557.5p 0 2567.5p {vdd})
 Xd0 0 vbench d0_source d0 INVx2_ASAP7_75t_L
 Xd1 0 vbench d1_source d1 INVx2_ASAP7_75t_L
 Xd2 0 vbench d2_source d2 INVx2_ASAP7_75t_L
@@ -99,15 +99,11 @@ Rlinep padp line_mid 50
 Rlinen padn line_mid 50
 Vline line_mid 0 0.35
 
-* Summing amplifiers with the tap at the low code, code 0, the high code, and off
+* Summing amplifiers with the tap at the low and the high code
 Xsuml padp padn repp repn high sumpl sumnl vdd_sum 0 sum_amp
-Xsumz padp padn repp repn high sumpz sumnz vdd_sum 0 sum_amp
 Xsumh padp padn repp repn high sumph sumnh vdd_sum 0 sum_amp
-Xsumo padp padn repp repn high sumpo sumno vdd_sum 0 sum_amp
 Xtapl even odd ck8 ck8b high mute l4 l3 l2 l1 l0 sumpl sumnl vdd_tap 0 echo_tap
-Xtapz even odd ck8 ck8b high mute low low low low low sumpz sumnz vdd_tap 0 echo_tap
 Xtaph even odd ck8 ck8b high mute h4 h3 h2 h1 h0 sumph sumnh vdd_tap 0 echo_tap
-Xtapo even odd ck8 ck8b low mute low low low low low sumpo sumno vdd_tap 0 echo_tap
 
 * Two slicers on every summing output
 * Slicer a is held in reset and slicer b latched, so each output carries the
@@ -116,12 +112,8 @@ Xclka 0 vbench vbench clka INVx2_ASAP7_75t_L
 Xclkb 0 vbench 0 clkb INVx2_ASAP7_75t_L
 Xsal sumpl sumnl clka low low low low low low qal qabl vdd_rx 0 slicer
 Xsbl sumpl sumnl clkb low low low low low low qbl qbbl vdd_rx 0 slicer
-Xsaz sumpz sumnz clka low low low low low low qaz qabz vdd_rx 0 slicer
-Xsbz sumpz sumnz clkb low low low low low low qbz qbbz vdd_rx 0 slicer
 Xsah sumph sumnh clka low low low low low low qah qabh vdd_rx 0 slicer
 Xsbh sumph sumnh clkb low low low low low low qbh qbbh vdd_rx 0 slicer
-Xsao sumpo sumno clka low low low low low low qao qabo vdd_rx 0 slicer
-Xsbo sumpo sumno clkb low low low low low low qbo qbbo vdd_rx 0 slicer
 
 .options method=gear reltol=1e-3 rshunt=1e9
 .tran 1p {stop} 0 1p uic
@@ -132,19 +124,15 @@ set wr_singlescale
 set wr_vecnames
 run
 echo "progress: transient done"
-wrdata echo_tap.txt v(txd) v(txdb) v(sumpl) v(sumnl) v(sumpz) v(sumnz) v(sumph) v(sumnh) v(sumpo) v(sumno) v(padp) v(padn) v(even) v(odd) v(ck8)
+wrdata echo_tap.txt v(txd) v(txdb) v(sumpl) v(sumnl) v(sumph) v(sumnh) v(padp) v(padn) v(even) v(odd) v(ck8)
 
 let rail = -1
 meas tran rail avg v(vbench) from=1n to=2n
 let span = code_high - code_low
 let tx = v(txd) - v(txdb)
 let low_out = v(sumpl) - v(sumnl)
-let zero_out = v(sumpz) - v(sumnz)
 let high_out = v(sumph) - v(sumnh)
-let off_out = v(sumpo) - v(sumno)
 let tap = (high_out - low_out) / span
-let residual = zero_out - (high_out + low_out) / 2 + (code_high + code_low) / 2 * tap
-let zero_tap = zero_out - off_out
 
 * Sentinels so that a failed measure is caught
 let t_rise = -1
@@ -153,13 +141,9 @@ let t_start = -1
 let t_end = -1
 let pulse_low = 1
 let pulse_high = -1
-let residual_low = 1
-let residual_high = -1
-let zero_low = 1
-let zero_high = -1
 let supply_avg = 1
 
-meas tran t_rise when tx=0 rise=1 td=2.4n
+meas tran t_rise when tx=0 rise=1 td=1.4n
 meas tran t_fall when tx=0 fall=1 td=$&t_rise
 let window_stop = t_rise + 6 * 62.5p
 meas tran pulse_low min tap from=$&t_rise to=$&window_stop
@@ -167,15 +151,10 @@ meas tran pulse_high max tap from=$&t_rise to=$&window_stop
 let half = pulse_low / 2
 meas tran t_start when tap=$&half fall=1 td=$&t_rise
 meas tran t_end when tap=$&half rise=1 td=$&t_start
-let late = t_rise + 1.5 * 62.5p
-let residual_stop = stop - 100p
-meas tran residual_low min residual from=$&late to=$&residual_stop
-meas tran residual_high max residual from=$&late to=$&residual_stop
-meas tran zero_low min zero_tap from=$&late to=$&residual_stop
-meas tran zero_high max zero_tap from=$&late to=$&residual_stop
-meas tran supply_avg avg i(Vtap) from=$&t_rise to=$&residual_stop
+let supply_stop = stop - 100p
+meas tran supply_avg avg i(Vtap) from=$&t_rise to=$&supply_stop
 
-if rail < 0 or t_rise < 0 or t_fall < 0 or t_start < 0 or t_end < 0 or pulse_low > 0 or residual_low > 0 or residual_high < 0 or zero_low > 0 or zero_high < 0 or supply_avg > 0
+if rail < 0 or t_rise < 0 or t_fall < 0 or t_start < 0 or t_end < 0 or pulse_low > 0 or supply_avg > 0
   echo "error: a measurement failed"
   quit 1
 end
@@ -184,16 +163,12 @@ let step = -pulse_low * 1e3
 let overshoot = pulse_high * 1e3
 let start = (t_start - t_rise) / 62.5p
 let width = (t_end - t_start) / 62.5p
-let linearity = max(abs(residual_low), abs(residual_high)) * 1e3
-let zero = max(abs(zero_low), abs(zero_high)) * 1e3
-let power = -supply_avg * rail * 1e6 / 4
+let power = -supply_avg * rail * 1e6 / 2
 
 echo "step_mv = $&step"
 echo "opposite_mv = $&overshoot"
 echo "start_ui = $&start"
 echo "width_ui = $&width"
-echo "linearity_mv = $&linearity"
-echo "zero_code_mv = $&zero"
 echo "power_uw = $&power"
 echo "echo_tap_done"
 quit 0

@@ -1,26 +1,33 @@
 launch and far-source steps through the 12 mm line
 .include $ROOT/spice/channel.sp
 
-* Step times, replica code and far-source levels
-* Muted until unmute, then own data steps up at own_up and back at own_down,
-* and the far source steps from far_before to far_after at far_up and back at far_down.
+* Step times, replica codes and far-source levels
+* Muted until unmute, then own data steps up at own_up and back at own_down, up
+* and down again at own_up_2 and own_down_2, and at own_up_3 and own_down_3. The
+* replica starts at replica_code and takes code_1 to code_5 at switch_1 to
+* switch_5. The far source moves from far_cm to far_before at far_shift, steps
+* to far_after at far_up and back at far_down.
 .param replica_code=16
 .param unmute=1.5n
 .param own_up=3n
 .param own_down=6n
+.param own_up_2=40n own_down_2=41n own_up_3=42n own_down_3=43n
+.param switch_1=50n switch_2=51n switch_3=52n switch_4=53n switch_5=54n
+.param code_1=16 code_2=16 code_3=16 code_4=16 code_5=16
 .param far_cm=0.35
 .param far_before=0.35
+.param far_shift=10p
 .param far_after=0.35
 .param far_up=20n
 .param far_down=21n
 .param stop=8.6n
 
 * Code bits
-.param code4={floor(replica_code/16) - 2*floor(replica_code/32)}
-.param code3={floor(replica_code/8) - 2*floor(replica_code/16)}
-.param code2={floor(replica_code/4) - 2*floor(replica_code/8)}
-.param code1={floor(replica_code/2) - 2*floor(replica_code/4)}
-.param code0={replica_code - 2*floor(replica_code/2)}
+.func bit4(code) {floor(code/16) - 2*floor(code/32)}
+.func bit3(code) {floor(code/8) - 2*floor(code/16)}
+.func bit2(code) {floor(code/4) - 2*floor(code/8)}
+.func bit1(code) {floor(code/2) - 2*floor(code/4)}
+.func bit0(code) {code - 2*floor(code/2)}
 
 * Supplies ramped from zero, because the operating point fails at the cold corners
 Vbench vbench 0 pwl(0 0 100p {vdd})
@@ -29,9 +36,13 @@ Vrep vdd_rep 0 pwl(0 0 100p {vdd})
 Vsum vdd_sum 0 pwl(0 0 100p {vdd})
 Vrx vdd_rx 0 pwl(0 0 100p {vdd})
 
-* Data step through kit inverters, as the last mux rank drives the pre-driver
-Vdata data_src 0 pwl(0 {vdd} {own_up-5p} {vdd} {own_up+5p} 0 {own_down-5p} 0 {own_down+5p} {vdd})
-Vdatab datab_src 0 pwl(0 0 {own_up-5p} 0 {own_up+5p} {vdd} {own_down-5p} {vdd} {own_down+5p} 0)
+* Data steps through kit inverters, as the last mux rank drives the pre-driver
+Vdata data_src 0 pwl(0 {vdd} {own_up-5p} {vdd} {own_up+5p} 0 {own_down-5p} 0 {own_down+5p} {vdd}
++ {own_up_2-5p} {vdd} {own_up_2+5p} 0 {own_down_2-5p} 0 {own_down_2+5p} {vdd}
++ {own_up_3-5p} {vdd} {own_up_3+5p} 0 {own_down_3-5p} 0 {own_down_3+5p} {vdd})
+Vdatab datab_src 0 pwl(0 0 {own_up-5p} 0 {own_up+5p} {vdd} {own_down-5p} {vdd} {own_down+5p} 0
++ {own_up_2-5p} 0 {own_up_2+5p} {vdd} {own_down_2-5p} {vdd} {own_down_2+5p} 0
++ {own_up_3-5p} 0 {own_up_3+5p} {vdd} {own_down_3-5p} {vdd} {own_down_3+5p} 0)
 Xdata 0 vbench data_src txd INVx3_ASAP7_75t_L
 Xdatab 0 vbench datab_src txdb INVx3_ASAP7_75t_L
 
@@ -45,11 +56,36 @@ Ven en 0 pwl(0 0 100p {vdd})
 Vcm2 cm2 0 pwl(0 0 100p {vdd})
 Vcm1 cm1 0 0
 Vcm0 cm0 0 0
-Vcode4 rc4 0 pwl(0 0 100p {vdd*code4})
-Vcode3 rc3 0 pwl(0 0 100p {vdd*code3})
-Vcode2 rc2 0 pwl(0 0 100p {vdd*code2})
-Vcode1 rc1 0 pwl(0 0 100p {vdd*code1})
-Vcode0 rc0 0 pwl(0 0 100p {vdd*code0})
+Vcode4 rc4 0 pwl(0 0 100p {vdd*bit4(replica_code)}
++ {switch_1-10p} {vdd*bit4(replica_code)} {switch_1+10p} {vdd*bit4(code_1)}
++ {switch_2-10p} {vdd*bit4(code_1)} {switch_2+10p} {vdd*bit4(code_2)}
++ {switch_3-10p} {vdd*bit4(code_2)} {switch_3+10p} {vdd*bit4(code_3)}
++ {switch_4-10p} {vdd*bit4(code_3)} {switch_4+10p} {vdd*bit4(code_4)}
++ {switch_5-10p} {vdd*bit4(code_4)} {switch_5+10p} {vdd*bit4(code_5)})
+Vcode3 rc3 0 pwl(0 0 100p {vdd*bit3(replica_code)}
++ {switch_1-10p} {vdd*bit3(replica_code)} {switch_1+10p} {vdd*bit3(code_1)}
++ {switch_2-10p} {vdd*bit3(code_1)} {switch_2+10p} {vdd*bit3(code_2)}
++ {switch_3-10p} {vdd*bit3(code_2)} {switch_3+10p} {vdd*bit3(code_3)}
++ {switch_4-10p} {vdd*bit3(code_3)} {switch_4+10p} {vdd*bit3(code_4)}
++ {switch_5-10p} {vdd*bit3(code_4)} {switch_5+10p} {vdd*bit3(code_5)})
+Vcode2 rc2 0 pwl(0 0 100p {vdd*bit2(replica_code)}
++ {switch_1-10p} {vdd*bit2(replica_code)} {switch_1+10p} {vdd*bit2(code_1)}
++ {switch_2-10p} {vdd*bit2(code_1)} {switch_2+10p} {vdd*bit2(code_2)}
++ {switch_3-10p} {vdd*bit2(code_2)} {switch_3+10p} {vdd*bit2(code_3)}
++ {switch_4-10p} {vdd*bit2(code_3)} {switch_4+10p} {vdd*bit2(code_4)}
++ {switch_5-10p} {vdd*bit2(code_4)} {switch_5+10p} {vdd*bit2(code_5)})
+Vcode1 rc1 0 pwl(0 0 100p {vdd*bit1(replica_code)}
++ {switch_1-10p} {vdd*bit1(replica_code)} {switch_1+10p} {vdd*bit1(code_1)}
++ {switch_2-10p} {vdd*bit1(code_1)} {switch_2+10p} {vdd*bit1(code_2)}
++ {switch_3-10p} {vdd*bit1(code_2)} {switch_3+10p} {vdd*bit1(code_3)}
++ {switch_4-10p} {vdd*bit1(code_3)} {switch_4+10p} {vdd*bit1(code_4)}
++ {switch_5-10p} {vdd*bit1(code_4)} {switch_5+10p} {vdd*bit1(code_5)})
+Vcode0 rc0 0 pwl(0 0 100p {vdd*bit0(replica_code)}
++ {switch_1-10p} {vdd*bit0(replica_code)} {switch_1+10p} {vdd*bit0(code_1)}
++ {switch_2-10p} {vdd*bit0(code_1)} {switch_2+10p} {vdd*bit0(code_2)}
++ {switch_3-10p} {vdd*bit0(code_2)} {switch_3+10p} {vdd*bit0(code_3)}
++ {switch_4-10p} {vdd*bit0(code_3)} {switch_4+10p} {vdd*bit0(code_4)}
++ {switch_5-10p} {vdd*bit0(code_4)} {switch_5+10p} {vdd*bit0(code_5)})
 
 * Launch, pads and replica as in the bit-lane
 Xpre txd txdb cm2 cm1 cm0 en mute gatep gaten vdd_drv 0 predriver
@@ -78,9 +114,10 @@ Cfarp farp 0 {150f*cscale}
 Cfarn farn 0 {150f*cscale}
 Rfarp farp far_srcp 50
 Rfarn farn far_srcn 50
-Vfarp far_srcp 0 pwl(0 {far_before} {far_up-10p} {far_before} {far_up+10p} {far_after}
-+ {far_down-10p} {far_after} {far_down+10p} {far_before})
-Vfarn far_srcn 0 pwl(0 {2*far_cm-far_before} {far_up-10p} {2*far_cm-far_before} {far_up+10p} {2*far_cm-far_after}
+Vfarp far_srcp 0 pwl(0 {far_cm} {far_shift-10p} {far_cm} {far_shift+10p} {far_before}
++ {far_up-10p} {far_before} {far_up+10p} {far_after} {far_down-10p} {far_after} {far_down+10p} {far_before})
+Vfarn far_srcn 0 pwl(0 {far_cm} {far_shift-10p} {far_cm} {far_shift+10p} {2*far_cm-far_before}
++ {far_up-10p} {2*far_cm-far_before} {far_up+10p} {2*far_cm-far_after}
 + {far_down-10p} {2*far_cm-far_after} {far_down+10p} {2*far_cm-far_before})
 
 .options method=gear reltol=1e-3 rshunt=1e9

@@ -46,8 +46,13 @@ Xtree d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b out outb vdd 0 mux8
 Cout out 0 {3f*cscale}
 Coutb outb 0 {3f*cscale}
 
+* Time step and stop; a run shorter than 3 ns gives only the delays, which are measured by 0.9 ns
+.param max_step=0.25p stop=3n
+.csparam max_step={max_step}
+.csparam stop={stop}
+
 * Start from zero because the operating point of the whole tree does not converge at ss_cold
-.tran 0.25p 3n uic
+.tran {max_step} {stop} uic
 
 .control
 set num_threads=1
@@ -76,6 +81,19 @@ let high_level = 0.8 * rail
 meas tran t_ck8 when v(ck8)=half rise=1 td=770p
 meas tran t_sel when v(xtree.sel8)=half rise=1 td=$&t_ck8
 meas tran t_rise when v(out)=half rise=1 td=$&t_ck8
+if rail < 0 or t_ck8 < 0 or t_sel < 0 or t_rise < 0
+  echo "error: a delay measurement failed"
+  quit 1
+end
+let launch = t_rise - t_ck8
+let copy = t_sel - t_ck8
+let launch_ps = launch * 1e12
+let copy_ps = copy * 1e12
+if stop < 2.9e-9
+  echo "copy_delay_ps = $&copy_ps"
+  echo "launch_delay_ps = $&launch_ps"
+  quit 0
+end
 meas tran t_low when v(out)=low_level rise=1 td=$&t_ck8
 meas tran t_high when v(out)=high_level rise=1 td=$&t_ck8
 meas tran t_fall_ck8 when v(ck8)=half fall=1 td=$&t_ck8
@@ -89,8 +107,6 @@ if rail < 0 or t_ck8 < 0 or t_sel < 0 or t_rise < 0 or t_low < 0 or t_high < 0 o
   quit 1
 end
 
-let launch = t_rise - t_ck8
-let copy = t_sel - t_ck8
 let edge = max(t_high - t_low, t_fall_low - t_fall_high) * 1e12
 let power = -supply_avg * rail * 1e6
 
@@ -98,8 +114,6 @@ let power = -supply_avg * rail * 1e6
 let first_sample = t_ck8 - 8 * 62.5p + launch + 31.25p
 set first_value = "$&first_sample"
 set half_value = "$&half"
-let launch_ps = launch * 1e12
-let copy_ps = copy * 1e12
 set launch_value = "$&launch_ps"
 set copy_value = "$&copy_ps"
 set edge_value = "$&edge"
@@ -108,7 +122,7 @@ set power_value = "$&power"
 * Compare 40 bits at the centre of each output bit
 linearize v(out) v(outb)
 compose expected values 1 0 1 1 0 1 0 0 1 0 0 1 1 1 0 1 0 1 1 0 0 0 1 1 1 1 1 0 1 0 0 0 0 1 0 1 0 1 1 0
-let step = 0.25p
+let step = max_step
 let mismatches = 0
 let k = 0
 while k < 40

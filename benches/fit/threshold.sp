@@ -1,6 +1,6 @@
 slicer threshold against trim code, through the summing amplifier
 
-* Trim codes and pad ramps of the four units
+* Trim codes and pad ramps of the seven units
 * Each unit's pad pair (differential volts) holds reset_low, jumps to rise_low
 * and ramps up to rise_high, then holds reset_high, jumps to fall_high and
 * ramps down to fall_low. The slicer keeps its last decision between its two
@@ -10,8 +10,11 @@ slicer threshold against trim code, through the summing amplifier
 .param code_1=-16 rise_low_1=-0.3 rise_high_1=0.3 fall_high_1=0.3 fall_low_1=-0.3
 .param code_2=-8 rise_low_2=-0.3 rise_high_2=0.3 fall_high_2=0.3 fall_low_2=-0.3
 .param code_3=0 rise_low_3=-0.3 rise_high_3=0.3 fall_high_3=0.3 fall_low_3=-0.3
+.param code_4=8 rise_low_4=-0.3 rise_high_4=0.3 fall_high_4=0.3 fall_low_4=-0.3
+.param code_5=16 rise_low_5=-0.3 rise_high_5=0.3 fall_high_5=0.3 fall_low_5=-0.3
+.param code_6=31 rise_low_6=-0.3 rise_high_6=0.3 fall_high_6=0.3 fall_low_6=-0.3
 .param reset_low=-0.3 reset_high=0.3
-.param rise_start=0.6n rise_stop=3.6n fall_start=4n fall_stop=7n stop=7.1n
+.param rise_start=0.6n rise_stop=3n fall_start=3.4n fall_stop=5.8n stop=5.9n
 
 * One unit: summing amplifier into two slicers on opposite phases, both at the code
 .subckt threshold_unit clk clkb vdd vss params: code=0 rise_low=-0.3 rise_high=0.3 fall_high=0.3 fall_low=-0.3
@@ -78,6 +81,12 @@ Xclk2 0 vdd_clock clk_src clk2 INVx2_ASAP7_75t_L
 Xclkb2 0 vdd_clock clkb_src clkb2 INVx2_ASAP7_75t_L
 Xclk3 0 vdd_clock clk_src clk3 INVx2_ASAP7_75t_L
 Xclkb3 0 vdd_clock clkb_src clkb3 INVx2_ASAP7_75t_L
+Xclk4 0 vdd_clock clk_src clk4 INVx2_ASAP7_75t_L
+Xclkb4 0 vdd_clock clkb_src clkb4 INVx2_ASAP7_75t_L
+Xclk5 0 vdd_clock clk_src clk5 INVx2_ASAP7_75t_L
+Xclkb5 0 vdd_clock clkb_src clkb5 INVx2_ASAP7_75t_L
+Xclk6 0 vdd_clock clk_src clk6 INVx2_ASAP7_75t_L
+Xclkb6 0 vdd_clock clkb_src clkb6 INVx2_ASAP7_75t_L
 
 * Units under test
 Xu0 clk0 clkb0 vdd 0 threshold_unit code={code_0} rise_low={rise_low_0} rise_high={rise_high_0}
@@ -88,6 +97,12 @@ Xu2 clk2 clkb2 vdd 0 threshold_unit code={code_2} rise_low={rise_low_2} rise_hig
 + fall_high={fall_high_2} fall_low={fall_low_2}
 Xu3 clk3 clkb3 vdd 0 threshold_unit code={code_3} rise_low={rise_low_3} rise_high={rise_high_3}
 + fall_high={fall_high_3} fall_low={fall_low_3}
+Xu4 clk4 clkb4 vdd 0 threshold_unit code={code_4} rise_low={rise_low_4} rise_high={rise_high_4}
++ fall_high={fall_high_4} fall_low={fall_low_4}
+Xu5 clk5 clkb5 vdd 0 threshold_unit code={code_5} rise_low={rise_low_5} rise_high={rise_high_5}
++ fall_high={fall_high_5} fall_low={fall_low_5}
+Xu6 clk6 clkb6 vdd 0 threshold_unit code={code_6} rise_low={rise_low_6} rise_high={rise_high_6}
++ fall_high={fall_high_6} fall_low={fall_low_6}
 
 .options method=gear reltol=1e-3 rshunt=1e9
 .tran 1p {stop} 0 2p uic
@@ -97,7 +112,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata threshold.txt v(clk0) v(clkb0) v(xu0.sump) v(xu0.sumn) v(xu0.qa) v(xu0.qb) v(xu1.sump) v(xu1.sumn) v(xu1.qa) v(xu1.qb) v(xu2.sump) v(xu2.sumn) v(xu2.qa) v(xu2.qb) v(xu3.sump) v(xu3.sumn) v(xu3.qa) v(xu3.qb)
+wrdata threshold.txt v(clk0) v(clkb0) v(xu0.sump) v(xu0.sumn) v(xu0.qa) v(xu0.qb) v(xu1.sump) v(xu1.sumn) v(xu1.qa) v(xu1.qb) v(xu2.sump) v(xu2.sumn) v(xu2.qa) v(xu2.qb) v(xu3.sump) v(xu3.sumn) v(xu3.qa) v(xu3.qb) v(xu4.sump) v(xu4.sumn) v(xu4.qa) v(xu4.qb) v(xu5.sump) v(xu5.sumn) v(xu5.qa) v(xu5.qb) v(xu6.sump) v(xu6.sumn) v(xu6.qa) v(xu6.qb)
 echo threshold_done
 .endc
 .end
