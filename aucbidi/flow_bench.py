@@ -13,8 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/config.mk"
 STAGE_FOLDERS = ("asap7", "aucbidi", "base")
-# Detailed routing takes most of the run and scales with its threads
-THREADS = os.cpu_count() or 1
+# Detailed routing takes most of the run and scales with its threads, but CI
+# runs other benches beside this one
+THREADS = min(4, os.cpu_count() or 1)
 
 # The slack figures only mean something at the specified clocks
 CLOCK_PERIODS_NS = {"clk_word": 1.0, "clk_ser": 0.5, "clk_rx": 0.5}
@@ -41,6 +42,14 @@ def route_violations(log):
     if not antenna:
         raise FlowError("no antenna check in the detailed-route log")
     return int(drc[-1]) + int(antenna[-1])
+
+
+def synthesis_cells(report):
+    """Cell count of the flattened netlist from the synthesis statistics."""
+    totals = re.findall(rf"^\s*(\d+)\s+{NUMBER}\s+cells\s*$", report, re.M)
+    if len(totals) != 1:
+        raise FlowError(f"the synthesis report holds {len(totals)} cell totals, not one")
+    return int(totals[0])
 
 
 def corner_section(log):
@@ -131,6 +140,11 @@ def figures(route_log, report_log):
     return result
 
 
+def cpu_minutes(usage):
+    """User and system time from a getrusage result, in minutes."""
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def run_flow(work):
     """Stock ORFS from its own folder, through the final report, into work."""
     flow_home = os.environ.get("FLOW_HOME")
@@ -157,15 +171,19 @@ def run_flow(work):
         raise FlowError(f"the flow stopped with exit code {returncode}, see {work / 'make.log'}")
 
 
+def read_text(path):
+    if not path.is_file():
+        raise FlowError(f"no {path}")
+    return path.read_text(errors="replace")
+
+
 def read_logs(work):
     logs = work.joinpath("logs", *STAGE_FOLDERS)
-    texts = []
-    for name in ("5_2_route.log", "6_report.log"):
-        path = logs / name
-        if not path.is_file():
-            raise FlowError(f"no {path}")
-        texts.append(path.read_text(errors="replace"))
-    return texts
+    return [read_text(logs / name) for name in ("5_2_route.log", "6_report.log")]
+
+
+def read_synthesis_report(work):
+    return read_text(work.joinpath("reports", *STAGE_FOLDERS, "synth_stat.txt"))
 
 
 def main(argv=None):
@@ -186,11 +204,14 @@ def main(argv=None):
 
         # figures
         result = figures(*read_logs(work))
+        result["cells"] = synthesis_cells(read_synthesis_report(work))
         for name, value in result.items():
             say(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+        # user and system time of every process the flow ran
         if not arguments.parse:
-            say(f"flow_wall_minutes = {wall / 60:.1f}")
-            say(f"flow_cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+            say(f"wall_minutes = {wall / 60:.1f}")
+            say(f"cpu_minutes = {cpu_minutes(usage):.1f}")
     except FlowError as error:
         say(f"flow bench error: {error}")
         return 1

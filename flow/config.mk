@@ -11,9 +11,12 @@ export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # The platform's adder map ripples the wide counters through half adders
-# (about 2 ns at the slow corner for 32 bits), so leave adders to the
-# Kogge-Stone carry map instead.
+# (about 2 ns at the slow corner for 32 bits), so leave it out. Any operator
+# arguments replace the flow's Kogge-Stone carry map, so yosys keeps its own
+# Brent-Kung map, whose carries take twice the levels with far fewer cells.
+# The list must not be empty, and -booth has no multiplier to map here.
 export ADDER_MAP_FILE =
+export SYNTH_OPERATIONS_ARGS = -booth
 
 # The analog blocks are on the low-threshold devices, and so is the logic
 export ASAP7_USE_VT = LVT

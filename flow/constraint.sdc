@@ -11,11 +11,11 @@ create_clock -name clk_word -period $word_period   [get_ports clk_word]
 create_clock -name clk_ser  -period $serial_period [get_ports clk_ser]
 create_clock -name clk_rx   -period $rx_period     [get_ports clk_rx]
 
-# Bound the receive FIFO's crossing into the word clock rather than cutting it.
-# The write pointer is Gray-coded through two flops and the entries are read
-# only after the pointer has passed, so one receive period is the budget.
-set_max_delay $rx_period -ignore_clock_latency -from [get_clocks clk_rx] -to [get_clocks clk_word]
-set_false_path -hold -from [get_clocks clk_rx] -to [get_clocks clk_word]
+# Bound the receive FIFO's crossings rather than cutting them. The write pointer
+# is Gray-coded into two clk_ser flops and each entry is read a word after it
+# was written at the earliest, so one receive period is the budget of both.
+set_max_delay $rx_period -ignore_clock_latency -from [get_clocks clk_rx] -to [get_clocks {clk_word clk_ser}]
+set_false_path -hold -from [get_clocks clk_rx] -to [get_clocks {clk_word clk_ser}]
 
 # Asynchronous reset assertion; each clock's release comes from its own synchroniser
 set_false_path -from [get_ports rst_n]

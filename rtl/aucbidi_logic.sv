@@ -157,7 +157,7 @@ module aucbidi_logic #(
 
   // receive path, never reset after power-up
   rx_gearbox receive_gearbox (
-    .clk_rx, .rst_rx_n, .rx_d, .clk_word, .rst_word_n, .rx_word, .valid(rx_valid)
+    .clk_rx, .rst_rx_n, .rx_d, .clk_ser, .rst_ser_n, .clk_word, .rst_word_n, .rx_word, .valid(rx_valid)
   );
 
   assign rx_data = rx_word;

@@ -4,6 +4,8 @@ module rx_gearbox (
   input  logic             clk_rx,
   input  logic             rst_rx_n,
   input  logic [7:0][7:0]  rx_d,
+  input  logic             clk_ser,
+  input  logic             rst_ser_n,
   input  logic             clk_word,
   input  logic             rst_word_n,
   output logic [7:0][15:0] rx_word,
@@ -11,82 +13,111 @@ module rx_gearbox (
 );
 
   // The clocks are mesochronous, so once the read side has started it reads
-  // one word every cycle. It starts on the first cycle that its synchroniser
-  // shows an entry written, and the synchroniser is two words late, so every
-  // entry is read two words after it was written. The next write to the same
-  // entry begins half a word before the pointer passes the fourth entry
-  // after it, which is 3.5 words after the first write. Four entries
-  // therefore keep a margin of half a word on the rewrite and of two words on
-  // the read. The pointers count twice the depth, so that a stopped clk_rx is
-  // told from a full FIFO.
-  localparam int DEPTH = 4;
+  // one word every cycle. The write pointer is synchronised on clk_ser, which
+  // comes from the word clock's source, and the read side sees it one to two
+  // words after the write. It starts on the first cycle that shows an entry
+  // written, so every entry is read one to two words after it was written.
+  // The next write to the same entry begins half a word before the pointer
+  // passes the third entry after it, 2.5 words after the first write. Three
+  // entries therefore keep a margin of half a word on the rewrite and of one
+  // word on the read. The pointers count twice the depth, so that a stopped
+  // clk_rx is told from a full FIFO.
+  localparam int DEPTH = 3;
+  localparam int COUNT = 2 * DEPTH;
+
+  // The middle six codes of the 3-bit reflected Gray code (1 to 6) form a
+  // cycle in which every step changes one bit. They are inverted against the
+  // code of count 0, so that the synchroniser's reset value reads as count 0.
+  localparam logic [2:0] GRAY_ZERO = 3'b001;
+
+  function automatic logic [2:0] to_gray(input logic [2:0] count);
+    logic [2:0] offset_count;
+    offset_count = count + 3'd1;
+    return offset_count ^ (offset_count >> 1) ^ GRAY_ZERO;
+  endfunction
+
+  function automatic logic [2:0] from_gray(input logic [2:0] gray);
+    logic [2:0] offset_count;
+    for (int bit_index = 0; bit_index < 3; bit_index++) offset_count[bit_index] = ^((gray ^ GRAY_ZERO) >> bit_index);
+    return offset_count - 3'd1;
+  endfunction
+
+  function automatic logic [2:0] next_count(input logic [2:0] count);
+    return (count == 3'(COUNT - 1)) ? 3'd0 : count + 3'd1;
+  endfunction
+
+  function automatic logic [1:0] slot_of(input logic [2:0] count);
+    return (count >= 3'(DEPTH)) ? 2'(count - 3'(DEPTH)) : 2'(count);
+  endfunction
 
   logic [7:0][7:0] memory_first [DEPTH];
   logic [7:0][7:0] memory_second [DEPTH];
   logic            second_half;
-  logic [2:0]      write_binary;
+  logic [2:0]      write_count;
   logic [2:0]      write_gray;
-  logic [2:0]      write_next;
+  logic [1:0]      write_slot;
 
   // pair the bytes into words, so the pointer moves once a word cycle
-  assign write_next = write_binary + 3'd1;
+  assign write_slot = slot_of(write_count);
 
   always_ff @(posedge clk_rx or negedge rst_rx_n) begin
     if (!rst_rx_n) begin
-      second_half  <= 1'b0;
-      write_binary <= '0;
-      write_gray   <= '0;
+      second_half <= 1'b0;
+      write_count <= '0;
+      write_gray  <= '0;
     end else begin
       second_half <= ~second_half;
       if (second_half) begin
-        write_binary <= write_next;
-        write_gray   <= write_next ^ (write_next >> 1);
+        write_count <= next_count(write_count);
+        write_gray  <= to_gray(next_count(write_count));
       end
     end
   end
 
   always_ff @(posedge clk_rx) begin
-    if (!second_half) memory_first[write_binary[1:0]] <= rx_d;
-    else              memory_second[write_binary[1:0]] <= rx_d;
+    if (!second_half) memory_first[write_slot] <= rx_d;
+    else              memory_second[write_slot] <= rx_d;
   end
 
   // read side
   logic [2:0] write_gray_seen;
   logic [2:0] write_seen;
-  logic [2:0] read_binary;
+  logic [2:0] read_count;
+  logic [1:0] read_slot;
+  logic [3:0] difference;
   logic [2:0] level;
   logic       running;
   logic       reading;
 
   sync_bits #(.WIDTH(3)) write_pointer_sync (
-    .clk(clk_word), .rst_n(rst_word_n), .d(write_gray), .q(write_gray_seen)
+    .clk(clk_ser), .rst_n(rst_ser_n), .d(write_gray), .q(write_gray_seen)
   );
 
-  for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : gray_to_binary
-    assign write_seen[bit_index] = ^(write_gray_seen >> bit_index);
-  end
+  assign write_seen = from_gray(write_gray_seen);
+  assign read_slot  = slot_of(read_count);
+  assign difference = {1'b0, write_seen} - {1'b0, read_count};
+  assign level      = difference[3] ? 3'(difference + 4'(COUNT)) : difference[2:0];
 
   // The level reads 1 while words flow, and 0 or 2 where the write lands on
   // the synchroniser's sampling edge. Any other level means that clk_rx has
   // stopped or slipped, and the read side waits for the next entry to start
   // again.
-  assign level   = write_seen - read_binary;
   assign reading = running ? level <= 3'd2 : level == 3'd1;
 
   always_ff @(posedge clk_word or negedge rst_word_n) begin
     if (!rst_word_n) begin
-      read_binary <= '0;
-      running     <= 1'b0;
-      valid       <= 1'b0;
-      rx_word     <= '0;
+      read_count <= '0;
+      running    <= 1'b0;
+      valid      <= 1'b0;
+      rx_word    <= '0;
     end else if (reading) begin
       for (int lane = 0; lane < 8; lane++)
-        rx_word[lane] <= {memory_first[read_binary[1:0]][lane], memory_second[read_binary[1:0]][lane]};
-      read_binary <= read_binary + 3'd1;
-      running     <= 1'b1;
-      valid       <= 1'b1;
+        rx_word[lane] <= {memory_first[read_slot][lane], memory_second[read_slot][lane]};
+      read_count <= next_count(read_count);
+      running    <= 1'b1;
+      valid      <= 1'b1;
     end else begin
-      if (level != 3'd0) read_binary <= write_seen;
+      if (level != 3'd0) read_count <= write_seen;
       running <= 1'b0;
       valid   <= 1'b0;
     end

@@ -88,3 +88,39 @@ def test_crashed_flow_exits_nonzero(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     assert "2_1_floorplan took 5 s" in output
     assert "exit code 2" in output
+
+
+# Cells after synthesis
+
+SYNTHESIS = (CASES / "synth_stat.txt").read_text()
+
+
+def test_known_cell_count():
+    assert flow_bench.synthesis_cells(SYNTHESIS) == 17205
+
+
+@pytest.mark.parametrize("report", [
+    "",
+    replaced(SYNTHESIS, "    17205 2.18E+03 cells\n", ""),
+    replaced(SYNTHESIS, "    17205 2.18E+03 cells", "    17x05 2.18E+03 cells"),
+    SYNTHESIS + "\n=== registers ===\n     1734  216.119 cells\n",
+], ids=["empty", "no_total", "total_garbled", "two_totals"])
+def test_missing_or_garbled_cell_count_fails(report):
+    with pytest.raises(FlowError):
+        flow_bench.synthesis_cells(report)
+
+
+def test_missing_synthesis_report_fails(tmp_path):
+    with pytest.raises(FlowError):
+        flow_bench.read_synthesis_report(tmp_path)
+
+
+def test_threads_are_capped():
+    print(f"the flow runs on {flow_bench.THREADS} threads")
+    assert 1 <= flow_bench.THREADS <= 4
+
+
+def test_cpu_minutes_add_user_and_system_time():
+    from types import SimpleNamespace
+    assert flow_bench.cpu_minutes(SimpleNamespace(ru_utime=90.0, ru_stime=30.0)) == pytest.approx(2.0)
+    assert flow_bench.cpu_minutes(SimpleNamespace(ru_utime=30.0, ru_stime=90.0)) == pytest.approx(2.0)

@@ -30,7 +30,7 @@ module gearbox_test;
   reset_sync rx_reset   (.clk(clk_rx),   .rst_n, .rst_sync_n(rst_rx_n));
 
   tx_gearbox transmit (.clk_word, .rst_word_n, .clk_ser, .rst_ser_n, .word, .tx_d);
-  rx_gearbox receive (.clk_rx, .rst_rx_n, .rx_d, .clk_word, .rst_word_n, .rx_word, .valid);
+  rx_gearbox receive (.clk_rx, .rst_rx_n, .rx_d, .clk_ser, .rst_ser_n, .clk_word, .rst_word_n, .rx_word, .valid);
 
   // a new word on every clk_word edge, lane L offset by L
   always @(posedge clk_word) begin
