@@ -62,7 +62,8 @@ HELD = 16
 # The coarse ramp finds a threshold late by up to 16 mV at the extreme trim codes,
 # where the slicer keeps its last decision, so the fine ramp starts further
 # before the coarse threshold than it ends after it, at about 1 mV a decision.
-# A fine threshold within the guard of either end of its ramp is an error.
+# A fine threshold within the guard of either end of its ramp moves the ramp and
+# runs the fine deck again, and is an error after the last retry.
 RISE_START = 0.6e-9
 RISE_STOP = 3.0e-9
 FALL_START = 3.4e-9
@@ -72,6 +73,8 @@ COARSE_SPAN = 0.3
 FINE_BEFORE = 0.030
 FINE_AFTER = 0.010
 FINE_GUARD = 0.002
+FINE_MOVE = 0.030
+FINE_RETRIES = 2
 
 # Order of the parameter file
 SCALARS = ("sum_gain", "sum_pole", "sum_offset")
@@ -324,7 +327,9 @@ def measure_thresholds(folder, header, netlist, vdd, codes):
     """Slicer thresholds at the trim codes: a coarse ramp each way, then a fine one.
 
     A direction whose coarse ramp finds no threshold keeps its coarse window and
-    its error, so the result states what was reached.
+    its error, so the result states what was reached. A fine threshold at an end
+    of its ramp moves that ramp by FINE_MOVE and runs the fine deck again, up to
+    FINE_RETRIES times.
     """
     coarse = [(code, (-COARSE_SPAN, COARSE_SPAN, COARSE_SPAN, -COARSE_SPAN)) for code in codes]
     data = run_deck(folder / "coarse", "threshold", "benches/fit/threshold.sp", header, netlist,
@@ -333,7 +338,6 @@ def measure_thresholds(folder, header, netlist, vdd, codes):
 
     fine = []
     for result in first:
-        rise, fall = -COARSE_SPAN, COARSE_SPAN
         window = [-COARSE_SPAN, COARSE_SPAN, COARSE_SPAN, -COARSE_SPAN]
         if "rise_source" in result:
             rise = result["rise_source"]
@@ -342,11 +346,22 @@ def measure_thresholds(folder, header, netlist, vdd, codes):
             fall = result["fall_source"]
             window[2:] = [fall + FINE_BEFORE, fall - FINE_AFTER]
         fine.append((result["code"], tuple(window)))
-    data = run_deck(folder / "fine", "threshold", "benches/fit/threshold.sp", header, netlist,
-                    threshold_values(fine), THRESHOLD_STOP)
-    second = read_thresholds(data, fine, vdd)
-    for result, (_, window) in zip(second, fine):
-        edge_errors(result, window)
+
+    # fine ramps, moved while a threshold sits at an end of its ramp
+    for attempt in range(FINE_RETRIES + 1):
+        name = "fine" if attempt == 0 else f"fine{attempt + 1}"
+        data = run_deck(folder / name, "threshold", "benches/fit/threshold.sp", header, netlist,
+                        threshold_values(fine), THRESHOLD_STOP)
+        second = [edge_errors(result, window) for result, (_, window) in zip(read_thresholds(data, fine, vdd), fine)]
+        moved = [moved_window(result, window, coarse_result) for result, (_, window), coarse_result
+                 in zip(second, fine, first)]
+        if all(window is None for window in moved) or attempt == FINE_RETRIES:
+            break
+        say(f"fine threshold at an end of its ramp at trim code "
+            + ", ".join(f"{code:+d}" for (code, _), window in zip(fine, moved) if window is not None)
+            + "; moving those ramps")
+        fine = [(code, window if new is None else new) for (code, window), new in zip(fine, moved)]
+
     for coarse_result, fine_result in zip(first, second):
         for direction in ("rise", "fall"):
             if direction + "_error" in coarse_result:
@@ -357,8 +372,38 @@ def measure_thresholds(folder, header, netlist, vdd, codes):
     return second
 
 
+def moved_window(result, window, coarse_result, move=None):
+    """The fine window moved towards a threshold that its ramp missed or found at an end, or None.
+
+    A ramp of only zeros lies below the threshold and one of only ones above it.
+    """
+    move = FINE_MOVE if move is None else move
+    window = list(window)
+    changed = False
+    for direction, index, sign in (("rise", 0, 1), ("fall", 2, -1)):
+        error = result.get(direction + "_error", "")
+        if direction + "_error" in coarse_result or not error:
+            continue
+        start, stop = window[index:index + 2]
+        found = result.get(direction + "_source")
+        if "every decision is zero" in error:
+            shift = move
+        elif "every decision is one" in error:
+            shift = -move
+        elif "end of the ramp" in error and found is not None:
+            shift = -sign * move if abs(found - start) < abs(found - stop) else sign * move
+        else:
+            continue
+        window[index:index + 2] = [start + shift, stop + shift]
+        changed = True
+    return tuple(window) if changed else None
+
+
 def edge_errors(result, window, guard=FINE_GUARD):
-    """Turn a threshold that lies at either end of its ramp into an error, because the ramp may have missed it."""
+    """Turn a threshold that lies at either end of its ramp into an error, because the ramp may have missed it.
+
+    The threshold found is kept at the pad source, so that a ramp can be moved towards it.
+    """
     for direction, (start, stop) in (("rise", window[:2]), ("fall", window[2:])):
         found = result.get(direction + "_source")
         if found is not None and min(abs(found - start), abs(found - stop)) < guard:

@@ -547,3 +547,27 @@ def test_edge_errors_flag_a_threshold_at_either_end_of_its_ramp():
     end = fit.edge_errors({"rise": 0.11, "rise_source": 0.12, "fall": 0.04, "fall_source": 0.0405}, window)
     assert "fall" not in end and "fall_error" in end and end["rise"] == 0.11
     print(start["rise_error"])
+
+
+def test_moved_window_follows_a_missed_threshold():
+    window = (0.100, 0.140, 0.080, 0.040)
+    clean = {"rise": 0.11, "rise_source": 0.12, "fall": 0.05, "fall_source": 0.06}
+    assert fit.moved_window(clean, window, {}) is None
+
+    # found at the start of the rising ramp: the threshold lies lower
+    start = fit.edge_errors({"rise": 0.09, "rise_source": 0.1005, "fall": 0.05, "fall_source": 0.06}, window)
+    assert fit.moved_window(start, window, {}, move=0.03) == pytest.approx((0.070, 0.110, 0.080, 0.040))
+
+    # found at the start of the falling ramp: the threshold lies higher
+    fall = fit.edge_errors({"rise": 0.11, "rise_source": 0.12, "fall": 0.07, "fall_source": 0.0795}, window)
+    assert fit.moved_window(fall, window, {}, move=0.03) == pytest.approx((0.100, 0.140, 0.110, 0.070))
+
+    # a ramp of zeros lies below the threshold, one of ones above it
+    zeros = {"rise_error": "every decision is zero from 90.0 to 126.0 mV", "fall": 0.05, "fall_source": 0.06}
+    assert fit.moved_window(zeros, window, {}, move=0.03) == pytest.approx((0.130, 0.170, 0.080, 0.040))
+    ones = {"rise": 0.11, "rise_source": 0.12, "fall_error": "every decision is one from 36.0 to 72.0 mV"}
+    assert fit.moved_window(ones, window, {}, move=0.03) == pytest.approx((0.100, 0.140, 0.050, 0.010))
+
+    # a direction the coarse ramp already missed stays as it is
+    assert fit.moved_window(zeros, window, {"rise_error": "every decision is zero"}) is None
+    print("moved windows follow the threshold's side")

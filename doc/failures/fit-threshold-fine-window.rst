@@ -26,6 +26,9 @@ Fix
 
 The fine ramp now starts 30 mV before the coarse threshold and ends 10 mV
 after it, at about 1 mV a decision, and both ramps last 2.4 ns. A fine
-threshold within 2 mV of either end of its ramp is reported as missing at
-that code instead of being kept, so a ramp that starts past the threshold
-can no longer give a value silently.
+threshold within 2 mV of either end of its ramp, or a ramp of only zeros or
+only ones, moves that ramp by 30 mV towards the threshold and runs the fine
+deck again, twice at most. A threshold still at an end after that is
+reported as missing at its code instead of being kept, so a ramp that
+starts past the threshold can no longer give a value silently. At tt no
+ramp needed a move.
