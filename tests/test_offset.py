@@ -1,6 +1,7 @@
 # Offset bench tests
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -256,6 +257,17 @@ def test_deck_parameters_are_set_once():
         offset_bench.set_params(template, {"nokit": 1})
 
 
+def test_deck_saves_what_the_bench_reads():
+    print("the seed deck keeps exactly the waveforms that the loop and the bench read")
+    template = offset_bench.read_template(offset_bench.TEMPLATE)
+    saves = [line.split()[1:] for line in template.splitlines() if line.lower().startswith(".save")]
+    assert len(saves) == 1 and set(saves[0]) == set(offset_bench.WAVEFORMS)
+    written = next(line for line in template.splitlines() if line.startswith("wrdata"))
+    assert set(written.split()[2:]) == set(saves[0])
+    measured = {f"v({node})" for node in re.findall(r"find v\((\w+)\)", template)}
+    assert measured and measured <= set(saves[0])
+
+
 def test_full_loads_replace_the_equivalents():
     template = offset_bench.read_template(offset_bench.TEMPLATE)
     netlist = (".subckt sum_amp a b\nNM1 a b a a nmos_lvt l=20n nfin=4\n.ends\n"
@@ -325,3 +337,25 @@ def test_bench_held_code_out_of_range(tmp_path):
                             cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                             capture_output=True, text=True, check=False)
     assert result.returncode == 1 and "held codes must lie within" in result.stderr
+
+
+# CPU count
+
+BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}: pass\n"
+
+
+def test_cpu_minutes_counts_a_child():
+    print("a child that burns 1.5 CPU seconds adds about 0.025 CPU minutes")
+    before = offset_bench.cpu_minutes()
+    subprocess.run([sys.executable, "-c", BURN.format(seconds=1.5)], check=True)
+    added = (offset_bench.cpu_minutes() - before) * 60
+    print(f"counted {added:.2f} CPU s")
+    assert 1.4 < added < 2.2
+
+
+def test_bench_prints_its_cpu_on_a_failure(tmp_path):
+    print("a failed bench still prints its CPU")
+    result = run_bench(tmp_path, **ready_files(tmp_path))
+    assert result.returncode == 1
+    assert "cpu_minutes = " in result.stdout
+    assert float(result.stdout.split("cpu_minutes = ")[1].split()[0]) < 1.0

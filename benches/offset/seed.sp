@@ -77,6 +77,8 @@ Xslb sump sumn clkb tb5 tb4 tb3 tb2 tb1 tb0 qb qbb vdd_rx 0 slicer_b_mismatch
 Xloada 0 vdd_rx qa loada INVx1_ASAP7_75t_L
 Xloadb 0 vdd_rx qb loadb INVx1_ASAP7_75t_L
 
+* Keep only the waveforms that the loop and the bench read
+.save v(clk) v(clkb) v(qa) v(qb) v(padp) v(padn) v(sump) v(sumn)
 .options method=gear reltol=1e-3 rshunt=1e9
 .csparam supply={vdd}
 .csparam period={period}
