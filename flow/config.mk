@@ -34,6 +34,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.45
 
+# At this utilisation nothing is congested, so placement skips the
+# routability passes, and the stages skip their metric reports because the
+# bench reads its own corner report
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_REPORT_METRICS    = 1
+
 # repair margins, in ps
 export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN  = 10
