@@ -50,9 +50,10 @@ GUARD = 100e-12
 # runs, then mutes, and the detector decides from TAIL_SETTLE after the mute.
 # The sequencer's first counted sample comes later (four word cycles after it
 # mutes), so any tail is judged where it is larger. The muted clock lane also
-# leaks a steady 8 GHz signal, which this run holds as well.
+# leaks a steady 8 GHz signal, which this run holds as well. At tt and ss_hot
+# the tail had decayed into that leak 0.4 ns after the mute.
 TAIL_RUN = 0.5e-9
-TAIL_SETTLE = 1.0e-9
+TAIL_SETTLE = 0.5e-9
 
 # A code segment holds exactly one detector edge between its guards. After a
 # phase change the divider's next edge can still come from the old phase (it
