@@ -65,7 +65,7 @@ The energy splits by block group as below, from the supply currents of the same 
 | clock buffer and divider | 0.355 | 0.281 | 0.186 | 0.468 |
 | energy of the end per bit (pJ) | 0.608 | 0.557 | 0.354 | 0.717 |
 
-The CPU time is the lane deck's own, on one ngspice thread, measured while other simulations shared the machine. The tap adds about 25 % to it. Each lane run also fits the model (about 700 to 1,000 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a 64 UI run with the far end silent. The fit's ngspice runs and the Verilator builds are shared with the model bench of the same corner through `aucbidi/run_cache.py`: the first bench to reach a run makes it, and the other waits for it and takes its files, so each corner fits once.
+The CPU time is the lane deck's own, on one ngspice thread, measured while other simulations shared the machine. The tap adds about 25 % to it. Each lane run also fits the model in its own run folder (about 600 to 700 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a 48 UI run with the far end silent. No run is shared with another bench.
 
 ![Slicer-input eye at tt](doc/plots/eye_tt.png)
 
@@ -90,7 +90,7 @@ Bench `model` of the clean-clone `.ci/run` of commit 58aa84a, two model ends wit
 | Eye height at 1e-12, budget (mV) | 104.1 | 47.4 | 73.7 | 162.0 | | estimate |
 | CPU seconds per simulated bit, eight bit-lanes | 1.3e-6 | 1.2e-6 | 1.2e-6 | 1.3e-6 | | benchmark |
 
-The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot ready comes 0.44 us later, and why was not analysed. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller, and the tap's code settles near zero at ss_hot, where the run without the tap reads lower by 1.5 mV. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` takes about 15 CPU minutes at a corner when it fits alone, almost all of it the fit's ngspice runs (about 800 CPU seconds, of which the `echo_tap` bench takes about 300), and in CI it takes the fit and the Verilator builds from the lane bench of the same corner.
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot ready comes 0.44 us later, and why was not analysed. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller, and the tap's code settles near zero at ss_hot, where the run without the tap reads lower by 1.5 mV. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` fits and builds in its own run folder at every corner. In `signoff sim` runs at tt and ss_cold it took 12.5 and 10.9 CPU minutes, of which the fit's ngspice runs took 663 and 585 CPU seconds (the threshold deck about 350, the tap deck about 160, the launch run about 95).
 
 ### Logic
 
@@ -110,14 +110,14 @@ The tap code (`tap4..tap0`, two's complement, the logic's `tap_code`) steers 31 
 | `tap4..tap0` | tap code, two's complement |
 | `outp`, `outn` | the summing amplifier's outputs |
 
-Bench `echo_tap` (`benches/blocks/echo_tap.sp`) drives one launch into four summing amplifiers with two slicers each, the tap at code -16, 0, 15 or off, and takes the tap from the difference of the coded copies. The table is from that bench on the schematic, run with ngspice outside signoff; ss_cold was not run. A run takes about 330 CPU seconds on one ngspice thread.
+Bench `echo_tap` (`benches/blocks/echo_tap.sp`) drives one launch into two summing amplifiers with two slicers each, the tap at code -16 and 15, and takes the tap from the difference of the coded copies, because the tap is linear in its code. The table is from the earlier four-copy bench (codes -16, 0, 15 and off) on the schematic, run with ngspice outside signoff; ss_cold was not run. The two-copy bench gave a step of 1.574 mV, a start of 2.587 UI, a width of 0.969 UI and 27.0 uW at tt, and 1.545 mV and 21.6 uW at ss_cold, in `signoff sim` runs of 169 and 149 CPU seconds (the four-copy bench took about 330).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | `step_mv`, pulse of one code at the slicer input (mV) | 1.57 | 1.26 | 2.08 |
 | `start_ui`, pulse at half height after the pre-driver input's edge (UI) | 2.59 | 2.39 | 2.71 |
 | `width_ui` (UI) | 0.96 | 0.94 | 0.96 |
-| `linearity_mv`, code 0 off the line through codes -16 and 15 (mV) | 0.55 | 0.42 | 1.38 |
+| `linearity_mv`, code 0 off the line through codes -16 and 15, four-copy bench only (mV) | 0.55 | 0.42 | 1.38 |
 | `power_uw` (uW) | 28 | 21 | 33 |
 
 The fit runs the same bench at every corner and gives the model the measured table `tap_step`, the tap's contribution at the slicer input for one code (the mean of a rising and a negated falling own edge). Its fit step reads 1.52 mV a code at tt, 1.04 at ss_hot and 1.91 at ff_cold, because the falling edge's pulse is smaller than the rising one's (by up to 0.64 mV a code at ss_hot).
@@ -425,7 +425,6 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `aucbidi/budget.py`, `aucbidi/plot_bathtub.py` | the link budget: S-parameters, pulse response, statistical eye and bathtub from a corner's fitted parameters |
 | `flow/`, `aucbidi/flow_bench.py` | the stock ORFS flow's design configuration, constraints and report hooks, and the bench `flow` |
 | `aucbidi/wireload.py` | the wire-load report |
-| `aucbidi/run_cache.py` | shares identical ngspice runs and Verilator builds between the benches of one run, keyed by the deck and the contents of every file it includes |
 | `doc/datasheet.md`, `doc/budget.md`, `doc/flow.md`, `doc/wireload.md`, `doc/detector.md` | the datasheet, and the budget, flow, wire-load and clock-detect descriptions in full |
 | `benches/pad/swing.sp`, `benches/pad/rloss.sp` | pad benches, with their measurements in `swing_measure.sp` and `rloss_measure.sp` |
 | `rtl/*.sv` | the link logic, synthesisable SystemVerilog, top `aucbidi_logic` |
@@ -546,7 +545,7 @@ The trace above is from the model with the typical-corner parameters of `tests/c
 
 The model in `model/` runs one or two whole ends, eight bit-lanes and the clock lane each, in SystemVerilog with real numbers, with the real logic in every end. The analog path is linear up to the slicer, so the slicer input is built by superposition of step responses on a grid of a sixteenth of a UI: the own launch at the pad (with the far pad's reflection in it), less the replica at its code and the delayed echo tap, through the summing amplifier's gain and pole, plus the far end's launch through the line and the amplifier's offset. Slicers add a fixed-seed offset draw and the threshold of their trim. `model/README.md` gives the equations, the timing, the knobs and the assertions.
 
-Every parameter comes from the transistor blocks at the corner the bench runs, measured in the same command by `aucbidi/fit.py`: five launch runs (pre-driver, driver, pads, replica at codes 0, 8, 16, 24 and 31, summing amplifier into two slicers, the 12 mm line and a silent matched far end), a run of the far-end bench source into the line, slicer thresholds at seven trim codes through the summing amplifier, and the `clock_buffer` and `tx_mux2` benches for the buffer and launch copy delays. The slicer offset's sigma comes from the specification's mismatch on the slicer's and the summing amplifier's input pairs. The tap's contribution at the slicer input for one code comes from the `echo_tap` bench, the mean of a rising and a negated falling own edge.
+Every parameter comes from the transistor blocks at the corner the bench runs, measured in the same command by `aucbidi/fit.py`: one launch run (pre-driver, driver, pads, replica, summing amplifier into two slicers, the 12 mm line and a silent matched far end) that steps the own data at replica code 16 and again at codes 0, 8, 24 and 31 in turn, and then steps the far-end bench source into the line, slicer thresholds at seven trim codes through the summing amplifier in one deck, and the `clock_buffer` and `tx_mux2` benches for the buffer and launch copy delays. The slicer offset's sigma comes from the specification's mismatch on the slicer's and the summing amplifier's input pairs. The tap's contribution at the slicer input for one code comes from the `echo_tap` bench, the mean of a rising and a negated falling own edge.
 
 The model is built with Verilator. Two ends from reset to ready and 100,000 bits a bit-lane each way take about two CPU seconds.
 
