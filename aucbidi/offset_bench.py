@@ -38,7 +38,7 @@ PERIOD = 125e-12
 FIRST_EDGE = 400e-12
 STOP_OFFSET = 50e-12
 SAMPLE_DELAY = 110e-12
-DECK_VALUES = {"period": PERIOD, "first_edge": FIRST_EDGE, "loop_start": 800e-12,
+DECK_VALUES = {"period": PERIOD, "first_edge": FIRST_EDGE, "loop_start": 550e-12,
                "stop_offset": STOP_OFFSET, "window": 1, "max_steps": MAX_STEPS,
                "sample_delay": SAMPLE_DELAY, "step_guess": 3.1e-3, "gain_floor": 0.7,
                "post_span": 10e-3, "post_resolution": 1e-3, "pre_margin": 8e-3,

@@ -5,7 +5,7 @@ offset of one mismatch seed: summing amplifier into slicers a and b, trimmed by 
 * decisions of each slicer from its edges that follow a whole precharge phase.
 * One decision a step stands for the logic's 32, because the transient holds no noise.
 .param pad_cm=0.37 replica_cm=0.29
-.param period=125p first_edge=400p loop_start=800p stop_offset=50p
+.param period=125p first_edge=400p loop_start=550p stop_offset=50p
 .param window=1 max_steps=46 sample_delay=110p
 .param hold=0 hold_a=0 hold_b=0
 .param step_guess=3.1m gain_floor=0.7
@@ -279,9 +279,11 @@ end
 echo "offset_ramp trimmed $&start $&finish $&low $&high"
 
 * ramp back down through both, because a slicer can keep its last decision
+* The pad already sits at the start level, so the first falling ramp waits two decisions less.
+let settle = ramp_settle - 2 * period
 while 1 gt 0
   let moved = now + 50p
-  let start = moved + ramp_settle
+  let start = moved + settle
   let finish = start + (high - low) / slope
   alter @vpadp[pwl] = [ 0 $&pad_cm $&now $&held_p $&moved $&high_p $&start $&high_p $&finish $&low_p ]
   alter @vpadn[pwl] = [ 0 $&pad_cm $&now $&held_n $&moved $&high_n $&start $&high_n $&finish $&low_n ]
@@ -304,6 +306,7 @@ while 1 gt 0
     break
   end
   echo "offset_ramp narrow_falling $&start $&finish $&high $&low"
+  let settle = ramp_settle
   let span = wide_span
   let resolution = wide_resolution
   let low = -span / gain_floor
