@@ -57,7 +57,7 @@ The sign-sign loop starts at code 0 and only visits the codes between 0 and its 
 
 The phase segments of `echo_matched` and `tail_open` are cut to the detector clock's edges, which `zero_near` shows. Each segment holds exactly one whole detector period, and the step to the next phase comes 340 ps before that phase's first edge, which is 309 ps before the old phase's next edge would have come. The bench checks that each decision came within 25 ps of its expected edge and stops with an error otherwise. A segment is then 531 ps long.
 
-With these runs the bench takes 16,000 time points of the clock lane at tt and at ss_hot, against 24,700 when it swept the zero over codes -28 to +28, held every phase for 850 ps and ran the own clock for 2.2 ns before the open-pad mute. On a machine shared with other work, with two ngspice runs at a time, bench `detector` took 320 CPU seconds at tt and 265 at ss_hot (`signoff sim`, the kernel's count of the bench and its runs), and the open-pad run at 1 ps is a quarter of that. A run's CPU time on that machine varied by up to 40% with the load (`far_slip` at ss_hot took 72.5 and 43.2 CPU seconds for the same deck), so compare time points between revisions. The bench prints each run's CPU time and, at the end, `cpu_minutes`, the user and system time of the bench and every run it started.
+With these runs the bench takes 16,000 time points of the clock lane at tt and at ss_hot, against 24,700 when it swept the zero over codes -28 to +28, held every phase for 850 ps and ran the own clock for 2.2 ns before the open-pad mute. On a machine shared with other work, with two ngspice runs at a time, bench `detector` took 325 CPU seconds at tt and 270 at ss_hot (`signoff sim`, the kernel's count of the bench and its runs), and the open-pad run at 1 ps is a quarter of that. A run's CPU time on that machine varied by up to 40% with the load (`far_slip` at ss_hot took 72.5 and 43.2 CPU seconds for the same deck), so compare time points between revisions. The bench prints each run's CPU time and, at the end, `cpu_minutes`, the user and system time of the bench and every run it started.
 
 The open-pad run keeps a 1 ps time step limit. At 2 ps its muted leak read 0.3 mV lower at tt, and the run stopped on a too small time step at its last point, because its stop time lay on the step grid (failure note "Detector run stopped on its last time step"). Every run stops half a step off that grid.
 
