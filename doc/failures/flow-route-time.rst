@@ -1,0 +1,17 @@
+Flow run time
+=============
+
+What failed
+-----------
+
+Bench `flow` on 16,014 cells at 30 % core utilisation took 33.3 minutes of wall time and 106.9 CPU minutes on four threads, against an aim of 15 minutes and 60 CPU minutes. Detailed routing took 23 min 37 s of it. Its first pass left 4,056 violations and alone took 7 min 51 s and 30 CPU minutes, and four more passes brought the count to 307, 124, 1 and 0.
+
+Cause
+-----
+
+The router's time follows the cell count and the violations of its first pass. The logic shrank from 29,277 to 16,014 cells and the utilisation from 46 % to 30 %, which took detailed routing from 56 minutes on three threads to 24 minutes on four, but the first pass still meets thousands of conflicts. Which cells or pins cause them was not analysed.
+
+Fix
+---
+
+Not yet found. The configuration already drops the routability passes of placement and the per-stage metric reports, which took placement from 4 min 28 s to 1 min 53 s in a run on three threads. What remains to try is a smaller logic (about 12,000 cells is believed possible), the router's violation report after the first pass to find the conflicting cells, and fewer routing passes where the count is already low.
