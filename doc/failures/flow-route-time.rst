@@ -14,4 +14,4 @@ The router's time follows the cell count and the violations of its first pass. T
 Fix
 ---
 
-Not yet found. The configuration already drops the routability passes of placement and the per-stage metric reports, which took placement from 4 min 28 s to 1 min 53 s in a run on three threads. What remains to try is a smaller logic (about 12,000 cells is believed possible), the router's violation report after the first pass to find the conflicting cells, and fewer routing passes where the count is already low.
+Not yet found. The configuration already drops the routability passes of placement and the per-stage metric reports. Placement took 4 min 28 s with them on three threads and 1 min 53 s without them on four. What remains to try is a smaller logic (about 12,000 cells is believed possible), the router's violation report after the first pass to find the conflicting cells, and fewer routing passes where the count is already low.

@@ -2,7 +2,7 @@
 
 The logic (`rtl/`, top `aucbidi_logic`) goes through the kit's stock OpenROAD flow (ORFS) on asap7, from synthesis to the routed layout and its final report. The design configuration is `flow/config.mk` with the constraints in `flow/constraint.sdc`. Bench `flow` (`python3 -m aucbidi.flow_bench`) runs `make` in `$FLOW_HOME` with `WORK_HOME` in its run folder, so nothing is written into the flow's own tree, and reads every figure from the flow's logs. You run it with `make flow`, which calls `signoff sim signoff/aucbidi.toml flow`.
 
-Synthesis maps to the slow Liberty (`CORNER = WC`). Placement, the clock tree, routing and the final report then time the logic at two library corners in one session (`CORNERS = slow fast`, the SS NLDM view at 0.63 V and 100 °C and the FF view at 0.77 V and 0 °C). These are the kit's library corners, not the IP's (0.7 V ±5 %, -40 to 125 °C), and the flow rows judge the logic at them. The logic uses the kit's low-threshold cells, as the analog blocks use the low-threshold devices. Adders take yosys's own Brent-Kung carry map. The platform's half-adder map ripples a 32-bit counter past 2 ns (failure note "Flow counters through the platform's adder map"), and the flow's Kogge-Stone map meets timing with about 430 more cells than the Brent-Kung map.
+Synthesis maps to the slow Liberty (`CORNER = WC`). Placement, the clock tree, routing and the final report then time the logic at two library corners in one session (`CORNERS = slow fast`, the SS NLDM view at 0.63 V and 100 °C and the FF view at 0.77 V and 0 °C). These are the kit's library corners, not the IP's (0.7 V ±5 %, -40 to 125 °C), and the flow rows judge the logic at them. The logic uses the kit's low-threshold cells, as the analog blocks use the low-threshold devices. Adders take yosys's own Brent-Kung carry map. The platform's half-adder map ripples a 32-bit counter past 2 ns (failure note "Flow counters through the platform's adder map"), and the flow's Kogge-Stone map takes about 430 more cells than the Brent-Kung map for the same logic.
 
 | Port | Clock | Period | Drives |
 |---|---|---|---|
