@@ -16,7 +16,7 @@ Each port has a fifth of its clock's period outside the logic, input and output 
 
 ### Reading the figures
 
-The final report session runs `flow/corner_report.tcl` after the flow's own metrics, with the parasitics that OpenRCX extracted from the routed layout. It prints the time unit, the clock table of `report_clock_properties`, and the worst setup and hold slack at each library corner over every path group (recovery and removal included). The derate is measured rather than restated: the worst register-to-register path of each check is timed with the derate in force and again with it removed, and the ratio of the two data arrivals gives the late and the early derate. The bench reports the smaller of the two.
+The final report session ends with `flow/corner_report.tcl`, run with the parasitics that OpenRCX extracted from the routed layout. It prints the time unit, the clock table of `report_clock_properties`, and the worst setup and hold slack at each library corner over every path group (recovery and removal included). The derate is measured rather than restated: the worst register-to-register path of each check is timed with the derate in force and again with it removed, and the ratio of the two data arrivals gives the late and the early derate. The bench reports the smaller of the two.
 
 `violations` adds the detailed router's count after its last iteration to the nets that the final antenna check flags. `cells` is the cell count of the flattened netlist in the synthesis statistics. `wall_minutes` is the time from the start of `make` to its end, and `cpu_minutes` the user and system time of every process that the flow ran, as the kernel counts it for the bench's finished children. The bench exits non-zero when the flow stops, when a log or a figure is missing or cannot be parsed, or when a clock's period in the flow differs from the table above. `tests/test_flow.py` holds its parsing to typed-in report excerpts in `tests/cases/flow/`.
 
@@ -26,17 +26,15 @@ Detailed routing takes most of the run, and its time grows with the cells and wi
 
 | Setting | Value | Effect |
 |---|---|---|
-| `CORE_UTILIZATION` | 30 % | room for the router, which then converges in few passes |
+| `CORE_UTILIZATION` | 30 % | room for the router between the cells |
 | `PLACE_DENSITY` | 0.45 | cells spread over most of the core |
 | `GPL_ROUTABILITY_DRIVEN` | 0 | no congestion passes in global placement, since nothing is congested |
 | `SKIP_REPORT_METRICS` | 1 | no metric reports after each stage, since the bench reads its own corner report |
 | `NUM_CORES` | the smaller of 4 and the machine's cores | threads of placement and routing, set by the bench |
 
-
-
 ### Results
 
-Bench `flow` of `signoff sim signoff/aucbidi.toml flow --out build/logic-helper/flow`, on commit 8025a41, the routed layout, on four threads while other simulations shared the machine (load average about 5 on 8 cores). The figures come from the flow's own timing of the routed layout, with the parasitics that OpenRCX extracted.
+Bench `flow`, run through `signoff sim signoff/aucbidi.toml flow` on commit 8025a41, on the routed layout, on four threads while other simulations shared the machine (load average about 5 on 8 cores). The figures come from the flow's own timing of the routed layout, with the parasitics that OpenRCX extracted.
 
 | Figure | Value | Limit | Status |
 |---|---|---|---|
