@@ -153,7 +153,7 @@ The clock detector is a `slicer` on the output of the clock lane's summing ampli
 
 #### Detector bench
 
-`aucbidi/detector_bench.py` is the command bench `detector`. It runs the clock lane as built, loaded by one bit-lane's slicers and deserialiser clock inputs, through the 12 mm line to the far-end bench source, and judges the detector as the sequencer uses it: the zero with the summing copy's inputs shorted, the far clock slipping through every phase against every detector phase with the own clock muted (as clock detect listens) and again with it running at code 16 (as the monitor compares), the own residual with the far end matched, and the muted own clock's tail and leak with the far pad open. `doc/detector.md` lists its runs and figures.
+`aucbidi/detector_bench.py` is the command bench `detector`. It runs the clock lane as built, loaded by one bit-lane's slicers and deserialiser clock inputs, through the 12 mm line to the far-end bench source, and judges the detector as the sequencer uses it: the zero with the summing copy's inputs shorted, the far clock slipping through every phase against every detector phase with the own clock muted (as clock detect listens) and again with it running at code 16 (as the monitor compares), the own residual with the far end matched, and the muted own clock's tail and leak with the far pad open. The zero search decides codes -1, 0 and +1 first and runs its coarse and fine ramps only when that leaves the bracket open. `doc/detector.md` lists its runs and figures, and the bench prints its own `cpu_minutes`.
 
 #### Detector results
 
@@ -557,7 +557,7 @@ Each seed runs one deck, `benches/offset/seed.sp`: the summing amplifier into sl
 
 The deck runs the offset loop of the link logic in one transient. Both trims start at code 0. Each step sets the trims, lets one precharge phase pass and takes one decision from each slicer with the pad at zero, and each trim steps up on a one and down on a zero until its direction has reversed three times, within 46 steps (the loop's 700-cycle time-out at 15 cycles a step). One decision stands for the logic's majority of 32, because the transient has no noise. The bench replays every logged step against the logic's sign-sign rule and reads every decision again from the waveforms.
 
-At the trims found, the pad ramps up and then down through both thresholds, ±10 mV at the slicer input at about 1 mV a decision, and the deck repeats a ramp at ±104 mV (about 4 mV a decision) when a slicer does not cross it. Each ramp holds its start level for two decisions first. With the trims at code 0 a third ramp measures the offset before trim at about 2 mV a decision. A threshold is the pad input halfway between the last zero and the first one, times the summing amplifier's gain fitted on the same run from the summing output just before each clock edge, which refers it to the slicer input, where the eye and the 3 mV trim step are measured. The offset after trim is the rising or the falling threshold, whichever is further from zero, because the slicer can keep its last decision, and the loop's last decision at the final code must agree with those thresholds.
+At the trims found, the pad ramps up and then down through both thresholds, ±10 mV at the slicer input at about 1 mV a decision, and the deck repeats a ramp at ±104 mV (about 4 mV a decision) when a slicer does not cross it. The rising ramp holds its start level for two decisions first, and the first falling ramp starts from the level where the rising one ended. With the trims at code 0 a third ramp measures the offset before trim at about 2 mV a decision. A threshold is the pad input halfway between the last zero and the first one, times the summing amplifier's gain fitted on the same run from the summing output just before each clock edge, which refers it to the slicer input, where the eye and the 3 mV trim step are measured. The offset after trim is the rising or the falling threshold, whichever is further from zero, because the slicer can keep its last decision, and the loop's last decision at the final code must agree with those thresholds.
 
 | Figure | Meaning |
 |---|---|
@@ -566,6 +566,7 @@ At the trims found, the pad ramps up and then down through both thresholds, ±10
 | `seeds` | seeds measured, each with both slicers |
 | `loop_timeouts` | slicer loops that did not finish within 46 steps |
 | `cpu_seconds` | ngspice CPU time of the bench, the muted launch run included |
+| `cpu_minutes` | the kernel's count of user and system time of the bench and every process it ran, printed also when the bench fails |
 
 A seed without a threshold makes the bench exit with an error once every other seed has run, and no figure is printed. A seed whose run stops on a too small time step runs once more with a 1 ps limit. The deck uses the 2 ps step limit of the project's other decks, because 4 ps changed the loops' outcome (doc/failures/offset-time-step.rst). The bench writes each seed's codes and thresholds to `results.csv` in its run folder.
 
