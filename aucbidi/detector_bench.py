@@ -1,7 +1,6 @@
 # Clock detector bench
 
 import os
-import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -965,12 +964,6 @@ def corner_run(bench, seed_text=""):
     return figures
 
 
-def cpu_minutes():
-    """User and system time of this process and of every child it has waited for, in minutes."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
@@ -1039,7 +1032,7 @@ def main():
     figures["cpu_seconds"] = sum(cpu)
     for name, value in figures.items():
         report(name, value)
-    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+    print(f"cpu_minutes = {measure.cpu_seconds() / 60:.2f}", flush=True)
 
 
 def run():

@@ -596,7 +596,7 @@ def run_lane(corner, header, netlist, folder, far_delay=None):
 def main():
     corner, header, netlist, folder = environment()
     run_lane(corner, header, netlist, folder)
-    print(f"cpu_minutes = {model_bench.cpu_seconds() / 60:.4g}", flush=True)
+    print(f"cpu_minutes = {measure.cpu_seconds() / 60:.4g}", flush=True)
 
 
 def run():

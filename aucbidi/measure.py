@@ -1,6 +1,7 @@
 """Lane waveform measurements."""
 
 import math
+import resource
 from fractions import Fraction
 from pathlib import Path
 
@@ -9,6 +10,15 @@ import numpy as np
 
 class MeasureError(ValueError):
     """A waveform or bit stream that cannot give a trustworthy figure."""
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def _array(name, values, minimum=1):

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -92,15 +91,6 @@ def build(top, folder, root=ROOT, jobs=BUILD_JOBS):
                          f"{folder / 'build.log'}\n{tail}")
     say(f"built {top} in {time.monotonic() - start:.0f} s")
     return executable
-
-
-def cpu_seconds():
-    """User and system time of this process and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 # Runs
@@ -246,7 +236,7 @@ def main():
     if figure(prbs, "ready_a", "bringup_prbs") != 1 or figure(prbs, "ready_b", "bringup_prbs") != 1:
         say(f"the model did not reach ready; see {work / 'bringup_prbs' / 'run.log'}")
         report("calibration_us", figure(prbs, "calibration_us", "bringup_prbs"))
-        report("cpu_minutes", cpu_seconds() / 60)
+        report("cpu_minutes", measure.cpu_seconds() / 60)
         return
 
     for name in ("echo", "echo_no_tap"):
@@ -281,7 +271,7 @@ def main():
         raise ModelError(f"budget at {corner}: {error}") from None
     report("margin_ui", estimate.eye.width_ui)
     report("budget_eye_mv", estimate.eye.height * 1e3)
-    report("cpu_minutes", cpu_seconds() / 60)
+    report("cpu_minutes", measure.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import threading
@@ -610,12 +609,6 @@ def run_offset(corner, header, netlist, folder, seeds=SEEDS, jobs=JOBS, full_loa
     return results
 
 
-def cpu_minutes():
-    """User and system time of this process and of every child it has waited for, in minutes."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def main():
     parser = argparse.ArgumentParser(description="slicer offset before and after trim over mismatch seeds")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="number of seeds, from seed 1")
@@ -643,7 +636,7 @@ if __name__ == "__main__":
     try:
         main()
     except (OffsetError, measure.MeasureError) as error:
-        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+        print(f"cpu_minutes = {measure.cpu_seconds() / 60:.2f}", flush=True)
         print(f"offset: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
-    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+    print(f"cpu_minutes = {measure.cpu_seconds() / 60:.2f}", flush=True)

@@ -657,25 +657,3 @@ def test_worst_seed_in_either_order():
         assert figures["seeds"] == 2
     with pytest.raises(bench.DetectorError):
         bench.worst([])
-
-
-# CPU count
-
-BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}: pass\n"
-
-
-def test_cpu_minutes_counts_a_child():
-    print("a child that burns 1.5 CPU seconds adds about 0.025 CPU minutes")
-    before = bench.cpu_minutes()
-    subprocess.run([sys.executable, "-c", BURN.format(seconds=1.5)], check=True)
-    added = (bench.cpu_minutes() - before) * 60
-    print(f"counted {added:.2f} CPU s")
-    assert 1.4 < added < 2.2
-
-
-def test_cpu_minutes_counts_own_work():
-    print("the bench's own CPU counts as well")
-    before = bench.cpu_minutes()
-    exec(BURN.format(seconds=1.0))
-    added = (bench.cpu_minutes() - before) * 60
-    assert 0.95 < added < 1.5

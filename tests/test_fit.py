@@ -523,21 +523,6 @@ def test_model_build_runs_in_its_own_folder(tmp_path, monkeypatch):
     assert builds[0][builds[0].index("-j") + 1] == "2" and builds[1][builds[1].index("-j") + 1] == "1"
 
 
-def test_cpu_seconds_count_self_and_children():
-    # burn a known CPU time in a child, then in this process
-    child = "import time\nwhile time.process_time() < 1.5:\n    pass\n"
-    before = model_bench.cpu_seconds()
-    subprocess.run([sys.executable, "-c", child], check=True)
-    after_child = model_bench.cpu_seconds()
-    start = time.process_time()
-    while time.process_time() - start < 0.6:
-        pass
-    after_self = model_bench.cpu_seconds()
-    print(f"child {after_child - before:.2f} s, self {after_self - after_child:.2f} s")
-    assert 1.2 <= after_child - before <= 2.2
-    assert 0.45 <= after_self - after_child <= 0.9
-
-
 def test_edge_errors_flag_a_threshold_at_either_end_of_its_ramp():
     window = (0.100, 0.140, 0.080, 0.040)
     inside = fit.edge_errors({"rise": 0.11, "rise_source": 0.12, "fall": 0.05, "fall_source": 0.06}, window)

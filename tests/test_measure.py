@@ -3,11 +3,14 @@
 import math
 import shutil
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from aucbidi import measure
 from aucbidi.measure import (
     MeasureError,
     align,
@@ -476,3 +479,20 @@ def test_energy_non_finite_current():
     current[4] = np.nan
     with pytest.raises(MeasureError, match="non-finite"):
         energy_per_bit(time, {"vdd": (0.7, current)}, 0.0, 1e-9, 16)
+
+
+# CPU count
+
+def test_cpu_seconds_count_self_and_children():
+    # burn a known CPU time in a child, then in this process
+    child = "import time\nwhile time.process_time() < 1.5:\n    pass\n"
+    before = measure.cpu_seconds()
+    subprocess.run([sys.executable, "-c", child], check=True)
+    after_child = measure.cpu_seconds()
+    start = time.process_time()
+    while time.process_time() - start < 0.6:
+        pass
+    after_self = measure.cpu_seconds()
+    print(f"child {after_child - before:.2f} s, self {after_self - after_child:.2f} s")
+    assert 1.2 <= after_child - before <= 2.2
+    assert 0.45 <= after_self - after_child <= 0.9

@@ -341,18 +341,6 @@ def test_bench_held_code_out_of_range(tmp_path):
 
 # CPU count
 
-BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}: pass\n"
-
-
-def test_cpu_minutes_counts_a_child():
-    print("a child that burns 1.5 CPU seconds adds about 0.025 CPU minutes")
-    before = offset_bench.cpu_minutes()
-    subprocess.run([sys.executable, "-c", BURN.format(seconds=1.5)], check=True)
-    added = (offset_bench.cpu_minutes() - before) * 60
-    print(f"counted {added:.2f} CPU s")
-    assert 1.4 < added < 2.2
-
-
 def test_bench_prints_its_cpu_on_a_failure(tmp_path):
     print("a failed bench still prints its CPU")
     result = run_bench(tmp_path, **ready_files(tmp_path))
