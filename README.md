@@ -475,7 +475,7 @@ The line's dispersion adds a second term. The 8 GHz clock travels with the line'
 
 ### Link logic
 
-The logic in `rtl/` is synthesisable SystemVerilog, one module a file, with `aucbidi_logic` at the top. It runs on the 1 GHz word clock with 16 bits per bit-lane, feeds the mux trees at 2 GHz and takes the deserialisers' words on the receive clock of the clock lane's divider. The receive clock is mesochronous, so the receive gearbox crosses into the word clock through an eight-entry FIFO with Gray-coded pointers, and nothing in the receive path is reset between the latency search and ready.
+The logic in `rtl/` is synthesisable SystemVerilog, one module a file, with `aucbidi_logic` at the top. It runs on the 1 GHz word clock with 16 bits per bit-lane, feeds the mux trees at 2 GHz and takes the deserialisers' words on the receive clock of the clock lane's divider. The receive clock is mesochronous, so the receive gearbox crosses into the word clock through a three-entry FIFO with Gray-coded pointers, whose write pointer is synchronised on `clk_ser` (from the word clock's source) and read every word cycle once started, and nothing in the receive path is reset between the latency search and ready. One latency search unit serves the bit-lanes in turn, and one PRBS7 lock and bit counter serve them all.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -508,9 +508,9 @@ The registers are 32 bits wide and word addressed.
 | 0x04 | CM_CODE | rw | [2:0] pre-driver common-mode code, reset 4 |
 | 0x05 | DETECT | rw | [5:0] detector trim (read: in use, write: override), [13:8] detector zero found (read only) |
 | 0x06 | CLOCK_CODE | rw | [4:0] clock lane replica code (read: in use, write: override) |
-| 0x08 + lane | LANE_CODES | rw | [4:0] replica code, [12:8] tap code, [21:16] trim a, [29:24] trim b (read: in use, write: override) |
-| 0x10 + lane | PRBS_ERRORS | ro | PRBS7 bit errors since the last clear, saturating |
-| 0x18 + lane | PRBS_BITS | ro | PRBS7 bits checked since the last clear, in steps of 16, saturating |
+| 0x08 + lane | LANE_CODES | rw | [4:0] replica code, [12:8] tap code, [21:16] trim a, [29:24] trim b (read: in use, write: loads the lane's loops, held while the OVERRIDE bit is set) |
+| 0x10 + lane | PRBS_ERRORS | ro | [15:0] PRBS7 bit errors since the last clear, saturating |
+| 0x18 + lane | PRBS_BITS | ro | PRBS7 bits checked on each bit-lane since the last clear, in steps of 16, saturating; one count shared by every bit-lane, counted once all bit-lanes have locked |
 | 0x20 | CLEAR | wo | any write clears the PRBS7 counters |
 | 0x28 + lane | LANE_LATENCY | ro | round-trip offset found by the latency search, in bits |
 | 0x30 | CALIB_CYCLES | ro | word clock cycles from reset release to ready, saturating at 20 bits |

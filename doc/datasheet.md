@@ -154,14 +154,14 @@ The registers are 32 bits wide and word addressed on the logic's register port. 
 | 0x04 | CM_CODE | rw | 4 | [2:0] pre-driver common-mode code |
 | 0x05 | DETECT | rw | 0 | [5:0] detector trim (read in use, write override), [13:8] detector zero found (read only) |
 | 0x06 | CLOCK_CODE | rw | 16 | [4:0] clock lane replica code (read in use, write override) |
-| 0x08 + lane | LANE_CODES | rw | code 16, others 0 | [4:0] replica code, [12:8] tap code, [21:16] trim a, [29:24] trim b (read in use, write override) |
-| 0x10 + lane | PRBS_ERRORS | ro | 0 | PRBS7 bit errors since the last clear, saturating |
-| 0x18 + lane | PRBS_BITS | ro | 0 | PRBS7 bits checked since the last clear, in steps of 16, saturating |
+| 0x08 + lane | LANE_CODES | rw | code 16, others 0 | [4:0] replica code, [12:8] tap code, [21:16] trim a, [29:24] trim b (read in use, write loads the lane's loops) |
+| 0x10 + lane | PRBS_ERRORS | ro | 0 | [15:0] PRBS7 bit errors since the last clear, saturating at 65,535 |
+| 0x18 + lane | PRBS_BITS | ro | 0 | PRBS7 bits checked on each bit-lane since the last clear, in steps of 16, saturating; one count for every bit-lane, so every address reads the same value |
 | 0x20 | CLEAR | wo | | any write clears the PRBS7 counters of every bit-lane |
 | 0x28 + lane | LANE_LATENCY | ro | 0 | [4:0] round-trip offset found by the latency search, in bits |
 | 0x30 | CALIB_CYCLES | ro | 0 | [19:0] word cycles from reset release to the first ready, saturating |
 
-A set OVERRIDE bit drives the code from its register and skips its loop. The override values of LANE_CODES, DETECT and CLOCK_CODE are used only while their OVERRIDE bit is set, and a read always returns the code in use. Trims are sign and magnitude (bit 5 set raises the threshold), and the tap code is two's complement.
+A set OVERRIDE bit holds its codes and skips their loop. A write to LANE_CODES loads the codes into that bit-lane's loops at once, so set the OVERRIDE bit before or with the write to keep them, and note that a trim written during the quiet check is not taken. The values written to DETECT and CLOCK_CODE are used only while their OVERRIDE bit is set. A read always returns the code in use. Trims are sign and magnitude (bit 5 set raises the threshold), and the tap code is two's complement.
 
 | CONTROL bits | Field | Reset | Function |
 |---|---|---|---|
@@ -192,7 +192,7 @@ A set OVERRIDE bit drives the code from its register and skips its loop. The ove
 | [6] | a step overruns the end's slot |
 | [7] | the fourth return to bias settle or clock detect between an accepted clock and ready |
 
-Flags are sticky. A write of 1 clears a bit, and a restart clears them all. The PRBS7 checker takes its history from the received bits and locks on four clean words before it counts, so it needs no seed or alignment with the far end's generator.
+Flags are sticky. A write of 1 clears a bit, and a restart clears them all. Each bit-lane's PRBS7 checker takes its history from the received bits, so it needs no seed or alignment with the far end's generator. The checkers lock together once every bit-lane has received four clean words in a row, and from then on one bit count serves every bit-lane, so each error count covers exactly the bits counted. A bit-lane that never locks holds every count at zero, so PRBS_BITS at zero in PRBS7 mode after ready points to a bit-lane that does not receive the pattern.
 
 ## Operation
 
