@@ -24,7 +24,7 @@ First review
      - The terminated line presents about 53 ohm at DC, 60 ohm near 1 GHz and 46 ohm at 8 GHz, which a coded resistor with a quarter pad capacitance cannot follow. The best code leaves 7 to 16 mV of echo and the total reaches 22 to 27 mV.
      - serious
      - The replica load is a coded resistor in series with a parallel R and C that follows the line, centred on four times the mid-run impedance. The echo design target is 12 mV.
-     - ``lane.residual_echo_mv`` at every corner. The replica bench prints its load against the line's input impedance from DC to 8 GHz, and the lane prints it with the worst relative error, ``replica_load_error_max_pct``.
+     - ``lane.residual_echo_mv`` at every corner. The replica bench prints its load against the line's input impedance from DC to 8 GHz and the worst relative error, ``load_error_max_pct`` of bench ``replica``.
    * - R3
      - Residual echo closes the eye from above and below, so counting it once overstated the eye by 26 mV.
      - serious
@@ -34,7 +34,7 @@ First review
      - At ss_cold with the far end driving a one, the upper current source of the high leg keeps 55 mV and leaves saturation, so the high leg follows the far data that the replica never sees.
      - serious
      - The pre-driver's low level reaches vss and the followers run at low overdrive.
-     - The driver bench prints ``headroom_mv`` at every corner with the far end driving a one; the lane repeats it as ``driver_headroom_mv`` (0.1 V or more).
+     - ``headroom_mv`` of bench ``driver`` at every corner, with the far end driving a one (0.1 V or more).
    * - R5
      - Divider states, the gearbox half and FIFO pointers leave the round-trip latency uncertain by 16 bits or more, so the echo loop's mid-run comparisons invert and a good lane times out.
      - serious
@@ -355,3 +355,138 @@ The sixth revision makes clock detect listen only with the own clock muted: role
      - minor
      - No change to the logic. The far-absent status is documented as "no far clock: absent, in reset, powered down or set to the same role".
      - Logic bench cases ``same_roles_a``, ``same_roles_a_apart`` and ``same_roles_b``.
+
+Review of the sixth revision as built
+-------------------------------------
+
+The sixth revision was built and run in CI with every part of the specification in place. Four binding rows were unmet (``offset_residual``, ``offset_seeds``, ``prbs_corners`` and ``model_agreement``), and CI took 86 minutes at landing and 119 minutes in a later run, against its hard limit of 120. Three fresh reviewers read the sixth revision as built, side by side, with the CI log of the landed release. Each took one part, the analog data path, the logic with the model and the flow, or the honesty of the printed figures. One ran a single ``clock_buffer`` amplitude sweep at tt and one a Verilator build of ``tb_agree`` with seven short runs. The architecture's seventh revision carries the fix for each finding, and the fourth column gives that fix with its status in the design as it stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - Y1
+     - Up to 31 trim units of 0.4 fF (12.4 fF in all) switch onto one integrating node whose own load is about 1.5 fF, so at a large code the decision reaches the output latch after the 62.5 ps high phase at the slow corners and the latch keeps the previous decision. In the CI run of the landed release at tt, slicer b of seed 3 decided zero at every code from 0 to -31, with thresholds of +32.0 mV rising and -136.6 mV falling at code -31, and slicer a of the same seed already shows a 6.2 mV band at code -9.
+     - serious
+     - The trim's total capacitance on the two nodes is not to depend on the code, and the decision is to reach the latch within 45 ps with 1 mV at the input at every corner (Z1 sets the code at which this is judged). Open. The residual stands on the pending list as ``aucbidi:spec:offset_residual`` and ``aucbidi:spec:offset_seeds``, and the slicer bench's missing figures at the slow corners as ``slicer_bench_slow_corners``.
+     - ``residual_mv`` and ``seeds`` of bench ``offset`` at every corner. The offset bench's hysteresis figure (rising against falling threshold, 1 mV at most at every code of seed 0 and at every seed's final code) is not built yet.
+   * - Y2
+     - A switched-off unit floats behind its switch's junction and 0.15 fF of wire, so the small bits lose about half their step while the largest keeps most of it. The carries then move the threshold by 7 to 10 mV against a 3.2 mV step, and the sign-sign loop dithers across a carry wider than the offset limit.
+     - serious
+     - An off unit is to be tied to a fixed potential. Open. The uneven carries are recorded in the pending row ``aucbidi:spec:offset_residual``.
+     - A slicer bench that prints every step from code -31 to +31 at every corner, each within 0.5 to 1.5 of the nominal step, is not built yet. The slicer deck prints only ``trim_step_mv`` (code 0 to +1) and the full-code ranges (``trim_range_mv``).
+   * - Y3
+     - Only 0.303 of the pad signal reaches the summing pair, whose output common mode is held at 0.40 V for the slicer's NMOS pair, which leaves 0.265 V across the loads. The pair's gm/Id falls from 12.2 at tt to 9.3 at ss_hot, close to the ratio of the two absolute temperatures, and the gain falls to 0.75.
+     - minor
+     - The summing amplifier and the slicer are to be designed together, with the amplifier's output level chosen for a gain of 0.9 to 1.1 and the slicer's input pair working at that level. Open. The pending rows ``sum_amp_corners`` and ``crossed_sum_amp`` hold the gain at the corners and at the crossings.
+     - ``gain`` of bench ``sum_amp`` at every corner, and at the crossings through ``make crossed``.
+   * - Y4
+     - ``clock_buffer`` is AC-coupled inverters behind a 6 fF and 10 kohm high-pass, and at tt its delay grows from 7.4 ps at 150 mVppd to 10.8 ps at 110 mVppd and 14.2 ps at 80 mVppd. The model's buffer delay is fitted at 150 mVppd while the lane's clock reaches the buffer at about 110 to 130 mVppd, so the slicers sample 0.06 to 0.13 UI after the eye centre.
+     - serious
+     - The buffer keeps its inverters, but its delay is to move by less than 1 ps for an input from 60 to 200 mVppd at 8 GHz through the summing copy's output impedance. Open. The late sampling stands in the pending rows ``copy_tracking`` and ``aucbidi:spec:model_agreement``.
+     - ``sampling_offset_ui`` of bench ``lane`` at every corner (-0.125 UI at tt in the clean-clone run of commit 9a6e373). The ``clock_buffer`` deck prints ``delay_ps`` at 150 mVppd and ``delay_small_ps`` at 80 mVppd, and its sweep over amplitude at every corner is not built yet.
+   * - Y5
+     - The final mux's select passes a copy of ``clock_buffer`` that is fed from the rail-to-rail clock through an attenuator, so copy and buffer differ (9.8 against 13.6 ps at ss_cold, 5.3 against 2.2 ps at ff_cold). The far end's receiver then samples about 20 ps after its eye centre at ss_cold, where the lane makes 2 errors.
+     - serious
+     - The launch copy is to be the receive path from the summing copy's output on, driven at the received amplitude and source impedance, so that copy and buffer agree within 1 ps. The far end's bench receiver is to sample where its own clock path puts it, never at a typed-in delay. Open. The pending rows ``copy_tracking`` and ``aucbidi:spec:prbs_corners`` hold it.
+     - ``bit_errors`` of bench ``lane`` at every corner, and ``copy_delay_ps`` of bench ``tx_mux2`` against ``delay_ps`` of bench ``clock_buffer``. A printed sampling offset of the far end's receiver is not built yet.
+   * - Y6
+     - The model propagates no clock. It samples at the far pulse's centre plus the buffer delay less the copy delay, and ``tb_agree`` samples at the eye centre, while the transistor lane samples at its real clock crossings, so no fitted step can close the gap, and with stale tt parameters its share of the 24.6 % at tt was not shown.
+     - serious
+     - The model's sampling instant is to be fitted from a transistor bench of the clock path at the lane's load, with the own clock running, at each of 16 far phases, and interpolated between grid points. Open. The pending row ``aucbidi:spec:model_agreement`` holds it.
+     - ``model_eye_error_pct`` of bench ``lane`` at every corner. The clock path bench is not built yet.
+   * - Y7
+     - The fault ``layout_derate_per_mille`` fails ``flow_derate``, so CI runs the flow twice, for 40 minutes each on eight threads. The flow bench's time-out of 180 minutes lay beyond CI's hard limit of 120 minutes.
+     - serious
+     - The flow is to be made short (Y8), and each fault is to aim at the shortest run whose row it moves. Open in part. The fault still reruns the whole flow, and the flow bench's time-out is now 60 minutes. CI's time stands on the pending list as ``ci_time``.
+     - The faults check of a clean-clone CI run, and the wall time that ``.ci/run`` prints. No flow run with the fault has been made on the present logic.
+   * - Y8
+     - The logic maps to 29,277 cells, of which the eight calibration units take 48 % (five 16-bit population counts and 32 variable subtractors each), the receive FIFO 19 % and the PRBS counters 15 % (60 counter bits a lane). At 46 % utilisation detailed routing takes 56 minutes and leaves 7,678 violations after its first pass.
+     - serious
+     - At most 15,000 cells by design (one shared bit counter, saturating 16-bit error counters, shared counting and index arithmetic), utilisation near 30 %, and a flow within 15 minutes and 60 CPU minutes. Fixed in part. The logic now maps to about 16,000 cells with one shared PRBS bit counter, 16-bit saturating error counters, a three-entry receive FIFO and shared calibration counting, at 30 % core utilisation. The flow still takes about 33 minutes and 107 CPU minutes on four threads, most of it in detailed routing (pending row ``ci_time``). ``doc/flow.md`` gives the current figures.
+     - ``cells``, ``wall_minutes`` and ``cpu_minutes`` of bench ``flow``, and CI's time.
+   * - Y9
+     - ``check_calibrated`` compares each bit-lane's latency only with that of bit-lane 0, and the injected offset is never checked against the expected latency. With the mid-run window at bits 5 to 12, a latency found 4 bits early or 3 bits late still passes.
+     - minor
+     - Each ``latency_NN`` case is to require the found latency within one bit of the base latency plus its offset. Open. No pending row names it yet.
+     - Logic bench cases ``latency_0`` to ``latency_31``, with a copy of the logic whose latency is planted two bits off to show the failure. The check against the expected latency and the planted copy are not built yet.
+   * - Y10
+     - Each missed four-phase scan costs about 444 word cycles, and the 10 us margin allows two of them. At ss_hot ready comes 440 cycles later than at tt, and the cause has not been found.
+     - minor
+     - The delay at ss_hot is to be explained, and a logic case is to drop one detector scan and check the 10 us. Open. No pending row names it yet.
+     - ``calibration_us`` of bench ``model`` at every corner (7.98 us at tt and 8.42 us at ss_hot in the clean-clone run of commit 58aa84a). The logic case with a dropped scan is not built yet.
+   * - Y11
+     - The run cache kept fit runs and Verilator builds under ``build/run_cache``, keyed by the deck's text but not by the simulator or the compiled model. The lane and model benches of a corner took each other's runs, a unit test seeded the cache before ``signoff run`` started, and a rebuilt simulator or model would have been served the old runs.
+     - serious
+     - The cache is removed and each bench fits and builds in its own run folder, with the fit made cheap instead. Fixed. ``aucbidi/run_cache.py`` and its test are removed, and the lane and model benches each fit and build in their own run folder (commit ccd6058).
+     - A search of the sources finds no run cache. ``cpu_minutes`` of benches ``lane`` and ``model`` give the cost of their own fits, and CI's time stands in ``ci_time``.
+   * - Y12
+     - ``signoff sim --at rscale=...`` refuses a deck that never names the parameter, and six block decks (driver, deser4, clock_buffer, slicer, rloss and echo_tap) each leave ``rscale``, ``cscale`` or both unnamed, while the driver deck's own 5 kohm and 5 fF summing load is unscaled. The tool is right, so the row is not a tool row.
+     - serious
+     - The decks are to scale their own resistors and capacitors with the corner's parameters and run at the three crossings that set the passives, and the row is to state their figures. Open. The pending row ``crossed_passives`` still names it as a tool fault.
+     - ``make crossed`` with every block at every crossing. In its present table the driver, deser4, clock_buffer, slicer and rloss benches have no run at the crossings that set the passives, and echo_tap was not run.
+   * - Y13
+     - Row R2 said that the lane prints ``replica_load_error_max_pct``, and row R4 that it prints ``driver_headroom_mv``. Neither name is printed by any bench, and the block benches print the figures as ``load_error_max_pct`` and ``headroom_mv``.
+     - minor
+     - Each row is to name the bench that prints its figure. Fixed for R2 and R4, which now name ``load_error_max_pct`` of bench ``replica`` and ``headroom_mv`` of bench ``driver``.
+     - The names in R2 and R4 were searched for in the benches and are printed by the ``replica`` and ``driver`` decks. A test that checks every name in this table against the benches' output is not built yet.
+   * - Y14
+     - ``tests/cases/model/tt_params.txt``, the parameter set of the logic bench, was last fitted before the driver's steered current.
+     - minor
+     - The file is to be fitted again on the release, with the commit named in its header. Open. The header names no commit yet, and no pending row names it.
+     - The file's header and ``failures`` of bench ``logic``. The refit has not been made.
+   * - Y15
+     - signoff runs up to eight tool runs at once and counts a command bench as one core, but the offset, lane and detector benches started pools sized by the machine's cores. In the CI run of the landed release the load reached 24 on 8 cores, with 23 ngspice processes at about a third of a core each, so every bench's wall time stretched and the lane's CPU time per bit changed from run to run.
+     - minor
+     - CI is budgeted in CPU minutes, 240 for 30 minutes on 8 cores with the faults included, each bench's CPU minutes at each corner are stated from the kernel's count, and no bench starts more than four runs at once. Fixed in part. The benches lane, model, offset, detector and flow print their own ``cpu_minutes`` from the kernel's count, ``.ci/run`` prints its wall time and the CPU time of every process it ran, and no bench starts more than four runs at once. The whole run still takes more than 240 CPU minutes (pending row ``ci_time``).
+     - ``cpu_minutes`` of benches ``lane``, ``model``, ``offset``, ``detector`` and ``flow``, and the CPU time that ``.ci/run`` prints. The README's table of CPU minutes by bench and corner from a clean-clone CI run is not built yet.
+   * - Y16
+     - The muted driver leaves -40.7 mV across the pad at tt (-18.4 to -51.0 mV over the corners). The offset loop runs with the data muted, so on silicon it would trim that level away and carry it as offset once data flows, and neither the offset bench, which leaves the level out, nor the model, which takes a muted driver as silent, shows it.
+     - serious
+     - The mute is to leave the pad balanced within 1 mV at every corner, or the loop is to trim against the level that the running lane has, and the offset bench is to run with the muted launch as built. Open. The pending row ``predriver_mute_level`` holds it.
+     - ``residual_mv`` of bench ``offset`` at every corner. The bench states the muted level in its log and leaves it out, and a printed muted-pad level at every corner is not built yet.
+   * - Y17
+     - The datasheet's run of the model without the PDK builds with ``--Mdir build/model``, which Verilator cannot create while ``build/`` is absent, so the first command stops with "Can't write file". With ``build/`` made first the build took 40 s, and the run printed ``calibration_us = 7.975`` and no errors on the committed parameters.
+     - minor
+     - A make target for the model without the kit, run in the tests from a clean tree. Open. No pending row names it yet.
+     - That make target in CI, not built yet.
+
+Review of the seventh revision
+------------------------------
+
+The seventh revision changes the slicer's trim, the timing of the forwarded clock, the model's sampling instant, the size of the logic and the cost of CI. One fresh reviewer read the specification and the seventh revision alone and worked the cases by hand and with small Python scripts, with no circuit simulation. The revision now carries each fix below, and the fourth column gives its status in the design as it stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - Z1
+     - The trim range must cover the summing pair's offset times its gain as well as the slicer's own. With 16 fins in both pairs and a pair gain of 2 the sigma is 19.8 mV and 4.5 sigma is 89 mV, which takes a capacitance change of 0.7 to 0.9 of the node's own, so a constant total trim load leaves each integrating node at 1.55 to 1.8 times its own capacitance at every code, as slow as the sixth revision's largest code.
+     - serious
+     - Both pairs are to be sized for offset first (the summing pair with about the square of its gain times the slicer pair's fins), a constant total trim load is to be used only once the range is small, and the 45 ps decision is budgeted at the slowest code with its full trim load at ss_cold and ss_hot. Open. The pending rows ``aucbidi:spec:offset_residual`` and ``slicer_bench_slow_corners`` hold the slicer's trim and its late decision.
+     - ``residual_mv`` of bench ``offset`` at every corner. The slicer deck prints ``clk_to_q_ps`` and ``clk_to_q_worst_ps`` for 10 mV decisions at code 0 only, and its decision time at codes -31, 0 and +31 at every corner is not built yet.
+   * - Z2
+     - The far pad reflects about 0.19 of the own clock at 8 GHz, which comes back as about 13 % of the received far clock and moves the received crossings by up to 2.6 ps (0.042 UI) with the relative phase of the two clocks. With 1 ps each for amplitude and copy the error reaches 5.6 ps against the 3.1 ps of a ±0.05 UI budget, and the lane checks only one far phase.
+     - serious
+     - The sampling budget is ±0.1 UI at every far phase, shared as 1 ps for amplitude, 1 ps for the copy, 2.6 ps for the reflection and 1.6 ps for the rest, and a bench of the clock path gives the worst offset over the 16 far phases. A cancellation may take the reflection lower, but neither the replica nor a tap on the clock's own phase reaches its quadrature part. Open. The pending row ``copy_tracking`` holds the sampling offsets, and ``clock_lane_controls`` the clock lane's codes in the transistor lane, which set its own clock's residual.
+     - ``sampling_offset_ui`` of bench ``lane`` at every corner, at one far phase. The clock path bench over 16 far phases is not built yet.
+   * - Z3
+     - Die A's slicers sample off centre by die A's receive-path delay less die B's, which cancels only with both dies at one corner. With delays at ss_hot and ff_cold of about 1.27 and 0.80 of tt the offset is about 0.47 of the tt delay, 3.5 ps for the sixth revision's 7.4 ps buffer and 7.5 ps (0.12 UI) for a slower path that limits at 60 mVppd.
+     - serious
+     - A limit of ±0.15 UI between dies, the same-corner allowances included, which caps the receive path at 10 ps at tt with a spread of 5 ps at most from ss_hot to ff_cold. The pairing runs outside CI as a make target with its results recorded, and the lane simulates the far end's path at the opposite corner in its own run. Open. The pending row ``cross_die`` holds it, with an 11.9 ps spread of ``clock_buffer``.
+     - ``make cross`` on each release, outside CI. Its recorded lane runs gave 25 errors with this end at ss_hot and the far end's delays from ff_cold.
+   * - Z4
+     - signoff counts the flow as one core, and its fault runs it twice. With the lanes (28 CPU minutes), two fits a corner (40), the model-row fault (20) and the offset bench's 80 seed runs, the whole run is near or over 240 CPU minutes before the flow is counted.
+     - minor
+     - The flow is budgeted in wall time and CPU time both (15 minutes and 60 CPU minutes), and this revision's CI target is 45 minutes with 30 as the aim, the rest stated in the pending row ``ci_time``. Open. The flow takes about 33 minutes and 107 CPU minutes on four threads (``doc/flow.md``), and ``ci_time`` holds the whole run's time.
+     - The wall and CPU time that ``.ci/run`` prints in a clean-clone run, and ``wall_minutes`` and ``cpu_minutes`` of bench ``flow``. The README's CPU table is not built yet.
