@@ -499,7 +499,7 @@ The link logic goes through the kit's stock OpenROAD flow on asap7, from synthes
 | `clk_ser` | 500 ps (2 GHz) | transmit gearbox output `tx_d`, detector samples `det` |
 | `clk_rx` | 500 ps (2 GHz) | receive gearbox input `rx_d` and its FIFO write side |
 
-Each port has a fifth of its clock's period outside the logic, input and output alike. `clk_word` and `clk_ser` come from one source, so their crossings are timed as synchronous. The crossing from `clk_rx` into `clk_word` passes a Gray-coded pointer through two flip-flops, and it is bounded to one receive period with no hold check. A derate of 5 %, early and late, applies to cell and net delays on data and clock paths. The bench measures the derate as the ratio of the worst register path's arrival with and without it, rather than reading it back from the constraints.
+Each port has a fifth of its clock's period outside the logic, input and output alike. `clk_word` and `clk_ser` come from one source, so their crossings are timed as synchronous. The receive FIFO's write pointer crosses from `clk_rx` into two `clk_ser` flip-flops as a Gray code, and both crossings out of `clk_rx` (into `clk_ser` and `clk_word`) are bounded to one receive period with no hold check. A derate of 5 %, early and late, applies to cell and net delays on data and clock paths. The bench measures the derate as the ratio of the worst register path's arrival with and without it, rather than reading it back from the constraints.
 
 The figures come from bench `flow` of the clean-clone `.ci/run` of commit 58aa84a, on the logic of this release, on eight threads. The first run, on the RTL of commit 096ce05 on three threads of a loaded machine, gave the figures in brackets. Figures from the routed layout with the parasitics that OpenRCX extracted.
 
