@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aucbidi import model_bench
+from aucbidi import measure, model_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = "tests/cases/model/tt_params.txt"
@@ -229,6 +229,7 @@ def main(argv=None):
         # reset test
         say("reset test in Icarus")
         say(f"reset_unknowns = {run_reset_test(ROOT, folder / 'reset')}")
+        say(f"cpu_minutes = {measure.cpu_seconds() / 60:.2f}")
     except BenchError as error:
         say(f"logic bench error: {error}")
         return 1
