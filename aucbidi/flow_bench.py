@@ -13,9 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/config.mk"
 STAGE_FOLDERS = ("asap7", "aucbidi", "base")
-# Detailed routing takes most of the run and scales with its threads, but CI
-# runs other benches beside this one
-THREADS = min(4, os.cpu_count() or 1)
+# Detailed routing takes most of the run and scales with its threads. It runs
+# on every core, because it is the longest bench and CI runs it twice, once
+# with the layout fault, and the kernel shares the cores by thread.
+THREADS = os.cpu_count() or 1
 
 # The slack figures only mean something at the specified clocks
 CLOCK_PERIODS_NS = {"clk_word": 1.0, "clk_ser": 0.5, "clk_rx": 0.5}

@@ -1,5 +1,6 @@
 # Logic flow bench tests
 
+import os
 from pathlib import Path
 
 import pytest
@@ -115,9 +116,9 @@ def test_missing_synthesis_report_fails(tmp_path):
         flow_bench.read_synthesis_report(tmp_path)
 
 
-def test_threads_are_capped():
+def test_threads_follow_the_cores():
     print(f"the flow runs on {flow_bench.THREADS} threads")
-    assert 1 <= flow_bench.THREADS <= 4
+    assert flow_bench.THREADS == (os.cpu_count() or 1)
 
 
 def test_cpu_minutes_add_user_and_system_time():

@@ -30,7 +30,7 @@ Detailed routing takes most of the run, and its time grows with the cells and wi
 | `PLACE_DENSITY` | 0.45 | cells spread over most of the core |
 | `GPL_ROUTABILITY_DRIVEN` | 0 | no congestion passes in global placement, since nothing is congested |
 | `SKIP_REPORT_METRICS` | 1 | no metric reports after each stage, since the bench reads its own corner report |
-| `NUM_CORES` | the smaller of 4 and the machine's cores | threads of placement and routing, set by the bench |
+| `NUM_CORES` | the machine's cores | threads of placement and routing, set by the bench |
 
 ### Results
 
