@@ -14,4 +14,4 @@ The router's time follows the cell count and the violations of its first pass. T
 Fix
 ---
 
-Not yet found. The configuration already drops the routability passes of placement and the per-stage metric reports. Placement took 4 min 28 s with them on three threads and 1 min 53 s without them on four. What remains to try is a smaller logic (about 12,000 cells is believed possible), the router's violation report after the first pass to find the conflicting cells, and fewer routing passes where the count is already low.
+Not yet found. A trial with every cell padded by two sites in global placement and one in detailed placement (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1`, `PLACE_DENSITY = 0.55`, placement utilisation 49.9 %) cut pin access from 6.6 to 1.0 CPU minutes, but its first routing pass still left 3,651 violations and took 33.7 CPU minutes, so it was stopped there and not kept. The configuration already drops the routability passes of placement and the per-stage metric reports. Placement took 4 min 28 s with them on three threads and 1 min 53 s without them on four. What remains to try is a smaller logic (about 12,000 cells is believed possible), the router's violation report after the first pass to find the conflicting cells, and fewer routing passes where the count is already low.
