@@ -73,7 +73,7 @@ The eye above is the summing amplifier's differential output around every slicer
 
 ### Model
 
-Bench `model` of the clean-clone `.ci/run` of commit 58aa84a, two model ends with the logic, each fitted to the transistor blocks at the corner. Figures from the model.
+Bench `model` of the clean-clone `.ci/run` of commit c004da9, two model ends with the logic, each fitted to the transistor blocks at the corner in the bench's own run folder. Figures from the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -81,16 +81,17 @@ Bench `model` of the clean-clone `.ci/run` of commit 58aa84a, two model ends wit
 | Stuck bit-lane timed out with its flag | 1 | 1 | 1 | 1 | 1 | met |
 | PRBS7 bit errors, both directions, eight bit-lanes | 0 | 0 | 0 | 0 | 0 | met |
 | Bits compared in each direction, eight bit-lanes | 912,768 | 912,768 | 912,768 | 912,768 | 100,000 or more | met |
-| Replica code, tap code of end A's bit-lane 0 | 13, -4 | 20, 0 | 17, -2 | 7, -3 | | |
+| Replica code, tap code of end A's bit-lane 0 | 13, -4 | 20, -3 | 17, -3 | 7, -3 | | |
 | Clock lane code (median of the eight) | 14 | 21 | 18 | 7 | | |
-| Residual echo, worst phase, with the tap (mV) | 15.1 | 12.7 | 10.3 | 19.5 | | model |
-| Residual echo, worst phase, without the tap (mV) | 14.9 | 11.3 | 11.6 | 18.3 | | model |
-| Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.1 | 9.3 | 12.8 | | model |
-| Horizontal margin at 1e-12, budget (UI) | 0.646 | 0.516 | 0.602 | 0.683 | 0.2 or more (stretch) | estimate |
-| Eye height at 1e-12, budget (mV) | 104.1 | 47.4 | 73.7 | 162.0 | | estimate |
-| CPU seconds per simulated bit, eight bit-lanes | 1.3e-6 | 1.2e-6 | 1.2e-6 | 1.3e-6 | | benchmark |
+| Residual echo, worst phase, with the tap (mV) | 13.8 | 11.2 | 11.6 | 21.2 | | model |
+| Residual echo, worst phase, without the tap (mV) | 14.8 | 11.2 | 11.6 | 18.4 | | model |
+| Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.0 | 9.3 | 12.8 | | model |
+| Horizontal margin at 1e-12, budget (UI) | 0.645 | 0.548 | 0.615 | 0.683 | 0.2 or more (stretch) | estimate |
+| Eye height at 1e-12, budget (mV) | 104.4 | 49.2 | 75.9 | 162.0 | | estimate |
+| CPU seconds per simulated bit, eight bit-lanes | 1.5e-6 | 1.7e-6 | 1.9e-6 | 1.8e-6 | | benchmark |
+| CPU minutes of the bench, fit included | 10.8 | 10.2 | 10.9 | 11.1 | | benchmark |
 
-The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot ready comes 0.44 us later, and why was not analysed. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller, and the tap's code settles near zero at ss_hot, where the run without the tap reads lower by 1.5 mV. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` fits and builds in its own run folder at every corner. In `signoff sim` runs at tt and ss_cold it took 12.5 and 10.9 CPU minutes, of which the fit's ngspice runs took 663 and 585 CPU seconds (the threshold deck about 350, the tap deck about 160, the launch run about 95).
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot ready comes 0.44 us later, and why was not analysed. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller. At ss_hot and ss_cold the run with the tap at the code its loop found reads the same as the run without the tap, and at ff_cold it reads 2.9 mV higher (tap code -3). Why the loop settles there at ff_cold was not analysed. A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` fits and builds in its own run folder at every corner, in about 11 CPU minutes. In `signoff sim` runs at tt and ss_cold the fit's ngspice runs took 663 and 585 CPU seconds (the threshold deck about 350, the tap deck about 160, the launch run about 95).
 
 ### Logic
 

@@ -413,7 +413,7 @@ A positive tap code gives a negative pulse after a rising own edge. `en` low or 
 
 ### Model
 
-Bench `model` of the clean-clone `.ci/run` of commit 58aa84a, on the logic and driver of this release. Two model ends with the logic, each fitted to the transistor blocks at the corner, come up from reset and then run PRBS7 in full duplex on all eight bit-lanes. Figures from the model.
+Bench `model` of the clean-clone `.ci/run` of commit c004da9, on the logic and driver of this release. Two model ends with the logic, each fitted to the transistor blocks at the corner, come up from reset and then run PRBS7 in full duplex on all eight bit-lanes. Figures from the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -421,26 +421,26 @@ Bench `model` of the clean-clone `.ci/run` of commit 58aa84a, on the logic and d
 | Stuck bit-lane timed out with its flag | 1 | 1 | 1 | 1 | 1 | met |
 | PRBS7 bit errors, both directions, eight bit-lanes | 0 | 0 | 0 | 0 | 0 | met |
 | Bits compared in each direction, eight bit-lanes | 912,768 | 912,768 | 912,768 | 912,768 | 100,000 or more | met |
-| Replica code, tap code of end A's bit-lane 0 | 13, -4 | 20, 0 | 17, -2 | 7, -3 | | |
+| Replica code, tap code of end A's bit-lane 0 | 13, -4 | 20, -3 | 17, -3 | 7, -3 | | |
 | Slicer trims a, b of end A's bit-lane 0 | 0, -7 | 0, -7 | 0, -8 | 0, -7 | | |
 | Clock lane replica code | 14 | 21 | 18 | 7 | | |
-| Residual echo, worst phase, with the tap (mV) | 15.1 | 12.7 | 10.3 | 19.5 | | |
-| Residual echo, worst phase, without the tap (mV) | 14.9 | 11.3 | 11.6 | 18.3 | | |
-| Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.1 | 9.3 | 12.8 | | |
+| Residual echo, worst phase, with the tap (mV) | 13.8 | 11.2 | 11.6 | 21.2 | | |
+| Residual echo, worst phase, without the tap (mV) | 14.8 | 11.2 | 11.6 | 18.4 | | |
+| Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.0 | 9.3 | 12.8 | | |
 
-The worst bring-up that the sequencer allows is 8.90 us (see [Bring-up](#bring-up)). At ss_hot ready comes 0.44 us later than at the other corners, and why was not analysed. The model's slicers take a fixed-seed offset draw, so its trims differ from those of the transistor lane, which trains without mismatch. The echo without the tap comes from a second run in which the tap's step is 0 at both ends (`+no_tap`) and the link trains again. On this release's driver the tap lowers the model's worst-phase echo only at ss_cold, and at the other corners the run without it reads 0.2 to 1.5 mV lower.
+The worst bring-up that the sequencer allows is 8.90 us (see [Bring-up](#bring-up)). At ss_hot ready comes 0.44 us later than at the other corners, and why was not analysed. The model's slicers take a fixed-seed offset draw, so its trims differ from those of the transistor lane, which trains without mismatch. The echo without the tap comes from a second run in which the tap's step is 0 at both ends (`+no_tap`) and the link trains again. On this release's driver the tap lowers the model's worst-phase echo by 1.0 mV at tt, leaves it unchanged at ss_hot and ss_cold, and raises it by 2.9 mV at ff_cold, where the tap's loop settles at code -3. Why it settles there was not analysed.
 
 The model holds no noise or jitter. Its bit counts show that the trained link carries data at the corner's fitted responses, and they prove no error rate.
 
 ### Link budget
 
-The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into a statistical eye at a bit error ratio of 1e-12. Bench `model` prints two of its figures at every corner, from its own fit and at the replica and tap codes that the logic found for end A's bit-lane 0. The table gives them from the clean-clone run of commit 58aa84a (identical to those of the run of 9a6e373, whose circuits are the same). They are model estimates under the assumptions listed below, and none is a measured error rate.
+The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into a statistical eye at a bit error ratio of 1e-12. Bench `model` prints two of its figures at every corner, from its own fit and at the replica and tap codes that the logic found for end A's bit-lane 0. The table gives them from the clean-clone run of commit c004da9. They are model estimates under the assumptions listed below, and none is a measured error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Eye width at 1e-12, worst own-launch phase (UI) | 0.646 | 0.516 | 0.602 | 0.683 | horizontal margin 0.2 or more, stretch | met |
-| Eye height at 1e-12 at the centre of that width (mV) | 104.1 | 47.4 | 73.7 | 162.0 | | |
-| Replica code, tap code | 13, -4 | 20, 0 | 17, -2 | 7, -3 | | |
+| Eye width at 1e-12, worst own-launch phase (UI) | 0.645 | 0.548 | 0.615 | 0.683 | horizontal margin 0.2 or more, stretch | met |
+| Eye height at 1e-12 at the centre of that width (mV) | 104.4 | 49.2 | 75.9 | 162.0 | | |
+| Replica code, tap code | 13, -4 | 20, -3 | 17, -3 | 7, -3 | | |
 
 The breakdown below was run at tt only, on the committed typical-corner parameters (`tests/cases/model/tt_params.txt`), at the replica code 12 and tap code -5 that the logic finds on them. It comes from bench `model` through `signoff sim signoff/aucbidi.toml model --corner tt --out build/budget-sim`, whose fit reused the runs of that parameter file. Those parameters were fitted on the driver before its steered current. The breakdown was not run at the other corners or on the parameters of this release.
 
@@ -464,7 +464,7 @@ The budget assumes the following:
 - Far bits that are independent and equally likely, with every pattern counted, so the eye is smaller than that of a PRBS7 run.
 - Own bits independent of the far bits, and the worst of the 16 phases of the own launch against the far sampling instant.
 
-It leaves out the summing amplifier's and the slicers' mismatch beyond one trim step, the muted driver's level during the offset loop, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise and ends at different corners. With the worst residual offset that the transistors gave at tt on the earlier driver (8.76 mV) as the threshold, the width at tt on the committed parameters is 0.648 UI. The height at ss_hot (47.4 mV) is the smallest of the four corners, and what sets it has not been analysed.
+It leaves out the summing amplifier's and the slicers' mismatch beyond one trim step, the muted driver's level during the offset loop, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise and ends at different corners. With the worst residual offset that the transistors gave at tt on the earlier driver (8.76 mV) as the threshold, the width at tt on the committed parameters is 0.648 UI. The height at ss_hot (49.2 mV in the run of commit c004da9) is the smallest of the four corners, and what sets it has not been analysed.
 
 ![Bathtub at tt](plots/bathtub.png)
 
