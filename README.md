@@ -134,8 +134,9 @@ Bench `offset` of the clean-clone `.ci/run` of commit 58aa84a, on the schematics
 | Seeds with a result | 20 | 15 | 17 | 20 | 20 or more | pending at ss_hot and ss_cold |
 | Offset loops that timed out | 1 | | | 0 | | |
 | CPU seconds, on a machine loaded by the whole run | 598 | | | 584 | | benchmark |
+| CPU minutes of the bench, clean-clone run of commit c004da9 | 11.0 | 15.7 | 14.4 | 10.4 | | benchmark |
 
-At ss_hot seeds 3, 4, 6, 10 and 20 and at ss_cold seeds 3, 4 and 15 give no threshold, so the bench stops with an error after every other seed has run and the rows have no figure there. At tt the loop of seed 3's slicer b ran to code -31 and timed out, and that slicer's rising and falling thresholds lie at +32.0 and -136.6 mV. The pads sit at the muted driver's common mode, which the driver's steered current moved, and the previous release's run, with the first driver, gave 8.76 mV at tt and 8.50 mV at ff_cold.
+The clean-clone run of commit c004da9, on this release's shorter seed deck, gave the same figures. At ss_hot seeds 3, 4, 6, 10 and 20 and at ss_cold seeds 3, 4 and 15 give no threshold, so the bench stops with an error after every other seed has run and the rows have no figure there. At tt the loop of seed 3's slicer b ran to code -31 and timed out, and that slicer's rising and falling thresholds lie at +32.0 and -136.6 mV. The pads sit at the muted driver's common mode, which the driver's steered current moved, and the previous release's run, with the first driver, gave 8.76 mV at tt and 8.50 mV at ff_cold.
 
 Two faults of the slicer set the residual. At tt and ff_cold the trim's carries are not binary in effect: most codes move the threshold by about 3.2 mV, but the step from code 3 to 4 is 7.1 to 9.7 mV and from 7 to 8 is 4.5 to 8.4 mV, and the sign-sign loop, which ends on either side of the threshold, can keep a whole step (`doc/failures/offset-trim-weights.rst`). At the slow corners the slicer keeps its last decision, so its rising and falling thresholds differ by up to 61 mV, and some loops run to a rail and leave no threshold within the ramp (`doc/failures/offset-slicer-memory.rst`). The bench then stops with an error after every seed has run, so the rows have no figure at those corners.
 
