@@ -159,7 +159,7 @@ The clock detector is a `slicer` on the output of the clock lane's summing ampli
 
 #### Detector results
 
-Bench `detector` of the clean-clone `.ci/run` of commit 9a6e373, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
+Bench `detector` of the clean-clone `.ci/run` of commit c004da9, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -167,10 +167,11 @@ Bench `detector` of the clean-clone `.ci/run` of commit 9a6e373, on the transist
 | Static threshold at code 7 (mV) | 28.9 | 29.7 | 30.5 | 25.4 | | |
 | False detects, far end matched / pad open, of 4 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
 | Far phases missed with the own clock muted, of 16 | 0 | 0 | 0 | 0 | 0 | met |
-| Far margin / echo margin (mV) | 18.4 / 14.6 | 9.1 / 15.4 | 22.4 / 18.0 | 25.2 / 4.6 | | stretch |
-| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.2 | 0, 14.9 | 0, 16.1 | | |
-| Muted own clock with the far pad open, largest sample (mV) | 11.0 | 8.2 | 9.4 | 13.3 | | |
-| CPU seconds | 429 | 391 | 411 | 434 | | |
+| Far margin / echo margin (mV) | 18.4 / 14.6 | 9.2 / 15.5 | 22.5 / 18.2 | 25.2 / 4.7 | | stretch |
+| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.3 | 0, 14.9 | 0, 16.2 | | |
+| Muted own clock with the far pad open, largest sample (mV) | 11.0 | 8.3 | 9.8 | 13.3 | | |
+| ngspice CPU seconds, on a machine loaded by the whole run | 422 | 422 | 444 | 406 | | benchmark |
+| CPU minutes of the bench | 7.1 | 7.1 | 7.5 | 6.8 | | benchmark |
 
 Listening with the own clock muted takes the own residual out of every detection, so the far clock passes at every phase and the own reflection never does. The monitor, which must compare with the own clock running, keeps 1.2 mV at ss_hot at the reset code 16, and the margin grows with the clock lane's median code. Before this revision, with the own clock running through clock detect and 13 steps of threshold, 3, 10, 4 and 0 far phases were missed and one phase counted the own reflection at ff_cold (`doc/failures/detector-phase-coverage.rst`, `detector-own-clock-muted.rst`). `make detector-seeds` ran 8 mismatch seeds at ss_hot on the sequencer and driver before this release's fixes: no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and the monitor missed 1 to 3 phases at seven seeds at code 16.
 
