@@ -356,7 +356,7 @@ The histogram holds both slicers of every seed that gave a result in the run of 
 
 ### Clock detector
 
-Bench `detector` of the clean-clone run, with nominal devices. It runs the clock lane as built through the 12 mm line to the far-end model and judges the detector as the sequencer uses it: the zero with the summing copy's inputs shorted, the far clock slipping through every phase against every detector phase with the own clock muted (as clock detect listens) and again with it running at code 16 (as the monitor compares), the own residual with the far end matched, and the muted own clock with the far pad open. A far phase, of sixteen in a UI, is missed when no detector phase samples the far clock above the threshold. Figures from transistors (schematic).
+Bench `detector` of the clean-clone `.ci/run` of commit c004da9, with nominal devices. It runs the clock lane as built through the 12 mm line to the far-end model and judges the detector as the sequencer uses it: the zero with the summing copy's inputs shorted, the far clock slipping through every phase against every detector phase with the own clock muted (as clock detect listens) and again with it running at code 16 (as the monitor compares), the own residual with the far end matched, and the muted own clock with the far pad open. A far phase, of sixteen in a UI, is missed when no detector phase samples the far clock above the threshold. Figures from transistors (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Target | Status |
 |---|---|---|---|---|---|---|
@@ -364,11 +364,11 @@ Bench `detector` of the clean-clone run, with nominal devices. It runs the clock
 | Static threshold at code 7 (mV) | 28.9 | 29.7 | 30.5 | 25.4 | | |
 | Detector phases of 4 counting the own clock as a clock, far end matched / pad open | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
 | Far phases missed with the own clock muted, of 16 | 0 | 0 | 0 | 0 | 0 | met |
-| Far margin / echo margin (mV) | 18.4 / 14.6 | 9.1 / 15.4 | 22.4 / 18.0 | 25.2 / 4.6 | | |
-| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.2 | 0, 14.9 | 0, 16.1 | | |
-| Muted own clock with the far pad open, largest sample (mV) | 11.0 | 8.2 | 9.4 | 13.3 | | |
+| Far margin / echo margin (mV) | 18.4 / 14.6 | 9.2 / 15.5 | 22.5 / 18.2 | 25.2 / 4.7 | | |
+| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.3 | 0, 14.9 | 0, 16.2 | | |
+| Muted own clock with the far pad open, largest sample (mV) | 11.0 | 8.3 | 9.8 | 13.3 | | |
 
-The targets of this table are the project's own and not rows of the specification. The far margin is the worst far phase's best sample less the threshold, and the echo margin is the threshold less the largest sample of the own runs. The monitor keeps 1.2 mV at ss_hot at the reset code 16, and its margin grows with the clock lane's median code. Over eight mismatch seeds at ss_hot (`make detector-seeds`), run on the sequencer and driver before this release's fixes, no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and at code 16 the monitor missed 1 to 3 far phases at seven seeds.
+The targets of this table are the project's own and not rows of the specification. The far margin is the worst far phase's best sample less the threshold, and the echo margin is the threshold less the largest sample of the own runs. The monitor keeps 1.3 mV at ss_hot at the reset code 16, and its margin grows with the clock lane's median code. Over eight mismatch seeds at ss_hot (`make detector-seeds`), run on the sequencer and driver before this release's fixes, no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and at code 16 the monitor missed 1 to 3 far phases at seven seeds.
 
 ### Blocks
 
