@@ -29,24 +29,25 @@ The figures below come from the transistor lane, from the real-number model fitt
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `.ci/run` of commit 9a6e373 (the run of commit 58aa84a, on the same circuits, gave the same figures), with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 3 ns of settling, 127 UI with the far end silent and then 290 UI in full duplex. Figures from the transistor lane, except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit c004da9, with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, 3 ns of settling, 127 UI with the far end silent and then 290 UI in full duplex. The earlier runs of commits 9a6e373 and 58aa84a, on the same circuits with the fit of the previous release, gave the same errors and eyes within 1.3 mV. Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both directions together | 0 | 0 | 2 | 0 | 0 | pending at ss_cold |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.6 | 95.8 | 50 or more | met |
+| Eye height at the slicer input (mV) | 85.1 | 82.8 | 106.9 | 95.8 | 50 or more | met |
 | Eye width (UI) | 0.750 | 0.790 | 0.776 | 0.877 | 0.6 or more (stretch) | met |
 | Sampling offset of the eye centre from the instants (UI) | -0.125 | -0.105 | -0.112 | -0.062 | within 0.1 (budget) | |
-| Residual echo, worst phase (mV) | 12.3 | 8.0 | 8.9 | 18.6 | 20 or less | met |
-| Residual echo at this run's instants (mV) | 10.6 | 7.4 | 5.6 | 16.9 |  |  |
+| Residual echo, worst phase (mV) | 12.3 | 8.0 | 7.5 | 18.6 | 20 or less | met |
+| Residual echo at this run's instants (mV) | 10.6 | 7.4 | 5.3 | 16.9 |  |  |
 | Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.354 | 0.717 | 1.0 or less at tt | met |
 | Replica code from the logic on the model | 13 | 20 | 17 | 7 |  |  |
-| Tap code from the logic on the model | -2 | -3 | -2 | -2 |  |  |
-| Model's worst eye over alignment and phase (mV) | 106.0 | 94.4 | 128.8 | 100.4 |  | model |
-| Model against transistor eye (%) | 24.6 | 14.0 | 22.0 | 4.9 | 20 or less | pending at tt and ss_cold |
-| `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.2 |  |  |
-| CPU seconds per simulated bit, loaded machine | 2.11 | 1.98 | 2.17 | 2.19 |  | benchmark |
+| Tap code from the logic on the model | -2 | -3 | -3 | -2 |  |  |
+| Model's worst eye over alignment and phase (mV) | 106.0 | 94.6 | 130.8 | 100.7 |  | model |
+| Model against transistor eye (%) | 24.6 | 14.3 | 22.3 | 5.1 | 20 or less | pending at tt and ss_cold |
+| `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.3 |  |  |
+| CPU seconds per simulated bit, loaded machine | 2.53 | 2.32 | 2.56 | 2.54 |  | benchmark |
+| CPU minutes of the bench, fit and model included | 34.8 | 32.5 | 35.1 | 35.5 |  | benchmark |
 
 The 2 errors at ss_cold are both in the far end's ideal receiver, which samples there about 20 ps after its eye centre; 20 ps earlier every sample clears 37.6 mV (`doc/failures/lane-far-sampling-ss_cold.rst`). This end's slicers and deserialisers make no error at any corner. The driver's steered current on a constant-gm bias took the ss_cold count from 43 and the residual echo under 20 mV at every corner: the lower driver impedance and the replica's matching change lower the echo that the replica leaves, most at ff_cold (23.6 mV in the previous release). The bias starts through a leak and settles about 2 ns after the supplies at ss_cold, so the deck settles for 3 ns before its silent window (1 ns in the previous release). A negative sampling offset means that the slicers sample after the eye centre. They sample 0.13 UI late at tt, 0.11 at ss_cold and 0.10 at ss_hot, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement at tt and ss_cold.
 
