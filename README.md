@@ -70,7 +70,7 @@ The CPU time is the lane deck's own, on one ngspice thread, measured while other
 
 ![Slicer-input eye at tt](doc/plots/eye_tt.png)
 
-The eye above is the summing amplifier's differential output around every slicer clock edge of the tt lane run of the table (bench `lane` of the clean-clone `.ci/run` of commit 9a6e373), from the transistor lane: on the left the 127 UI with the far end silent (the residual echo), on the right the full-duplex window.
+The eye above is the summing amplifier's differential output around every slicer clock edge of the tt lane run of the clean-clone `.ci/run` of commit 9a6e373 (same circuits, the same tt figures as the table), from the transistor lane: on the left the 127 UI with the far end silent (the residual echo), on the right the full-duplex window.
 
 ### Model
 
