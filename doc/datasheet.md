@@ -276,26 +276,26 @@ Resistors and capacitors are ideal elements scaled at each corner, because the P
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone run. The whole end (one bit-lane with its delayed echo tap, and the clock lane) runs through pads and two channels against the far-end model, with the codes that the logic found on the model of the same corner and the far end started at the model's worst alignment and phase. The deck settles for 3 ns, then holds 127 UI with the far end silent and 290 UI in full duplex. Figures from transistors (schematic), except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit c004da9. The whole end (one bit-lane with its delayed echo tap, and the clock lane) runs through pads and two channels against the far-end model, with the codes that the logic found on the model of the same corner and the far end started at the model's worst alignment and phase. The deck settles for 3 ns, then holds 127 UI with the far end silent and 290 UI in full duplex. Figures from transistors (schematic), except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both directions together | 0 | 0 | 2 | 0 | 0 | not met at ss_cold |
 | Errors at this end's slicers / at the far end's receiver | 0 / 0 | 0 / 0 | 0 / 2 | 0 / 0 | | |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.6 | 95.8 | 50 or more | met |
+| Eye height at the slicer input (mV) | 85.1 | 82.8 | 106.9 | 95.8 | 50 or more | met |
 | Eye width (UI) | 0.750 | 0.790 | 0.776 | 0.877 | 0.6 or more, stretch | met |
-| Residual echo, worst sampling phase (mV) | 12.3 | 8.0 | 8.9 | 18.6 | 20 or less | met |
-| Residual echo at this run's sampling instants (mV) | 10.6 | 7.4 | 5.6 | 16.9 | | |
+| Residual echo, worst sampling phase (mV) | 12.3 | 8.0 | 7.5 | 18.6 | 20 or less | met |
+| Residual echo at this run's sampling instants (mV) | 10.6 | 7.4 | 5.3 | 16.9 | | |
 | Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.354 | 0.717 | 1.0 or less at tt | met |
-| Model's eye on the lane's streams (mV), model | 106.0 | 94.4 | 128.8 | 100.4 | | |
-| Model against transistor eye (%) | 24.6 | 14.0 | 22.0 | 4.9 | 20 or less | not met at tt and ss_cold |
+| Model's eye on the lane's streams (mV), model | 106.0 | 94.6 | 130.8 | 100.7 | | |
+| Model against transistor eye (%) | 24.6 | 14.3 | 22.3 | 5.1 | 20 or less | not met at tt and ss_cold |
 | Eye centre from the sampling instants (UI) | -0.125 | -0.105 | -0.112 | -0.062 | within 0.1, design budget | outside at tt, ss_hot and ss_cold |
-| Replica code, tap code from the logic on the model | 13, -2 | 20, -3 | 17, -2 | 7, -2 | | |
-| `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.2 | | |
-| CPU seconds of ngspice per simulated bit, loaded machine | 2.11 | 1.98 | 2.17 | 2.19 | | |
+| Replica code, tap code from the logic on the model | 13, -2 | 20, -3 | 17, -3 | 7, -2 | | |
+| `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.3 | | |
+| CPU seconds of ngspice per simulated bit, loaded machine | 2.53 | 2.32 | 2.56 | 2.54 | | |
 
-The residual echo is judged at the worst sampling phase, because the far clock's phase against this end's data is free in a real link. It meets the limit at every corner in this run. At ff_cold it was 23.6 mV on the driver before its steered current. The replica carries the steered current too, and on the replica bench this lowers the echo over every phase at ff_cold from 23.7 to 12.6 mV. A negative eye-centre figure means that the slicers sample after the eye centre. The 2 errors at ss_cold are both at the far end's ideal receiver, which compared 289 bits, and their cause has not been analysed. This end's slicers made no error in 280 decisions and its deserialisers none in 264 bits at any corner. On the driver before its steered current the clean-clone run of commit 61dc305 made 43 errors at ss_cold, where the driver's high leg starved (413 ohm).
+The residual echo is judged at the worst sampling phase, because the far clock's phase against this end's data is free in a real link. It meets the limit at every corner in this run. At ff_cold it was 23.6 mV on the driver before its steered current. The replica carries the steered current too, and on the replica bench this lowers the echo over every phase at ff_cold from 23.7 to 12.6 mV. A negative eye-centre figure means that the slicers sample after the eye centre. The 2 errors at ss_cold are both at the far end's ideal receiver, which compared 289 bits. It samples about 20 ps after its eye centre there, and 20 ps earlier every sample clears 37.6 mV. This end's slicers made no error in 280 decisions and its deserialisers none in 264 bits at any corner. On the driver before its steered current the clean-clone run of commit 61dc305 made 43 errors at ss_cold, where the driver's high leg starved (413 ohm).
 
 A run of 264 bits shows that the lane closes with the stated eye at its corner. It proves no low error rate, and the transistors in ngspice's transient carry no noise.
 
