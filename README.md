@@ -240,19 +240,19 @@ The plot is drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/t
 
 Bench `flow` (`python3 -m aucbidi.flow_bench`, `make flow`) runs the logic through the kit's stock OpenROAD flow on asap7, from synthesis on the slow Liberty to the routed layout and its final report at the slow and fast library corners (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C, the kit's corners, not the IP's). The constraints (`flow/constraint.sdc`) define the word clock (1 GHz), the serialiser clock (2 GHz) and the receive clock (2 GHz) on their own ports, give each port a fifth of its period outside the logic, and derate cell and net delays by 5 % early and late. The bench reads every figure from the flow's own reports, including the clock periods and the derate, which it measures as the ratio of the worst register path's arrival with and without the derate. `doc/flow.md` describes the configuration, the crossings and the figures.
 
-Bench `flow` of the clean-clone `.ci/run` of commit 58aa84a, on the logic of this release, on eight threads. Figures from the routed layout with OpenRCX parasitics. The first run, on the RTL of commit 096ce05 (before the guard listens and the restart quiet) on three threads of a loaded machine, gave the figures in brackets.
+Bench `flow` of the clean-clone `.ci/run` of commit c004da9, on the logic of this release, on eight threads while the other benches shared the machine. Figures from the routed layout with OpenRCX parasitics. The previous release's logic, in its clean-clone run of commit 58aa84a, gave the figures in brackets.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Violations, DRC after routing plus antenna nets | 0 (0) | 0 |
-| Worst setup slack, slow / fast (ns) | 0.029 / 0.248 (0.029 / 0.262) | 0 or more |
-| Worst hold slack, slow / fast (ns) | 0.044 / 0.022 (0.036 / 0.016) | 0 or more |
+| Worst setup slack, slow / fast (ns) | 0.024 / 0.179 (0.029 / 0.248) | 0 or more |
+| Worst hold slack, slow / fast (ns) | 0.036 / 0.017 (0.044 / 0.022) | 0 or more |
 | Derate, measured (%) | 5.0 (5.0) | 5 or more |
 | Periods read from the flow, word / serialiser / receive (ns) | 1 / 0.5 / 0.5 | |
-| Cells after synthesis, core utilisation (first run) | 29,277, 46 % | |
-| Wall time, CPU time | 40 minutes, 157 CPU minutes (83 minutes on three threads) | |
+| Cells after synthesis, core utilisation | 16,014, 30 % (29,277, 46 %) | 15,000 cells (architecture budget) |
+| Wall time, CPU time of the flow | 32.6 minutes, 119.7 CPU minutes (40 minutes, 157 CPU minutes) | 15 minutes, 60 CPU minutes (architecture budget) |
 
-Timing closed on the kit's low-threshold cells with the Kogge-Stone adder map, and with the port budgets counted from the built clock tree (three failure notes `doc/failures/flow-*.rst`).
+The logic shrank by sharing: one PRBS7 lock and bit counter serve every bit-lane, each error counter is 16 bits and saturates, one latency search unit serves the bit-lanes in turn, the calibration units rotate each word by the latency in place of variable subtractors and keep running tallies for their majorities, and the receive FIFO holds three entries. It is still about 1,000 cells over the architecture's budget. Detailed routing takes most of the flow's time: its first pass leaves about 4,000 violations, and the passes that repair them take as long again (failure note `doc/failures/flow-route-time.rst`). Timing closed on the kit's low-threshold cells with yosys's Brent-Kung adder map, and with the port budgets counted from the built clock tree (failure notes `doc/failures/flow-*.rst`).
 
 ### Wire loads
 
