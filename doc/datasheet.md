@@ -501,18 +501,18 @@ The link logic goes through the kit's stock OpenROAD flow on asap7, from synthes
 
 Each port has a fifth of its clock's period outside the logic, input and output alike. `clk_word` and `clk_ser` come from one source, so their crossings are timed as synchronous. The receive FIFO's write pointer crosses from `clk_rx` into two `clk_ser` flip-flops as a Gray code, and both crossings out of `clk_rx` (into `clk_ser` and `clk_word`) are bounded to one receive period with no hold check. A derate of 5 %, early and late, applies to cell and net delays on data and clock paths. The bench measures the derate as the ratio of the worst register path's arrival with and without it, rather than reading it back from the constraints.
 
-The figures come from bench `flow` of the clean-clone `.ci/run` of commit 58aa84a, on the logic of this release, on eight threads. The first run, on the RTL of commit 096ce05 on three threads of a loaded machine, gave the figures in brackets. Figures from the routed layout with the parasitics that OpenRCX extracted.
+The figures come from bench `flow` of the clean-clone `.ci/run` of commit c004da9, on the logic of this release, on eight threads. Figures from the routed layout with the parasitics that OpenRCX extracted.
 
 | Figure | Value | Limit | Status |
 |---|---|---|---|
-| Violations, DRC after routing plus antenna nets | 0 (0) | 0 | met |
-| Worst setup slack, slow / fast (ns) | 0.029 / 0.248 (0.029 / 0.262) | 0 or more | met |
-| Worst hold slack, slow / fast (ns) | 0.044 / 0.022 (0.036 / 0.016) | 0 or more | met |
-| Derate, measured (%) | 5.0 (5.0) | 5 or more | met |
+| Violations, DRC after routing plus antenna nets | 0 | 0 | met |
+| Worst setup slack, slow / fast (ns) | 0.024 / 0.179 | 0 or more | met |
+| Worst hold slack, slow / fast (ns) | 0.036 / 0.017 | 0 or more | met |
+| Derate, measured (%) | 5.0 | 5 or more | met |
 | Periods read from the flow, `clk_word` / `clk_ser` / `clk_rx` (ns) | 1 / 0.5 / 0.5 | | |
-| Cells after synthesis, first run | 29,277 (3,935 um2) | | |
-| Core utilisation after floorplan, first run | 46 % | | |
-| Wall time, whole bench | 40 min, 157 CPU minutes (83 min on three threads) | | |
+| Cells after synthesis | 16,014 (2,047 um2) | | |
+| Core utilisation after floorplan | 30 % | | |
+| Wall time and CPU time of the flow | 32.6 min, 119.7 CPU minutes | | |
 
 The planted layout fault of the flow rows types the derate as 0.995 and 1.005. On the synthesised netlist, in one OpenSTA session at both corners, it measures 0.5 %, below the limit. CI runs it through a whole flow in its fault stage.
 
