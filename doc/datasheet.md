@@ -139,7 +139,7 @@ Module `aucbidi_logic` in `rtl/aucbidi_logic.sv`.
 | `ready` | out | 1 | link ready |
 | `flag` | out | 1 | any failure flag |
 
-The receive clock is mesochronous to the word clock. The receive gearbox crosses into `clk_word` through an eight-entry FIFO with Gray-coded pointers.
+The receive clock is mesochronous to the word clock. The receive gearbox crosses into `clk_word` through a three-entry FIFO with Gray-coded pointers. Its write pointer is synchronised on `clk_ser`, so `clk_ser` and `clk_word` must come from one source, and once started the FIFO is read every word cycle.
 
 ## Registers
 
