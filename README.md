@@ -395,6 +395,22 @@ The pairs that reach ready carry PRBS7 without error, with eyes of 0.91 to 0.94 
 
 Resizing `clock_buffer` shortened its spread by 1.5 ps at most (see the failure note on the buffer spread), so the buffer is unchanged.
 
+### CI time and CPU
+
+`.ci/run` runs the unit tests and then `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit c004da9 on 8 cores with an empty HOME. CPU times were taken while up to eight benches shared the machine. The lane's 2.3 to 2.6 CPU seconds per simulated bit there are over twice the one second per bit that the architecture budgets for it.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Runs in CI | CPU minutes in CI |
+|---|---|---|---|---|---|---|
+| `lane` | 34.8 | 32.5 | 35.1 | 35.5 | once | 138.0 |
+| `model` | 10.8 | 10.2 | 10.9 | 11.1 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (10.6 at each corner) | 85.6 |
+| `offset` | 11.0 | 15.7 | 14.4 | 10.4 | once | 51.4 |
+| `detector` | 7.1 | 7.1 | 7.5 | 6.8 | once | 28.5 |
+| `flow` | 119.7, no corners | | | | twice, the second with the fault `layout_derate_per_mille` (121.1, 25.7 minutes) | 240.8 |
+| `logic` | 3.9, no corners | | | | twice, the second with the fault `logic_offset_sign` | 8.1 |
+| `swing`, `rloss` (decks, from `signoff sim` runs at tt and ss_cold) | 0.38, 0.09 | | 0.44, 0.08 | | `rloss` twice, the second with the fault `circuit_pad_esd_unit` | about 3 |
+
+The whole run took 80 minutes 49 seconds and 561 CPU minutes, as `.ci/run` prints them at its end (the unit tests took about 4 of them). `signoff run` judged the specification's rows in 52 minutes and the faults in 26. That is over the 45 minutes of this revision's CI budget and over the 240 CPU minutes that let CI finish within its 120-minute limit on a machine of 2 cores (pending row `ci_time`). Two things set it. The flow takes 32.6 minutes and about 120 CPU minutes, most of it in detailed routing, and it runs twice. `signoff run` also starts the benches in the order of the specification's rows, which puts the flow after the lanes, offsets and models, so it started 22 minutes into the run and its two runs lay end to end on the critical path. Each lane also fits the model, builds it and trains the logic on it (about 15 of its 35 CPU minutes) before its 48 UI timing run and its 465 UI lane deck. Without the run cache of the previous release, the lane and model benches of a corner each fit the model in their own run folder.
+
 ## Using it
 
 You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem, Verilator 5, Icarus Verilog, Yosys, Python 3.11, the ASAP7 models under `$PDK_ROOT/asap7`, and `signoff`, the project's sign-off command, which judges the benches against the specification's limits.
@@ -654,10 +670,10 @@ Every row, bench, cell and fault of the specification is built. The logic brings
 
 - Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height, eye width, bit count and residual echo, the far-end swing and the return loss, the clock detector's rows, and at tt the transistor lane's PRBS7 and the energy. The flow's rows are met on the logic of this release.
 - Open: 2 errors in 264 bits at the far end's receiver at ss_cold, which samples about 20 ps after its eye centre; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves a difference across the pad; the monitor's margin at ss_hot and three findings of the last design review.
-- Rows with three or more recorded attempts got one more design change each in this release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
-- Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section.
-- CI takes longer than the 30 minutes it aims at. The bench `flow` alone takes 40 minutes on eight threads (83 on three), and the layout fault runs the flow a second time; the clean-clone run of commit 58aa84a judged every specification row in 58 minutes before its faults. The fit's ngspice runs and the Verilator builds are now shared by the lane and model benches of a corner.
-- The clean-clone `.ci/run` of commit 58aa84a (empty HOME) ran 96 minutes on 8 cores and ended `SIGNOFF FAIL`: every specification row was met or on the pending list, and three of the four faults were caught, but under the logic fault `logic_offset_sign` the new case `restart_b_in_slot` stopped on a model assertion, which the logic bench then took for a crash. The bench now counts a case that a model assertion stops as a failed case. On a patched copy `signoff sim signoff/aucbidi.toml logic` then gives 54 failures, and on the release 0; the whole run was not repeated after that change.
-- `signoff run signoff/aucbidi.toml --release` was started once on this release and runs every bench as the full run does; it was stopped after its first minute, before any bench had finished, because a whole run takes well over an hour, so its last line is not known. The release bars admit no open item, and every row of `signoff/pending` is open.
+- Rows with three or more recorded attempts got one more design change each in the previous release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
+- This release cuts the cost of CI without judging less. The logic maps to 16,014 cells (from 29,277) and routes at 30 % utilisation. The run cache is gone, so the lane and model benches of a corner each fit and build in their own run folder, and the fit takes about 600 to 700 CPU seconds of ngspice (from about 1,400) with one launch run, one threshold deck and a two-copy tap deck. The detector and offset benches run shorter decks, every command bench prints its CPU minutes, no bench starts more than four runs at once, and no time-out exceeds 60 minutes.
+- CI still takes longer than it should: the clean-clone `.ci/run` of commit c004da9 took 81 minutes and 561 CPU minutes on 8 cores, against 45 minutes for this revision, 30 as the aim, and 240 CPU minutes (see CI time and CPU, and the pending row `ci_time`). It ended with `SIGNOFF OPEN`, with 524 unit tests passed, every specification row met or on the pending list, and every fault caught.
+- Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section. None of them was rerun on this release's logic and fit.
+- `signoff run signoff/aucbidi.toml --release` was not run on this release, so its last line is not known. A whole run takes over 80 minutes, and the clean-clone CI run above came first. The release bars admit no open item, and every row of `signoff/pending` is open.
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.
