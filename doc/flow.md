@@ -60,4 +60,4 @@ Bench `flow`, run through `signoff sim signoff/aucbidi.toml flow` on commit 8025
 | detailed routing (4,056 violations after the first pass, then 307, 124, 1 and 0) | 23 min 37 s |
 | fill and final report | 1 min 52 s |
 
-Detailed routing still takes most of the run. Its first pass alone took 7 min 51 s of wall time and 30 CPU minutes, so the run misses the aim of 15 minutes and 60 CPU minutes (failure note "Flow run time"). The layout fault `layout_derate_per_mille` types the derate as 0.995 and 1.005, and its patch applies to the committed constraints. A whole flow run with the fault was not made on this logic.
+Detailed routing still takes most of the run. Its first pass alone took 7 min 51 s of wall time and 30 CPU minutes, so the run misses the aim of 15 minutes and 60 CPU minutes (failure note "Flow run time"). The layout fault `layout_derate_per_mille` types the derate as 0.995 and 1.005. In the clean-clone `.ci/run` of commit c004da9 the bench, on eight threads, gave the figures of the table above in 32.6 minutes and 119.7 CPU minutes, and its run with the fault measured a derate of 0.5 %, so `flow_derate` failed as it must, in 25.7 minutes and 121.1 CPU minutes.
