@@ -48,7 +48,16 @@ signoff: setup netlist
 	signoff run signoff/aucbidi.toml
 	@echo "pending rows:"; cat signoff/pending
 
-test: unit signoff
+# The unit tests run beside signoff run, into their own log, which is printed
+# after it; the target fails when either fails
+test: setup netlist
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/unit-tests.log 2>&1 & unit=$$!; \
+	signoff run signoff/aucbidi.toml; judged=$$?; \
+	wait $$unit; tested=$$?; \
+	echo "unit tests (exit $$tested):"; cat build/unit-tests.log; \
+	echo "pending rows:"; cat signoff/pending; \
+	test $$tested -eq 0 && test $$judged -eq 0
 
 # Redraw the committed plots, the eye from the last lane run
 plots: setup

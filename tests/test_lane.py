@@ -212,7 +212,7 @@ def test_silent_run_keeps_the_silent_span():
     assert silent.far_silent and timing.far_silent
     assert silent.silent_span == setup.silent_span
     assert silent.stop == pytest.approx(setup.far_start + 2 * UI)
-    assert timing.stop == pytest.approx(6e-9)
+    assert timing.stop == pytest.approx(4.5e-9)
     assert silent.far_phase == setup.far_phase
 
 

@@ -70,6 +70,10 @@ Each trial changed the flow's variables or the project's own hooks, never the fl
      - Trials 1, 3 and 4 together through `signoff sim` on four threads, commit 3ad2678 with the logic of commit b8f78cc (13,781 cells)
      - All flow rows met (setup 26.4 ps slow and 179.9 ps fast, hold 41.0 ps slow and 16.4 ps fast, derate 5 %, 0 violations) in 38.1 minutes and 103.5 CPU minutes at a load average of 5 to 13. Detailed routing 85.3 CPU minutes, its passes 29.1, 36.7, 11.1, 2.0, 0.1 and 4.9 CPU minutes with 2,646, 264, 100, 3, 3 and 0 violations after them. Global routing 8.5 CPU minutes, of which pin access took 173 s on four threads.
 
+   * - 6
+     - Signal and clock routing on M2 to M5 only (`set_routing_layers` before global routing, `MAX_ROUTING_LAYER = M5`), from the placement and clock tree of the clean-clone CI run of commit c773607, eight threads on a quiet machine
+     - Global routing as before (setup repaired in 10 s). First routing pass: 2,499 violations (M2 eolKeepOut 1,065, M2 Recheck 507) in 32.4 CPU minutes, against 2,646 in 28.2 CPU minutes for the same pass with M2 to M7 on four threads beside it. Wire length and vias within 0.1 %, since M6 and M7 carried 1.5 % of the wire. Stopped in the second pass and not kept.
+
 Fix
 ---
 
@@ -82,4 +86,4 @@ The configuration keeps the clocks, the 5 % derate, both library corners, the re
 
 Timing-driven placement stays. Trial 2, which also lowered the density, needed a long repair after the clock tree and still left a hold violation there. Placement without timing at density 0.45 was not tried.
 
-The aim is still missed. Trial 5 took 38.1 minutes and 103.5 CPU minutes, and its detailed routing alone took 85.3 CPU minutes. The second routing pass cost 36.7 CPU minutes from 2,646 violations, as much as the CI run's second pass from 4,056, which suggests that the router reroutes every net in its first two passes whatever the violations. Fewer first-pass violations therefore shorten only the third and later passes. The first pass costs about 2.1 CPU minutes per thousand cells (34.2 on 16,014 cells, 29.1 on 13,781) and the second about 2.7, and by that scale the whole run fits into the aim only for a logic of about 8,000 cells. What remains to try is a lower M2 capacity still, a DRC report after the first pass to find the conflicting cells, and `DONT_USE_CELLS` for the cells whose pins conflict.
+The aim is still missed. Trial 5 took 38.1 minutes and 103.5 CPU minutes, and its detailed routing alone took 85.3 CPU minutes. The second routing pass cost 36.7 CPU minutes from 2,646 violations, as much as the CI run's second pass from 4,056, which suggests that the router reroutes every net in its first two passes whatever the violations. Fewer first-pass violations therefore shorten only the third and later passes. The first pass costs about 2.1 CPU minutes per thousand cells (34.2 on 16,014 cells, 29.1 on 13,781) and the second about 2.7, and by that scale the whole run fits into the aim only for a logic of about 8,000 cells. Trial 6 showed that fewer routing layers do not make a pass cheaper either. What remains to try is a lower M2 capacity still, a DRC report after the first pass to find the conflicting cells, and `DONT_USE_CELLS` for the cells whose pins conflict.

@@ -422,7 +422,7 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages, netlists the schematics and runs the transistor lane at the typical corner through `signoff sim`, printing its figures |
-| `make test` | installs the Python packages, netlists the schematics, runs the unit tests and then `signoff run signoff/aucbidi.toml` at every corner, and prints the pending list |
+| `make test` | installs the Python packages, netlists the schematics, runs the unit tests beside `signoff run signoff/aucbidi.toml` at every corner, prints the unit tests' output and the pending list, and fails when either fails |
 | `make model` | fits the model to the transistor blocks at the typical corner, brings two model ends up with the logic and runs PRBS7 on all eight bit-lanes |
 | `make logic` | runs the logic bench around the model and the Icarus reset test |
 | `make plots` | redraws the channel plot, and the eye plot from the last `make lane` run |
@@ -678,6 +678,6 @@ Every row, bench, cell and fault of the specification is built. The logic brings
 - This release cuts the cost of CI without judging less. The logic maps to 13,781 cells (from 16,014, within its 15,000-cell budget) and global routing keeps its signal wires mostly off M2 and M3. The fit takes 392 to 454 CPU seconds of ngspice (from 570 to 700) with one threshold run, the lane runs its silent and full-duplex spans side by side, and the detector decks are shorter. Every command bench prints its CPU minutes, no bench starts more than four runs at once, and no time-out exceeds 60 minutes.
 - CI still takes longer than it should: the clean-clone `.ci/run` of commit c773607 took 80 minutes and 548 CPU minutes on 8 cores, against 45 minutes for this revision, 30 as the aim, and 240 CPU minutes (see CI time and CPU, and the pending row `ci_time`). It ended with `SIGNOFF OPEN`, with 557 unit tests passed, every specification row met or on the pending list, and every fault caught.
 - Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section. None of them was rerun on this release's logic and fit.
-- `signoff run signoff/aucbidi.toml --release` was not run on this release, so its last line is not known. A whole run takes about 80 minutes, and the clean-clone CI run had to be made twice, because the first one failed on a fault moved to another row. The release bars admit no open item, and every row of `signoff/pending` is open.
+- `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a (the circuits, logic, flow and benches of this release before its last changes to CI: the shorter timing run and the unit tests beside `signoff run`), ended with the last line `SIGNOFF FAIL aucbidi (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It took 70 minutes 45 seconds and 477 CPU minutes on 8 cores. The release bars admit no open item, so the four rows that are open fail there: `prbs_corners` (2 errors at ss_cold), `model_agreement` (24.6 % at tt), `offset_residual` and `offset_seeds` (no value at ss_hot and ss_cold, where seeds give no threshold). The other 23 rows of the specification passed, and so did the lock and all four faults (1,310 s). The items of `signoff/pending` that are not rows of the specification (the driver's legs, the summing amplifier's gain, the crossed corners, the monitor, CI time and the rest) are the project's own and stay open as listed there.
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.
