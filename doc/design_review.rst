@@ -404,7 +404,7 @@ The sixth revision was built and run in CI with every part of the specification 
      - The fault ``layout_derate_per_mille`` fails ``flow_derate``, so CI runs the flow twice, for 40 minutes each on eight threads. The flow bench's time-out of 180 minutes lay beyond CI's hard limit of 120 minutes.
      - serious
      - The flow is to be made short (Y8), and each fault is to aim at the shortest run whose row it moves. Open in part. The fault still reruns the whole flow, and the flow bench's time-out is now 60 minutes. CI's time stands on the pending list as ``ci_time``.
-     - The faults check of a clean-clone CI run, and the wall time that ``.ci/run`` prints. In the clean-clone run of commit c773607 the fault's flow run measured a 0.5 % derate and took 23.3 minutes and 106.9 CPU minutes.
+     - The faults check of a clean-clone CI run, and the wall time that ``.ci/run`` prints. In the clean-clone run of commit 260945f the fault's flow run measured a 0.5 % derate and took 24.1 minutes and 104.6 CPU minutes.
    * - Y8
      - The logic maps to 29,277 cells, of which the eight calibration units take 48 % (five 16-bit population counts and 32 variable subtractors each), the receive FIFO 19 % and the PRBS counters 15 % (60 counter bits a lane). At 46 % utilisation detailed routing takes 56 minutes and leaves 7,678 violations after its first pass.
      - serious
@@ -444,7 +444,7 @@ The sixth revision was built and run in CI with every part of the specification 
      - signoff runs up to eight tool runs at once and counts a command bench as one core, but the offset, lane and detector benches started pools sized by the machine's cores. In the CI run of the landed release the load reached 24 on 8 cores, with 23 ngspice processes at about a third of a core each, so every bench's wall time stretched and the lane's CPU time per bit changed from run to run.
      - minor
      - CI is budgeted in CPU minutes, 240 for 30 minutes on 8 cores with the faults included, each bench's CPU minutes at each corner are stated from the kernel's count, and no bench starts more than four runs at once. Fixed in part. The benches lane, model, offset, detector and flow print their own ``cpu_minutes`` from the kernel's count, ``.ci/run`` prints its wall time and the CPU time of every process it ran, and no bench starts more than four runs at once. The whole run still takes more than 240 CPU minutes (pending row ``ci_time``).
-     - ``cpu_minutes`` of benches ``lane``, ``model``, ``offset``, ``detector`` and ``flow``, and the CPU time that ``.ci/run`` prints. The README's table of CPU minutes by bench and corner, from the clean-clone CI run of commit c773607 (80 minutes, 548 CPU minutes).
+     - ``cpu_minutes`` of benches ``lane``, ``model``, ``offset``, ``detector`` and ``flow``, and the CPU time that ``.ci/run`` prints. The README's table of CPU minutes by bench and corner, from the clean-clone CI run of commit 260945f (72.9 minutes, 509 CPU minutes).
    * - Y16
      - The muted driver leaves -40.7 mV across the pad at tt (-18.4 to -51.0 mV over the corners). The offset loop runs with the data muted, so on silicon it would trim that level away and carry it as offset once data flows, and neither the offset bench, which leaves the level out, nor the model, which takes a muted driver as silent, shows it.
      - serious
@@ -488,5 +488,5 @@ The seventh revision changes the slicer's trim, the timing of the forwarded cloc
    * - Z4
      - signoff counts the flow as one core, and its fault runs it twice. With the lanes (28 CPU minutes), two fits a corner (40), the model-row fault (20) and the offset bench's 80 seed runs, the whole run is near or over 240 CPU minutes before the flow is counted.
      - minor
-     - The flow is budgeted in wall time and CPU time both (15 minutes and 60 CPU minutes), and this revision's CI target is 45 minutes with 30 as the aim, the rest stated in the pending row ``ci_time``. Open. The flow takes 23 to 30 minutes and 103 to 111 CPU minutes on eight threads (``doc/flow.md``), and the clean-clone CI run of commit c773607 took 80 minutes and 548 CPU minutes, which ``ci_time`` holds.
+     - The flow is budgeted in wall time and CPU time both (15 minutes and 60 CPU minutes), and this revision's CI target is 45 minutes with 30 as the aim, the rest stated in the pending row ``ci_time``. Open. The flow takes 24 to 30 minutes and 97 to 111 CPU minutes on eight threads (``doc/flow.md``), and the clean-clone CI run of commit 260945f took 72.9 minutes and 509 CPU minutes, which ``ci_time`` holds with the breakdown of ``doc/failures/ci-time.rst``.
      - The wall and CPU time that ``.ci/run`` prints in a clean-clone run, and ``wall_minutes`` and ``cpu_minutes`` of bench ``flow``, and the README's CPU table.

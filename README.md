@@ -29,25 +29,25 @@ The figures below come from the transistor lane, from the real-number model fitt
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `.ci/run` of commit ef33360 (the run of commit c773607 gave the same figures), with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, and two runs side by side, each after 3 ns of settling: 127 UI with the far end silent, and 290 UI in full duplex. The run of commit c004da9, on the same circuits in one deck with the previous fit and logic, gave the same errors, the same eyes within 1.4 mV and the same sampling offsets within 0.013 UI. Figures from the transistor lane, except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit 260945f, whose own-launch timing run is 24 UI long in place of 48 (the runs of commits ef33360 and c773607 gave the same figures within 0.1 mV of eye, 0.05 mV of echo and 0.1 % of model error), with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, and two runs side by side, each after 3 ns of settling: 127 UI with the far end silent, and 290 UI in full duplex. The run of commit c004da9, on the same circuits in one deck with the previous fit and logic, gave the same errors, the same eyes within 1.4 mV and the same sampling offsets within 0.013 UI. Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both directions together | 0 | 0 | 2 | 0 | 0 | pending at ss_cold |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.6 | 97.2 | 50 or more | met |
+| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.7 | 97.2 | 50 or more | met |
 | Eye width (UI) | 0.750 | 0.790 | 0.776 | 0.901 | 0.6 or more (stretch) | met |
 | Sampling offset of the eye centre from the instants (UI) | -0.125 | -0.105 | -0.112 | -0.050 | within 0.1 (budget) | |
 | Residual echo, worst phase (mV) | 12.3 | 8.0 | 8.9 | 18.5 | 20 or less | met |
 | Residual echo at this run's instants (mV) | 10.6 | 7.4 | 5.6 | 18.5 |  |  |
-| Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.355 | 0.716 | 1.0 or less at tt | met |
+| Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.354 | 0.716 | 1.0 or less at tt | met |
 | Replica code from the logic on the model | 13 | 20 | 17 | 7 |  |  |
 | Tap code from the logic on the model | -2 | -3 | -2 | -2 |  |  |
 | Model's worst eye over alignment and phase (mV) | 106.0 | 94.6 | 128.4 | 100.9 |  | model |
-| Model against transistor eye (%) | 24.6 | 14.3 | 21.6 | 3.8 | 20 or less | pending at tt and ss_cold |
+| Model against transistor eye (%) | 24.6 | 14.3 | 21.5 | 3.8 | 20 or less | pending at tt and ss_cold |
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.3 |  |  |
-| CPU seconds per simulated bit, loaded machine | 2.49 | 2.28 | 2.64 | 2.60 |  | benchmark |
-| CPU minutes of the bench, fit and model included | 34.2 | 31.9 | 35.4 | 35.5 |  | benchmark |
+| CPU seconds per simulated bit, loaded machine | 2.37 | 2.19 | 2.41 | 2.49 |  | benchmark |
+| CPU minutes of the bench, fit and model included | 32.5 | 30.4 | 32.9 | 34.1 |  | benchmark |
 
 The 2 errors at ss_cold are both in the far end's ideal receiver, which samples there about 20 ps after its eye centre; 20 ps earlier every sample clears 37.6 mV (`doc/failures/lane-far-sampling-ss_cold.rst`). This end's slicers and deserialisers make no error at any corner. The driver's steered current on a constant-gm bias took the ss_cold count from 43 and the residual echo under 20 mV at every corner: the lower driver impedance and the replica's matching change lower the echo that the replica leaves, most at ff_cold (23.6 mV in the previous release). The bias starts through a leak and settles about 2 ns after the supplies at ss_cold, so the deck settles for 3 ns before its silent window (1 ns in the previous release). A negative sampling offset means that the slicers sample after the eye centre. They sample 0.13 UI late at tt, 0.11 at ss_cold and 0.10 at ss_hot, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement at tt and ss_cold.
 
@@ -66,7 +66,7 @@ The energy splits by block group as below, from the supply currents of the same 
 | clock buffer and divider | 0.355 | 0.281 | 0.186 | 0.468 |
 | energy of the end per bit (pJ) | 0.608 | 0.557 | 0.354 | 0.717 |
 
-The CPU time per bit is that of the silent and duplex runs together, 530 simulated UI on one ngspice thread each, measured while other simulations shared the machine (384 to 448 CPU seconds for the silent run and 825 to 958 for the duplex run). The tap adds about 25 % to it. Each lane run also fits the model in its own run folder (421 to 454 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a 48 UI run with the far end silent (207 to 230 CPU seconds) beside the fit. No run is shared with another bench.
+The CPU time per bit is that of the silent and duplex runs together, 530 simulated UI on one ngspice thread each, measured while other simulations shared the machine (369 to 418 CPU seconds for the silent run and 794 to 903 for the duplex run). The tap adds about 25 % to it. Each lane run also fits the model in its own run folder (421 to 462 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a run of 3 ns of settling and 24 UI with the far end silent (157 to 179 CPU seconds) beside the fit. Its launch lies within 0.2 ps of that of the 48 UI run of the previous release at every corner (`doc/failures/lane-solver-options.rst`). Larger step limits, trapezoidal integration and looser tolerances saved at most 6 % of the lane's time, because the evaluation of its 1,123 transistors takes 88 % of it (same note). No run is shared with another bench.
 
 ![Slicer-input eye at tt](doc/plots/eye_tt.png)
 
@@ -397,23 +397,23 @@ Resizing `clock_buffer` shortened its spread by 1.5 ps at most (see the failure 
 
 ### CI time and CPU
 
-`.ci/run` runs the unit tests and then `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit c773607 on 8 cores with an empty HOME, taken while up to eight benches shared the machine.
+`.ci/run` runs the unit tests beside `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit 260945f on 8 cores with an empty HOME, taken while up to eight benches shared the machine.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Runs in CI | CPU minutes in CI |
 |---|---|---|---|---|---|---|
-| `lane` | 38.3 | 35.9 | 39.4 | 40.4 | once | 154.0 |
-| `model` | 9.9 | 9.2 | 9.6 | 9.9 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (8.4, 7.8, 8.2, 8.8) | 71.7 |
-| `offset` | 12.8 | 15.9 | 15.4 | 12.4 | once | 56.4 |
-| `detector` | 7.7 | 7.5 | 7.6 | 7.9 | once | 30.6 |
-| `flow` | 111.0 in 29.5 minutes, no corners | | | | twice, the second with the fault `layout_derate_per_mille` (106.9 in 23.3 minutes) | 217.9 |
-| `logic` | 4.7, no corners | | | | twice, the second with the fault `logic_offset_sign` (4.2) | 8.9 |
+| `lane` | 32.5 | 30.4 | 32.9 | 34.1 | once | 129.9 |
+| `model` | 8.6 | 8.0 | 8.0 | 8.0 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (10.1, 9.5, 9.2, 9.7) | 71.1 |
+| `offset` | 12.1 | 15.0 | 14.5 | 11.9 | once | 53.5 |
+| `detector` | 5.7 | 5.6 | 5.8 | 6.7 | once | 23.8 |
+| `flow` | 109.6 in 26.8 minutes, no corners | | | | twice, the second with the fault `layout_derate_per_mille` (104.6 in 24.1 minutes) | 214.2 |
+| `logic` | 3.4, no corners | | | | twice, the second with the fault `logic_offset_sign` (4.8) | 8.2 |
 | `swing`, `rloss` (decks, from `signoff sim` runs at tt and ss_cold) | 0.38, 0.09 | | 0.44, 0.08 | | `rloss` twice, the second with the fault `circuit_pad_esd_unit` | about 3 |
 
-The whole run took 79 minutes 59 seconds and 548 CPU minutes, as `.ci/run` prints them at its end. The unit tests took about 3 minutes, `signoff run` judged the specification's rows in 53 minutes and the faults in 23. That is over the 45 minutes of this revision's CI budget and over the 240 CPU minutes that let CI finish within its 120-minute limit on a machine of 2 cores (pending row `ci_time`). The run of commit ef33360 before it took 74 minutes 40 seconds and 503 CPU minutes with the same benches, and failed only because the replica-polarity fault then aimed at the detector row, which gave no value at two corners (failure note `doc/failures/fault-replica-polarity-detector.rst`).
+The whole run took 72 minutes 54 seconds and 509 CPU minutes, as `.ci/run` prints them at its end. `signoff run` judged the specification's rows in 48.6 minutes and the faults in 24.2, and the 557 unit tests passed beside it in 9 minutes 22 seconds. That is over the 45 minutes of this revision's CI budget and over the 240 CPU minutes that let CI finish within its 120-minute limit on a machine of 2 cores (pending row `ci_time`). The release run of commit 1a2084a took 70 minutes 45 seconds and 477 CPU minutes without the unit tests, and the CI runs of commits c773607 and ef33360 took 80 and 74.7 minutes (548 and 503 CPU minutes) with the unit tests before `signoff run`.
 
-Three things set the time. The flow takes 23 to 30 minutes and 103 to 111 CPU minutes on eight threads, most of it in detailed routing, and it runs twice. `signoff run` starts the benches in the order of the specification's rows, which puts the flow after the lanes, offsets and models, so it started 24 minutes into the run, and its second run, in the fault stage, lies after every other bench on the critical path. The lanes take 32 to 40 CPU minutes each, about two thirds of it in their two transistor runs at about 2.5 CPU seconds a simulated bit, against the architecture's one second. CPU times moved by up to 15 % between the two clean-clone runs with the same benches, with the machine's load.
+The flow sets the wall time. `signoff run` starts the runs in the order of the specification's rows and gives each one core: the lanes took four cores for 33 to 36 minutes, the offset and model benches the other four one after the other, and the flow started when a model run ended, 21.8 minutes in. It ran alone for its last 12 minutes, and its run with the layout fault, which closes the run, alone for most of its 24. Each flow run spends about 85 CPU minutes in detailed routing, whose first two passes reroute every net whatever the violations, the threads or the routing layers. The lanes take 30 to 34 CPU minutes each at 2.2 to 2.5 CPU seconds a simulated bit against the architecture's one, and the evaluation of their 1,123 transistors takes 88 % of it. Every bench that needs the model fits it in its own run folder, twelve fits of 400 to 460 CPU seconds of ngspice in all. `doc/failures/ci-time.rst` gives the breakdown and the attempts: a logic of about 8,000 cells, offset and model benches that end sooner and a lane with about a third of its device evaluations per bit are what the figures point to.
 
-Against the clean-clone run of commit c004da9 (81 minutes and 561 CPU minutes), this release maps the logic to 13,781 cells (from 16,014), routes with global routing kept off M2 and M3, fits the model in 392 to 454 CPU seconds of ngspice (from 570 to 700) with one threshold run whose sweeps stop at each flip, runs the lane's silent and full-duplex spans as two runs side by side after a timing run beside the fit (its wall time from about 46 to about 22 minutes on a quiet machine), builds the lane's model tops at `-O0`, and runs shorter detector decks.
+Against the clean-clone run of commit c773607 this release cuts the lane's own-launch timing run from 48 to 24 UI (157 to 179 CPU seconds, from 207 to 239) and runs the unit tests beside `signoff run`. CPU times moved by up to 15 % between clean-clone runs with the same benches, with the machine's load.
 
 ## Using it
 
@@ -675,8 +675,8 @@ Every row, bench, cell and fault of the specification is built. The logic brings
 - Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height, eye width, bit count and residual echo, the far-end swing and the return loss, the clock detector's rows, and at tt the transistor lane's PRBS7 and the energy. The flow's rows are met on the logic of this release.
 - Open: 2 errors in 264 bits at the far end's receiver at ss_cold, which samples about 20 ps after its eye centre; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves a difference across the pad; the monitor's margin at ss_hot and three findings of the last design review.
 - Rows with three or more recorded attempts got one more design change each in the previous release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
-- This release cuts the cost of CI without judging less. The logic maps to 13,781 cells (from 16,014, within its 15,000-cell budget) and global routing keeps its signal wires mostly off M2 and M3. The fit takes 392 to 454 CPU seconds of ngspice (from 570 to 700) with one threshold run, the lane runs its silent and full-duplex spans side by side, and the detector decks are shorter. Every command bench prints its CPU minutes, no bench starts more than four runs at once, and no time-out exceeds 60 minutes.
-- CI still takes longer than it should: the clean-clone `.ci/run` of commit c773607 took 80 minutes and 548 CPU minutes on 8 cores, against 45 minutes for this revision, 30 as the aim, and 240 CPU minutes (see CI time and CPU, and the pending row `ci_time`). It ended with `SIGNOFF OPEN`, with 557 unit tests passed, every specification row met or on the pending list, and every fault caught.
+- This release cuts the cost of CI without judging less. The logic maps to 13,781 cells (from 16,014, within its 15,000-cell budget) and global routing keeps its signal wires mostly off M2 and M3. The fit takes 392 to 454 CPU seconds of ngspice (from 570 to 700) with one threshold run, the lane runs its silent and full-duplex spans side by side, and the detector decks are shorter. The lane times its own launch in 24 UI in place of 48, and the unit tests run beside `signoff run`. Every command bench prints its CPU minutes, no bench starts more than four runs at once, and no time-out exceeds 60 minutes.
+- CI still takes longer than it should: the clean-clone `.ci/run` of commit 260945f took 72.9 minutes and 509 CPU minutes on 8 cores, against 45 minutes for this revision, 30 as the aim, and 240 CPU minutes (see CI time and CPU, the pending row `ci_time` and `doc/failures/ci-time.rst`). It ended with `SIGNOFF OPEN`, with 557 unit tests passed, every specification row met or on the pending list, and every fault caught. Its wall time is the flow's start plus two flow runs, and its CPU time what the flow, the lanes and the fits must simulate; within this revision's logic and lane neither fits the budget.
 - Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section. None of them was rerun on this release's logic and fit.
 - `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a (the circuits, logic, flow and benches of this release before its last changes to CI: the shorter timing run and the unit tests beside `signoff run`), ended with the last line `SIGNOFF FAIL aucbidi (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It took 70 minutes 45 seconds and 477 CPU minutes on 8 cores. The release bars admit no open item, so the four rows that are open fail there: `prbs_corners` (2 errors at ss_cold), `model_agreement` (24.6 % at tt), `offset_residual` and `offset_seeds` (no value at ss_hot and ss_cold, where seeds give no threshold). The other 23 rows of the specification passed, and so did the lock and all four faults (1,310 s). The items of `signoff/pending` that are not rows of the specification (the driver's legs, the summing amplifier's gain, the crossed corners, the monitor, CI time and the rest) are the project's own and stay open as listed there.
 

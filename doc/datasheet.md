@@ -276,24 +276,24 @@ Resistors and capacitors are ideal elements scaled at each corner, because the P
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `.ci/run` of commit ef33360. The whole end (one bit-lane with its delayed echo tap, and the clock lane) runs through pads and two channels against the far-end model, with the codes that the logic found on the model of the same corner and the far end started at the model's worst alignment and phase. Two runs go side by side, each after 3 ns of settling: one holds 127 UI with the far end silent, the other 290 UI in full duplex. Figures from transistors (schematic), except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit 260945f (the run of commit ef33360, with a longer own-launch timing run, gave the same figures within 0.1 mV of eye and 0.1 % of model error). The whole end (one bit-lane with its delayed echo tap, and the clock lane) runs through pads and two channels against the far-end model, with the codes that the logic found on the model of the same corner and the far end started at the model's worst alignment and phase. Two runs go side by side, each after 3 ns of settling: one holds 127 UI with the far end silent, the other 290 UI in full duplex. Figures from transistors (schematic), except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both directions together | 0 | 0 | 2 | 0 | 0 | not met at ss_cold |
 | Errors at this end's slicers / at the far end's receiver | 0 / 0 | 0 / 0 | 0 / 2 | 0 / 0 | | |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.6 | 97.2 | 50 or more | met |
+| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.7 | 97.2 | 50 or more | met |
 | Eye width (UI) | 0.750 | 0.790 | 0.776 | 0.901 | 0.6 or more, stretch | met |
 | Residual echo, worst sampling phase (mV) | 12.3 | 8.0 | 8.9 | 18.5 | 20 or less | met |
 | Residual echo at this run's sampling instants (mV) | 10.6 | 7.4 | 5.6 | 18.5 | | |
-| Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.355 | 0.716 | 1.0 or less at tt | met |
+| Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.354 | 0.716 | 1.0 or less at tt | met |
 | Model's eye on the lane's streams (mV), model | 106.0 | 94.6 | 128.4 | 100.9 | | |
-| Model against transistor eye (%) | 24.6 | 14.3 | 21.6 | 3.8 | 20 or less | not met at tt and ss_cold |
+| Model against transistor eye (%) | 24.6 | 14.3 | 21.5 | 3.8 | 20 or less | not met at tt and ss_cold |
 | Eye centre from the sampling instants (UI) | -0.125 | -0.105 | -0.112 | -0.050 | within 0.1, design budget | outside at tt, ss_hot and ss_cold |
 | Replica code, tap code from the logic on the model | 13, -2 | 20, -3 | 17, -2 | 7, -2 | | |
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.3 | | |
-| CPU seconds of ngspice per simulated bit, loaded machine | 2.49 | 2.28 | 2.64 | 2.60 | | |
+| CPU seconds of ngspice per simulated bit, loaded machine | 2.37 | 2.19 | 2.41 | 2.49 | | |
 
 The residual echo is judged at the worst sampling phase, because the far clock's phase against this end's data is free in a real link. It meets the limit at every corner in this run. At ff_cold it was 23.6 mV on the driver before its steered current. The replica carries the steered current too, and on the replica bench this lowers the echo over every phase at ff_cold from 23.7 to 12.6 mV. A negative eye-centre figure means that the slicers sample after the eye centre. The 2 errors at ss_cold are both at the far end's ideal receiver, which compared 289 bits. It samples about 20 ps after its eye centre there, and 20 ps earlier every sample clears 37.6 mV. This end's slicers made no error in 280 decisions and its deserialisers none in 264 bits at any corner. On the driver before its steered current the clean-clone run of commit 61dc305 made 43 errors at ss_cold, where the driver's high leg starved (413 ohm).
 
@@ -541,7 +541,7 @@ On commit 8c21f19 it printed `reset_unknowns = 0` in under a second, and the log
 This release is not signed off. The items below miss the specification's limits or the design's own targets, or were not run. Each gives its figure from the clean-clone run of commit 9a6e373 unless another run is named.
 
 - At ss_cold the far end's ideal receiver makes 2 errors in 289 bits on the transistor lane, while this end's slicers and deserialisers make none. The cause has not been analysed. On the driver before its steered current the lane made 43 errors there. Four attempts at the driver bias are recorded in the failure notes.
-- The model's eye is 24.6 % above the transistors' at tt (106.0 against 85.1 mV) and 22.0 % at ss_cold (128.8 against 105.6 mV), against 20 %.
+- The model's eye is 24.6 % above the transistors' at tt (106.0 against 85.1 mV) and 21.5 % at ss_cold (128.4 against 105.7 mV), against 20 % (clean-clone run of commit 260945f).
 - The transistor slicers sample 0.125 UI after the eye centre at tt, 0.105 UI at ss_hot and 0.112 UI at ss_cold, outside the design's budget of 0.1 UI, while the model's clock path puts the eye centre at the instants. The launch copy follows the receive buffer within 3.9 ps over corners, and the own clock's residual on the clock pair moves the received clock with the far phase by up to about 8 ps.
 - The residual slicer offset after trim is 136.6 mV at tt and 9.80 mV at ff_cold over 20 seeds, and has no figure at ss_hot (15 seeds gave a threshold, worst 66.5 mV) and ss_cold (17 seeds, worst 107.0 mV), against 8 mV and 20 seeds (clean-clone run of 58aa84a). At tt slicer b of seed 3 keeps its last decision and its loop runs to code -31. On the earlier driver it was 8.76 mV at tt and 8.50 mV at ff_cold. Two steps of the trim are not binary in effect, and the slicer keeps its last decision. A fourth attempt, a trim of identical unit switches, evened the steps (1.3 to 1.8 mV) but made the slicer keep its last decision at every corner and cut the range to 52 mV at ff_cold, so it was not kept.
 - On the driver bench the driver's legs read 38.0 / 38.0 ohm at tt, 43.1 / 43.6 at ss_hot, 59.4 / 46.2 at ss_cold and 33.0 / 34.0 at ff_cold, against the design's 45 to 55 ohm, and its edges take 16.6 to 21.4 ps against 15 ps. The follower's current moves with the line current (1 to 2 mA a leg), which is as large as its bias, so no bias holds its gm. The pad rows are met all the same. Finding V3 of the review of the fourth revision stays open in part for this reason. The driver and pre-driver draw 4.70 mW at tt against the design's 4.5 mW.
@@ -554,5 +554,5 @@ This release is not signed off. The items below miss the specification's limits 
 - Across two dies at different corners the receiver samples late by its own buffer delay less the sender's copy delay, up to 9.3 ps. The transistor lane at ss_hot against an ff_cold far end made 25 errors in 264 bits each way (23 at this end's slicers). On the model, pairs with one end at ss_hot and the other at ss_hot or ff_cold did not reach ready, and ss_cold was not fitted. These runs were made on earlier cuts, before this release's driver and sequencer.
 - The corners that cross the locked ones were last run as a whole, outside CI, before the driver's steered current and this release's clock detect. There the summing amplifier's gain spanned 0.62 to 1.22, the far pad swing fell to 176 mVppd with slow transistors and fast passives, the offset residual reached 102 mV at ff_cold with slow passives, and the detector missed 3 to 6 far phases wherever it ran. Benches whose decks do not name the passive scale have no figure at the three crossings that set it. On this release's driver the two crossings that move only the supply and temperature give legs of 52.1 / 46.1 ohm (ss at -40 °C and 0.735 V) and 29.6 / 31.7 ohm (ff at 125 °C and 0.665 V), far pad swings of 275.5 and 265.2 mVppd and return losses of -12.85 and -12.17 dB.
 - The transistor end (`end_one_lane`) ties the clock lane's enable, mutes, common-mode code and replica code to the bit-lane's nets, so the transistor lane runs the clock lane at the bit-lane's replica code. The logic drives the clock lane from its own controls and the median of the eight replica codes.
-- The flow bench alone took 83 minutes of wall time, against the 30 minutes that CI aims at, and the layout fault runs the flow a second time.
-- Not run on this release when this was written: the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), the lane and offset rows of the wire-load report on this release's driver, and the layout fault through a whole flow.
+- CI takes longer than its budget: the clean-clone `.ci/run` of commit 260945f took 72.9 minutes and 509 CPU minutes on 8 cores, against 45 minutes for this revision (30 the aim) and 240 CPU minutes. The flow took 26.8 minutes and 109.6 CPU minutes, and 24.1 minutes and 104.6 CPU minutes again with the layout fault, against 15 minutes and 60 CPU minutes. The cause and the attempts are in `doc/failures/ci-time.rst`.
+- Not run on this release when this was written: the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), and the lane and offset rows of the wire-load report on this release's driver.
