@@ -428,7 +428,7 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `make plots` | redraws the channel plot, and the eye plot from the last `make lane` run |
 | `make crossed` | installs the Python packages, netlists the schematics and runs every block bench at the five crossed corners through `signoff sim`, two at a time, then writes the crossed-corner table into this README; it takes about 85 minutes and exits non-zero when a bench cannot run |
 | `make cross` | runs two dies at different corners on the model and on the transistor lane and prints both tables; about 100 minutes |
-| `make flow` | runs the logic through the stock OpenROAD flow on asap7 and prints the flow's figures; about 45 to 85 minutes |
+| `make flow` | runs the logic through the stock OpenROAD flow on asap7 on every core and prints the flow's figures; 22 to 30 minutes and 97 to 111 CPU minutes on 8 cores in the clean-clone CI and release runs |
 | `make wireload` | reruns the lane, swing, return-loss and offset benches at every corner with the driver's and summing amplifier's wire loads doubled and writes the table into `doc/wireload.md`; about 100 minutes with two ngspice runs at a time |
 
 `make lane CORNER=ss_cold` (or `make model CORNER=ss_cold`) runs another corner. `.ci/run` calls `make test`. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest from PyPI (`requirements.txt`).

@@ -538,7 +538,7 @@ On commit 8c21f19 it printed `reset_unknowns = 0` in under a second, and the log
 
 ## What is not met
 
-This release is not signed off. The items below miss the specification's limits or the design's own targets, or were not run. Each gives its figure from the clean-clone run of commit 9a6e373 unless another run is named.
+This release is not signed off. `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a, ended with `SIGNOFF FAIL`: the four open rows of the specification (`prbs_corners`, `model_agreement`, `offset_residual` and `offset_seeds`) fail there, while the other 23 rows, the lock and the four faults passed. The items below miss the specification's limits or the design's own targets, or were not run. Each gives its figure from the clean-clone run of commit 9a6e373 unless another run is named.
 
 - At ss_cold the far end's ideal receiver makes 2 errors in 289 bits on the transistor lane, while this end's slicers and deserialisers make none. The cause has not been analysed. On the driver before its steered current the lane made 43 errors there. Four attempts at the driver bias are recorded in the failure notes.
 - The model's eye is 24.6 % above the transistors' at tt (106.0 against 85.1 mV) and 21.5 % at ss_cold (128.4 against 105.7 mV), against 20 % (clean-clone run of commit 260945f).
