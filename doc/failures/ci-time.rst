@@ -104,8 +104,8 @@ Attempts
    minutes on a quiet machine, its CPU time unchanged.
 4. In this release: larger step limits, trapezoidal integration and looser
    tolerances on the lane deck gave at most 6 % (`lane-solver-options.rst`);
-   routing on M2 to M5 only made no routing pass cheaper (`flow-route-time.rst`,
-   trial 6); kept were the own-launch timing run cut from 48 to 24 UI (about
+   routing on M2 to M5 only, or without the 673 port buffers, made no routing
+   pass cheaper (`flow-route-time.rst`, trials 6 and 7); kept were the own-launch timing run cut from 48 to 24 UI (about
    60 CPU seconds a corner) and the unit tests run beside `signoff run`
    (about 3 minutes of wall time).
 

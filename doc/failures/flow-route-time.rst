@@ -73,6 +73,9 @@ Each trial changed the flow's variables or the project's own hooks, never the fl
    * - 6
      - Signal and clock routing on M2 to M5 only (`set_routing_layers` before global routing, `MAX_ROUTING_LAYER = M5`), from the placement and clock tree of the clean-clone CI run of commit c773607, eight threads on a quiet machine
      - Global routing as before (setup repaired in 10 s). First routing pass: 2,499 violations (M2 eolKeepOut 1,065, M2 Recheck 507) in 32.4 CPU minutes, against 2,646 in 28.2 CPU minutes for the same pass with M2 to M7 on four threads beside it. Wire length and vias within 0.1 %, since M6 and M7 carried 1.5 % of the wire. Stopped in the second pass and not kept.
+   * - 7
+     - No port buffers (`DONT_BUFFER_PORTS = 1`, which leaves out the 229 input and 444 output buffers of placement), from synthesis, commit b55c585, eight threads on a quiet machine
+     - First routing pass: 2,665 violations in 34.5 CPU minutes and 4.8 minutes. Stopped in the second pass and not kept; the timing without port buffers was not read.
 
 Fix
 ---
@@ -86,4 +89,4 @@ The configuration keeps the clocks, the 5 % derate, both library corners, the re
 
 Timing-driven placement stays. Trial 2, which also lowered the density, needed a long repair after the clock tree and still left a hold violation there. Placement without timing at density 0.45 was not tried.
 
-The aim is still missed. Trial 5 took 38.1 minutes and 103.5 CPU minutes, and its detailed routing alone took 85.3 CPU minutes. The second routing pass cost 36.7 CPU minutes from 2,646 violations, as much as the CI run's second pass from 4,056, which suggests that the router reroutes every net in its first two passes whatever the violations. Fewer first-pass violations therefore shorten only the third and later passes. The first pass costs about 2.1 CPU minutes per thousand cells (34.2 on 16,014 cells, 29.1 on 13,781) and the second about 2.7, and by that scale the whole run fits into the aim only for a logic of about 8,000 cells. Trial 6 showed that fewer routing layers do not make a pass cheaper either. What remains to try is a lower M2 capacity still, a DRC report after the first pass to find the conflicting cells, and `DONT_USE_CELLS` for the cells whose pins conflict.
+The aim is still missed. Trial 5 took 38.1 minutes and 103.5 CPU minutes, and its detailed routing alone took 85.3 CPU minutes. The second routing pass cost 36.7 CPU minutes from 2,646 violations, as much as the CI run's second pass from 4,056, which suggests that the router reroutes every net in its first two passes whatever the violations. Fewer first-pass violations therefore shorten only the third and later passes. The first pass costs about 2.1 CPU minutes per thousand cells (34.2 on 16,014 cells, 29.1 on 13,781) and the second about 2.7, and by that scale the whole run fits into the aim only for a logic of about 8,000 cells. Trials 6 and 7 showed that neither fewer routing layers nor 673 fewer buffers make a pass cheaper. What remains to try is a lower M2 capacity still, a DRC report after the first pass to find the conflicting cells, and `DONT_USE_CELLS` for the cells whose pins conflict.
