@@ -41,22 +41,26 @@ flow: setup
 offset: setup netlist
 	signoff sim signoff/aucbidi.toml offset --corner $(CORNER)
 
+UNIT_TESTS  = $(PYTHON) -m pytest -q tests
+SIGNOFF_RUN = signoff run signoff/aucbidi.toml
+PENDING     = echo "pending rows:"; cat signoff/pending
+
 unit: setup netlist
-	$(PYTHON) -m pytest -q tests
+	$(UNIT_TESTS)
 
 signoff: setup netlist
-	signoff run signoff/aucbidi.toml
-	@echo "pending rows:"; cat signoff/pending
+	$(SIGNOFF_RUN)
+	@$(PENDING)
 
 # The unit tests run beside signoff run, into their own log, which is printed
 # after it; the target fails when either fails
 test: setup netlist
 	@mkdir -p build
-	@$(PYTHON) -m pytest -q tests > build/unit-tests.log 2>&1 & unit=$$!; \
-	signoff run signoff/aucbidi.toml; judged=$$?; \
+	@$(UNIT_TESTS) > build/unit-tests.log 2>&1 & unit=$$!; \
+	$(SIGNOFF_RUN); judged=$$?; \
 	wait $$unit; tested=$$?; \
 	echo "unit tests (exit $$tested):"; cat build/unit-tests.log; \
-	echo "pending rows:"; cat signoff/pending; \
+	$(PENDING); \
 	test $$tested -eq 0 && test $$judged -eq 0
 
 # Redraw the committed plots, the eye from the last lane run

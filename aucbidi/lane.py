@@ -543,8 +543,9 @@ def far_placement(setup, launch, alignment, phase, grid_delay):
 def timing_window(setup):
     """The short run with the far end silent that times the own launch.
 
-    Its pad edges from half the settle time on, 72 UI of them, give the
-    launch within 0.2 ps of a run twice as long at every locked corner.
+    Its pad edges from half the settle time on, 46 UI of them, give the
+    launch within 0.2 ps of a run with 48 UI after the settle, at every
+    locked corner.
     """
     return replace(setup, silent_bits=24, duplex_bits=0, far_silent=True)
 
