@@ -47,6 +47,10 @@ TAP_MAX_STEP = 2e-12
 BUFFER_RUN = {"max_step": 1e-12, "stop": 2.2e-9}
 MUX_RUN = {"max_step": 1e-12, "stop": 0.9e-9}
 
+# Both ends muted, as in the link's offset step; the levels are means over the last window
+MUTE_RUN = {"stop": 3.5e-9, "window": 0.5e-9}
+MUTE_FIGURES = ("slicer_mv", "pad_mv", "far_pad_mv", "pad_common_mv")
+
 # Threshold voltage mismatch, 25 mV for one fin over the root of the fin count
 MISMATCH_ONE_FIN = 25e-3
 
@@ -93,12 +97,15 @@ JUMP_TIME = 15e-12
 SCALARS = ("sum_gain", "sum_pole", "sum_offset")
 INTEGERS = ("grid", "replica_codes", "trim_codes")
 NEEDED_CODES = (-16, 0, 16)
-TRAILING = ("offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_step")
+TRAILING = ("offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_step", "mute_symbol")
 
 
 # ngspice CPU seconds by run folder
 CPU_SECONDS = {}
 CPU_LOCK = threading.Lock()
+
+# Figures of the last fit that the parameter file does not carry
+FIGURES = {}
 
 
 class FitError(RuntimeError):
@@ -833,6 +840,34 @@ def launch_steps(data):
     return steps
 
 
+def running_offset(summing, runs):
+    """Summing output less gain x (pad - weight x replica) with data running, from fit_summing's first run.
+
+    fit_summing takes each run from its first sample, so its constant is referred back to
+    the absolute pad and replica levels.
+    """
+    pad, replica, _ = runs[0]
+    return float(summing["constants"][0] - summing["gain"] * (pad[0] - summing["weight"] * replica[0]))
+
+
+def muted_symbol(pad_level, pad_step, through_step):
+    """Symbol that a muted driver launches, from the pad level with both ends muted.
+
+    A symbol x held at both ends leaves x / 2 times the settled own step plus x / 2
+    times the settled through step at each pad, which is how the model adds them.
+    """
+    settled = (float(np.asarray(pad_step)[-1]) + float(np.asarray(through_step)[-1])) / 2
+    if not (math.isfinite(pad_level) and math.isfinite(settled)) or settled <= 0:
+        raise FitError(f"muted symbol undefined: pad level {pad_level!r} V, settled steps {settled!r} V")
+    return pad_level / settled
+
+
+def muted_slicer_level(values):
+    """Level that the model adds at the slicer input with both ends muted, against the data-mode level."""
+    settled = (values["pad_step"][-1] + values["through_step"][-1]) / 2
+    return float(values["sum_gain"][0] * values["mute_symbol"][0] * settled)
+
+
 def uniform(data, start, step):
     time = data["time"]
     grid = np.arange(start, time[-1], step)
@@ -846,8 +881,9 @@ def fit(corner, header, netlist, folder, workers=3):
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     netlist_text = Path(netlist).read_text()
     CPU_SECONDS.clear()
+    FIGURES.clear()
     say(f"corner {corner}: launch run over {len(REPLICA_CODES)} replica codes and the far source, slicer "
-        f"thresholds, echo_tap, clock_buffer and tx_mux2 benches on {workers} workers")
+        f"thresholds, echo_tap, clock_buffer, tx_mux2 and mute benches on {workers} workers")
 
     # run every deck, one ngspice thread each, the longest first
     with ThreadPoolExecutor(workers) as pool:
@@ -857,7 +893,8 @@ def fit(corner, header, netlist, folder, workers=3):
         buffer = pool.submit(block_figures, folder, "clock_buffer", header, netlist, ("delay_ps",), BUFFER_RUN)
         mux = pool.submit(block_figures, folder, "tx_mux2", header, netlist, ("copy_delay_ps", "launch_delay_ps"),
                           MUX_RUN)
-        launch, tap, buffer, mux = launch.result(), tap.result(), buffer.result(), mux.result()
+        mute = pool.submit(block_figures, folder, "mute", header, netlist, MUTE_FIGURES, MUTE_RUN)
+        launch, tap, buffer, mux, mute = launch.result(), tap.result(), buffer.result(), mux.result(), mute.result()
         thresholds = search.result()
     for result in thresholds:
         say(describe_threshold(result))
@@ -869,7 +906,7 @@ def fit(corner, header, netlist, folder, workers=3):
                                                          for name, seconds in sorted(CPU_SECONDS.items()))
         + f"; {sum(CPU_SECONDS.values()):.0f} in all")
 
-    values, notes = parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing, tap)
+    values, notes = parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing, tap, mute)
     path = folder / "params.txt"
     write_params(path, values, notes, f"# aucbidi model parameters, {corner}, written by aucbidi.fit")
     read_params(path)
@@ -877,13 +914,13 @@ def fit(corner, header, netlist, folder, workers=3):
     return path
 
 
-def parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing=(), tap=None):
+def parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing=(), tap=None, mute=None):
     """Every parameter of the file, in its order, with the notes on where each came from."""
     values, notes = {}, {}
     values["ui"] = UI
     values["grid"] = GRID
     notes["ui"] = [f"Model parameters at {corner}, fitted from transistor-level block runs at this corner",
-                   "on the schematics' netlist (launch.sp, threshold.sp, echo_tap.sp, clock_buffer.sp, tx_mux2.sp)."]
+                   "on the schematics' netlist (launch.sp, threshold.sp, echo_tap.sp, clock_buffer.sp, tx_mux2.sp, mute.sp)."]
 
     # own launch steps
     steps = launch_steps(launch)
@@ -959,6 +996,8 @@ def parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing=()
                          f"replica weight {summing['weight']:.4f}, rms residual {summing['rms'] * 1e3:.2f} mV "
                          f"over {swing * 1e3:.0f} mV."]
     notes["sum_pole"] = ["Same fit."]
+
+    data_level = running_offset(summing, runs)
     notes["sum_offset"] = [f"Launch run, both muted at replica code {FIRST_CODE}: sump - sumn less sum_gain x "
                            "(pad - weight x replica).", f"The muted pad itself reads {pad_muted * 1e3:.1f} mV, "
                            "which the gain term removes."]
@@ -1025,6 +1064,23 @@ def parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing=()
                          f"{asymmetry * 1e3:.3f} mV,", f"and the far pad's round trip is {trip} points."]
     say(f"tap: {-table[peak] * 1e3:.3f} mV a code at point {peak}, above half from {half[0]} to {half[-1]}; "
         f"far pad round trip {trip} points; rising and falling edges within {asymmetry * 1e3:.3f} mV")
+
+    # muted launch of both ends
+    if mute is None:
+        raise FitError("the fit needs the mute bench's figures")
+    pad_level = mute["pad_mv"] * 1e-3
+    values["mute_symbol"] = muted_symbol(pad_level, pad, through)
+    shift = mute["slicer_mv"] * 1e-3 - data_level
+    FIGURES["mute_shift"] = shift
+    notes["mute_symbol"] = [f"Mute bench (mute.sp): both ends muted through the line, the far end a muted copy of the "
+                            f"launch; near pad {mute['pad_mv']:.3f} mV,",
+                            f"far pad {mute['far_pad_mv']:.3f} mV, pad common mode {mute['pad_common_mv']:.1f} mV, "
+                            f"slicer input {mute['slicer_mv']:.3f} mV against {data_level * 1e3:.3f} mV with",
+                            "data running (the summing fit's constant). The symbol is the near pad level over the mean "
+                            "of the settled pad_step and through_step."]
+    say(f"muted launch, both ends: pad {mute['pad_mv']:.3f} mV, far pad {mute['far_pad_mv']:.3f} mV, slicer input "
+        f"{mute['slicer_mv']:.3f} mV, {shift * 1e3:+.3f} mV from the data-mode level; muted symbol "
+        f"{values['mute_symbol']:+.5f}")
 
     # order as the file format lists them
     order = ["ui", "grid", "pad_step", "through_step", "replica_codes"]

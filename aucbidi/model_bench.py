@@ -213,6 +213,10 @@ def main():
     say(f"corner {corner}: fitting the blocks")
     params = measure_and_fit(corner, header, netlist, work)
     say(f"parameters in {params}")
+
+    # level the muted launch of both ends leaves at the slicer input, against the data-mode level
+    report("mute_shift_mv", abs(fit.FIGURES["mute_shift"]) * 1e3)
+    report("mute_level_mv", fit.muted_slicer_level(fit.read_params(params)) * 1e3)
     executable = build("tb_model", work / "tb_model")
 
     # bring-up with PRBS7, a stuck lane, and the echo with and without the tap

@@ -44,6 +44,7 @@ package aucbidi_model_pkg;
   real copy_delay [ENDS];
   real skew [ENDS];
   step_t tap_step [ENDS];
+  real mute_symbol [ENDS];
 
   // Split a line at white space
   function automatic void split(input string line, output string tokens [$]);
@@ -109,7 +110,8 @@ package aucbidi_model_pkg;
     real thresholds [$];
     string required [$] = '{"ui", "grid", "pad_step", "through_step", "replica_codes", "farend_step",
                             "sum_gain", "sum_pole", "sum_offset", "trim_codes", "trim_threshold",
-                            "offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_step"};
+                            "offset_sigma", "buffer_delay", "copy_delay", "skew", "tap_step",
+                            "mute_symbol"};
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
@@ -164,7 +166,7 @@ package aucbidi_model_pkg;
         "trim_codes": trims = values;
         "trim_threshold": thresholds = values;
         "ui", "grid", "sum_gain", "sum_pole", "sum_offset", "offset_sigma", "buffer_delay", "copy_delay",
-        "skew": begin
+        "skew", "mute_symbol": begin
           if (count != 1) $fatal(1, "model parameters: %s line %0d: %s needs 1 value", path, line_number, name);
           case (name)
             "ui": ui = values[0];
@@ -175,6 +177,7 @@ package aucbidi_model_pkg;
             "offset_sigma": offset_sigma[slot] = values[0];
             "buffer_delay": buffer_delay[slot] = values[0];
             "copy_delay": copy_delay[slot] = values[0];
+            "mute_symbol": mute_symbol[slot] = values[0];
             default: skew[slot] = values[0];
           endcase
         end
@@ -233,6 +236,7 @@ package aucbidi_model_pkg;
     copy_delay[to] = copy_delay[from];
     skew[to] = skew[from];
     tap_step[to] = tap_step[from];
+    mute_symbol[to] = mute_symbol[from];
   endfunction
 
   // Step index with the table's last point held
@@ -273,7 +277,9 @@ package aucbidi_model_pkg;
     return trim[5] ? int'(trim[4:0]) : -int'(trim[4:0]);
   endfunction
 
-  // Symbol +1, 0 or -1 packed in two bits
+  // Symbol +1, 0 or -1 packed in two bits; the fourth code marks a muted driver, whose level the far end knows
+  localparam logic [1:0] MUTED_CODE = 2'b10;
+
   function automatic logic [1:0] symbol_code(input int symbol);
     return symbol > 0 ? 2'b01 : (symbol < 0 ? 2'b11 : 2'b00);
   endfunction

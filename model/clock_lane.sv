@@ -42,13 +42,15 @@ module clock_lane
   end
 
   // Own clock as a 1010 word, launched on the quadrature phase
+  // The muted clock's leak is judged on transistors by the detector bench, so no muted level is given here.
   driver launcher (
     .clk_ser, .tx_d(8'b1010_1010), .en, .mute, .rmute, .force_prbs(1'b0), .absent, .prbs_seed(7'h7F),
+    .muted_symbol(0.0),
     .launch, .pad_symbols(clock_symbols), .replica_symbols
   );
 
   line channel (
-    .end_index, .bench_source(1'b0), .far_launch, .far_symbols
+    .end_index, .bench_source(1'b0), .far_launch, .far_muted_symbol(0.0), .far_symbols
   );
 
   replica replica_load (.end_index);

@@ -13,6 +13,7 @@ module driver
   input  logic        force_prbs,
   input  logic        absent,
   input  logic [6:0]  prbs_seed,
+  input  real         muted_symbol,
   output logic [47:0] launch,
   output history_t    pad_symbols,
   output history_t    replica_symbols
@@ -35,17 +36,19 @@ module driver
     automatic logic [15:0] batch;
     for (int i = 0; i < 8; i++) begin
       automatic logic bit_value = tx_d[7 - i];
-      automatic int symbol;
+      automatic logic muted = mute && !force_prbs;
+      automatic real symbol;
       // Seed on first use, because the lane number arrives after time zero
       if (force_prbs) begin
         if (prbs == '0) prbs = prbs_seed;
         prbs = prbs7_next(prbs);
         bit_value = prbs[0];
       end
-      symbol = (absent || !(en || force_prbs) || (mute && !force_prbs)) ? 0 : (bit_value ? 1 : -1);
-      pad_symbols[(first + i) & (HISTORY - 1)] = real'(symbol);
-      replica_symbols[(first + i) & (HISTORY - 1)] = (rmute && !force_prbs) ? 0.0 : real'(symbol);
-      batch[2 * i +: 2] = symbol_code(symbol);
+      // A muted driver still launches the level that its pre-driver leaves, into the replica too
+      symbol = (absent || !(en || force_prbs)) ? 0.0 : muted ? muted_symbol : (bit_value ? 1.0 : -1.0);
+      pad_symbols[(first + i) & (HISTORY - 1)] = symbol;
+      replica_symbols[(first + i) & (HISTORY - 1)] = (rmute && !force_prbs) ? 0.0 : symbol;
+      batch[2 * i +: 2] = (muted && !absent && en) ? MUTED_CODE : symbol_code(int'(symbol));
     end
     edges++;
 

@@ -47,11 +47,12 @@ module lane
 
   driver launcher (
     .clk_ser, .tx_d, .en, .mute, .rmute, .force_prbs, .absent, .prbs_seed(7'(8'h1D + 8'(7 * lane_index))),
-    .launch, .pad_symbols, .replica_symbols
+    .muted_symbol(mute_symbol[end_index]), .launch, .pad_symbols, .replica_symbols
   );
 
   line channel (
-    .end_index, .bench_source, .far_launch, .far_symbols
+    .end_index, .bench_source, .far_launch, .far_muted_symbol(bench_source ? 0.0 : mute_symbol[1 - end_index]),
+    .far_symbols
   );
 
   replica replica_load (.end_index);

@@ -8,6 +8,7 @@ module line
   input  int          end_index,
   input  logic        bench_source,
   input  logic [47:0] far_launch,
+  input  real         far_muted_symbol,
   output history_t    far_symbols
 );
 
@@ -27,7 +28,8 @@ module line
   always @(far_launch) begin
     automatic int first = int'(far_launch[47:16]);
     for (int i = 0; i < 8; i++)
-      far_symbols[(first + i) & (HISTORY - 1)] = symbol_value(far_launch[2 * i +: 2]);
+      far_symbols[(first + i) & (HISTORY - 1)] = far_launch[2 * i +: 2] == MUTED_CODE ? far_muted_symbol
+                                                 : symbol_value(far_launch[2 * i +: 2]);
   end
 
 endmodule

@@ -213,6 +213,53 @@ def test_half_crossing_rejects_garbled_tables():
 
 # Summing amplifier fit
 
+# Summing offset with data running
+
+def test_running_offset_refers_the_constant_to_the_absolute_levels():
+    step = 0.5e-12
+    time = np.arange(4000) * step
+    pad = 0.35 + 0.1 * (time > 0.5e-9) - 0.06 * (time > 1.2e-9)
+    replica = 0.28 + 0.09 * (time > 0.5e-9) - 0.05 * (time > 1.2e-9)
+    # the amplifier has settled at the pad and replica levels before the run
+    drive = pad - 1.05 * replica
+    settled = drive[0] + fit.lowpass(drive - drive[0], step, 25e9)
+    out = 0.9 * settled + 2e-3
+    runs = [(pad, replica, out)]
+    summing = fit.fit_summing(runs, step)
+    level = fit.running_offset(summing, runs)
+    print(f"constant {summing['constants'][0] * 1e3:.3f} mV, running offset {level * 1e3:.4f} mV")
+    assert level == pytest.approx(2e-3, abs=2e-6)
+    flipped = [(pad, replica, 0.9 * settled - 2e-3)]
+    assert fit.running_offset(fit.fit_summing(flipped, step), flipped) == pytest.approx(-2e-3, abs=2e-6)
+
+
+# Muted launch
+
+def test_muted_symbol_of_both_ends():
+    pad = np.linspace(0, 0.150, fit.POINTS)
+    through = np.linspace(0, 0.120, fit.POINTS)
+    assert fit.muted_symbol(-0.0135, pad, through) == pytest.approx(-0.1, rel=1e-9)
+    assert fit.muted_symbol(0.0270, pad, through) == pytest.approx(0.2, rel=1e-9)
+    assert fit.muted_symbol(0.0, pad, through) == 0.0
+
+
+def test_muted_symbol_fails_on_garbled_input():
+    pad = np.linspace(0, 0.150, fit.POINTS)
+    for level, steps in ((float("nan"), (pad, pad)), (0.01, (-pad, 0 * pad)), (0.01, (pad, np.full(fit.POINTS, np.inf)))):
+        with pytest.raises(fit.FitError, match="muted symbol"):
+            fit.muted_symbol(level, *steps)
+
+
+def test_muted_slicer_level_adds_both_ends_through_the_gain():
+    values = {"pad_step": np.linspace(0, 0.150, fit.POINTS), "through_step": np.linspace(0, 0.120, fit.POINTS),
+              "sum_gain": np.array([0.9]), "mute_symbol": np.array([-0.1])}
+    assert fit.muted_slicer_level(values) == pytest.approx(-0.01215, rel=1e-9)
+    values["mute_symbol"] = np.array([0.05])
+    assert fit.muted_slicer_level(values) == pytest.approx(0.006075, rel=1e-9)
+    with pytest.raises(KeyError):
+        fit.muted_slicer_level({key: value for key, value in values.items() if key != "mute_symbol"})
+
+
 def test_lowpass_of_a_single_pole_step():
     step = 0.5e-12
     time = np.arange(4000) * step
@@ -354,7 +401,7 @@ def parameter_set():
               "farend_step": 0.7 * table, "sum_gain": 0.92, "sum_pole": 25e9, "sum_offset": -1e-3,
               "trim_codes": [-31, 0, 31], "trim_threshold": [-0.1, 0.0, 0.1], "offset_sigma": 0.013,
               "buffer_delay": 7.4e-12, "copy_delay": 7.5e-12, "skew": 7.4e-12,
-              "tap_step": -0.01 * table}
+              "tap_step": -0.01 * table, "mute_symbol": -0.02}
     return values
 
 
@@ -391,6 +438,8 @@ def test_read_params_fails_on_missing_or_garbled_input(tmp_path):
         "short table": lambda text: text.replace("farend_step 640 ", "farend_step 639 ", 1).replace(
             "farend_step 639 0.000000e+00 ", "farend_step 639 "),
         "repeated name": lambda text: text + "sum_gain 1 1.0\n",
+        "missing muted symbol": lambda text: "\n".join(line for line in text.splitlines()
+                                                       if not line.startswith("mute_symbol")),
     }
     for name, change in cases.items():
         with pytest.raises(fit.FitError):

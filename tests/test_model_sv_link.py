@@ -43,12 +43,23 @@ module aucbidi_logic (
   int det_count = 0;
   logic [7:0] sent_bits [4096];
   logic [7:0][7:0] received_words [1024];
+  logic mute_a = 1'b0;
+  logic mute_b = 1'b0;
+  logic muted;
+
+  initial begin
+    mute_a = $test$plusargs("mute_a");
+    mute_b = $test$plusargs("mute_b");
+  end
+
+  // end B has role_strap high
+  always_comb muted = role_strap ? mute_b : mute_a;
 
   assign reg_read_data = '0;
   assign rx_data = '0;
   assign lane_en = '1;
-  assign lane_mute = '0;
-  assign lane_rmute = '0;
+  assign lane_mute = {8{muted}};
+  assign lane_rmute = {8{muted}};
   assign cm_code = 3'd4;
   assign code = {8{5'd16}};
   assign tap_code = '0;
@@ -131,9 +142,9 @@ def link_binary(tmp_path_factory):
     return folder / "tb_link"
 
 
-def run_link(binary, folder, *arguments):
+def run_link(binary, folder, *arguments, params=PARAMS):
     dump = folder / "dump.txt"
-    result = subprocess.run([str(binary), f"+params={PARAMS}", f"+dump={dump}", *arguments],
+    result = subprocess.run([str(binary), f"+params={params}", f"+dump={dump}", *arguments],
                             capture_output=True, text=True, check=False, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     streams = {}
@@ -218,3 +229,20 @@ def test_detector_sees_the_far_clock_and_not_a_missing_one(link_binary, tmp_path
     assert share_present > 0.2
     assert share_absent == 0.0
     assert absent["received_a"] == 0, "the receive clock ran with no far clock"
+
+
+# A muted end's level crosses the line, with its sign
+@pytest.mark.parametrize("muted, receiver", [("b", "a"), ("a", "b")])
+def test_muted_far_end_leaves_its_level_at_this_end(link_binary, tmp_path, muted, receiver):
+    shares = {}
+    for symbol in (0.5, -0.5):
+        params = tmp_path / f"mute_{symbol:+g}.txt"
+        params.write_text(PARAMS.read_text().replace("mute_symbol 1 0\n", f"mute_symbol 1 {symbol:g}\n"))
+        assert params.read_text() != PARAMS.read_text()
+        streams, _ = run_link(link_binary, tmp_path, f"+mute_{muted}", params=params)
+        bits = lane_bits(streams[f"received_{receiver}"][100:1000], 2)
+        shares[symbol] = float(np.mean(bits))
+        say(f"end {muted} muted at symbol {symbol:+g}: end {receiver} decides one on {shares[symbol]:.3f} of its bits")
+    assert shares[0.5] == 1.0
+    assert shares[-0.5] == 0.0
+

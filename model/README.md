@@ -4,7 +4,7 @@ The model runs one or two ends of aucbidi in SystemVerilog with real numbers, fa
 
 ## How it computes
 
-The analog path is linear up to the slicer, so every node is a superposition of step responses on a grid of a sixteenth of a UI (3.90625 ps). The parameter file gives each step as 640 points (40 UI) after the launch edge. Every symbol of the driver is +1/2, -1/2 or 0 (muted or disabled), and the level at UI k and sub-phase f is
+The analog path is linear up to the slicer, so every node is a superposition of step responses on a grid of a sixteenth of a UI (3.90625 ps). The parameter file gives each step as 640 points (40 UI) after the launch edge. Every symbol of the driver is +1/2, -1/2 or 0 (disabled), and the level at UI k and sub-phase f is
 
     v = sum over m = 0..40 of x[k-m] * (s[16m+f] - s[16(m-1)+f])
 
@@ -15,6 +15,8 @@ The slicer input is
     v = single_pole(gain * (pad - replica)) + tap_code * tap_step + single_pole(gain * through) + sum_offset
 
 where pad, replica and the tap are driven by the own symbols (the replica's symbols are zero while it is muted on its own) and through by the far end's symbols. The single pole is applied to every table with a discretisation that is exact for a signal linear between grid points. A slicer decides 1 when v plus its offset exceeds the threshold of its trim, interpolated between the measured trim codes. Its offset is a fixed-seed normal draw of `offset_sigma`.
+
+A muted bit-lane driver launches the symbol `mute_symbol` in place of its data. It stands for the level that the pre-driver leaves with the logic's muted word of zeros, measured on transistors with both ends muted through the line (`mute.sp`), so a muted end adds it at its own slicers and, through the line, at the far end's. The replica takes it too unless it is muted on its own. The clock lane's muted leak is judged on transistors by the detector bench and is not modelled.
 
 The delayed echo tap's table `tap_step` is measured on the tap circuit: its own contribution at the slicer input for one code and one rising own edge, with t = 0 at the pre-driver input like every other table. It already holds the round trip, the one-UI pulse on each transition and the summing amplifier's output pole, so it takes neither gain nor pole in the model. A positive code gives a negative pulse after a rising edge, which is the sign that cancels the far pad's reflection at a negative code.
 
