@@ -349,7 +349,7 @@ def broken(tmp_path, name, edit):
     ("short", lambda text: re.sub(r"(pad_step 640 .*) \S+\n", r"\1\n", text), "says 640 values but has 639"),
     ("long", lambda text: text.replace("sum_pole 1 2e+10", "sum_pole 1 2e+10 5"), "says 1 values but has 2"),
     ("missing", lambda text: re.sub(r"tap_step .*\n", "", text), "has no tap_step"),
-    ("no_mute", lambda text: re.sub(r"mute_symbol .*\n", "", text), "has no mute_symbol"),
+    ("no_mute", lambda text: re.sub(r"^mute_symbol .*\n", "", text, flags=re.M), "has no mute_symbol"),
     ("tap_scalar", lambda text: re.sub(r"tap_step 640 .*\n", "tap_step 1 0.002\n", text), "tap_step needs 640"),
     ("unknown", lambda text: text + "sum_poles 1 5\n", "unknown name sum_poles"),
     ("twice", lambda text: text + "skew 1 5e-12\n", "skew given twice"),

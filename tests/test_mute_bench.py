@@ -1,15 +1,14 @@
 """Mute bench measurement tests."""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import bench_runs
+
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "mute" / "levels.sp"
 MEASURE = ROOT / "benches" / "blocks" / "mute_measure.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def run_deck(tmp_path, changes=None, drop=None):
@@ -20,15 +19,9 @@ def run_deck(tmp_path, changes=None, drop=None):
             continue
         lines.append(line)
     lines += [f".param {name}={value}" for name, value in (changes or {}).items()]
-    lines += [f".include {MEASURE}", ".end", ""]
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(lines))
+    lines += [f".include {MEASURE}", ".end"]
     print(f"running ngspice on the mute measurement with {changes or {}}, dropping {drop}", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    (tmp_path / "deck.log").write_text(result.stdout + result.stderr)
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    print(f"exit {result.returncode}, figures {figures}", flush=True)
-    return result.returncode, figures
+    return bench_runs.run_measure_deck(tmp_path, lines)
 
 
 def test_levels_of_a_known_circuit(tmp_path):

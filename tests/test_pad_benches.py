@@ -1,30 +1,23 @@
 """Pad bench measurement tests."""
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import bench_runs
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pad"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def run_deck(tmp_path, params, include):
     """Run a known circuit through a measurement and return its exit code and printed figures."""
     lines = ["pad measurement test"]
     lines += [f".param {name}={value}" for name, value in params.items()]
-    lines += [f".include {include}", ".end", ""]
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(lines))
+    lines += [f".include {include}", ".end"]
     print(f"running ngspice on {include.name} with {params}", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    (tmp_path / "deck.log").write_text(result.stdout + result.stderr)
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    print(f"exit {result.returncode}, figures {figures}", flush=True)
-    return result.returncode, figures
+    return bench_runs.run_measure_deck(tmp_path, lines)
 
 
 def reflection_db(magnitude):
