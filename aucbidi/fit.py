@@ -1076,7 +1076,7 @@ def parameters(corner, launch, thresholds, buffer, mux, netlist_text, missing=()
                             f"launch; near pad {mute['pad_mv']:.3f} mV,",
                             f"far pad {mute['far_pad_mv']:.3f} mV, pad common mode {mute['pad_common_mv']:.1f} mV, "
                             f"slicer input {mute['slicer_mv']:.3f} mV against {data_level * 1e3:.3f} mV with",
-                            "data running (the summing fit's constant). The symbol is the near pad level over the mean "
+                            "data running (the summing fit's offset). The symbol is the near pad level over the mean "
                             "of the settled pad_step and through_step."]
     say(f"muted launch, both ends: pad {mute['pad_mv']:.3f} mV, far pad {mute['far_pad_mv']:.3f} mV, slicer input "
         f"{mute['slicer_mv']:.3f} mV, {shift * 1e3:+.3f} mV from the data-mode level; muted symbol "

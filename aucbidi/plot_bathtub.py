@@ -18,8 +18,8 @@ PLOT_PATH = ROOT / "doc" / "plots" / "bathtub.png"
 COMMAND = "python3 -m aucbidi.plot_bathtub"
 
 # Codes the logic finds on the model with these parameters (tb_model +run=echo, seed 1)
-REPLICA_CODE = 12
-TAP_CODE = -5
+REPLICA_CODE = 13
+TAP_CODE = -2
 FLOOR = 1e-18
 
 

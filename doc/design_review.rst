@@ -448,8 +448,8 @@ The sixth revision was built and run in CI with every part of the specification 
    * - Y16
      - The muted driver leaves -40.7 mV across the pad at tt (-18.4 to -51.0 mV over the corners). The offset loop runs with the data muted, so on silicon it would trim that level away and carry it as offset once data flows, and neither the offset bench, which leaves the level out, nor the model, which takes a muted driver as silent, shows it.
      - serious
-     - The mute is to leave the pad balanced within 1 mV at every corner, or the loop is to trim against the level that the running lane has, and the offset bench is to run with the muted launch as built. Open. The pending row ``predriver_mute_level`` holds it.
-     - ``residual_mv`` of bench ``offset`` at every corner. The bench states the muted level in its log and leaves it out, and a printed muted-pad level at every corner is not built yet.
+     - The mute is to leave the pad balanced within 1 mV at every corner. Fixed: the muted pre-driver steers its tail into a balanced pair, and the model launches the fitted muted level.
+     - ``mute_shift_mv`` of bench ``model`` (row ``mute_shift``, at most 1 mV) at every corner, from the fit's run with both ends muted through the line.
    * - Y17
      - The datasheet's run of the model without the PDK builds with ``--Mdir build/model``, which Verilator cannot create while ``build/`` is absent, so the first command stops with "Can't write file". With ``build/`` made first the build took 40 s, and the run printed ``calibration_us = 7.975`` and no errors on the committed parameters.
      - minor

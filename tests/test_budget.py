@@ -166,7 +166,7 @@ def test_trim_step_and_replica_interpolation():
     values = budget.load(TT_PARAMS)
     step = budget.trim_step(values)
     print(f"trim step {step * 1e3:.3f} mV")
-    assert step == pytest.approx((34.21411 + 33.86002) / 16 * 1e-3, rel=0.01)
+    assert step == pytest.approx((34.01170 + 34.00766) / 16 * 1e-3, rel=0.01)
     halfway = budget.replica_step(values, 4)
     assert np.allclose(halfway, 0.5 * (values["replica_step_0"] + values["replica_step_8"]))
     assert np.allclose(budget.replica_step(values, 16), values["replica_step_16"])
@@ -211,7 +211,7 @@ def test_missing_parameter_fails(tmp_path):
 
 def test_garbled_parameter_file_fails(tmp_path):
     path = tmp_path / "params.txt"
-    text = TT_PARAMS.read_text().replace("sum_gain 1 9.002544e-01", "sum_gain 1 9.00x544e-01")
+    text = TT_PARAMS.read_text().replace("sum_gain 1 8.997934e-01", "sum_gain 1 8.99x934e-01")
     assert text != TT_PARAMS.read_text()
     path.write_text(text)
     with pytest.raises(budget.BudgetError, match="sum_gain"):

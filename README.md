@@ -204,10 +204,10 @@ Each block bench run by `signoff sim signoff/aucbidi.toml BENCH --corner CORNER`
 
 | Bench, figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
-| driver, current-source headroom, far end driving a one (mV) | 170 | 194 | 152 | 150 | 100 or more (R4) |
+| driver, current-source headroom, far end driving a one (mV) | 171 | 195 | 152 | 150 | 100 or more (R4) |
 | driver, launch on long runs (mVppd) | 285 | 218 | 223 | 354 | 215 or more |
 | driver, output impedance high / low leg (ohm) | 38.0 / 38.0 | 43.1 / 43.6 | 59.4 / 46.2 | 33.0 / 34.0 | 45 to 55 |
-| driver, edge 20-80 % (ps) | 18.7 | 20.9 | 21.4 | 16.6 | 15 or less |
+| driver, edge 20-80 % (ps) | 19.0 | 21.2 | 21.7 | 16.9 | 15 or less |
 | driver and pre-driver power (mW) | 4.70 | 4.38 | 2.61 | 5.61 | 4.5 at tt |
 | replica, mid-run balance code | 12 | 21 | 18 | 5 | inside 0 to 31 |
 | replica, launch move to either end of the code range, up / down (%) | 23.6 / 22.1 | 42.0 / 11.9 | 43.7 / 16.8 | 10.1 / 29.5 | 7 / 8 or more (U6) |
@@ -234,7 +234,7 @@ The transistor lane compares every bit that it simulates. A run of a few hundred
 
 ![Bathtub at tt](doc/plots/bathtub.png)
 
-The plot is drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 12 and tap code -5, the codes that the logic finds on those parameters, which were fitted on the driver before its steered current. The model bench's table above gives the budget of this release at every corner. It is a model estimate: 0.673 UI and 128.1 mV at 1e-12 at tt, against the stretch row's 0.2 UI.
+The plot is drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt`, the fit at tt on this release's circuits, at replica code 13 and tap code -2, the codes that the logic finds on those parameters. The model bench's table above gives the budget at every corner. It is a model estimate: 0.654 UI and 107.2 mV at 1e-12 at tt, against the stretch row's 0.2 UI.
 
 ### Logic flow
 
@@ -457,7 +457,7 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `aucbidi/model_bench.py` | the model bench: fit, Verilator build, bring-up, PRBS7, stuck lane and echo runs |
 | `aucbidi/lane.py` | the lane bench: fit and training on the model, the lane deck with the logic's codes, its measurements and the model's eye on the same streams |
 | `aucbidi/logic_bench.py`, `benches/logic/*.sv` | the logic bench around the model, the Icarus reset test and small unit benches |
-| `tests/cases/model/tt_params.txt` | the typical-corner parameter set of the logic bench, written by `python3 -m aucbidi.fit` (its first line says so), fitted on the driver before its steered current |
+| `tests/cases/model/tt_params.txt` | the typical-corner parameter set of the logic bench, written by `python3 -m aucbidi.fit` (its first line says so), fitted on this release's circuits |
 | `tests/faults/*.patch` | planted slips for the `[[fault]]` entries, each saying so in its first lines |
 | `aucbidi/measure.py` | waveform measurements (bit alignment, eye, echo, energy) |
 | `aucbidi/channel.py`, `aucbidi/farend.py`, `aucbidi/prbs.py` | channel model, far-end source, PRBS7 |
@@ -470,7 +470,7 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | Block | Ports | Function |
 |---|---|---|
 | `tx_mux2` | d0 d1 sel selb out outb vdd vss | CMOS 2:1 mux, `out` = d0 while `sel` is high and d1 while it is low; a latch holds d1 through the high phase |
-| `predriver` | in inb cm_code2..0 en mute outp outn vdd vss | PMOS pair with resistor loads into a switched common-mode resistor; low level near vss; `mute` shorts the outputs |
+| `predriver` | in inb cm_code2..0 en mute outp outn vdd vss | PMOS pair with resistor loads into a switched common-mode resistor; low level near vss; `mute` moves the tail current to a balanced pair and shorts the outputs |
 | `driver` | inp inn en padp padn vdd vss | PMOS source followers with 20 ohm in series, fed by cross-coupled PMOS sources |
 | `replica` | inp inn en mute code4..0 outp outn vdd vss | quarter-scale output stage, floating differential load of a coded resistor and an R-C network, 15 fF a leg; a higher code gives a smaller swing |
 | `pad_esd` | pad vss | 150 fF a leg |
@@ -569,7 +569,7 @@ The trace above is from the model with the typical-corner parameters of `tests/c
 
 The model in `model/` runs one or two whole ends, eight bit-lanes and the clock lane each, in SystemVerilog with real numbers, with the real logic in every end. The analog path is linear up to the slicer, so the slicer input is built by superposition of step responses on a grid of a sixteenth of a UI: the own launch at the pad (with the far pad's reflection in it), less the replica at its code and the delayed echo tap, through the summing amplifier's gain and pole, plus the far end's launch through the line and the amplifier's offset. Slicers add a fixed-seed offset draw and the threshold of their trim. `model/README.md` gives the equations, the timing, the knobs and the assertions.
 
-Every parameter comes from the transistor blocks at the corner the bench runs, measured in the same command by `aucbidi/fit.py`: one launch run (pre-driver, driver, pads, replica, summing amplifier into two slicers, the 12 mm line and a silent matched far end) that steps the own data at replica code 16 and again at codes 0, 8, 24 and 31 in turn, and then steps the far-end bench source into the line, slicer thresholds at seven trim codes through the summing amplifier in one run, whose pad sweeps (40, 6 and then 1.04 mV of pad a decision, up and down, after and before a run of ones) stop at each flip, and the `clock_buffer` and `tx_mux2` benches for the buffer and launch copy delays. The slicer offset's sigma comes from the specification's mismatch on the slicer's and the summing amplifier's input pairs. The tap's contribution at the slicer input for one code comes from the `echo_tap` bench, the mean of a rising and a negated falling own edge.
+Every parameter comes from the transistor blocks at the corner the bench runs, measured in the same command by `aucbidi/fit.py`: one launch run (pre-driver, driver, pads, replica, summing amplifier into two slicers, the 12 mm line and a silent matched far end) that steps the own data at replica code 16 and again at codes 0, 8, 24 and 31 in turn, and then steps the far-end bench source into the line, slicer thresholds at seven trim codes through the summing amplifier in one run, whose pad sweeps (40, 6 and then 1.04 mV of pad a decision, up and down, after and before a run of ones) stop at each flip, the `clock_buffer` and `tx_mux2` benches for the buffer and launch copy delays, and a mute run with both ends muted through the line, the far end a muted copy of the launch, for the level that a muted driver leaves (`mute_symbol`). The slicer offset's sigma comes from the specification's mismatch on the slicer's and the summing amplifier's input pairs. The tap's contribution at the slicer input for one code comes from the `echo_tap` bench, the mean of a rising and a negated falling own edge.
 
 The model is built with Verilator. Two ends from reset to ready and 100,000 bits a bit-lane each way take about two CPU seconds.
 
@@ -577,7 +577,7 @@ The model is built with Verilator. Two ends from reset to ready and 100,000 bits
 
 `aucbidi/offset_bench.py` is the command bench `offset`. For each of seeds 1 to 20 it copies the summing amplifier and the slicer from the corner's netlist, one slicer copy each for slicers a and b, and gives every transistor an instance parameter `delvtrand` drawn from a normal distribution with a sigma of 25 mV over the square root of its fin count (`nfin` times `nf`). The draws come from numpy's `default_rng(seed)` in netlist order, the summing amplifier first and then slicers a and b, so a seed has the same mismatch at every corner. `aucbidi/mismatch.py` makes the copies.
 
-Each seed runs one deck, `benches/offset/seed.sp`: the summing amplifier into slicers a and b on opposite phases of an 8 GHz clock from kit inverters, each slicer output loaded by a kit inverter in place of its deserialiser. The pad pair sits at the muted lane's pad common mode behind 25 ohm (driver and line in parallel), and the replica inputs at the muted replica's common mode behind 100 ohm. A short muted launch run at the same corner (`benches/blocks/launch.sp`, far end silent) gives both levels. The muted driver's own difference across the pad (-40.7 mV at tt in the fit of this release) is not applied, because it is not an offset of the receiver.
+Each seed runs one deck, `benches/offset/seed.sp`: the summing amplifier into slicers a and b on opposite phases of an 8 GHz clock from kit inverters, each slicer output loaded by a kit inverter in place of its deserialiser. The pad pair sits at the muted lane's pad common mode behind 25 ohm (driver and line in parallel), and the replica inputs at the muted replica's common mode behind 100 ohm. A short muted launch run at the same corner (`benches/blocks/launch.sp`, far end silent) gives both levels. The muted pre-driver balances its outputs, so the pads carry no difference, and the bench's log prints what the run leaves.
 
 The deck runs the offset loop of the link logic in one transient. Both trims start at code 0. Each step sets the trims, lets one precharge phase pass and takes one decision from each slicer with the pad at zero, and each trim steps up on a one and down on a zero until its direction has reversed three times, within 46 steps (the loop's 700-cycle time-out at 15 cycles a step). One decision stands for the logic's majority of 32, because the transient has no noise. The bench replays every logged step against the logic's sign-sign rule and reads every decision again from the waveforms.
 

@@ -11,7 +11,7 @@ The bench `model` prints the budget's figures after the fit and the model runs, 
 
 You can run the budget on any parameter file. Without codes it takes the replica and tap codes with the least worst-phase echo.
 
-    python3 -m aucbidi.budget build/budget-sim/spec/model/tt/model/fit/params.txt --replica-code 12 --tap-code -5
+    python3 -m aucbidi.budget build/budget-sim/spec/model/tt/model/fit/params.txt --replica-code 13 --tap-code -2
 
 Besides the two figures above it prints the centre of the 1e-12 opening from the model's sampling instant (`budget_centre_ui`), the main cursor, the echo's peak distortion, the threshold offset, and the line's Sdd21 at 8 GHz and pulse peak.
 
@@ -23,35 +23,35 @@ Besides the two figures above it prints the centre of the 1e-12 opening from the
 - Residual echo. The own bits are independent of the far bits. The echo pulse is the summing gain and pole on the pad step less the replica step (interpolated at the replica code as the model does), plus the tap code times `tap_step`. The own launch's phase against the far sampling instant is not fixed, so the budget takes each of the 16 grid phases and reports the worst.
 - Noise. 2 mV rms, Gaussian, referred to the slicer input. The summing gain is 0.90 at tt, so the same noise referred to the pad would give 1.8 mV here.
 - Jitter. The sampling instant has a dual Dirac of 3 ps peak to peak (the duty-cycle error) and 0.5 ps rms of Gaussian random jitter. The error ratio at a phase is the mean of the jitter-free error ratio over this distribution, on a grid of UI/256.
-- Offset. The trim loop leaves up to one trim step of the slicer's offset, so the decision threshold sits one step from the eye's middle. The step is the largest threshold change per code in the fitted trim table (4.26 mV at tt). The data are symmetric, so an offset of either sign gives the same eye.
+- Offset. The trim loop leaves up to one trim step of the slicer's offset, so the decision threshold sits one step from the eye's middle. The step is the largest threshold change per code in the fitted trim table (4.25 mV at tt). The data are symmetric, so an offset of either sign gives the same eye.
 
 A wall of the eye errs only when the neighbouring bit differs and, with the duty-cycle error, on one Dirac of two. Each wall therefore lies at the normal quantile of 4e-12, 6.85 sigma, where the textbook dual-Dirac total jitter uses 7.03 sigma. At 0.5 ps rms this is 0.006 UI of width.
 
 ### What it leaves out
 
-The summing amplifier's offset and the slicer's mismatch are taken as trimmed, and only the trim step remains. The offset bench's worst residual on transistors (8.76 mV at tt) is larger than one trim step; with that offset as the threshold the tt width is 0.648 UI. The budget also leaves out the muted driver's level during the offset loop, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise, and ends at different corners. The width is the opening itself and does not count how far the model's instant lies from its centre.
+The summing amplifier's offset and the slicer's mismatch are taken as trimmed, and only the trim step remains. The offset bench's worst residual on transistors (8.76 mV at tt) is larger than one trim step; with that offset as the threshold the tt width is 0.620 UI. The budget also leaves out the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise, and ends at different corners. The width is the opening itself and does not count how far the model's instant lies from its centre.
 
 ### Results at tt
 
-Bench `model` through `signoff sim signoff/aucbidi.toml model --corner tt --out build/budget-sim`, with `AUCBIDI_FIT_WORKERS=1`. The fit reused every block run from an identical earlier run at tt, so no ngspice deck was simulated, and its parameter file is the same, line for line, as `tests/cases/model/tt_params.txt`. The logic found replica code 12 and tap code -5 for lane 0 of end A. Figures from the model, estimates under the noise and jitter above.
+`aucbidi.budget` on `tests/cases/model/tt_params.txt`, the parameter file of the fit at tt that bench `model` ran on this release's circuits, at replica code 13 and tap code -2, the codes that the logic found for lane 0 of end A on it (`tb_model +run=echo +seed=1`). The rows without noise and jitter, and without the own echo, are the same eye computed with those terms set to zero. Figures from the model, estimates under the noise and jitter above.
 
 | Figure | tt |
 |---|---|
-| `margin_ui`, eye width at 1e-12 (UI) | 0.673 |
-| `budget_eye_mv`, eye height at 1e-12 (mV) | 128.1 |
-| Width and height without noise or jitter (UI, mV) | 0.819, 147.5 |
-| Width and height without the own echo (UI, mV) | 0.751, 160.4 |
-| Centre of the 1e-12 opening from the model's instant (UI) | -0.024 |
-| Main cursor at the model's instant (mV) | 110.9 |
-| Residual echo, peak distortion at the worst phase (mV) | 18.9 |
-| Threshold offset, one trim step (mV) | 4.26 |
+| `margin_ui`, eye width at 1e-12 (UI) | 0.654 |
+| `budget_eye_mv`, eye height at 1e-12 (mV) | 107.2 |
+| Width and height without noise or jitter (UI, mV) | 0.811, 127.8 |
+| Width and height without the own echo (UI, mV) | 0.722, 127.6 |
+| Centre of the 1e-12 opening from the model's instant (UI) | -0.019 |
+| Main cursor at the model's instant (mV) | 99.3 |
+| Residual echo, peak distortion at the worst phase (mV) | 12.5 |
+| Threshold offset, one trim step (mV) | 4.25 |
 | Line alone: Sdd21 at 8 GHz (dB), pulse peak | -3.0, 0.850 |
 
-The specification's stretch row asks for a horizontal margin of 0.2 UI or more at 1e-12, and the estimate at tt is 0.673 UI. The other corners were not run. The worst own-launch phase for the width (10 of 16) is not the worst for the height (2 of 16), and each figure takes its own worst.
+The specification's stretch row asks for a horizontal margin of 0.2 UI or more at 1e-12, and the estimate at tt is 0.654 UI. The other corners were not run here (the model bench's table in the README gives them). The worst own-launch phase for the width (11 of 16) is not the worst for the height (2 of 16), and each figure takes its own worst.
 
 ![Bathtub at tt](plots/bathtub.png)
 
-The plot is made by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 12 and tap code -5, the codes that the logic finds on the model with these parameters (`tb_model +run=echo`, seed 1). On the left are the bathtubs of every own-launch phase, the worst in colour. On the right is the error ratio against the threshold at the centre of the worst phase for height. It is a model estimate.
+The plot is made by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 13 and tap code -2, the codes that the logic finds on the model with these parameters (`tb_model +run=echo`, seed 1). On the left are the bathtubs of every own-launch phase, the worst in colour. On the right is the error ratio against the threshold at the centre of the worst phase for height. It is a model estimate.
 
 ### Tests
 

@@ -219,7 +219,7 @@ Clock detect has no failure time-out, because the far end may come up much later
 | 12 | ready, with the loss-of-clock monitor | | |
 | 13 | power-down | | |
 
-Steps 6 to 10 run in the end's own slot, and their time-outs add to 2,189 cycles, inside the 2,200 of a slot. The clock lane takes the median of the eight replica codes when the echo loop ends. An end that does not finish a step flags the bit-lanes that failed in STATUS [15:8] and goes on with the rest.
+Steps 6 to 10 run in the end's own slot, and their time-outs add to 2,189 cycles, inside the 2,200 of a slot. The offset loop runs with the data and replica of both ends muted. A muted pre-driver steers its tail current into a balanced pair, so the slicer input then sits where it sits with data running, and the trims it finds hold once data flows. The clock lane takes the median of the eight replica codes when the echo loop ends. An end that does not finish a step flags the bit-lanes that failed in STATUS [15:8] and goes on with the rest.
 
 In the guard after slot A each end mutes its clock once and listens at the phase it found, role A first and role B 16 cycles after role A's window has ended. A failed window means that the far end has restarted, and the end returns to clock detect. After its own slot an end must keep its clock running, because the far end samples its data on it. The loss-of-clock monitor, which runs from the end of the end's own slot and in ready, therefore compares with the own clock running at the clock lane's median code. It tries one phase for 16 cycles (24 passes of 32 samples), tries a passing phase once more before it moves on, and returns to clock detect after four failed windows in a row, 84 to 105 cycles after the far clock stops. The monitor uses the clock detect threshold.
 
@@ -238,7 +238,7 @@ On the sequencer of this release the logic bench's bring-up case reaches ready 7
 
 ![Training of end A, bit-lane 0, on the model at tt](plots/training_tt.png)
 
-The trace shows the codes and trims of end A's bit-lane 0, the sequencer's state and the flags during bring-up on the model, from `tb_model +run=echo +seed=1` with the typical-corner parameters of `tests/cases/model/`, on the sequencer of this release (drawn for commit 5b8f407). End A reaches ready about 8.2 us into the run, with replica code 12 and tap code -5. That parameter set was fitted on the driver before its steered current. Figures from the model.
+The trace shows the codes and trims of end A's bit-lane 0, the sequencer's state and the flags during bring-up on the model, from `tb_model +run=echo +seed=1` with the typical-corner parameters of `tests/cases/model/tt_params.txt`, fitted on this release's circuits. End A reaches ready about 8.2 us into the run (7.97 us after its reset), with replica code 13, tap code -2 and trims 0 and -7. Figures from the model.
 
 ### Modes
 
@@ -376,10 +376,10 @@ Block benches (`benches/blocks/`) each run through `signoff sim signoff/aucbidi.
 
 | Bench, figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
-| driver, current-source headroom, far end driving a one (mV) | 170 | 194 | 152 | 150 | 100 or more |
+| driver, current-source headroom, far end driving a one (mV) | 171 | 195 | 152 | 150 | 100 or more |
 | driver, output impedance high / low leg (ohm) | 38.0 / 38.0 | 43.1 / 43.6 | 59.4 / 46.2 | 33.0 / 34.0 | 45 to 55 |
 | driver, launch on long runs (mVppd) | 285 | 218 | 223 | 354 | 215 or more |
-| driver, edge 20-80 % (ps) | 18.7 | 20.9 | 21.4 | 16.6 | 15 or less |
+| driver, edge 20-80 % (ps) | 19.0 | 21.2 | 21.7 | 16.9 | 15 or less |
 | driver and pre-driver power (mW) | 4.70 | 4.38 | 2.61 | 5.61 | 4.5 at tt |
 | replica, mid-run balance code | 12 | 20 | 17 | 7 | inside 0 to 31 |
 | replica, edge skew against the pad, positive when later (ps) | +1.09 | +1.57 | +0.20 | +0.77 | 0 |
@@ -442,33 +442,33 @@ The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into
 | Eye height at 1e-12 at the centre of that width (mV) | 108.1 | 48.8 | 76.0 | 165.1 | | |
 | Replica code, tap code | 13, -2 | 20, -4 | 17, -3 | 7, -2 | | |
 
-The breakdown below was run at tt only, on the committed typical-corner parameters (`tests/cases/model/tt_params.txt`), at the replica code 12 and tap code -5 that the logic finds on them. It comes from bench `model` through `signoff sim signoff/aucbidi.toml model --corner tt --out build/budget-sim`, whose fit reused the runs of that parameter file. Those parameters were fitted on the driver before its steered current. The breakdown was not run at the other corners or on the parameters of this release.
+The breakdown below was run at tt only, by `python3 -m aucbidi.budget` on the committed typical-corner parameters (`tests/cases/model/tt_params.txt`, the fit at tt that bench `model` ran on this release's circuits), at the replica code 13 and tap code -2 that the logic finds on them. The breakdown was not run at the other corners.
 
 | Figure at tt, committed parameters | Value |
 |---|---|
-| Eye width at 1e-12 (UI) | 0.673 |
-| Eye height at 1e-12 at the centre of that width (mV) | 128.1 |
-| Width and height without noise or jitter (UI, mV) | 0.819, 147.5 |
-| Width and height without the own echo (UI, mV) | 0.751, 160.4 |
-| Centre of the 1e-12 opening from the model's sampling instant (UI) | -0.024 |
-| Main cursor at the model's instant (mV) | 110.9 |
-| Residual echo, peak distortion at the worst phase (mV) | 18.9 |
-| Threshold offset, one trim step (mV) | 4.26 |
+| Eye width at 1e-12 (UI) | 0.654 |
+| Eye height at 1e-12 at the centre of that width (mV) | 107.2 |
+| Width and height without noise or jitter (UI, mV) | 0.811, 127.8 |
+| Width and height without the own echo (UI, mV) | 0.722, 127.6 |
+| Centre of the 1e-12 opening from the model's sampling instant (UI) | -0.019 |
+| Main cursor at the model's instant (mV) | 99.3 |
+| Residual echo, peak distortion at the worst phase (mV) | 12.5 |
+| Threshold offset, one trim step (mV) | 4.25 |
 | Line alone, Sdd21 at 8 GHz (dB) and pulse peak | -3.0, 0.850 |
 
 The budget assumes the following:
 
 - Noise of 2 mV rms, Gaussian, at the slicer input (1.8 mV at the pad with the fitted summing gain of 0.90 at tt).
 - Jitter of a dual Dirac of 3 ps peak to peak (the duty-cycle error) and 0.5 ps rms of Gaussian random jitter on the sampling instant.
-- A decision threshold one trim step from the eye's middle, because the trim loop leaves up to one step of offset. The step is the largest threshold change per code in the fitted trim table (4.26 mV at tt on the committed parameters).
+- A decision threshold one trim step from the eye's middle, because the trim loop leaves up to one step of offset. The step is the largest threshold change per code in the fitted trim table (4.25 mV at tt on the committed parameters).
 - Far bits that are independent and equally likely, with every pattern counted, so the eye is smaller than that of a PRBS7 run.
 - Own bits independent of the far bits, and the worst of the 16 phases of the own launch against the far sampling instant.
 
-It leaves out the summing amplifier's and the slicers' mismatch beyond one trim step, the muted driver's level during the offset loop, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise and ends at different corners. With the worst residual offset that the transistors gave at tt on the earlier driver (8.76 mV) as the threshold, the width at tt on the committed parameters is 0.648 UI. The height at ss_hot (49.2 mV in the run of commit c004da9) is the smallest of the four corners, and what sets it has not been analysed.
+It leaves out the summing amplifier's and the slicers' mismatch beyond one trim step, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise and ends at different corners. With the worst residual offset that the transistors gave at tt on the earlier driver (8.76 mV) as the threshold, the width at tt on the committed parameters is 0.620 UI. The height at ss_hot (49.2 mV in the run of commit c004da9) is the smallest of the four corners, and what sets it has not been analysed.
 
 ![Bathtub at tt](plots/bathtub.png)
 
-The bathtubs are drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 12 and tap code -5, the parameters of the breakdown above. The left panel holds every own-launch phase with the worst in colour, and the right panel the error ratio against the threshold at the centre of the worst phase for height. Model estimate.
+The bathtubs are drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/tt_params.txt` at replica code 13 and tap code -2, the parameters of the breakdown above. The left panel holds every own-launch phase with the worst in colour, and the right panel the error ratio against the threshold at the centre of the worst phase for height. Model estimate.
 
 ### Wire loads
 
@@ -518,7 +518,7 @@ The planted layout fault of the flow rows types the derate as 0.995 and 1.005. O
 
 ## Running the model without the PDK
 
-The model and the logic need only Verilator 5 (the model uses `--timing`). You need no ngspice, PDK or signoff, because the typical-corner parameters are committed in `tests/cases/model/tt_params.txt`. That parameter set was fitted on the driver before its steered current. Parameter files for the other corners, and for the driver of this release, are written by the fit (`python3 -m aucbidi.fit`), which runs ngspice on the transistor blocks and so needs the PDK. The model does not run in Icarus.
+The model and the logic need only Verilator 5 (the model uses `--timing`). You need no ngspice, PDK or signoff, because the typical-corner parameters are committed in `tests/cases/model/tt_params.txt`, fitted on this release's circuits. Parameter files for the other corners, and for the driver of this release, are written by the fit (`python3 -m aucbidi.fit`), which runs ngspice on the transistor blocks and so needs the PDK. The model does not run in Icarus.
 
 From the repository root, build the testbench and run two ends from reset:
 
@@ -527,7 +527,7 @@ From the repository root, build the testbench and run two ends from reset:
 
 The run `bringup_prbs` waits up to 50 us for both ends, prints the codes and trims of every bit-lane, turns PRBS7 on at both ends and runs until every bit-lane has counted 100,000 bits each way. `+run=stuck +stuck_a=5` checks that a bit-lane whose slicer offset lies beyond its trim range times out with its flag, and `+run=echo` measures the residual echo at the codes found. The model's guide (Real-number model, section Building and running) lists every plusarg.
 
-These two commands were run on the committed `model/`, `rtl/` and parameter file of commit 8c21f19, before this release's sequencer, with Verilator 5.046 on eight cores shared with other simulations (load average about 7). The build took 32 s of wall time (45 CPU seconds) and the run 1.1 s. It printed `calibration_us = 5.130`, `bit_errors = 0` and `bits_each_way = 912768`, with replica code 12 and tap code -5 on end A's bit-lane 0 and `level_warnings = 0`. The commands were not run again on this release, whose sequencer brings the same parameters up later (the logic bench reaches ready after 7,970 word cycles). These are figures from the model, without noise or jitter, and they prove no error rate.
+These two commands were run on the `model/`, `rtl/` and parameter file of this release, with Verilator 5.046 on eight cores shared with other simulations (load average about 8). The build took 22 s of wall time (40 CPU seconds) and the run 1.0 s. It printed `calibration_us = 7.975`, `bit_errors = 0` and `bits_each_way = 912768`, with replica code 13 and tap code -2 on end A's bit-lane 0 and `level_warnings = 0`. These are figures from the model, without noise or jitter, and they prove no error rate.
 
 The logic's reset test runs in Icarus Verilog. It holds reset with every clock running and counts the output bits and registers that are X or Z during and after reset:
 
@@ -544,8 +544,7 @@ This release is not signed off. `signoff run signoff/aucbidi.toml --release`, ru
 - The model's eye is 24.6 % above the transistors' at tt (106.0 against 85.1 mV) and 21.5 % at ss_cold (128.4 against 105.7 mV), against 20 % (clean-clone run of commit 260945f).
 - The transistor slicers sample 0.125 UI after the eye centre at tt, 0.105 UI at ss_hot and 0.112 UI at ss_cold, outside the design's budget of 0.1 UI, while the model's clock path puts the eye centre at the instants. The launch copy follows the receive buffer within 3.9 ps over corners, and the own clock's residual on the clock pair moves the received clock with the far phase by up to about 8 ps.
 - The residual slicer offset after trim is 136.6 mV at tt and 9.80 mV at ff_cold over 20 seeds, and has no figure at ss_hot (15 seeds gave a threshold, worst 66.5 mV) and ss_cold (17 seeds, worst 107.0 mV), against 8 mV and 20 seeds (clean-clone run of 58aa84a). At tt slicer b of seed 3 keeps its last decision and its loop runs to code -31. On the earlier driver it was 8.76 mV at tt and 8.50 mV at ff_cold. Two steps of the trim are not binary in effect, and the slicer keeps its last decision. A fourth attempt, a trim of identical unit switches, evened the steps (1.3 to 1.8 mV) but made the slicer keep its last decision at every corner and cut the range to 52 mV at ff_cold, so it was not kept.
-- On the driver bench the driver's legs read 38.0 / 38.0 ohm at tt, 43.1 / 43.6 at ss_hot, 59.4 / 46.2 at ss_cold and 33.0 / 34.0 at ff_cold, against the design's 45 to 55 ohm, and its edges take 16.6 to 21.4 ps against 15 ps. The follower's current moves with the line current (1 to 2 mA a leg), which is as large as its bias, so no bias holds its gm. The pad rows are met all the same. Finding V3 of the review of the fourth revision stays open in part for this reason. The driver and pre-driver draw 4.70 mW at tt against the design's 4.5 mW.
-- The muted driver leaves -40.7 mV across the pad at tt (-34.4 mV at ss_hot, -18.4 mV at ss_cold and -51.0 mV at ff_cold, from the fit's launch runs), so the offset loop, which runs with the data muted, trims against a level the running lane does not have. The model takes a muted driver as silent.
+- On the driver bench the driver's legs read 38.0 / 38.0 ohm at tt, 43.1 / 43.6 at ss_hot, 59.4 / 46.2 at ss_cold and 33.0 / 34.0 at ff_cold, against the design's 45 to 55 ohm, and its edges take 16.9 to 21.7 ps against 15 ps. The follower's current moves with the line current (1 to 2 mA a leg), which is as large as its bias, so no bias holds its gm. The pad rows are met all the same. Finding V3 of the review of the fourth revision stays open in part for this reason. The driver and pre-driver draw 4.70 mW at tt against the design's 4.5 mW.
 - On its block bench the summing amplifier's gain falls to 0.75 at ss_hot against 0.9 to 1.1 (0.74 in the fit of the clean-clone run), with its output common mode at 400 mV, on the edge of its range. The pair gain is bounded by the load drop at 0.665 V. Seven cuts are recorded, the last a gain servo that held the gain within 0.87 to 1.08 but left 9 to 27 mV of linearity error.
 - The slicer bench prints no figure at ss_hot and ss_cold. Through the summing amplifier at ss_hot the slicer's thresholds at large codes depend on its previous decision (code +16: 134.9 mV after zeros and 0.7 mV after ones), because its decision comes late at the amplifier's 400 mV output common mode. The trim range is 81 mV at ff_cold against 90 mV.
 - The loss-of-clock monitor keeps 1.2 mV of margin at ss_hot at the clock lane's reset code 16. On the earlier driver seven of eight mismatch seeds at ss_hot missed 1 to 3 far phases at that code (down to -8.1 mV). The model puts the clock lane's code at 21 at ss_hot, and the margin at that code has not been measured on transistors.
