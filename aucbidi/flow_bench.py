@@ -13,10 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/config.mk"
 STAGE_FOLDERS = ("asap7", "aucbidi", "base")
-# The layout fault reruns the flow after every simulation has ended, on a
-# machine it then shares only with the short benches, so the flow takes every
-# core. The kernel shares the cores by thread while the simulations run.
-THREADS = os.cpu_count() or 1
+# signoff counts the flow as one core beside up to seven other runs, so it keeps to four threads
+THREADS = 4
 
 # The slack figures only mean something at the specified clocks
 CLOCK_PERIODS_NS = {"clk_word": 1.0, "clk_ser": 0.5, "clk_rx": 0.5}

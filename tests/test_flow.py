@@ -1,6 +1,5 @@
 # Logic flow bench tests
 
-import os
 from pathlib import Path
 
 import pytest
@@ -116,9 +115,9 @@ def test_missing_synthesis_report_fails(tmp_path):
         flow_bench.read_synthesis_report(tmp_path)
 
 
-def test_threads_take_every_core():
+def test_flow_keeps_to_four_threads():
     print(f"the flow runs on {flow_bench.THREADS} threads")
-    assert flow_bench.THREADS == (os.cpu_count() or 1)
+    assert flow_bench.THREADS == 4
 
 
 def test_no_threads_fails(tmp_path):

@@ -33,7 +33,7 @@ Detailed routing takes most of the run. Its first pass costs about the same CPU 
 | `DETAILED_ROUTE_ARGS` | `-no_pin_access` with the flow's usual iteration limit | detailed routing reuses the access points of global routing |
 | `PWR_NETS_VOLTAGES`, `GND_NETS_VOLTAGES` | empty | no IR drop analysis in the final report |
 | `SKIP_REPORT_METRICS` | 1 | no metric reports after each stage, since the bench reads its own corner report |
-| `NUM_CORES` | every core | threads of placement and routing, set by the bench |
+| `NUM_CORES` | 4 | threads of placement and routing, set by the bench |
 
 Global placement stays timing-driven. In a trial without it, at a density of 0.35, the clock-tree repair took four times as long and left a hold violation on the detector capture. The bench takes every core. In CI the layout fault runs the flow a second time after every simulation of the specification's rows has ended, when it shares the machine only with short benches, and on eight threads the clean-clone `.ci/run` of commit ef33360 ran the flow in 26.5 minutes (103.2 CPU minutes) beside the other benches and in 24.2 minutes (107.5 CPU minutes) in the fault stage, against 38.1 minutes on four threads in the run below. You can set another count for a run of your own with `python3 -m aucbidi.flow_bench --threads N`. The trials behind these settings are in the failure note "Flow run time".
 
