@@ -29,25 +29,25 @@ The figures below come from the transistor lane, from the real-number model fitt
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `.ci/run` of commit 260945f, whose own-launch timing run is 24 UI long in place of 48 (the runs of commits ef33360 and c773607 gave the same figures within 0.1 mV of eye, 0.05 mV of echo and 0.1 % of model error), with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, and two runs side by side, each after 3 ns of settling: 127 UI with the far end silent, and 290 UI in full duplex. The run of commit c004da9, on the same circuits in one deck with the previous fit and logic, gave the same errors, the same eyes within 1.4 mV and the same sampling offsets within 0.013 UI. Figures from the transistor lane, except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit 5f5d38c, with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, and two runs side by side, each after 3 ns of settling: 127 UI with the far end silent, and 290 UI in full duplex. The run of commit 260945f, before the pre-driver's balanced mute, gave the same errors, the same eyes within 1.3 mV and the same sampling offsets within 0.012 UI. Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both directions together | 0 | 0 | 2 | 0 | 0 | pending at ss_cold |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.7 | 97.2 | 50 or more | met |
-| Eye width (UI) | 0.750 | 0.790 | 0.776 | 0.901 | 0.6 or more (stretch) | met |
-| Sampling offset of the eye centre from the instants (UI) | -0.125 | -0.105 | -0.112 | -0.050 | within 0.1 (budget) | |
-| Residual echo, worst phase (mV) | 12.3 | 8.0 | 8.9 | 18.5 | 20 or less | met |
-| Residual echo at this run's instants (mV) | 10.6 | 7.4 | 5.6 | 18.5 |  |  |
-| Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.354 | 0.716 | 1.0 or less at tt | met |
+| Eye height at the slicer input (mV) | 85.4 | 82.7 | 106.0 | 96.0 | 50 or more | met |
+| Eye width (UI) | 0.750 | 0.789 | 0.776 | 0.877 | 0.6 or more (stretch) | met |
+| Sampling offset of the eye centre from the instants (UI) | -0.125 | -0.105 | -0.112 | -0.062 | within 0.1 (budget) | |
+| Residual echo, worst phase (mV) | 12.2 | 8.0 | 8.8 | 18.5 | 20 or less | met |
+| Residual echo at this run's instants (mV) | 10.3 | 7.4 | 5.6 | 16.9 |  |  |
+| Energy of the end per bit sent (pJ) | 0.608 | 0.556 | 0.354 | 0.716 | 1.0 or less at tt | met |
 | Replica code from the logic on the model | 13 | 20 | 17 | 7 |  |  |
 | Tap code from the logic on the model | -2 | -3 | -2 | -2 |  |  |
-| Model's worst eye over alignment and phase (mV) | 106.0 | 94.6 | 128.4 | 100.9 |  | model |
-| Model against transistor eye (%) | 24.6 | 14.3 | 21.5 | 3.8 | 20 or less | pending at tt and ss_cold |
+| Model's worst eye over alignment and phase (mV) | 106.4 | 94.7 | 128.5 | 101.1 |  | model |
+| Model against transistor eye (%) | 24.5 | 14.5 | 21.3 | 5.4 | 20 or less | pending at tt and ss_cold |
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.3 |  |  |
-| CPU seconds per simulated bit, loaded machine | 2.37 | 2.19 | 2.41 | 2.49 |  | benchmark |
-| CPU minutes of the bench, fit and model included | 32.5 | 30.4 | 32.9 | 34.1 |  | benchmark |
+| CPU seconds per simulated bit, loaded machine | 1.16 | 1.07 | 1.20 | 1.23 |  | benchmark |
+| CPU minutes of the bench, fit and model included | 15.3 | 14.2 | 15.6 | 16.0 |  | benchmark |
 
 The 2 errors at ss_cold are both in the far end's ideal receiver, which samples there about 20 ps after its eye centre; 20 ps earlier every sample clears 37.6 mV (`doc/failures/lane-far-sampling-ss_cold.rst`). This end's slicers and deserialisers make no error at any corner. The driver's steered current on a constant-gm bias took the ss_cold count from 43 and the residual echo under 20 mV at every corner: the lower driver impedance and the replica's matching change lower the echo that the replica leaves, most at ff_cold (23.6 mV in the previous release). The bias starts through a leak and settles about 2 ns after the supplies at ss_cold, so the deck settles for 3 ns before its silent window (1 ns in the previous release). A negative sampling offset means that the slicers sample after the eye centre. They sample 0.13 UI late at tt, 0.11 at ss_cold and 0.10 at ss_hot, where the model's clock path puts the eye centre at the instants, and this is most of the model's disagreement at tt and ss_cold.
 
@@ -56,43 +56,44 @@ The energy splits by block group as below, from the supply currents of the same 
 | Block group, power (mW) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | serialiser (mux8, echo tap data) | 0.604 | 0.497 | 0.405 | 0.807 |
-| pre-driver and driver | 4.741 | 4.491 | 2.613 | 5.582 |
-| replica | 0.927 | 0.977 | 0.464 | 0.982 |
+| pre-driver and driver | 4.740 | 4.491 | 2.612 | 5.579 |
+| replica | 0.927 | 0.977 | 0.464 | 0.981 |
 | summing amplifier and echo tap | 1.152 | 0.933 | 0.764 | 1.366 |
-| slicers and deserialisers | 0.118 | 0.105 | 0.104 | 0.134 |
-| clock lane transmit (an eighth counted) | 0.604 | 0.576 | 0.334 | 0.703 |
+| slicers and deserialisers | 0.119 | 0.105 | 0.104 | 0.134 |
+| clock lane transmit (an eighth counted) | 0.603 | 0.576 | 0.333 | 0.702 |
 | clock lane replica (an eighth counted) | 0.117 | 0.126 | 0.059 | 0.120 |
 | clock lane summing copy and detector | 1.113 | 0.917 | 0.741 | 1.304 |
-| clock buffer and divider | 0.355 | 0.281 | 0.186 | 0.468 |
-| energy of the end per bit (pJ) | 0.608 | 0.557 | 0.354 | 0.717 |
+| clock buffer and divider | 0.354 | 0.281 | 0.186 | 0.467 |
+| energy of the end per bit (pJ) | 0.608 | 0.556 | 0.354 | 0.716 |
 
-The CPU time per bit is that of the silent and duplex runs together, 530 simulated UI on one ngspice thread each, measured while other simulations shared the machine (369 to 418 CPU seconds for the silent run and 794 to 903 for the duplex run). The tap adds about 25 % to it. Each lane run also fits the model in its own run folder (421 to 462 CPU seconds of ngspice on three threads, the tap bench included), builds it twice with Verilator, and times the own launch in a run of 3 ns of settling and 24 UI with the far end silent (157 to 179 CPU seconds) beside the fit. Its launch lies within 0.2 ps of that of the 48 UI run of the previous release at every corner (`doc/failures/lane-solver-options.rst`). Larger step limits, trapezoidal integration and looser tolerances saved at most 6 % of the lane's time, because the evaluation of its 1,123 transistors takes 88 % of it (same note). No run is shared with another bench.
+The CPU time per bit is that of the silent and duplex runs together, 530 simulated UI on one ngspice thread each, measured while other simulations shared the machine (180 to 212 CPU seconds for the silent run and 385 to 438 for the duplex run). The tap adds about 25 % to it. Each lane run also fits the model in its own run folder (183 to 196 CPU seconds of ngspice on three threads, the tap bench and the mute run included), builds it twice with Verilator, and times the own launch in a run of 3 ns of settling and 24 UI with the far end silent (72 to 80 CPU seconds) beside the fit. Every bench took about half the CPU time of the clean-clone run of commit 260945f on this run's machine, whose benches differ from it only by the fit's mute run. Its launch lies within 0.2 ps of that of the 48 UI run of the previous release at every corner (`doc/failures/lane-solver-options.rst`). Larger step limits, trapezoidal integration and looser tolerances saved at most 6 % of the lane's time, because the evaluation of its 1,123 transistors takes 88 % of it (same note). No run is shared with another bench.
 
 ![Slicer-input eye at tt](doc/plots/eye_tt.png)
 
-The eye above is the summing amplifier's differential output around every slicer clock edge of the tt lane run of the clean-clone `.ci/run` of commit 9a6e373 (same circuits, the same tt figures as the table), from the transistor lane: on the left the 127 UI with the far end silent (the residual echo), on the right the full-duplex window.
+The eye above is the summing amplifier's differential output around every slicer clock edge of the tt lane run of the table, from the transistor lane: on the left the 127 UI with the far end silent (the residual echo), on the right the full-duplex window.
 
 ### Model
 
-Bench `model` of the clean-clone `.ci/run` of commit ef33360 (the run of commit c773607 gave the same figures), two model ends with the logic, each fitted to the transistor blocks at the corner in the bench's own run folder. Figures from the model.
+Bench `model` of the clean-clone `.ci/run` of commit 5f5d38c, two model ends with the logic, each fitted to the transistor blocks at the corner in the bench's own run folder. Figures from the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Reset to ready, both ends (us) | 7.98 | 8.42 | 7.98 | 7.98 | 10 or less | met |
+| Reset to ready, both ends (us) | 7.98 | 8.53 | 7.98 | 7.98 | 10 or less | met |
 | Stuck bit-lane timed out with its flag | 1 | 1 | 1 | 1 | 1 | met |
 | PRBS7 bit errors, both directions, eight bit-lanes | 0 | 0 | 0 | 0 | 0 | met |
 | Bits compared in each direction, eight bit-lanes | 912,768 | 912,768 | 912,768 | 912,768 | 100,000 or more | met |
-| Replica code, tap code of end A's bit-lane 0 | 13, -2 | 20, -4 | 17, -3 | 7, -2 | | |
-| Clock lane code (median of the eight) | 14 | 21 | 18 | 8 | | |
-| Residual echo, worst phase, with the tap (mV) | 13.6 | 13.4 | 12.8 | 21.2 | | model |
-| Residual echo, worst phase, without the tap (mV) | 14.8 | 11.2 | 11.6 | 18.4 | | model |
-| Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.0 | 9.3 | 12.8 | | model |
-| Horizontal margin at 1e-12, budget (UI) | 0.656 | 0.550 | 0.615 | 0.692 | 0.2 or more (stretch) | estimate |
-| Eye height at 1e-12, budget (mV) | 108.1 | 48.8 | 76.0 | 165.1 | | estimate |
-| CPU seconds per simulated bit, eight bit-lanes | 2.0e-6 | 2.2e-6 | 2.0e-6 | 2.1e-6 | | benchmark |
-| CPU minutes of the bench, fit included | 8.7 | 8.1 | 8.6 | 8.9 | | benchmark |
+| Replica code, tap code of end A's bit-lane 0 | 13, -2 | 20, -4 | 17, -2 | 7, -2 | | |
+| Clock lane code (median of the eight) | 14 | 20 | 18 | 8 | | |
+| Residual echo, worst phase, with the tap (mV) | 12.2 | 14.1 | 9.0 | 21.2 | | model |
+| Residual echo, worst phase, without the tap (mV) | 14.7 | 11.1 | 11.5 | 18.2 | | model |
+| Far pad's part of the echo, later than 1.5 UI (mV) | 10.2 | 7.0 | 9.3 | 12.7 | | model |
+| Horizontal margin at 1e-12, budget (UI) | 0.654 | 0.546 | 0.598 | 0.690 | 0.2 or more (stretch) | estimate |
+| Eye height at 1e-12, budget (mV) | 107.2 | 48.0 | 72.5 | 164.1 | | estimate |
+| Muted launch of both ends against data mode, slicer input (mV), fit | 0.001 | 0.032 | 0.006 | 0.004 | 1 or less (`mute_shift`) | met |
+| CPU seconds per simulated bit, eight bit-lanes | 9.1e-7 | 8.4e-7 | 8.2e-7 | 7.9e-7 | | benchmark |
+| CPU minutes of the bench, fit included | 3.7 | 3.5 | 3.9 | 4.3 | | benchmark |
 
-The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot ready comes 0.44 us later, and why was not analysed. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller. The run with the tap at the code its loop found reads higher than the run without the tap at ss_hot (2.2 mV), ss_cold (1.2 mV) and ff_cold (2.9 mV). The tap loop settles on another code for threshold changes well under 1 mV (at ss_cold, lane 1 of end A settles at +1 with this release's fit and at -3 with the previous one), and why it settles above the echo without the tap was not analysed (pending row `tap_loop_sensitivity`). A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` fits and builds in its own run folder at every corner, in 8 to 9 CPU minutes. In this run the fit's ngspice runs took 392 to 439 CPU seconds (the threshold run about 220, the launch run about 87, the tap run about 75), against about 300 in the architecture's budget.
+The model's runs hold no noise or jitter and a fixed-seed slicer offset draw, so their bit counts show that the trained link carries data at the corner's fitted responses and prove no error rate. The budget's figures are estimates under 2 mV rms of noise, 0.5 ps rms of random jitter and 3 ps of duty-cycle error (see Link budget). Reset to ready grew from about 5.1 us in the previous release because role A waits out its 2,400-cycle quiet before it first calls; at ss_hot ready comes 0.56 us later, and why was not analysed. The model trains with a slicer offset draw, so its trims and codes differ from those of the transistor lane, which trains without one. With the driver's steered current the far pad's reflection is smaller. The run with the tap at the code its loop found reads higher than the run without the tap at ss_hot (2.9 mV) and ff_cold (3.0 mV). The tap loop settles on another code for threshold changes well under 1 mV (at ss_cold, lane 1 of end A settles at +1 with this release's fit and at -3 with the previous one), and why it settles above the echo without the tap was not analysed (pending row `tap_loop_sensitivity`). A bit-lane of the model costs about a millionth of the transistor lane's CPU time per bit. The bench `model` fits and builds in its own run folder at every corner, in 3.5 to 4.3 CPU minutes. In this run the fit's ngspice runs took 174 to 217 CPU seconds (the threshold run 85 to 110, the launch run 33 to 42, the tap run 32 to 41, the mute run 7 to 10). The muted launch of both ends leaves 0.03 mV or less at the slicer input against its level with data running, so the offset loop trims to the threshold that data mode has.
 
 ### Logic
 
@@ -135,9 +136,9 @@ Bench `offset` of the clean-clone `.ci/run` of commit 58aa84a, on the schematics
 | Seeds with a result | 20 | 15 | 17 | 20 | 20 or more | pending at ss_hot and ss_cold |
 | Offset loops that timed out | 1 | | | 0 | | |
 | CPU seconds, on a machine loaded by the whole run | 598 | | | 584 | | benchmark |
-| CPU minutes of the bench, clean-clone run of commit ef33360 | 10.7 | 13.2 | 12.9 | 10.6 | | benchmark |
+| CPU minutes of the bench, clean-clone run of commit 5f5d38c | 4.2 | 5.1 | 5.0 | 4.0 | | benchmark |
 
-The clean-clone runs of commits c004da9 and ef33360, on the shorter seed decks, gave the same figures. At ss_hot seeds 3, 4, 6, 10 and 20 and at ss_cold seeds 3, 4 and 15 give no threshold, so the bench stops with an error after every other seed has run and the rows have no figure there. At tt the loop of seed 3's slicer b ran to code -31 and timed out, and that slicer's rising and falling thresholds lie at +32.0 and -136.6 mV. The pads sit at the muted driver's common mode, which the driver's steered current moved, and the previous release's run, with the first driver, gave 8.76 mV at tt and 8.50 mV at ff_cold.
+The clean-clone runs of commits c004da9, ef33360 and 5f5d38c, on the shorter seed decks, gave the same figures. At ss_hot seeds 3, 4, 6, 10 and 20 and at ss_cold seeds 3, 4 and 15 give no threshold, so the bench stops with an error after every other seed has run and the rows have no figure there. At tt the loop of seed 3's slicer b ran to code -31 and timed out, and that slicer's rising and falling thresholds lie at +32.0 and -136.6 mV. The pads sit at the muted driver's common mode, which the driver's steered current moved, and the previous release's run, with the first driver, gave 8.76 mV at tt and 8.50 mV at ff_cold.
 
 Two faults of the slicer set the residual. At tt and ff_cold the trim's carries are not binary in effect: most codes move the threshold by about 3.2 mV, but the step from code 3 to 4 is 7.1 to 9.7 mV and from 7 to 8 is 4.5 to 8.4 mV, and the sign-sign loop, which ends on either side of the threshold, can keep a whole step (`doc/failures/offset-trim-weights.rst`). At the slow corners the slicer keeps its last decision, so its rising and falling thresholds differ by up to 61 mV, and some loops run to a rail and leave no threshold within the ramp (`doc/failures/offset-slicer-memory.rst`). The bench then stops with an error after every seed has run, so the rows have no figure at those corners.
 
@@ -160,7 +161,7 @@ The clock detector is a `slicer` on the output of the clock lane's summing ampli
 
 #### Detector results
 
-Bench `detector` of the clean-clone `.ci/run` of commit ef33360, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
+Bench `detector` of the clean-clone `.ci/run` of commit 5f5d38c, on the transistor schematics with estimated wire loads and nominal devices. Figures from transistors.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -168,13 +169,13 @@ Bench `detector` of the clean-clone `.ci/run` of commit ef33360, on the transist
 | Static threshold at code 7 (mV) | 28.9 | 29.7 | 30.5 | 25.4 | | |
 | False detects, far end matched / pad open, of 4 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
 | Far phases missed with the own clock muted, of 16 | 0 | 0 | 0 | 0 | 0 | met |
-| Far margin / echo margin (mV) | 18.4 / 14.6 | 9.2 / 15.5 | 22.5 / 17.5 | 25.2 / 4.7 | | stretch |
-| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.3 | 0, 14.9 | 0, 16.2 | | |
-| Muted own clock with the far pad open, largest sample (mV) | 11.0 | 8.3 | 18.6 | 13.4 | | |
-| ngspice CPU seconds, on a machine loaded by the whole run | 400 | 363 | 382 | 418 | | benchmark |
-| CPU minutes of the bench | 6.7 | 6.1 | 6.4 | 7.0 | | benchmark |
+| Far margin / echo margin (mV) | 20.3 / 14.7 | 9.9 / 15.7 | 22.6 / 11.5 | 34.4 / 4.9 | | stretch |
+| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.4 | 0, 14.9 | 0, 16.3 | | |
+| Muted own clock with the far pad open, largest sample (mV) | 0.7 | 0.5 | 20.9 | 0.8 | | |
+| ngspice CPU seconds, on a machine loaded by the whole run | 154 | 148 | 151 | 162 | | benchmark |
+| CPU minutes of the bench | 2.6 | 2.5 | 2.5 | 2.7 | | benchmark |
 
-The open-pad run now mutes the own clock at 1.2 ns in place of 1.7 ns. At tt and ss_hot that left every figure within 0.04 mV, but at ss_cold the muted clock's largest sample with the far pad open rose from 9.8 to 18.6 mV and the echo margin fell from 18.2 to 17.5 mV, which suggests that the mute there comes before the end has settled (pending row `detector_open_pad_settle`). Listening with the own clock muted takes the own residual out of every detection, so the far clock passes at every phase and the own reflection never does. The monitor, which must compare with the own clock running, keeps 1.2 mV at ss_hot at the reset code 16, and the margin grows with the clock lane's median code. Before this revision, with the own clock running through clock detect and 13 steps of threshold, 3, 10, 4 and 0 far phases were missed and one phase counted the own reflection at ff_cold (`doc/failures/detector-phase-coverage.rst`, `detector-own-clock-muted.rst`). `make detector-seeds` ran 8 mismatch seeds at ss_hot on the sequencer and driver before this release's fixes: no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and the monitor missed 1 to 3 phases at seven seeds at code 16.
+The muted pre-driver carries no clock current, so with the far pad open the muted clock leaves under 1 mV at tt, ss_hot and ff_cold (11.0, 8.3 and 13.4 mV in the run of commit ef33360). The open-pad run mutes the own clock at 1.2 ns. At ss_cold the summing copy then still carries 46 mV of the end's start-up, which decays to about 1 mV by 2.1 ns, and the mute raises the pre-driver's common mode by about 23 mV, which slows that decay for 0.5 ns, so the largest sample there rose from 18.6 to 20.9 mV and the echo margin fell from 17.5 to 11.5 mV (pending row `detector_open_pad_settle`). Listening with the own clock muted takes the own residual out of every detection, so the far clock passes at every phase and the own reflection never does. The monitor, which must compare with the own clock running, keeps 1.4 mV at ss_hot at the reset code 16, and the margin grows with the clock lane's median code. Before this revision, with the own clock running through clock detect and 13 steps of threshold, 3, 10, 4 and 0 far phases were missed and one phase counted the own reflection at ff_cold (`doc/failures/detector-phase-coverage.rst`, `detector-own-clock-muted.rst`). `make detector-seeds` ran 8 mismatch seeds at ss_hot on the sequencer and driver before this release's fixes: no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and the monitor missed 1 to 3 phases at seven seeds at code 16.
 
 ### Pad benches
 
@@ -190,11 +191,11 @@ Sending a one and sending a zero are mirror images of each other, so Sdd11 is th
 |---|---|---|---|---|---|---|
 | Far pad swing after 32 equal bits (mVppd) | 270.8 | 207.9 | 212.9 | 333.3 | 200 or more | met |
 | Launch at this end's pad, same windows (mVppd) | 290.3 | 222.9 | 228.3 | 357.4 | | |
-| Worst differential return loss, 10 MHz to 8 GHz, driver high (dB) | -15.06 | -14.32 | -12.01 | -13.62 | -10 or less | met |
-| Worst differential return loss, 10 MHz to 8 GHz, driver low (dB) | -15.06 | -14.32 | -12.01 | -13.62 | -10 or less | met |
+| Worst differential return loss, 10 MHz to 8 GHz, driver high (dB) | -15.00 | -14.25 | -11.97 | -13.62 | -10 or less | met |
+| Worst differential return loss, 10 MHz to 8 GHz, driver low (dB) | -15.00 | -14.25 | -11.97 | -13.62 | -10 or less | met |
 | Frequency of the worst return loss (GHz) | 8 | 8 | 8 | 0.01 | | |
 
-The figures come from the benches `swing` and `rloss` of the clean-clone `.ci/run` of commit 9a6e373, on the transistor schematics with estimated wire loads. No layout exists. The swing bench simulates 68 UI: a lead-in of 4 UI and 64 bits. Each bench takes under 20 CPU seconds a corner.
+The figures come from the benches `swing` and `rloss` of the clean-clone `.ci/run` of commit 5f5d38c, on the transistor schematics with estimated wire loads. No layout exists. The pre-driver's balanced mute adds drain capacitance to the follower gates, which moved the return loss by up to 0.07 dB against the run of commit 9a6e373 and left the swing within 0.01 mVppd. The swing bench simulates 68 UI: a lead-in of 4 UI and 64 bits. Each bench takes under 20 CPU seconds a corner.
 
 The driver's steered current on a constant-gm bias keeps the high leg from starving at ss_cold, where the first cut read 413 ohm, a far pad swing of 191.9 mVppd and a return loss of -4.34 dB. The legs are now 38 ohm at tt and 33 to 34 ohm at ff_cold, under the 45 to 55 ohm the driver bench aims at, which costs return loss at low frequency at ff_cold but stays 3.6 dB inside the limit (`doc/failures/driver-gated-steering.rst`).
 
@@ -397,23 +398,23 @@ Resizing `clock_buffer` shortened its spread by 1.5 ps at most (see the failure 
 
 ### CI time and CPU
 
-`.ci/run` runs the unit tests beside `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit 260945f on 8 cores with an empty HOME, taken while up to eight benches shared the machine.
+`.ci/run` runs the unit tests beside `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit 5f5d38c on 8 cores with an empty HOME, taken while up to eight benches shared the machine.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Runs in CI | CPU minutes in CI |
 |---|---|---|---|---|---|---|
-| `lane` | 32.5 | 30.4 | 32.9 | 34.1 | once | 129.9 |
-| `model` | 8.6 | 8.0 | 8.0 | 8.0 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (10.1, 9.5, 9.2, 9.7) | 71.1 |
-| `offset` | 12.1 | 15.0 | 14.5 | 11.9 | once | 53.5 |
-| `detector` | 5.7 | 5.6 | 5.8 | 6.7 | once | 23.8 |
-| `flow` | 109.6 in 26.8 minutes, no corners | | | | twice, the second with the fault `layout_derate_per_mille` (104.6 in 24.1 minutes) | 214.2 |
-| `logic` | 3.4, no corners | | | | twice, the second with the fault `logic_offset_sign` (4.8) | 8.2 |
-| `swing`, `rloss` (decks, from `signoff sim` runs at tt and ss_cold) | 0.38, 0.09 | | 0.44, 0.08 | | `rloss` twice, the second with the fault `circuit_pad_esd_unit` | about 3 |
+| `lane` | 15.3 | 14.2 | 15.6 | 16.0 | once | 61.1 |
+| `model` | 3.7 | 3.5 | 3.9 | 4.3 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (3.4, 3.4, 3.6, 3.5) | 29.3 |
+| `offset` | 4.2 | 5.1 | 5.0 | 4.0 | once | 18.3 |
+| `detector` | 2.6 | 2.5 | 2.5 | 2.7 | once | 10.3 |
+| `flow` | 47.8 in 20.5 minutes, no corners | | | | twice, the second with the fault `layout_derate_per_mille` (44.0 in 9.7 minutes) | 91.8 |
+| `logic` | 2.0, no corners | | | | twice, the second with the fault `logic_offset_sign` (2.0) | 4.0 |
+| `swing`, `rloss` (decks, from `signoff sim` runs at tt and ss_cold of commit 260945f's machine) | 0.38, 0.09 | | 0.44, 0.08 | | `rloss` twice, the second with the fault `circuit_pad_esd_unit` | about 3 |
 
-The whole run took 72 minutes 54 seconds and 509 CPU minutes, as `.ci/run` prints them at its end. `signoff run` judged the specification's rows in 48.6 minutes and the faults in 24.2, and the 557 unit tests passed beside it in 9 minutes 22 seconds. That is over the 45 minutes of this revision's CI budget and over the 240 CPU minutes that let CI finish within its 120-minute limit on a machine of 2 cores (pending row `ci_time`). The release run of commit 1a2084a took 70 minutes 45 seconds and 477 CPU minutes without the unit tests, and the CI runs of commits c773607 and ef33360 took 80 and 74.7 minutes (548 and 503 CPU minutes) with the unit tests before `signoff run`.
+The whole run took 30 minutes 16 seconds and 218 CPU minutes, as `.ci/run` prints them at its end. `signoff run` judged the specification's rows in 20.5 minutes and the faults in 9.7, and the 570 unit tests passed beside it in 4 minutes. That is within the 90 minutes in which a landing must finish and within the earlier budget of 45 minutes and 240 CPU minutes, and 16 seconds over the 30-minute aim (pending row `ci_time`). The clean-clone run of commit 260945f took 72.9 minutes and 509 CPU minutes. Against it every bench took 34 to 47 % of its CPU time, the offset bench and the flow too, which did not change, so the machine of this run and not the benches made most of the difference.
 
-The flow sets the wall time. `signoff run` starts the runs in the order of the specification's rows and gives each one core: the lanes took four cores for 33 to 36 minutes, the offset and model benches the other four one after the other, and the flow started when a model run ended, 21.8 minutes in. It ran alone for its last 12 minutes, and its run with the layout fault, which closes the run, alone for most of its 24. Each flow run spends about 85 CPU minutes in detailed routing, whose first two passes reroute every net whatever the violations, the threads or the routing layers. The lanes take 30 to 34 CPU minutes each at 2.2 to 2.5 CPU seconds a simulated bit against the architecture's one, and the evaluation of their 1,123 transistors takes 88 % of it. Every bench that needs the model fits it in its own run folder, twelve fits of 400 to 460 CPU seconds of ngspice in all. `doc/failures/ci-time.rst` gives the breakdown and the attempts: a logic of about 8,000 cells, offset and model benches that end sooner and a lane with about a third of its device evaluations per bit are what the figures point to.
+The flow sets the wall time. `signoff run` starts the runs in the order of the specification's rows, and the locked limits now list the flow's rows first, so the flow starts at once. It ran for 20.5 minutes beside the lanes, models and offsets, of which detailed routing took 9.7 minutes and 34 CPU minutes, and its run with the layout fault closes the run in another 9.7 minutes. The lanes take 14 to 16 CPU minutes each at 1.1 to 1.2 CPU seconds a simulated bit, and the evaluation of their 1,123 transistors takes most of it. Every bench that needs the model fits it in its own run folder, twelve fits of 174 to 217 CPU seconds of ngspice. `doc/failures/ci-time.rst` gives the runs and the attempts.
 
-Against the clean-clone run of commit c773607 this release cuts the lane's own-launch timing run from 48 to 24 UI (157 to 179 CPU seconds, from 207 to 239) and runs the unit tests beside `signoff run`. CPU times moved by up to 15 % between clean-clone runs with the same benches, with the machine's load.
+Against the clean-clone run of commit 260945f the benches differ by the fit's mute run (7 to 10 CPU seconds a fit) and the locked limits' order of rows. CPU times moved by up to 15 % between clean-clone runs with the same benches on one machine, with its load.
 
 ## Using it
 
@@ -672,12 +673,12 @@ Each `[[fault]]` of `signoff/aucbidi.toml` applies a patch from `tests/faults/` 
 
 Every row, bench, cell and fault of the specification is built. The logic brings two model ends up within 10 us of reset at every corner and carries PRBS7 on all eight bit-lanes without error, the transistor lane runs with the codes it found, the logic goes through the stock OpenROAD flow, the budget estimates the margins, and the datasheet (`doc/datasheet.md`) ships with the model. `signoff run` ends `SIGNOFF OPEN`, and `signoff/pending` lists, with a reason each, every row that is not met. Only a last line of `SIGNOFF PASS` is signed off. In short:
 
-- Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height, eye width, bit count and residual echo, the far-end swing and the return loss, the clock detector's rows, and at tt the transistor lane's PRBS7 and the energy. The flow's rows are met on the logic of this release.
-- Open: 2 errors in 264 bits at the far end's receiver at ss_cold, which samples about 20 ps after its eye centre; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the muted driver leaves a difference across the pad; the monitor's margin at ss_hot and three findings of the last design review.
+- Met at every corner: the model rows (calibration time, the stuck bit-lane's flag, PRBS7 and bit count), the logic bench and the reset test, the transistor eye height, eye width, bit count and residual echo, the far-end swing and the return loss, the clock detector's rows, the muted launch's level against data mode (`mute_shift`), and at tt the transistor lane's PRBS7 and the energy. The flow's rows are met on the logic of this release.
+- Open: 2 errors in 264 bits at the far end's receiver at ss_cold, which samples about 20 ps after its eye centre; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the monitor's margin at ss_hot and three findings of the last design review.
 - Rows with three or more recorded attempts got one more design change each in the previous release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
-- This release cuts the cost of CI without judging less. The logic maps to 13,781 cells (from 16,014, within its 15,000-cell budget) and global routing keeps its signal wires mostly off M2 and M3. The fit takes 392 to 454 CPU seconds of ngspice (from 570 to 700) with one threshold run, the lane runs its silent and full-duplex spans side by side, and the detector decks are shorter. The lane times its own launch in 24 UI in place of 48, and the unit tests run beside `signoff run`. Every command bench prints its CPU minutes, no bench starts more than four runs at once, and no time-out exceeds 60 minutes.
-- CI still takes longer than it should: the clean-clone `.ci/run` of commit 260945f took 72.9 minutes and 509 CPU minutes on 8 cores, against 45 minutes for this revision, 30 as the aim, and 240 CPU minutes (see CI time and CPU, the pending row `ci_time` and `doc/failures/ci-time.rst`). It ended with `SIGNOFF OPEN`, with 557 unit tests passed, every specification row met or on the pending list, and every fault caught. Its wall time is the flow's start plus two flow runs, and its CPU time what the flow, the lanes and the fits must simulate; within this revision's logic and lane neither fits the budget.
-- Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section. None of them was rerun on this release's logic and fit.
-- `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a (the circuits, logic, flow and benches of this release before its last changes to CI: the shorter timing run and the unit tests beside `signoff run`), ended with the last line `SIGNOFF FAIL aucbidi (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It took 70 minutes 45 seconds and 477 CPU minutes on 8 cores. The release bars admit no open item, so the four rows that are open fail there: `prbs_corners` (2 errors at ss_cold), `model_agreement` (24.6 % at tt), `offset_residual` and `offset_seeds` (no value at ss_hot and ss_cold, where seeds give no threshold). The other 23 rows of the specification passed, and so did the lock and all four faults (1,310 s). The items of `signoff/pending` that are not rows of the specification (the driver's legs, the summing amplifier's gain, the crossed corners, the monitor, CI time and the rest) are the project's own and stay open as listed there.
+- This release balances the pre-driver's mute. The offset loop trims with the data and replica of both ends muted, and the muted pre-driver steered its whole tail into one output, so the muted launch of both ends left -60.5 mV at the slicer input at tt and bring-up on a model that carries that level failed (`doc/failures/predriver-mute-level.rst`). The mute now moves the tail current to a balanced pair, the fit measures the muted level with both ends muted through the line, and the model launches it. The level is 0.03 mV or less at every corner, and every row holds where it held before.
+- CI: the clean-clone `.ci/run` of commit 5f5d38c took 30.3 minutes and 218 CPU minutes on 8 cores, 16 seconds over the 30-minute aim (see CI time and CPU, the pending row `ci_time` and `doc/failures/ci-time.rst`). It ended with `SIGNOFF OPEN`, with 570 unit tests passed, every specification row met or on the pending list, and every fault caught. Every bench took 34 to 47 % of its CPU time in the run of commit 260945f (72.9 minutes, 509 CPU minutes), the unchanged offset bench and flow too, so the machine made most of that difference.
+- Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section. None of them was rerun on the logic, fit and pre-driver of this release.
+- `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a (the previous release, with the pre-driver's earlier mute, before its last changes to CI), ended with the last line `SIGNOFF FAIL aucbidi (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It took 70 minutes 45 seconds and 477 CPU minutes on 8 cores. The release bars admit no open item, so the four rows that are open fail there: `prbs_corners` (2 errors at ss_cold), `model_agreement` (24.6 % at tt), `offset_residual` and `offset_seeds` (no value at ss_hot and ss_cold, where seeds give no threshold). The other 23 rows of the specification passed, and so did the lock and all four faults (1,310 s). The items of `signoff/pending` that are not rows of the specification (the driver's legs, the summing amplifier's gain, the crossed corners, the monitor, CI time and the rest) are the project's own and stay open as listed there.
 
 `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it, and `doc/failures/` keeps each design failure met so far with its cause and fix.

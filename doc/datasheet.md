@@ -259,7 +259,7 @@ Bench `logic` (`signoff sim signoff/aucbidi.toml logic`) runs 62 cases of a self
 
 ## Electrical characteristics
 
-The electrical figures of this release come from the clean-clone `.ci/run` of commit 9a6e373 (the clean-clone run below), on the transistor schematics unless the bench is `model`. The clean-clone run of commit 58aa84a, on the same circuits and this release's logic, gave the same lane, pad and detector figures, and the offset and model figures are taken from it. Where a figure comes from another run, the run is named.
+The electrical figures of this release come from the clean-clone `.ci/run` of commit 5f5d38c (the clean-clone run below), on the transistor schematics unless the bench is `model`. It gave the offset figures of the clean-clone run of commit 58aa84a, which the offset table cites. Where a figure comes from another run, the run is named.
 
 ### Corners
 
@@ -276,24 +276,24 @@ Resistors and capacitors are ideal elements scaled at each corner, because the P
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `.ci/run` of commit 260945f (the run of commit ef33360, with a longer own-launch timing run, gave the same figures within 0.1 mV of eye and 0.1 % of model error). The whole end (one bit-lane with its delayed echo tap, and the clock lane) runs through pads and two channels against the far-end model, with the codes that the logic found on the model of the same corner and the far end started at the model's worst alignment and phase. Two runs go side by side, each after 3 ns of settling: one holds 127 UI with the far end silent, the other 290 UI in full duplex. Figures from transistors (schematic), except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit 5f5d38c (the run of commit 260945f, before the pre-driver's balanced mute, gave the same errors and eyes within 1.3 mV). The whole end (one bit-lane with its delayed echo tap, and the clock lane) runs through pads and two channels against the far-end model, with the codes that the logic found on the model of the same corner and the far end started at the model's worst alignment and phase. Two runs go side by side, each after 3 ns of settling: one holds 127 UI with the far end silent, the other 290 UI in full duplex. Figures from transistors (schematic), except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, both directions together | 0 | 0 | 2 | 0 | 0 | not met at ss_cold |
 | Errors at this end's slicers / at the far end's receiver | 0 / 0 | 0 / 0 | 0 / 2 | 0 / 0 | | |
 | Bits compared in each direction | 264 | 264 | 264 | 264 | 254 or more | met |
-| Eye height at the slicer input (mV) | 85.1 | 82.8 | 105.7 | 97.2 | 50 or more | met |
-| Eye width (UI) | 0.750 | 0.790 | 0.776 | 0.901 | 0.6 or more, stretch | met |
-| Residual echo, worst sampling phase (mV) | 12.3 | 8.0 | 8.9 | 18.5 | 20 or less | met |
-| Residual echo at this run's sampling instants (mV) | 10.6 | 7.4 | 5.6 | 18.5 | | |
-| Energy of the end per bit sent (pJ) | 0.608 | 0.557 | 0.354 | 0.716 | 1.0 or less at tt | met |
-| Model's eye on the lane's streams (mV), model | 106.0 | 94.6 | 128.4 | 100.9 | | |
-| Model against transistor eye (%) | 24.6 | 14.3 | 21.5 | 3.8 | 20 or less | not met at tt and ss_cold |
-| Eye centre from the sampling instants (UI) | -0.125 | -0.105 | -0.112 | -0.050 | within 0.1, design budget | outside at tt, ss_hot and ss_cold |
+| Eye height at the slicer input (mV) | 85.4 | 82.7 | 106.0 | 96.0 | 50 or more | met |
+| Eye width (UI) | 0.750 | 0.789 | 0.776 | 0.877 | 0.6 or more, stretch | met |
+| Residual echo, worst sampling phase (mV) | 12.2 | 8.0 | 8.8 | 18.5 | 20 or less | met |
+| Residual echo at this run's sampling instants (mV) | 10.3 | 7.4 | 5.6 | 16.9 | | |
+| Energy of the end per bit sent (pJ) | 0.608 | 0.556 | 0.354 | 0.716 | 1.0 or less at tt | met |
+| Model's eye on the lane's streams (mV), model | 106.4 | 94.7 | 128.5 | 101.1 | | |
+| Model against transistor eye (%) | 24.5 | 14.5 | 21.3 | 5.4 | 20 or less | not met at tt and ss_cold |
+| Eye centre from the sampling instants (UI) | -0.125 | -0.105 | -0.112 | -0.062 | within 0.1, design budget | outside at tt, ss_hot and ss_cold |
 | Replica code, tap code from the logic on the model | 13, -2 | 20, -3 | 17, -2 | 7, -2 | | |
 | `clock_buffer` delay (ps) | 7.4 | 14.1 | 13.7 | 2.3 | | |
-| CPU seconds of ngspice per simulated bit, loaded machine | 2.37 | 2.19 | 2.41 | 2.49 | | |
+| CPU seconds of ngspice per simulated bit, loaded machine | 1.16 | 1.07 | 1.20 | 1.23 | | |
 
 The residual echo is judged at the worst sampling phase, because the far clock's phase against this end's data is free in a real link. It meets the limit at every corner in this run. At ff_cold it was 23.6 mV on the driver before its steered current. The replica carries the steered current too, and on the replica bench this lowers the echo over every phase at ff_cold from 23.7 to 12.6 mV. A negative eye-centre figure means that the slicers sample after the eye centre. The 2 errors at ss_cold are both at the far end's ideal receiver, which compared 289 bits. It samples about 20 ps after its eye centre there, and 20 ps earlier every sample clears 37.6 mV. This end's slicers made no error in 280 decisions and its deserialisers none in 264 bits at any corner. On the driver before its steered current the clean-clone run of commit 61dc305 made 43 errors at ss_cold, where the driver's high leg starved (413 ohm).
 
@@ -301,7 +301,7 @@ A run of 264 bits shows that the lane closes with the stated eye at its corner. 
 
 ![Slicer-input eye at tt](plots/eye_tt.png)
 
-The eye is the summing amplifier's differential output around every slicer clock edge of the tt lane run of the table, drawn by `python3 -m aucbidi.plot_eye` and committed with commit f3cc198. The 127 UI of silent far end are on the left and the full-duplex window is on the right. Figures from transistors (schematic).
+The eye is the summing amplifier's differential output around every slicer clock edge of the tt lane run of the table, drawn by `python3 -m aucbidi.plot_eye`. The 127 UI of silent far end are on the left and the full-duplex window is on the right. Figures from transistors (schematic).
 
 ### Power
 
@@ -310,15 +310,15 @@ From the supply currents of the same lane runs, at 16 Gb/s. The clock lane's tra
 | Block group, power (mW) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | serialiser (mux tree, echo tap data) | 0.604 | 0.497 | 0.405 | 0.807 |
-| pre-driver and driver | 4.741 | 4.491 | 2.613 | 5.582 |
-| replica | 0.927 | 0.977 | 0.464 | 0.982 |
+| pre-driver and driver | 4.740 | 4.491 | 2.612 | 5.579 |
+| replica | 0.927 | 0.977 | 0.464 | 0.981 |
 | summing amplifier and echo tap | 1.152 | 0.933 | 0.764 | 1.366 |
-| slicers and deserialisers | 0.118 | 0.105 | 0.104 | 0.134 |
-| clock lane transmit, an eighth | 0.604 | 0.576 | 0.334 | 0.703 |
+| slicers and deserialisers | 0.119 | 0.105 | 0.104 | 0.134 |
+| clock lane transmit, an eighth | 0.603 | 0.576 | 0.333 | 0.702 |
 | clock lane replica, an eighth | 0.117 | 0.126 | 0.059 | 0.120 |
 | clock lane summing copy and detector | 1.113 | 0.917 | 0.741 | 1.304 |
-| clock buffer and divider | 0.355 | 0.281 | 0.186 | 0.468 |
-| energy of the end per bit (pJ) | 0.608 | 0.557 | 0.354 | 0.717 |
+| clock buffer and divider | 0.354 | 0.281 | 0.186 | 0.467 |
+| energy of the end per bit (pJ) | 0.608 | 0.556 | 0.354 | 0.716 |
 
 The driver's steered current adds about 0.08 pJ a bit at tt against the driver before it (0.528 pJ).
 
@@ -330,8 +330,8 @@ Benches `swing` and `rloss` of the clean-clone run, with the replica at code 16 
 |---|---|---|---|---|---|---|
 | Far pad swing after 32 equal bits (mVppd) | 270.8 | 207.9 | 212.9 | 333.3 | 200 or more | met |
 | Launch at this end's pad (mVppd) | 290.3 | 222.9 | 228.3 | 357.4 | | |
-| Worst return loss, driver high (dB) | -15.06 | -14.32 | -12.01 | -13.62 | -10 or less | met |
-| Worst return loss, driver low (dB) | -15.06 | -14.32 | -12.01 | -13.62 | -10 or less | met |
+| Worst return loss, driver high (dB) | -15.00 | -14.25 | -11.97 | -13.62 | -10 or less | met |
+| Worst return loss, driver low (dB) | -15.00 | -14.25 | -11.97 | -13.62 | -10 or less | met |
 | Frequency of the worst return loss (GHz) | 8 | 8 | 8 | 0.01 | | |
 
 At ff_cold the driver's legs read 33 to 34 ohm, so the worst return loss lies at the low end of the sweep there.
@@ -356,7 +356,7 @@ The histogram holds both slicers of every seed that gave a result in the run of 
 
 ### Clock detector
 
-Bench `detector` of the clean-clone `.ci/run` of commit ef33360, with nominal devices. It runs the clock lane as built through the 12 mm line to the far-end model and judges the detector as the sequencer uses it: the zero with the summing copy's inputs shorted, the far clock slipping through every phase against every detector phase with the own clock muted (as clock detect listens) and again with it running at code 16 (as the monitor compares), the own residual with the far end matched, and the muted own clock with the far pad open. A far phase, of sixteen in a UI, is missed when no detector phase samples the far clock above the threshold. Figures from transistors (schematic).
+Bench `detector` of the clean-clone `.ci/run` of commit 5f5d38c, with nominal devices. It runs the clock lane as built through the 12 mm line to the far-end model and judges the detector as the sequencer uses it: the zero with the summing copy's inputs shorted, the far clock slipping through every phase against every detector phase with the own clock muted (as clock detect listens) and again with it running at code 16 (as the monitor compares), the own residual with the far end matched, and the muted own clock with the far pad open. A far phase, of sixteen in a UI, is missed when no detector phase samples the far clock above the threshold. Figures from transistors (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Target | Status |
 |---|---|---|---|---|---|---|
@@ -364,11 +364,11 @@ Bench `detector` of the clean-clone `.ci/run` of commit ef33360, with nominal de
 | Static threshold at code 7 (mV) | 28.9 | 29.7 | 30.5 | 25.4 | | |
 | Detector phases of 4 counting the own clock as a clock, far end matched / pad open | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | met |
 | Far phases missed with the own clock muted, of 16 | 0 | 0 | 0 | 0 | 0 | met |
-| Far margin / echo margin (mV) | 18.4 / 14.6 | 9.2 / 15.5 | 22.5 / 17.5 | 25.2 / 4.7 | | |
-| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.3 | 0, 14.9 | 0, 16.2 | | |
-| Muted own clock with the far pad open, largest sample (mV) | 11.0 | 8.3 | 18.6 | 13.4 | | |
+| Far margin / echo margin (mV) | 20.3 / 14.7 | 9.9 / 15.7 | 22.6 / 11.5 | 34.4 / 4.9 | | |
+| Monitor at code 16: far phases missed, margin (mV) | 0, 11.2 | 0, 1.4 | 0, 14.9 | 0, 16.3 | | |
+| Muted own clock with the far pad open, largest sample (mV) | 0.7 | 0.5 | 20.9 | 0.8 | | |
 
-The targets of this table are the project's own and not rows of the specification. The far margin is the worst far phase's best sample less the threshold, and the echo margin is the threshold less the largest sample of the own runs. The open-pad run mutes the own clock at 1.2 ns, and at ss_cold its largest sample rose from 9.8 mV (mute at 1.7 ns) to 18.6 mV, probably because the end has not settled by then, and the figure stands as an open item. The monitor keeps 1.3 mV at ss_hot at the reset code 16, and its margin grows with the clock lane's median code. Over eight mismatch seeds at ss_hot (`make detector-seeds`), run on the sequencer and driver before this release's fixes, no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and at code 16 the monitor missed 1 to 3 far phases at seven seeds.
+The targets of this table are the project's own and not rows of the specification. The far margin is the worst far phase's best sample less the threshold, and the echo margin is the threshold less the largest sample of the own runs. The muted pre-driver carries no clock current, so with the far pad open the muted clock leaves under 1 mV at tt, ss_hot and ff_cold. The open-pad run mutes the own clock at 1.2 ns, and at ss_cold it samples the end's start-up, which has not decayed by then, so its largest sample there reads 20.9 mV, and the figure stands as an open item. The monitor keeps 1.4 mV at ss_hot at the reset code 16, and its margin grows with the clock lane's median code. Over eight mismatch seeds at ss_hot (`make detector-seeds`), run on the sequencer and driver before this release's fixes, no seed missed a far phase with the own clock muted (far margin 6.0 mV at worst), and at code 16 the monitor missed 1 to 3 far phases at seven seeds.
 
 ### Blocks
 
@@ -413,22 +413,23 @@ A positive tap code gives a negative pulse after a rising own edge. `en` low or 
 
 ### Model
 
-Bench `model` of the clean-clone `.ci/run` of commit ef33360, on the logic and driver of this release. Two model ends with the logic, each fitted to the transistor blocks at the corner, come up from reset and then run PRBS7 in full duplex on all eight bit-lanes. Figures from the model.
+Bench `model` of the clean-clone `.ci/run` of commit 5f5d38c, on the logic and circuits of this release. Two model ends with the logic, each fitted to the transistor blocks at the corner, come up from reset and then run PRBS7 in full duplex on all eight bit-lanes. Figures from the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Reset to ready, both ends (us) | 7.98 | 8.42 | 7.98 | 7.98 | 10 or less | met |
+| Reset to ready, both ends (us) | 7.98 | 8.53 | 7.98 | 7.98 | 10 or less | met |
 | Stuck bit-lane timed out with its flag | 1 | 1 | 1 | 1 | 1 | met |
 | PRBS7 bit errors, both directions, eight bit-lanes | 0 | 0 | 0 | 0 | 0 | met |
 | Bits compared in each direction, eight bit-lanes | 912,768 | 912,768 | 912,768 | 912,768 | 100,000 or more | met |
-| Replica code, tap code of end A's bit-lane 0 | 13, -2 | 20, -4 | 17, -3 | 7, -2 | | |
+| Replica code, tap code of end A's bit-lane 0 | 13, -2 | 20, -4 | 17, -2 | 7, -2 | | |
 | Slicer trims a, b of end A's bit-lane 0 | 0, -7 | 0, -7 | 0, -8 | 0, -7 | | |
-| Clock lane replica code | 14 | 21 | 18 | 8 | | |
-| Residual echo, worst phase, with the tap (mV) | 13.6 | 13.4 | 12.8 | 21.2 | | |
-| Residual echo, worst phase, without the tap (mV) | 14.8 | 11.2 | 11.6 | 18.4 | | |
-| Far pad's part of the echo, later than 1.5 UI (mV) | 10.3 | 7.0 | 9.3 | 12.8 | | |
+| Clock lane replica code | 14 | 20 | 18 | 8 | | |
+| Residual echo, worst phase, with the tap (mV) | 12.2 | 14.1 | 9.0 | 21.2 | | |
+| Residual echo, worst phase, without the tap (mV) | 14.7 | 11.1 | 11.5 | 18.2 | | |
+| Far pad's part of the echo, later than 1.5 UI (mV) | 10.2 | 7.0 | 9.3 | 12.7 | | |
+| Muted launch of both ends against data mode, slicer input (mV), from the fit's transistor runs | 0.001 | 0.032 | 0.006 | 0.004 | 1 or less | met |
 
-The worst bring-up that the sequencer allows is 8.90 us (see [Bring-up](#bring-up)). At ss_hot ready comes 0.44 us later than at the other corners, and why was not analysed. The model's slicers take a fixed-seed offset draw, so its trims differ from those of the transistor lane, which trains without mismatch. The echo without the tap comes from a second run in which the tap's step is 0 at both ends (`+no_tap`) and the link trains again. On this release the tap lowers the model's worst-phase echo by 1.2 mV at tt and raises it by 2.2 mV at ss_hot, 1.2 mV at ss_cold and 2.9 mV at ff_cold. The tap's loop settles on another code for threshold changes well under 1 mV, and why it settles above the echo without the tap was not analysed.
+The worst bring-up that the sequencer allows is 8.90 us (see [Bring-up](#bring-up)). At ss_hot ready comes 0.56 us later than at the other corners, and why was not analysed. The model's slicers take a fixed-seed offset draw, so its trims differ from those of the transistor lane, which trains without mismatch. The echo without the tap comes from a second run in which the tap's step is 0 at both ends (`+no_tap`) and the link trains again. On this release the tap lowers the model's worst-phase echo by 2.5 mV at tt and 2.5 mV at ss_cold and raises it by 2.9 mV at ss_hot and 3.0 mV at ff_cold. The tap's loop settles on another code for threshold changes well under 1 mV, and why it settles above the echo without the tap was not analysed.
 
 The model holds no noise or jitter. Its bit counts show that the trained link carries data at the corner's fitted responses, and they prove no error rate.
 
@@ -438,9 +439,9 @@ The budget (`aucbidi/budget.py`) turns one corner's fitted model parameters into
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
-| Eye width at 1e-12, worst own-launch phase (UI) | 0.656 | 0.550 | 0.615 | 0.692 | horizontal margin 0.2 or more, stretch | met |
-| Eye height at 1e-12 at the centre of that width (mV) | 108.1 | 48.8 | 76.0 | 165.1 | | |
-| Replica code, tap code | 13, -2 | 20, -4 | 17, -3 | 7, -2 | | |
+| Eye width at 1e-12, worst own-launch phase (UI) | 0.654 | 0.546 | 0.598 | 0.690 | horizontal margin 0.2 or more, stretch | met |
+| Eye height at 1e-12 at the centre of that width (mV) | 107.2 | 48.0 | 72.5 | 164.1 | | |
+| Replica code, tap code | 13, -2 | 20, -4 | 17, -2 | 7, -2 | | |
 
 The breakdown below was run at tt only, by `python3 -m aucbidi.budget` on the committed typical-corner parameters (`tests/cases/model/tt_params.txt`, the fit at tt that bench `model` ran on this release's circuits), at the replica code 13 and tap code -2 that the logic finds on them. The breakdown was not run at the other corners.
 
@@ -464,7 +465,7 @@ The budget assumes the following:
 - Far bits that are independent and equally likely, with every pattern counted, so the eye is smaller than that of a PRBS7 run.
 - Own bits independent of the far bits, and the worst of the 16 phases of the own launch against the far sampling instant.
 
-It leaves out the summing amplifier's and the slicers' mismatch beyond one trim step, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise and ends at different corners. With the worst residual offset that the transistors gave at tt on the earlier driver (8.76 mV) as the threshold, the width at tt on the committed parameters is 0.620 UI. The height at ss_hot (49.2 mV in the run of commit c004da9) is the smallest of the four corners, and what sets it has not been analysed.
+It leaves out the summing amplifier's and the slicers' mismatch beyond one trim step, the slicer's hysteresis at large trim codes, the difference between rising and falling steps, the summing amplifier's limited input range, crosstalk, supply noise and ends at different corners. With the worst residual offset that the transistors gave at tt on the earlier driver (8.76 mV) as the threshold, the width at tt on the committed parameters is 0.620 UI. The height at ss_hot (48.0 mV in the run of the table above) is the smallest of the four corners, and what sets it has not been analysed.
 
 ![Bathtub at tt](plots/bathtub.png)
 
@@ -538,20 +539,20 @@ On commit 8c21f19 it printed `reset_unknowns = 0` in under a second, and the log
 
 ## What is not met
 
-This release is not signed off. `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a, ended with `SIGNOFF FAIL`: the four open rows of the specification (`prbs_corners`, `model_agreement`, `offset_residual` and `offset_seeds`) fail there, while the other 23 rows, the lock and the four faults passed. The items below miss the specification's limits or the design's own targets, or were not run. Each gives its figure from the clean-clone run of commit 9a6e373 unless another run is named.
+This release is not signed off. `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a, ended with `SIGNOFF FAIL`: the four open rows of the specification (`prbs_corners`, `model_agreement`, `offset_residual` and `offset_seeds`) fail there, while the other 23 rows, the lock and the four faults passed. The items below miss the specification's limits or the design's own targets, or were not run. Each gives its figure from the clean-clone run of commit 5f5d38c unless another run is named.
 
 - At ss_cold the far end's ideal receiver makes 2 errors in 289 bits on the transistor lane, while this end's slicers and deserialisers make none. The cause has not been analysed. On the driver before its steered current the lane made 43 errors there. Four attempts at the driver bias are recorded in the failure notes.
-- The model's eye is 24.6 % above the transistors' at tt (106.0 against 85.1 mV) and 21.5 % at ss_cold (128.4 against 105.7 mV), against 20 % (clean-clone run of commit 260945f).
+- The model's eye is 24.5 % above the transistors' at tt (106.4 against 85.4 mV) and 21.3 % at ss_cold (128.5 against 106.0 mV), against 20 %.
 - The transistor slicers sample 0.125 UI after the eye centre at tt, 0.105 UI at ss_hot and 0.112 UI at ss_cold, outside the design's budget of 0.1 UI, while the model's clock path puts the eye centre at the instants. The launch copy follows the receive buffer within 3.9 ps over corners, and the own clock's residual on the clock pair moves the received clock with the far phase by up to about 8 ps.
 - The residual slicer offset after trim is 136.6 mV at tt and 9.80 mV at ff_cold over 20 seeds, and has no figure at ss_hot (15 seeds gave a threshold, worst 66.5 mV) and ss_cold (17 seeds, worst 107.0 mV), against 8 mV and 20 seeds (clean-clone run of 58aa84a). At tt slicer b of seed 3 keeps its last decision and its loop runs to code -31. On the earlier driver it was 8.76 mV at tt and 8.50 mV at ff_cold. Two steps of the trim are not binary in effect, and the slicer keeps its last decision. A fourth attempt, a trim of identical unit switches, evened the steps (1.3 to 1.8 mV) but made the slicer keep its last decision at every corner and cut the range to 52 mV at ff_cold, so it was not kept.
 - On the driver bench the driver's legs read 38.0 / 38.0 ohm at tt, 43.1 / 43.6 at ss_hot, 59.4 / 46.2 at ss_cold and 33.0 / 34.0 at ff_cold, against the design's 45 to 55 ohm, and its edges take 16.9 to 21.7 ps against 15 ps. The follower's current moves with the line current (1 to 2 mA a leg), which is as large as its bias, so no bias holds its gm. The pad rows are met all the same. Finding V3 of the review of the fourth revision stays open in part for this reason. The driver and pre-driver draw 4.70 mW at tt against the design's 4.5 mW.
 - On its block bench the summing amplifier's gain falls to 0.75 at ss_hot against 0.9 to 1.1 (0.74 in the fit of the clean-clone run), with its output common mode at 400 mV, on the edge of its range. The pair gain is bounded by the load drop at 0.665 V. Seven cuts are recorded, the last a gain servo that held the gain within 0.87 to 1.08 but left 9 to 27 mV of linearity error.
 - The slicer bench prints no figure at ss_hot and ss_cold. Through the summing amplifier at ss_hot the slicer's thresholds at large codes depend on its previous decision (code +16: 134.9 mV after zeros and 0.7 mV after ones), because its decision comes late at the amplifier's 400 mV output common mode. The trim range is 81 mV at ff_cold against 90 mV.
-- The loss-of-clock monitor keeps 1.2 mV of margin at ss_hot at the clock lane's reset code 16. On the earlier driver seven of eight mismatch seeds at ss_hot missed 1 to 3 far phases at that code (down to -8.1 mV). The model puts the clock lane's code at 21 at ss_hot, and the margin at that code has not been measured on transistors.
-- With the far pad open the muted clock lane leaves 8.2 to 13.3 mV at its own detector, 12.1 mV under the threshold at ff_cold. With its clock running and the far end matched and silent, its own residual comes within 4.6 mV of the threshold at ff_cold, which is the monitor's margin against a stopped far clock.
+- The loss-of-clock monitor keeps 1.4 mV of margin at ss_hot at the clock lane's reset code 16. On the earlier driver seven of eight mismatch seeds at ss_hot missed 1 to 3 far phases at that code (down to -8.1 mV). The model puts the clock lane's code at 20 at ss_hot, and the margin at that code has not been measured on transistors.
+- With its clock running and the far end matched and silent, the clock lane's own residual comes within 4.9 mV of the threshold at ff_cold, which is the monitor's margin against a stopped far clock. With the far pad open the muted clock lane leaves under 1 mV at tt, ss_hot and ff_cold, but at ss_cold the open-pad run samples the end's start-up and reads 20.9 mV, 9.6 mV under the threshold.
 - A far end that restarts during the slots is noticed and the link is up again within 11,201 word cycles, but a step that the restart starved of the far clock keeps its sticky flag, and that end waits for a restart by register. Findings X1, X3 and X4 of the review of the sixth revision stay open in part: the monitor's margin at ss_hot under mismatch (only the retry rule is built), this starved step, and the muted leak, which has not been run over mismatch seeds.
 - Across two dies at different corners the receiver samples late by its own buffer delay less the sender's copy delay, up to 9.3 ps. The transistor lane at ss_hot against an ff_cold far end made 25 errors in 264 bits each way (23 at this end's slicers). On the model, pairs with one end at ss_hot and the other at ss_hot or ff_cold did not reach ready, and ss_cold was not fitted. These runs were made on earlier cuts, before this release's driver and sequencer.
 - The corners that cross the locked ones were last run as a whole, outside CI, before the driver's steered current and this release's clock detect. There the summing amplifier's gain spanned 0.62 to 1.22, the far pad swing fell to 176 mVppd with slow transistors and fast passives, the offset residual reached 102 mV at ff_cold with slow passives, and the detector missed 3 to 6 far phases wherever it ran. Benches whose decks do not name the passive scale have no figure at the three crossings that set it. On this release's driver the two crossings that move only the supply and temperature give legs of 52.1 / 46.1 ohm (ss at -40 °C and 0.735 V) and 29.6 / 31.7 ohm (ff at 125 °C and 0.665 V), far pad swings of 275.5 and 265.2 mVppd and return losses of -12.85 and -12.17 dB.
 - The transistor end (`end_one_lane`) ties the clock lane's enable, mutes, common-mode code and replica code to the bit-lane's nets, so the transistor lane runs the clock lane at the bit-lane's replica code. The logic drives the clock lane from its own controls and the median of the eight replica codes.
-- CI takes longer than its budget: the clean-clone `.ci/run` of commit 260945f took 72.9 minutes and 509 CPU minutes on 8 cores, against 45 minutes for this revision (30 the aim) and 240 CPU minutes. The flow took 26.8 minutes and 109.6 CPU minutes, and 24.1 minutes and 104.6 CPU minutes again with the layout fault, against 15 minutes and 60 CPU minutes. The cause and the attempts are in `doc/failures/ci-time.rst`.
+- CI misses its 30-minute aim: the clean-clone `.ci/run` of commit 5f5d38c took 30.3 minutes and 218 CPU minutes on 8 cores. The flow took 20.5 minutes and 47.8 CPU minutes, and 9.7 minutes and 44.0 CPU minutes again with the layout fault, against 15 minutes and 60 CPU minutes. Every bench took about half the CPU time of the run of commit 260945f (72.9 minutes, 509 CPU minutes), the unchanged ones too. The cause and the attempts are in `doc/failures/ci-time.rst`.
 - Not run on this release when this was written: the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), and the lane and offset rows of the wire-load report on this release's driver.
