@@ -36,6 +36,14 @@ took:
      - 72.9
      - 509
      - unit tests beside `signoff run`, own-launch timing run of 24 UI
+   * - `.ci/run` of 5f5d38c
+     - 30.3
+     - 218
+     - limits list the flow's rows first, a mute run in every fit; every bench took 34 to 47 % of its CPU time of 260945f, the unchanged offset bench and flow too, so another machine
+   * - `.ci/run` of 8659294
+     - 35.7
+     - 217
+     - the flow on four threads in place of every core (22.9 minutes, 42.5 CPU minutes, then 12.7 minutes with the layout fault)
 
 Cause
 -----
@@ -112,9 +120,9 @@ Attempts
 Fix
 ---
 
-None that meets the budget. The figures above point to what would: a logic
+None that met the budget on the machine of the earlier runs. The figures above point to what would: a logic
 of about 8,000 cells, so that the flow keeps within 15 minutes and 60 CPU
 minutes and its two runs lie within 30 minutes, offset and model benches
 that end sooner, so that the flow starts sooner, and a transistor lane with
 about a third of its device evaluations per bit. The pending row `ci_time`
-holds the best figure.
+holds the best figure. On the machine of the runs of 5f5d38c and 8659294 the run meets 45 minutes and 240 CPU minutes but not the 30-minute aim, because the flow and its fault run follow each other on the critical path.

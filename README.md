@@ -241,7 +241,7 @@ The plot is drawn by `python3 -m aucbidi.plot_bathtub` from `tests/cases/model/t
 
 Bench `flow` (`python3 -m aucbidi.flow_bench`, `make flow`) runs the logic through the kit's stock OpenROAD flow on asap7, from synthesis on the slow Liberty to the routed layout and its final report at the slow and fast library corners (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C, the kit's corners, not the IP's). The constraints (`flow/constraint.sdc`) define the word clock (1 GHz), the serialiser clock (2 GHz) and the receive clock (2 GHz) on their own ports, give each port a fifth of its period outside the logic, and derate cell and net delays by 5 % early and late. The bench reads every figure from the flow's own reports, including the clock periods and the derate, which it measures as the ratio of the worst register path's arrival with and without the derate. `doc/flow.md` describes the configuration, the crossings and the figures.
 
-Bench `flow` of the clean-clone `.ci/run` of commit ef33360, on the logic of this release, on eight threads while the other benches shared the machine for its first 15 minutes. Figures from the routed layout with OpenRCX parasitics. The logic of the previous release, in the clean-clone run of commit c004da9, gave the figures in brackets.
+Bench `flow` of the clean-clone `.ci/run` of commit 8659294, on the logic of this release, on four threads while the other benches shared the machine. Figures from the routed layout with OpenRCX parasitics. The logic of the previous release, in the clean-clone run of commit c004da9, gave the figures in brackets.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -251,7 +251,7 @@ Bench `flow` of the clean-clone `.ci/run` of commit ef33360, on the logic of thi
 | Derate, measured (%) | 5.0 (5.0) | 5 or more |
 | Periods read from the flow, word / serialiser / receive (ns) | 1 / 0.5 / 0.5 | |
 | Cells after synthesis, core utilisation | 13,781, 30 % (16,014, 30 %) | 15,000 cells (architecture budget) |
-| Wall time, CPU time of the flow | 26.5 minutes, 103.2 CPU minutes (32.6 minutes, 119.7 CPU minutes) | 15 minutes, 60 CPU minutes (architecture budget) |
+| Wall time, CPU time of the flow | 22.9 minutes, 42.5 CPU minutes (32.6 minutes, 119.7 CPU minutes) | 15 minutes, 60 CPU minutes (architecture budget) |
 
 The logic shrank by sharing: one PRBS7 lock and bit counter serve every bit-lane, each error counter is 16 bits and saturates, one latency search unit serves the bit-lanes in turn, each bit-lane launches its calibration runs late by its own round trip so that the calibration units read fixed bit positions, one reversal count per slicer serves the offset, echo and tap loops, and the register, FIFO and latency-search reads are gated per source. The receive FIFO holds three entries. Detailed routing takes most of the flow's time. Global routing keeps its signal wires mostly off M2 and M3 (capacity cut by 70 % and 40 %), which leaves about a quarter fewer conflicts after the first detailed pass, but the router's first two passes each cost about 30 CPU minutes whatever the count, so the flow still misses its budget (failure note `doc/failures/flow-route-time.rst`). Timing closed on the kit's low-threshold cells with yosys's Brent-Kung adder map, and with the port budgets counted from the built clock tree (failure notes `doc/failures/flow-*.rst`).
 
@@ -398,23 +398,23 @@ Resizing `clock_buffer` shortened its spread by 1.5 ps at most (see the failure 
 
 ### CI time and CPU
 
-`.ci/run` runs the unit tests beside `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit 5f5d38c on 8 cores with an empty HOME, taken while up to eight benches shared the machine.
+`.ci/run` runs the unit tests beside `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit 8659294 on 8 cores with an empty HOME, taken while up to eight benches shared the machine, and the most runs or threads that each bench keeps going at once.
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | Runs in CI | CPU minutes in CI |
-|---|---|---|---|---|---|---|
-| `lane` | 15.3 | 14.2 | 15.6 | 16.0 | once | 61.1 |
-| `model` | 3.7 | 3.5 | 3.9 | 4.3 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (3.4, 3.4, 3.6, 3.5) | 29.3 |
-| `offset` | 4.2 | 5.1 | 5.0 | 4.0 | once | 18.3 |
-| `detector` | 2.6 | 2.5 | 2.5 | 2.7 | once | 10.3 |
-| `flow` | 47.8 in 20.5 minutes, no corners | | | | twice, the second with the fault `layout_derate_per_mille` (44.0 in 9.7 minutes) | 91.8 |
-| `logic` | 2.0, no corners | | | | twice, the second with the fault `logic_offset_sign` (2.0) | 4.0 |
-| `swing`, `rloss` (decks, from `signoff sim` runs at tt and ss_cold of commit 260945f's machine) | 0.38, 0.09 | | 0.44, 0.08 | | `rloss` twice, the second with the fault `circuit_pad_esd_unit` | about 3 |
+| Bench | tt | ss_hot | ss_cold | ff_cold | Runs or threads at once | Runs in CI | CPU minutes in CI |
+|---|---|---|---|---|---|---|---|
+| `lane` | 16.3 | 15.6 | 16.8 | 17.0 | 4 (the fit's three beside the timing run), then 2 | once | 65.6 |
+| `model` | 4.2 | 3.8 | 4.0 | 3.9 | 3 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (3.7, 3.8, 3.7, 3.7) | 31.0 |
+| `offset` | 4.8 | 5.7 | 5.5 | 4.2 | 3 | once | 20.2 |
+| `detector` | 2.7 | 2.6 | 2.6 | 2.8 | 2 | once | 10.7 |
+| `flow` | 42.5 in 22.9 minutes, no corners | | | | 4 | twice, the second with the fault `layout_derate_per_mille` (38.6 in 12.7 minutes) | 81.1 |
+| `logic` | 1.9, no corners | | | | 2 | twice, the second with the fault `logic_offset_sign` (2.4) | 4.3 |
+| `swing`, `rloss` (decks, from `signoff sim` runs at tt and ss_cold of commit 260945f's machine) | 0.38, 0.09 | | 0.44, 0.08 | | 1 | `rloss` twice, the second with the fault `circuit_pad_esd_unit` | about 3 |
 
-The whole run took 30 minutes 16 seconds and 218 CPU minutes, as `.ci/run` prints them at its end. `signoff run` judged the specification's rows in 20.5 minutes and the faults in 9.7, and the 570 unit tests passed beside it in 4 minutes. That is within the 90 minutes in which a landing must finish and within the earlier budget of 45 minutes and 240 CPU minutes, and 16 seconds over the 30-minute aim (pending row `ci_time`). The clean-clone run of commit 260945f took 72.9 minutes and 509 CPU minutes. Against it every bench took 34 to 47 % of its CPU time, the offset bench and the flow too, which did not change, so the machine of this run and not the benches made most of the difference.
+The whole run took 35 minutes 42 seconds and 217 CPU minutes, as `.ci/run` prints them at its end. `signoff run` judged the specification's rows in 23.0 minutes and the faults in 12.7, and the 570 unit tests passed beside it in 4 minutes 36 seconds. That is within the 90 minutes in which a landing must finish and within the earlier budget of 45 minutes and 240 CPU minutes, and 5.7 minutes over the 30-minute aim (pending row `ci_time`). The clean-clone run of commit 5f5d38c, with the flow on eight threads, took 30.3 minutes and 218 CPU minutes on the same machine, and that of commit 260945f 72.9 minutes and 509 CPU minutes. Against the run of 260945f every bench took 38 to 50 % of its CPU time, the unchanged offset bench too, so the machine of these runs and not the benches made most of the difference. The lane, model, offset, detector, pad and logic figures of the two runs of this release are identical.
 
-The flow sets the wall time. `signoff run` starts the runs in the order of the specification's rows, and the locked limits now list the flow's rows first, so the flow starts at once. It ran for 20.5 minutes beside the lanes, models and offsets, of which detailed routing took 9.7 minutes and 34 CPU minutes, and its run with the layout fault closes the run in another 9.7 minutes. The lanes take 14 to 16 CPU minutes each at 1.1 to 1.2 CPU seconds a simulated bit, and the evaluation of their 1,123 transistors takes most of it. Every bench that needs the model fits it in its own run folder, twelve fits of 174 to 217 CPU seconds of ngspice. `doc/failures/ci-time.rst` gives the runs and the attempts.
+The flow sets the wall time. `signoff run` starts the runs in the order of the specification's rows, and the locked limits now list the flow's rows first, so the flow starts at once. It ran for 22.9 minutes on four threads beside the lanes, models and offsets, of which detailed routing took 11.8 minutes and 33 CPU minutes, and its run with the layout fault closes the run in another 12.7 minutes. The lanes take 16 to 17 CPU minutes each at 1.1 to 1.2 CPU seconds a simulated bit, and the evaluation of their 1,123 transistors takes most of it. Every bench that needs the model fits it in its own run folder, twelve fits of 190 to 236 CPU seconds of ngspice. `doc/failures/ci-time.rst` gives the runs and the attempts.
 
-Against the clean-clone run of commit 260945f the benches differ by the fit's mute run (7 to 10 CPU seconds a fit) and the locked limits' order of rows. CPU times moved by up to 15 % between clean-clone runs with the same benches on one machine, with its load.
+Against the clean-clone run of commit 260945f the benches differ by the fit's mute run (7 to 10 CPU seconds a fit), the flow's four threads in place of every core, and the locked limits' order of rows. CPU times moved by up to 15 % between clean-clone runs with the same benches on one machine, with its load.
 
 ## Using it
 
@@ -429,7 +429,7 @@ You need the tools of the kit flow on your machine: ngspice 45 with OSDI, xschem
 | `make plots` | redraws the channel plot, and the eye plot from the last `make lane` run |
 | `make crossed` | installs the Python packages, netlists the schematics and runs every block bench at the five crossed corners through `signoff sim`, two at a time, then writes the crossed-corner table into this README; it takes about 85 minutes and exits non-zero when a bench cannot run |
 | `make cross` | runs two dies at different corners on the model and on the transistor lane and prints both tables; about 100 minutes |
-| `make flow` | runs the logic through the stock OpenROAD flow on asap7 on every core and prints the flow's figures; 22 to 30 minutes and 97 to 111 CPU minutes on 8 cores in the clean-clone CI and release runs |
+| `make flow` | runs the logic through the stock OpenROAD flow on asap7 on four threads and prints the flow's figures; 22.9 minutes and 42.5 CPU minutes in the clean-clone CI run of commit 8659294 |
 | `make wireload` | reruns the lane, swing, return-loss and offset benches at every corner with the driver's and summing amplifier's wire loads doubled and writes the table into `doc/wireload.md`; about 100 minutes with two ngspice runs at a time |
 
 `make lane CORNER=ss_cold` (or `make model CORNER=ss_cold`) runs another corner. `.ci/run` calls `make test`. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest from PyPI (`requirements.txt`).
@@ -629,7 +629,7 @@ Each run lives in its own folder under `build/signoff`, with one ngspice thread 
 
 ### Model bench
 
-`aucbidi/model_bench.py` is the command bench `model`. At each corner it fits the model, builds it with the logic, and runs two ends from reset: bring-up and then PRBS7 in full duplex on all eight bit-lanes until each has counted 100,000 bits each way, a run with one slicer's offset far beyond its trim range (bit-lane 5 of end A), and the residual echo with and without the delayed tap. It prints `calibration_us` (reset to ready, the later of both ends), `stuck_flagged` (1 when the stuck bit-lane timed out with its flag), `bit_errors` and `bits_each_way` (over all eight bit-lanes), the codes of end A's bit-lane 0, `echo_with_tap_mv`, `echo_without_tap_mv`, `echo_far_pad_mv` (the part of the echo later than 1.5 UI after the edge) and `model_cpu_seconds_per_bit`. The model's bit counts prove no error rate: they show that the trained link carries data at the corner's fitted responses, which hold no noise or jitter. A link that does not reach ready within 50 us prints the 50 us it waited as `calibration_us`, and no bit figures, so its rows fail.
+`aucbidi/model_bench.py` is the command bench `model`. At each corner it fits the model and prints `mute_shift_mv`, the size of the level that the muted launch of both ends leaves at the slicer input against its level with data running, from the fit's transistor runs (row `mute_shift`, 1 mV at most), and `mute_level_mv`, the signed level that the model adds with both ends muted. It then builds the model with the logic and runs two ends from reset: bring-up and then PRBS7 in full duplex on all eight bit-lanes until each has counted 100,000 bits each way, a run with one slicer's offset far beyond its trim range (bit-lane 5 of end A), and the residual echo with and without the delayed tap. It prints `calibration_us` (reset to ready, the later of both ends), `stuck_flagged` (1 when the stuck bit-lane timed out with its flag), `bit_errors` and `bits_each_way` (over all eight bit-lanes), the codes of end A's bit-lane 0, `echo_with_tap_mv`, `echo_without_tap_mv`, `echo_far_pad_mv` (the part of the echo later than 1.5 UI after the edge) and `model_cpu_seconds_per_bit`. The model's bit counts prove no error rate: they show that the trained link carries data at the corner's fitted responses, which hold no noise or jitter. A link that does not reach ready within 50 us prints the 50 us it waited as `calibration_us`, and no bit figures, so its rows fail.
 
 ### Logic bench
 
@@ -677,7 +677,7 @@ Every row, bench, cell and fault of the specification is built. The logic brings
 - Open: 2 errors in 264 bits at the far end's receiver at ss_cold, which samples about 20 ps after its eye centre; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the monitor's margin at ss_hot and three findings of the last design review.
 - Rows with three or more recorded attempts got one more design change each in the previous release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
 - This release balances the pre-driver's mute. The offset loop trims with the data and replica of both ends muted, and the muted pre-driver steered its whole tail into one output, so the muted launch of both ends left -60.5 mV at the slicer input at tt and bring-up on a model that carries that level failed (`doc/failures/predriver-mute-level.rst`). The mute now moves the tail current to a balanced pair, the fit measures the muted level with both ends muted through the line, and the model launches it. The level is 0.03 mV or less at every corner, and every row holds where it held before.
-- CI: the clean-clone `.ci/run` of commit 5f5d38c took 30.3 minutes and 218 CPU minutes on 8 cores, 16 seconds over the 30-minute aim (see CI time and CPU, the pending row `ci_time` and `doc/failures/ci-time.rst`). It ended with `SIGNOFF OPEN`, with 570 unit tests passed, every specification row met or on the pending list, and every fault caught. Every bench took 34 to 47 % of its CPU time in the run of commit 260945f (72.9 minutes, 509 CPU minutes), the unchanged offset bench and flow too, so the machine made most of that difference.
+- CI: the clean-clone `.ci/run` of commit 8659294 took 35.7 minutes and 217 CPU minutes on 8 cores with the flow on four threads, 5.7 minutes over the 30-minute aim (see CI time and CPU, the pending rows `ci_time` and `bench_threads` and `doc/failures/ci-time.rst`). It ended with `SIGNOFF OPEN`, with 570 unit tests passed, every specification row met or on the pending list, and every fault caught. Every bench took 38 to 50 % of its CPU time in the run of commit 260945f (72.9 minutes, 509 CPU minutes), the unchanged offset bench too, so the machine made most of that difference.
 - Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section. None of them was rerun on the logic, fit and pre-driver of this release.
 - `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a (the previous release, with the pre-driver's earlier mute, before its last changes to CI), ended with the last line `SIGNOFF FAIL aucbidi (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It took 70 minutes 45 seconds and 477 CPU minutes on 8 cores. The release bars admit no open item, so the four rows that are open fail there: `prbs_corners` (2 errors at ss_cold), `model_agreement` (24.6 % at tt), `offset_residual` and `offset_seeds` (no value at ss_hot and ss_cold, where seeds give no threshold). The other 23 rows of the specification passed, and so did the lock and all four faults (1,310 s). The items of `signoff/pending` that are not rows of the specification (the driver's legs, the summing amplifier's gain, the crossed corners, the monitor, CI time and the rest) are the project's own and stay open as listed there.
 
