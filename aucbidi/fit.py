@@ -850,13 +850,18 @@ def running_offset(summing, runs):
     return float(summing["constants"][0] - summing["gain"] * (pad[0] - summing["weight"] * replica[0]))
 
 
+def settled_launch(pad_step, through_step):
+    """Mean of the settled own and through steps: a pad's level for a symbol of 1 held at both ends, over 2."""
+    return (float(np.asarray(pad_step)[-1]) + float(np.asarray(through_step)[-1])) / 2
+
+
 def muted_symbol(pad_level, pad_step, through_step):
     """Symbol that a muted driver launches, from the pad level with both ends muted.
 
     A symbol x held at both ends leaves x / 2 times the settled own step plus x / 2
     times the settled through step at each pad, which is how the model adds them.
     """
-    settled = (float(np.asarray(pad_step)[-1]) + float(np.asarray(through_step)[-1])) / 2
+    settled = settled_launch(pad_step, through_step)
     if not (math.isfinite(pad_level) and math.isfinite(settled)) or settled <= 0:
         raise FitError(f"muted symbol undefined: pad level {pad_level!r} V, settled steps {settled!r} V")
     return pad_level / settled
@@ -864,7 +869,7 @@ def muted_symbol(pad_level, pad_step, through_step):
 
 def muted_slicer_level(values):
     """Level that the model adds at the slicer input with both ends muted, against the data-mode level."""
-    settled = (values["pad_step"][-1] + values["through_step"][-1]) / 2
+    settled = settled_launch(values["pad_step"], values["through_step"])
     return float(values["sum_gain"][0] * values["mute_symbol"][0] * settled)
 
 

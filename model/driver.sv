@@ -36,6 +36,7 @@ module driver
     automatic logic [15:0] batch;
     for (int i = 0; i < 8; i++) begin
       automatic logic bit_value = tx_d[7 - i];
+      automatic logic silent = absent || !(en || force_prbs);
       automatic logic muted = mute && !force_prbs;
       automatic real symbol;
       // Seed on first use, because the lane number arrives after time zero
@@ -45,10 +46,10 @@ module driver
         bit_value = prbs[0];
       end
       // A muted driver still launches the level that its pre-driver leaves, into the replica too
-      symbol = (absent || !(en || force_prbs)) ? 0.0 : muted ? muted_symbol : (bit_value ? 1.0 : -1.0);
+      symbol = silent ? 0.0 : muted ? muted_symbol : (bit_value ? 1.0 : -1.0);
       pad_symbols[(first + i) & (HISTORY - 1)] = symbol;
       replica_symbols[(first + i) & (HISTORY - 1)] = (rmute && !force_prbs) ? 0.0 : symbol;
-      batch[2 * i +: 2] = (muted && !absent && en) ? MUTED_CODE : symbol_code(int'(symbol));
+      batch[2 * i +: 2] = (muted && !silent) ? MUTED_CODE : symbol_code(int'(symbol));
     end
     edges++;
 
