@@ -24,11 +24,14 @@ LEVELS = ("ser", "drv", "rep", "sum", "rx", "ctx", "crep", "csum", "cbuf")
 
 # Transmit clocks: name, period and first rising edge. ck8 rises a quarter
 # period after ck4, and words change at 62.5 ps into each 500 ps, so that every
-# rank of the mux tree sees its inputs settled (bit k of a word leaves k-th).
+# rank of the mux tree sees its inputs settled.
 CLOCKS = (("ck2", 4 * CLOCK_PERIOD, 187.5e-12), ("ck4", 2 * CLOCK_PERIOD, 250e-12),
           ("ck8", CLOCK_PERIOD, 31.25e-12), ("ck8q", CLOCK_PERIOD, 62.5e-12),
           ("ck8d", CLOCK_PERIOD, 62.5e-12))
 WORD_LAUNCH = 62.5e-12
+
+# Icarus source of the data pins: the transmit gearbox on the bench's words
+GEARBOX_SOURCE = ROOT / "benches" / "lane" / "gearbox_source.sv"
 
 # The operating point of the whole end fails at the cold corners, so every
 # lane deck powers up from zero with the supplies ramped over this time.
@@ -266,6 +269,45 @@ def data_source(name, node, bits, t_first, period, edge):
             f"xinv_{name} 0 vbench {name}_src {node} INVx2_ASAP7_75t_L\n")
 
 
+def tx_words(bits):
+    """tx_data words of one bit-lane for a bit stream: 16 bits a word, the first in bit 15."""
+    bits = np.asarray(bits, dtype=int)
+    if bits.size == 0 or bits.size % 16 or not np.isin(bits, (0, 1)).all():
+        raise LaneError(f"a stream of {bits.size} bits does not fill 16-bit words of ones and zeros")
+    return bits.reshape(-1, 16) @ (1 << np.arange(15, -1, -1))
+
+
+def gearbox_bytes(bits, folder):
+    """The bytes that the logic's tx_gearbox drives on tx_d for a bit stream.
+
+    The stream enters as tx_data words (tx_words) and the transmit gearbox
+    itself, on Icarus, gives tx_d at each clk_ser edge from the first edge
+    after the first word. Row j holds byte j, column k the level of pin dk.
+    """
+    model_bench.require_tools("iverilog", "vvp")
+    words = tx_words(bits)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "words.hex").write_text("".join(f"{word:04x}\n" for word in words))
+    executable = folder / "gearbox_source.vvp"
+    sources = [ROOT / "rtl" / "reset_sync.sv", ROOT / "rtl" / "tx_gearbox.sv", GEARBOX_SOURCE]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(executable), "-s", "gearbox_source",
+                            *map(str, sources)], cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0 or not executable.is_file():
+        raise LaneError(f"iverilog could not build the gearbox source: {build.stdout}{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(executable), "+words=words.hex", f"+count={words.size}"],
+                         cwd=folder, capture_output=True, text=True)
+    (folder / "gearbox_source.log").write_text(run.stdout + run.stderr)
+    lines = run.stdout.split()
+    if run.returncode != 0 or "done" not in lines:
+        raise LaneError(f"the gearbox source did not finish; see {folder / 'gearbox_source.log'}")
+    rows = lines[:lines.index("done")]
+    if len(rows) != 2 * words.size or not all(re.fullmatch("[01]{8}", row) for row in rows):
+        raise LaneError(f"the gearbox source printed {len(rows)} bytes, not {2 * words.size} of eight "
+                        f"binary digits; see {folder / 'gearbox_source.log'}")
+    # the printed byte holds tx_d[7] on the left
+    return np.array([[int(row[7 - pin]) for pin in range(8)] for row in rows])
+
+
 def static(name, node, level):
     """A control level that rises with the supply."""
     if level:
@@ -292,7 +334,8 @@ def far_end(name, bits, setup, t_first, silent_until):
 # Lane deck
 
 def near_stream(setup):
-    count = int(np.ceil(setup.stop / WORD_PERIOD)) * 8 + 8
+    """The near end's PRBS7 as tx_data sends it, in whole 16-bit words to the end of the run."""
+    count = (int(np.ceil(setup.stop / WORD_PERIOD)) // 2 + 1) * 16
     return prbs.prbs7(count + setup.near_rotation, seed=NEAR_SEED)[setup.near_rotation:]
 
 
@@ -303,7 +346,8 @@ def far_streams(setup):
     return data, clock
 
 
-def lane_deck(setup, header, netlist):
+def lane_deck(setup, header, netlist, folder):
+    """The lane deck, its near stream and its far data; the transmit gearbox runs in folder."""
     near = near_stream(setup)
     far_data, far_clock = far_streams(setup)
 
@@ -330,9 +374,10 @@ def lane_deck(setup, header, netlist):
             rise += setup.skew
         text += clock_source(name, name, period, rise, False)
         text += clock_source(name + "b", name + "b", period, rise, True)
-    words = near.reshape(-1, 8)
+    # the data pins as the logic drives them: tx_d from the transmit gearbox
+    pins = gearbox_bytes(near, folder / "gearbox")
     for index in range(8):
-        text += data_source(f"d{index}", f"d{index}", words[:, index], setup.word_launch,
+        text += data_source(f"d{index}", f"d{index}", pins[:, index], setup.word_launch,
                             WORD_PERIOD, setup.data_edge)
     deck.append(text)
 
@@ -571,7 +616,7 @@ def run_lane(corner, header, netlist, folder, far_delay=None):
 
     Prints every figure as it is found and returns them by name.
     """
-    model_bench.require_tools("verilator", "ngspice")
+    model_bench.require_tools("verilator", "ngspice", "iverilog", "vvp")
     setup = Setup(corner, far_delay=far_delay)
     work = folder / "lane"
     models = work / "model"
@@ -585,7 +630,7 @@ def run_lane(corner, header, netlist, folder, far_delay=None):
     # the timing run needs no fitted figure: its far end is silent and its codes are the defaults
     setup.skew = clock_skew()
     timing = timing_window(setup)
-    text, near_timing, _ = lane_deck(timing, header, netlist)
+    text, near_timing, _ = lane_deck(timing, header, netlist, work / "timing")
     say(f"corner {corner}: own launch timing run, and fitting the blocks for the model")
     runs = [SpiceRun(work / "timing", "lane", text)]
     try:
@@ -626,9 +671,9 @@ def run_lane(corner, header, netlist, folder, far_delay=None):
         # run the silent span and the full-duplex span side by side
         silent = silent_setup(setup)
         duplex = duplex_setup(setup)
-        text, _, _ = lane_deck(silent, header, netlist)
+        text, _, _ = lane_deck(silent, header, netlist, work / "silent")
         runs.append(SpiceRun(work / "silent", "lane", text))
-        text, near, far_data = lane_deck(duplex, header, netlist)
+        text, near, far_data = lane_deck(duplex, header, netlist, work / "duplex")
         runs.append(SpiceRun(work / "duplex", "lane", text))
         say(f"silent run: {setup.settle * 1e9:.1f} ns settle, {setup.silent_bits} UI with the far end silent; "
             f"duplex run: {setup.settle * 1e9:.1f} ns settle, {duplex.silent_bits} UI silent, "

@@ -115,13 +115,74 @@ def test_twos_complement_tap_codes():
             lane.twos_complement(wrong)
 
 
-def test_deck_drives_the_tap_code():
+def test_deck_drives_the_tap_code(tmp_path):
     setup = lane.Setup("tt", silent_bits=8, duplex_bits=8, tap_code=-3)
-    text, _, _ = lane.lane_deck(setup, Path("header.spice"), Path("cells.spice"))
+    text, _, _ = lane.lane_deck(setup, Path("header.spice"), Path("cells.spice"), tmp_path)
     levels = {index: re.search(rf"^vtap{index} tap{index} 0 (.*)$", text, re.M)[1] for index in range(5)}
     print("tap code -3 drives " + ", ".join(f"tap{index} {level}" for index, level in levels.items()))
     assert [levels[index] != "0" for index in (4, 3, 2, 1, 0)] == [True, True, True, False, True]
     assert "code0 tap4 tap3 tap2 tap1 tap0" in text
+
+
+# Data pins from the transmit gearbox
+
+def test_tx_words_put_the_first_bit_in_bit_15():
+    bits = np.zeros(32, dtype=int)
+    bits[[0, 15, 17]] = 1
+    assert list(lane.tx_words(bits)) == [0x8001, 0x4000]
+    for wrong in (np.ones(24, dtype=int), np.zeros(0, dtype=int), np.full(16, 2)):
+        with pytest.raises(lane.LaneError):
+            lane.tx_words(wrong)
+
+
+def test_gearbox_bytes_send_the_first_bit_on_d7(tmp_path):
+    # bits 0 and 9 and 22: first bit of byte 0, second of byte 1, seventh of byte 2
+    bits = np.zeros(48, dtype=int)
+    bits[[0, 9, 22]] = 1
+    pins = lane.gearbox_bytes(bits, tmp_path)
+    print("gearbox bytes, d7 on the left:\n" + "\n".join("".join(map(str, row[::-1])) for row in pins))
+    assert pins.shape == (6, 8)
+    expected = np.zeros((6, 8), dtype=int)
+    expected[0, 7] = expected[1, 6] = expected[2, 1] = 1
+    assert np.array_equal(pins, expected)
+
+
+def test_gearbox_bytes_follow_the_stream_in_order(tmp_path):
+    stream = prbs.prbs7(160, seed=lane.NEAR_SEED)
+    pins = lane.gearbox_bytes(stream, tmp_path)
+    assert np.array_equal(pins[:, ::-1].reshape(-1), stream)
+
+
+def test_gearbox_bytes_need_the_source(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "GEARBOX_SOURCE", tmp_path / "missing.sv")
+    with pytest.raises(lane.LaneError):
+        lane.gearbox_bytes(np.zeros(16, dtype=int), tmp_path / "run")
+
+
+def test_gearbox_bytes_need_every_byte(tmp_path, monkeypatch):
+    short = tmp_path / "gearbox_source.sv"
+    text = lane.GEARBOX_SOURCE.read_text()
+    assert "printed == 2 * count" in text
+    short.write_text(text.replace("printed == 2 * count", "printed == count"))
+    monkeypatch.setattr(lane, "GEARBOX_SOURCE", short)
+    with pytest.raises(lane.LaneError, match="printed 2 bytes, not 4"):
+        lane.gearbox_bytes(np.zeros(32, dtype=int), tmp_path / "run")
+
+
+def pin_levels(text, pin, instants):
+    """Levels of a data pin's inverted PWL source at some instants, as the pin's bits."""
+    body = re.search(rf"^vd{pin} \S+ 0 pwl\((.*?)\)$", text, re.M | re.S)[1].split()
+    times = np.array([float(word[:-1]) * 1e-12 if word.endswith("p") else float(word) for word in body[0::2]])
+    levels = np.array([float(re.match(r"\{([0-9.]+)\*vdd\}", word)[1]) for word in body[1::2]])
+    return [1 - int(levels[np.flatnonzero(times <= instant)[-1]]) for instant in instants]
+
+
+def test_deck_sends_each_byte_from_d7(tmp_path):
+    setup = lane.Setup("tt", silent_bits=8, duplex_bits=8)
+    text, near, _ = lane.lane_deck(setup, Path("header.spice"), Path("cells.spice"), tmp_path)
+    middles = setup.word_launch + (np.arange(6) + 0.5) * lane.WORD_PERIOD
+    for pin in range(8):
+        assert pin_levels(text, pin, middles) == list(near[7 - pin:48:8]), f"pin d{pin}"
 
 
 def test_own_launch_finds_bit_zero():
@@ -173,7 +234,7 @@ def source_times(text, name):
     return np.array([float(word[:-1]) * 1e-12 for word in body.replace("+", " ").split()[0::2]])
 
 
-def test_duplex_run_matches_one_long_run():
+def test_duplex_run_matches_one_long_run(tmp_path):
     setup = lane.Setup("tt", far_phase=21.3e-12, far_rotation=40, buffer_delay=7e-12, skew=7e-12)
     duplex = lane.duplex_setup(setup)
     print(f"duplex run: far end starts at {duplex.far_start * 1e9:.4f} ns, "
@@ -188,8 +249,8 @@ def test_duplex_run_matches_one_long_run():
     assert np.array_equal(short_near[:200], long_near[lane.DUPLEX_ADVANCE:lane.DUPLEX_ADVANCE + 200])
 
     # the far data keeps its rotation and moves with the far start; the far clock keeps its phase
-    long_text, _, long_far = lane.lane_deck(setup, Path("header.spice"), Path("cells.spice"))
-    short_text, _, short_far = lane.lane_deck(duplex, Path("header.spice"), Path("cells.spice"))
+    long_text, _, long_far = lane.lane_deck(setup, Path("header.spice"), Path("cells.spice"), tmp_path / "long")
+    short_text, _, short_far = lane.lane_deck(duplex, Path("header.spice"), Path("cells.spice"), tmp_path / "short")
     assert np.array_equal(long_far, short_far)
     shift = lane.DUPLEX_ADVANCE * UI
     assert source_times(short_text, "fdatap")[1] == pytest.approx(source_times(long_text, "fdatap")[1] - shift,
