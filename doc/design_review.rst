@@ -490,3 +490,21 @@ The seventh revision changes the slicer's trim, the timing of the forwarded cloc
      - minor
      - The flow is budgeted in wall time and CPU time both (15 minutes and 60 CPU minutes), and this revision's CI target is 45 minutes with 30 as the aim, the rest stated in the pending row ``ci_time``. Open. The flow takes 24 to 30 minutes and 97 to 111 CPU minutes on eight threads (``doc/flow.md``), and the clean-clone CI run of commit 260945f took 72.9 minutes and 509 CPU minutes, which ``ci_time`` holds with the breakdown of ``doc/failures/ci-time.rst``.
      - The wall and CPU time that ``.ci/run`` prints in a clean-clone run, and ``wall_minutes`` and ``cpu_minutes`` of bench ``flow``, and the README's CPU table.
+
+Findings from bench runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - B1
+     - At the datasheet's transmit clocks the mux tree sent each byte ``d0`` first; logic and model send ``d7`` first.
+     - serious
+     - Fixed: the first rank is rewired so ``d7`` leaves first.
+     - ``bit_errors`` of bench ``lane``, its data pins from ``tx_gearbox``.

@@ -1,12 +1,18 @@
 * 8:1 transmit mux tree
+* Each tx_mux2 passes its first data input while its select is high, and its
+* second, latched at the select's fall, while the select is low. With the
+* transmit clocks and word timing of the datasheet, a word leaves d7 first and
+* d0 last: the first rank sends d7 d5 d6 d4 while ck2 is high and d3 d1 d2 d0
+* while it is low, the second rank makes even = d7 d5 d3 d1 and odd = d6 d4 d2
+* d0, and the final rank takes even while its select is high.
 
 .subckt mux8_halves d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2b ck4 ck4b ck8 ck8b out outb even odd sel8 vdd vss
 
 * First rank at 2 GHz select
-X2a d0 d4 ck2 ck2b p0 p0b vdd vss tx_mux2
-X2b d2 d6 ck2 ck2b q0 q0b vdd vss tx_mux2
-X2c d1 d5 ck2 ck2b r0 r0b vdd vss tx_mux2
-X2d d3 d7 ck2 ck2b s0 s0b vdd vss tx_mux2
+X2a d7 d3 ck2 ck2b p0 p0b vdd vss tx_mux2
+X2b d5 d1 ck2 ck2b q0 q0b vdd vss tx_mux2
+X2c d6 d2 ck2 ck2b r0 r0b vdd vss tx_mux2
+X2d d4 d0 ck2 ck2b s0 s0b vdd vss tx_mux2
 
 * Second rank at 4 GHz select
 X4a p0 q0 ck4 ck4b even evenb vdd vss tx_mux2

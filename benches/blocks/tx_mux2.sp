@@ -7,14 +7,15 @@ Vdrive vdd_drive 0 {vdd}
 
 * Data word, one kit inverter per input
 * Each source is the complement of its input. Words change every 500 ps at 62.5 ps, mid ck2 low phase.
-Vd0 d0_source 0 pwl(0 {vdd} 57.5p {vdd} 67.5p 0 1057.5p 0 1067.5p {vdd} 1557.5p {vdd} 1567.5p 0 2057.5p 0 2067.5p {vdd})
-Vd1 d1_source 0 pwl(0 {vdd} 1057.5p {vdd} 1067.5p 0)
-Vd2 d2_source 0 pwl(0 {vdd} 57.5p {vdd} 67.5p 0 557.5p 0 567.5p {vdd} 1057.5p {vdd} 1067.5p 0 2057.5p 0 2067.5p {vdd})
-Vd3 d3_source 0 pwl(0 {vdd} 57.5p {vdd} 67.5p 0 1057.5p 0 1067.5p {vdd} 2057.5p {vdd} 2067.5p 0)
-Vd4 d4_source 0 pwl(0 {vdd} 557.5p {vdd} 567.5p 0 1057.5p 0 1067.5p {vdd} 1557.5p {vdd} 1567.5p 0 2057.5p 0 2067.5p {vdd})
-Vd5 d5_source 0 pwl(0 {vdd} 57.5p {vdd} 67.5p 0 1057.5p 0 1067.5p {vdd} 2057.5p {vdd} 2067.5p 0)
-Vd6 d6_source 0 pwl(0 {vdd} 1057.5p {vdd} 1067.5p 0 1557.5p 0 1567.5p {vdd} 2057.5p {vdd} 2067.5p 0)
-Vd7 d7_source 0 pwl(0 {vdd} 557.5p {vdd} 567.5p 0 1557.5p 0 1567.5p {vdd})
+* The tree sends d7 first, so the expected serial bits below read d7 to d0 of each word.
+Vd0 d0_source 0 pwl(0 {vdd} 557.5p {vdd} 567.5p 0 1557.5p 0 1567.5p {vdd})
+Vd1 d1_source 0 pwl(0 {vdd} 1057.5p {vdd} 1067.5p 0 1557.5p 0 1567.5p {vdd} 2057.5p {vdd} 2067.5p 0)
+Vd2 d2_source 0 pwl(0 {vdd} 57.5p {vdd} 67.5p 0 1057.5p 0 1067.5p {vdd} 2057.5p {vdd} 2067.5p 0)
+Vd3 d3_source 0 pwl(0 {vdd} 557.5p {vdd} 567.5p 0 1057.5p 0 1067.5p {vdd} 1557.5p {vdd} 1567.5p 0 2057.5p 0 2067.5p {vdd})
+Vd4 d4_source 0 pwl(0 {vdd} 57.5p {vdd} 67.5p 0 1057.5p 0 1067.5p {vdd} 2057.5p {vdd} 2067.5p 0)
+Vd5 d5_source 0 pwl(0 {vdd} 57.5p {vdd} 67.5p 0 557.5p 0 567.5p {vdd} 1057.5p {vdd} 1067.5p 0 2057.5p 0 2067.5p {vdd})
+Vd6 d6_source 0 pwl(0 {vdd} 1057.5p {vdd} 1067.5p 0)
+Vd7 d7_source 0 pwl(0 {vdd} 57.5p {vdd} 67.5p 0 1057.5p 0 1067.5p {vdd} 1557.5p {vdd} 1567.5p 0 2057.5p 0 2067.5p {vdd})
 Xd0 0 vdd_drive d0_source d0 INVx2_ASAP7_75t_L
 Xd1 0 vdd_drive d1_source d1 INVx2_ASAP7_75t_L
 Xd2 0 vdd_drive d2_source d2 INVx2_ASAP7_75t_L
@@ -77,7 +78,7 @@ let half = rail / 2
 let low_level = 0.2 * rail
 let high_level = 0.8 * rail
 
-* Word 1 bit 0 rises from word 0 bit 7, bit 1 falls
+* The first bit of word 1 (d7) rises from the last of word 0 (d0), and its second (d6) falls
 meas tran t_ck8 when v(ck8)=half rise=1 td=770p
 meas tran t_sel when v(xtree.sel8)=half rise=1 td=$&t_ck8
 meas tran t_rise when v(out)=half rise=1 td=$&t_ck8

@@ -608,7 +608,7 @@ For work outside `signoff`, `--seed N` runs one seed (0 for no mismatch), `--hol
 5. runs the whole end, one bit-lane and the clock lane, through pads and two channels against the far-end model with those codes, as two runs side by side, each after 3 ns to settle (the driver's bias settles in about 2 ns). The silent run holds 127 UI with the far end silent, one PRBS7 period, so that every history of the near bits reaches the summing node once, far longer than the echo's memory (the far pad's round trip is about 2.6 UI). The duplex run rotates the near stream by 112 bits and starts the far end 112 UI sooner, so that the near bits, the transmit clocks and the far stream reach every instant of its 290 UI of full duplex as they would after the whole silent span;
 6. compares both directions, measures the eye, the residual echo and the energy, and runs the model's lane on the same streams, far start and codes for its eye.
 
-The transmit word (PRBS7, seed 0x7F) comes from PWL sources and the transmit clocks from rail-to-rail sine sources, each through a kit inverter, so the IP sees real edges. A sine adds no breakpoints to the transient, which would otherwise shorten its steps. The decks integrate with gear at `reltol=1e-3` on the KLU solver with a 2 ps step limit, because a 2.5 ps limit read the eye at tt 1.3 mV low. Every deck powers up from zero with the supplies ramped over 100 ps, because the operating point of the whole end does not converge at the cold corners. The far end sends PRBS7 from seed 0x1D. The figures printed are:
+The transmit word (PRBS7, seed 0x7F) enters the logic's transmit gearbox as `tx_data` words, bit 15 first: `rtl/tx_gearbox.sv` runs on Icarus (`benches/lane/gearbox_source.sv`) in the run's folder, and its `tx_d` bytes drive the data pins, `d7` with the first bit of each byte, as the logic drives them. The data pins come from PWL sources of those bytes and the transmit clocks from rail-to-rail sine sources, each through a kit inverter, so the IP sees real edges. A sine adds no breakpoints to the transient, which would otherwise shorten its steps. The decks integrate with gear at `reltol=1e-3` on the KLU solver with a 2 ps step limit, because a 2.5 ps limit read the eye at tt 1.3 mV low. Every deck powers up from zero with the supplies ramped over 100 ps, because the operating point of the whole end does not converge at the cold corners. The far end sends PRBS7 from seed 0x1D. The figures printed are:
 
 | Figure | Meaning |
 |---|---|

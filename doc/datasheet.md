@@ -95,7 +95,7 @@ Subcircuit `clocklane` in `spice/clocklane.sp`. It sends its own clock through a
 
 ### Transmit clocks
 
-You supply the transmit clocks rail to rail. The lane bench drives every transmit clock and data pin through a kit inverter, with the phases below.
+You supply the transmit clocks rail to rail. The lane bench drives every transmit clock and data pin through a kit inverter, with the phases below, and takes the data pins' bytes from the logic's transmit gearbox. With these phases the tree sends a word `d7` first and `d0` last: `d7` while `ck8` is high from its rising edge 218.75 ps after the word changes, then one bit on each `ck8` edge.
 
 | Pins | Frequency | First rising edge in the benches |
 |---|---|---|
@@ -104,7 +104,7 @@ You supply the transmit clocks rail to rail. The lane bench drives every transmi
 | `ck8q`, `ck8qb` | 8 GHz | 62.5 ps plus the line's clock-to-data skew (7.4 ps for the 12 mm line) |
 | `ck4`, `ck4b` | 4 GHz | 250 ps, so that `ck8` rises a quarter of its period after `ck4` |
 | `ck2`, `ck2b` | 2 GHz | 187.5 ps |
-| `d7..d0` | 2 GHz word | change 62.5 ps into each 500 ps |
+| `d7..d0` | 2 GHz word | change 62.5 ps into each 500 ps; the word that changes at 62.5 ps leaves `d7` on the `ck8` rise at 281.25 ps and `d0` on the fall at 718.75 ps |
 
 ### Link logic
 
