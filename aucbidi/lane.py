@@ -616,7 +616,7 @@ def run_lane(corner, header, netlist, folder, far_delay=None):
 
     Prints every figure as it is found and returns them by name.
     """
-    model_bench.require_tools("verilator", "ngspice", "iverilog", "vvp")
+    model_bench.require_tools("verilator", "ngspice")
     setup = Setup(corner, far_delay=far_delay)
     work = folder / "lane"
     models = work / "model"
