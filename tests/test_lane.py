@@ -172,7 +172,7 @@ def test_gearbox_bytes_need_every_byte(tmp_path, monkeypatch):
 def pin_levels(text, pin, instants):
     """Levels of a data pin's inverted PWL source at some instants, as the pin's bits."""
     body = re.search(rf"^vd{pin} \S+ 0 pwl\((.*?)\)$", text, re.M | re.S)[1].split()
-    times = np.array([float(word[:-1]) * 1e-12 if word.endswith("p") else float(word) for word in body[0::2]])
+    times = np.array([float(word) for word in body[0::2]])
     levels = np.array([float(re.match(r"\{([0-9.]+)\*vdd\}", word)[1]) for word in body[1::2]])
     return [1 - int(levels[np.flatnonzero(times <= instant)[-1]]) for instant in instants]
 

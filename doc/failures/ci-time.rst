@@ -44,6 +44,10 @@ took:
      - 35.7
      - 217
      - the flow on four threads in place of every core (22.9 minutes, 42.5 CPU minutes, then 12.7 minutes with the layout fault)
+   * - `.ci/run` of a8146e7
+     - 37.2
+     - 226
+     - the lane's data pins from the transmit gearbox on Icarus; the same benches otherwise, the flow 23.8 minutes and 44.0 CPU minutes, then 13.3 minutes with the layout fault
 
 Cause
 -----
@@ -125,4 +129,4 @@ of about 8,000 cells, so that the flow keeps within 15 minutes and 60 CPU
 minutes and its two runs lie within 30 minutes, offset and model benches
 that end sooner, so that the flow starts sooner, and a transistor lane with
 about a third of its device evaluations per bit. The pending row `ci_time`
-holds the best figure. On the machine of the runs of 5f5d38c and 8659294 the run meets 45 minutes and 240 CPU minutes but not the 30-minute aim, because the flow and its fault run follow each other on the critical path.
+holds the best figure. On the machine of the runs of 5f5d38c, 8659294 and a8146e7 the run meets 45 minutes and 240 CPU minutes but not the 30-minute aim, because the flow and its fault run follow each other on the critical path.

@@ -16,4 +16,4 @@ Each ``tx_mux2`` passes its first input while its select is high and its second,
 Fix
 ---
 
-The first rank now pairs ``d7``/``d3``, ``d5``/``d1``, ``d6``/``d2`` and ``d4``/``d0``, so even = ``d7 d5 d3 d1``, odd = ``d6 d4 d2 d0`` and the word leaves ``d7`` first. Only the pin names of the four first-rank muxes moved; the clocks, devices and loads are as before, and the ``tx_mux2`` block bench drives each pin with the word bits of the pin that now sits where it sat, so it sends the same serial stream. With the gearbox's bytes the lane at tt (``signoff sim`` of bench ``lane``, schematic) gives the figures of before the change: 0 errors in 264 bits each way, eye 85.42 mV, residual echo 12.15 mV, energy 0.608 pJ and model eye error 24.53 %, and the fit's ``tx_mux2`` run the same copy and launch delays (7.49 and 29.33 ps). The other corners were not run on their own; the clean-clone CI run of the fix holds them.
+The first rank now pairs ``d7``/``d3``, ``d5``/``d1``, ``d6``/``d2`` and ``d4``/``d0``, so even = ``d7 d5 d3 d1``, odd = ``d6 d4 d2 d0`` and the word leaves ``d7`` first. Only the pin names of the four first-rank muxes moved; the clocks, devices and loads are as before, and the ``tx_mux2`` block bench drives each pin with the word bits of the pin that now sits where it sat, so it sends the same serial stream. With the gearbox's bytes the lane at tt (``signoff sim`` of bench ``lane``, schematic) gives the figures of before the change: 0 errors in 264 bits each way, eye 85.42 mV, residual echo 12.15 mV, energy 0.608 pJ and model eye error 24.53 %, and the fit's ``tx_mux2`` run the same copy and launch delays (7.49 and 29.33 ps). The clean-clone ``.ci/run`` of commit a8146e7 printed at every corner the lane, model, detector, pad and offset figures of the run of commit 8659294, before the change: lane errors 0, 0, 2 and 0 at tt, ss_hot, ss_cold and ff_cold, eyes 85.42, 82.74, 106.0 and 95.96 mV.

@@ -29,7 +29,7 @@ The figures below come from the transistor lane, from the real-number model fitt
 
 ### Transistor lane
 
-Bench `lane` of the clean-clone `.ci/run` of commit 5f5d38c, with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, and two runs side by side, each after 3 ns of settling: 127 UI with the far end silent, and 290 UI in full duplex. The run of commit 260945f, before the pre-driver's balanced mute, gave the same errors, the same eyes within 1.3 mV and the same sampling offsets within 0.012 UI. Figures from the transistor lane, except the model rows.
+Bench `lane` of the clean-clone `.ci/run` of commit 5f5d38c, with the delayed echo tap at the code that the logic found on the model of the same corner, the far end started at the model's worst alignment and phase, and two runs side by side, each after 3 ns of settling: 127 UI with the far end silent, and 290 UI in full duplex. The run of commit 260945f, before the pre-driver's balanced mute, gave the same errors, the same eyes within 1.3 mV and the same sampling offsets within 0.012 UI. The run of commit a8146e7, whose mux tree sends each byte `d7` first and whose lane takes its data pins from the transmit gearbox, printed the same figures. Figures from the transistor lane, except the model rows.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The eye above is the summing amplifier's differential output around every slicer
 
 ### Model
 
-Bench `model` of the clean-clone `.ci/run` of commit 5f5d38c, two model ends with the logic, each fitted to the transistor blocks at the corner in the bench's own run folder. Figures from the model.
+Bench `model` of the clean-clone `.ci/run` of commit 5f5d38c (the run of commit a8146e7 printed the same figures), two model ends with the logic, each fitted to the transistor blocks at the corner in the bench's own run folder. Figures from the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -398,21 +398,21 @@ Resizing `clock_buffer` shortened its spread by 1.5 ps at most (see the failure 
 
 ### CI time and CPU
 
-`.ci/run` runs the unit tests beside `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit 8659294 on 8 cores with an empty HOME, taken while up to eight benches shared the machine, and the most runs or threads that each bench keeps going at once.
+`.ci/run` runs the unit tests beside `signoff run signoff/aucbidi.toml`, which runs every bench that a row uses at every corner that the row names, and then the four planted faults, each of which reruns the bench of its row at every corner. The block benches (`driver`, `replica`, `sum_amp`, `slicer`, `deser4`, `clock_buffer`, `tx_mux2`, `echo_tap`) hold no row, so `signoff run` leaves them out, and you run them with `signoff sim`. Each command bench prints its own CPU time as `cpu_minutes`, the kernel's count of user and system time of the bench and of every process that it ran. The table gives those figures from the clean-clone `.ci/run` of commit a8146e7 on 8 cores with an empty HOME, taken while up to eight benches shared the machine, and the most runs or threads that each bench keeps going at once.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Runs or threads at once | Runs in CI | CPU minutes in CI |
 |---|---|---|---|---|---|---|---|
-| `lane` | 16.3 | 15.6 | 16.8 | 17.0 | 4 (the fit's three beside the timing run), then 2 | once | 65.6 |
-| `model` | 4.2 | 3.8 | 4.0 | 3.9 | 3 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (3.7, 3.8, 3.7, 3.7) | 31.0 |
-| `offset` | 4.8 | 5.7 | 5.5 | 4.2 | 3 | once | 20.2 |
-| `detector` | 2.7 | 2.6 | 2.6 | 2.8 | 2 | once | 10.7 |
-| `flow` | 42.5 in 22.9 minutes, no corners | | | | 4 | twice, the second with the fault `layout_derate_per_mille` (38.6 in 12.7 minutes) | 81.1 |
-| `logic` | 1.9, no corners | | | | 2 | twice, the second with the fault `logic_offset_sign` (2.4) | 4.3 |
+| `lane` | 17.0 | 16.3 | 17.3 | 17.4 | 4 (the fit's three beside the timing run), then 2 | once | 68.0 |
+| `model` | 4.5 | 4.3 | 4.4 | 4.5 | 3 | twice, the second with the fault `circuit_sum_amp_replica_polarity` (3.8, 4.1, 4.1, 4.0) | 33.6 |
+| `offset` | 4.7 | 5.7 | 5.5 | 4.3 | 3 | once | 20.2 |
+| `detector` | 2.9 | 2.6 | 2.9 | 3.2 | 2 | once | 11.6 |
+| `flow` | 44.0 in 23.8 minutes, no corners | | | | 4 | twice, the second with the fault `layout_derate_per_mille` (40.2 in 13.3 minutes) | 84.2 |
+| `logic` | 2.0, no corners | | | | 2 | twice, the second with the fault `logic_offset_sign` (2.5) | 4.6 |
 | `swing`, `rloss` (decks, from `signoff sim` runs at tt and ss_cold of commit 260945f's machine) | 0.38, 0.09 | | 0.44, 0.08 | | 1 | `rloss` twice, the second with the fault `circuit_pad_esd_unit` | about 3 |
 
-The whole run took 35 minutes 42 seconds and 217 CPU minutes, as `.ci/run` prints them at its end. `signoff run` judged the specification's rows in 23.0 minutes and the faults in 12.7, and the 570 unit tests passed beside it in 4 minutes 36 seconds. That is within the 90 minutes in which a landing must finish and within the earlier budget of 45 minutes and 240 CPU minutes, and 5.7 minutes over the 30-minute aim (pending row `ci_time`). The clean-clone run of commit 5f5d38c, with the flow on eight threads, took 30.3 minutes and 218 CPU minutes on the same machine, and that of commit 260945f 72.9 minutes and 509 CPU minutes. Against the run of 260945f every bench took 38 to 50 % of its CPU time, the unchanged offset bench too, so the machine of these runs and not the benches made most of the difference. The lane, model, offset, detector, pad and logic figures of the two runs of this release are identical.
+The whole run took 37 minutes 13 seconds and 226 CPU minutes, as `.ci/run` prints them at its end. `signoff run` judged the specification's rows in 23.9 minutes and the faults in 13.3, and the 576 unit tests passed beside it in 4 minutes 27 seconds. That is within the 90 minutes in which a landing must finish and within the earlier budget of 45 minutes and 240 CPU minutes, and 7.2 minutes over the 30-minute aim (pending row `ci_time`). The clean-clone run of commit 8659294, on the mux tree that sent each byte `d0` first and with the lane's data pins in that order, took 35.7 minutes and 217 CPU minutes, that of commit 5f5d38c, with the flow on eight threads, 30.3 minutes and 218 CPU minutes on the same machine, and that of commit 260945f 72.9 minutes and 509 CPU minutes. Against the run of 260945f every bench took 38 to 50 % of its CPU time, the unchanged offset bench too, so the machine of these runs and not the benches made most of the difference. The runs of 5f5d38c, 8659294 and a8146e7 printed the same lane, model, detector, pad and offset figures.
 
-The flow sets the wall time. `signoff run` starts the runs in the order of the specification's rows, and the locked limits now list the flow's rows first, so the flow starts at once. It ran for 22.9 minutes on four threads beside the lanes, models and offsets, of which detailed routing took 11.8 minutes and 33 CPU minutes, and its run with the layout fault closes the run in another 12.7 minutes. The lanes take 16 to 17 CPU minutes each at 1.1 to 1.2 CPU seconds a simulated bit, and the evaluation of their 1,123 transistors takes most of it. Every bench that needs the model fits it in its own run folder, twelve fits of 190 to 236 CPU seconds of ngspice. `doc/failures/ci-time.rst` gives the runs and the attempts.
+The flow sets the wall time. `signoff run` starts the runs in the order of the specification's rows, and the locked limits now list the flow's rows first, so the flow starts at once. It ran for 23.8 minutes on four threads beside the lanes, models and offsets, of which detailed routing took 12.4 minutes and 34 CPU minutes, and its run with the layout fault closes the run in another 13.3 minutes. The lanes take 16 to 17.5 CPU minutes each at 1.2 to 1.3 CPU seconds a simulated bit, and the evaluation of their 1,123 transistors takes most of it. Every bench that needs the model fits it in its own run folder, twelve fits of 181 to 232 CPU seconds of ngspice. `doc/failures/ci-time.rst` gives the runs and the attempts.
 
 Against the clean-clone run of commit 260945f the benches differ by the fit's mute run (7 to 10 CPU seconds a fit), the flow's four threads in place of every core, and the locked limits' order of rows. CPU times moved by up to 15 % between clean-clone runs with the same benches on one machine, with its load.
 
@@ -677,7 +677,7 @@ Every row, bench, cell and fault of the specification is built. The logic brings
 - Open: 2 errors in 264 bits at the far end's receiver at ss_cold, which samples about 20 ps after its eye centre; the model's eye misses 20 % of the transistors' at tt and ss_cold, where the slicers sample 0.11 to 0.13 UI after the eye centre; the residual slicer offset after trim exceeds 8 mV over the mismatch seeds and some seeds give no threshold, because the trim's carries are not binary in effect and the slicer keeps its last decision; the driver's legs stay outside 45 to 55 ohm at three corners; the summing amplifier's gain falls to 0.75 at ss_hot; the monitor's margin at ss_hot and three findings of the last design review.
 - Rows with three or more recorded attempts got one more design change each in the previous release: the driver (a steered current on a constant-gm bias, kept: swing, return loss and residual echo now meet), the clock detector (listening with the own clock muted, kept: its rows now meet), the echo tap (a delayed switch clock, not kept) and the slicer trim (unit switches, not kept). Each is in `doc/failures/`.
 - This release balances the pre-driver's mute. The offset loop trims with the data and replica of both ends muted, and the muted pre-driver steered its whole tail into one output, so the muted launch of both ends left -60.5 mV at the slicer input at tt and bring-up on a model that carries that level failed (`doc/failures/predriver-mute-level.rst`). The mute now moves the tail current to a balanced pair, the fit measures the muted level with both ends muted through the line, and the model launches it. The level is 0.03 mV or less at every corner, and every row holds where it held before.
-- CI: the clean-clone `.ci/run` of commit 8659294 took 35.7 minutes and 217 CPU minutes on 8 cores with the flow on four threads, 5.7 minutes over the 30-minute aim (see CI time and CPU, the pending rows `ci_time` and `bench_threads` and `doc/failures/ci-time.rst`). It ended with `SIGNOFF OPEN`, with 570 unit tests passed, every specification row met or on the pending list, and every fault caught. Every bench took 38 to 50 % of its CPU time in the run of commit 260945f (72.9 minutes, 509 CPU minutes), the unchanged offset bench too, so the machine made most of that difference.
+- CI: the clean-clone `.ci/run` of commit a8146e7 took 37.2 minutes and 226 CPU minutes on 8 cores with the flow on four threads, 7.2 minutes over the 30-minute aim (see CI time and CPU, the pending rows `ci_time` and `bench_threads` and `doc/failures/ci-time.rst`). It ended with `SIGNOFF OPEN`, with 576 unit tests passed, every specification row met or on the pending list, and every fault caught. Every bench took 38 to 50 % of its CPU time in the run of commit 260945f (72.9 minutes, 509 CPU minutes), the unchanged offset bench too, so the machine made most of that difference.
 - Outside CI: the crossed corners and the cross-die pairing are run and tabled above on the previous release's driver, with their misses on the pending list, and the wire-load report is run as stated in its section. None of them was rerun on the logic, fit and pre-driver of this release.
 - `signoff run signoff/aucbidi.toml --release`, run once in a clean clone of commit 1a2084a (the previous release, with the pre-driver's earlier mute, before its last changes to CI), ended with the last line `SIGNOFF FAIL aucbidi (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It took 70 minutes 45 seconds and 477 CPU minutes on 8 cores. The release bars admit no open item, so the four rows that are open fail there: `prbs_corners` (2 errors at ss_cold), `model_agreement` (24.6 % at tt), `offset_residual` and `offset_seeds` (no value at ss_hot and ss_cold, where seeds give no threshold). The other 23 rows of the specification passed, and so did the lock and all four faults (1,310 s). The items of `signoff/pending` that are not rows of the specification (the driver's legs, the summing amplifier's gain, the crossed corners, the monitor, CI time and the rest) are the project's own and stay open as listed there.
 

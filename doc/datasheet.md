@@ -259,7 +259,7 @@ Bench `logic` (`signoff sim signoff/aucbidi.toml logic`) runs 62 cases of a self
 
 ## Electrical characteristics
 
-The electrical figures of this release come from the clean-clone `.ci/run` of commit 5f5d38c (the clean-clone run below), on the transistor schematics unless the bench is `model`. It gave the offset figures of the clean-clone run of commit 58aa84a, which the offset table cites. Where a figure comes from another run, the run is named.
+The electrical figures of this release come from the clean-clone `.ci/run` of commit 5f5d38c (the clean-clone run below), on the transistor schematics unless the bench is `model`. It gave the offset figures of the clean-clone run of commit 58aa84a, which the offset table cites. The clean-clone run of commit a8146e7, whose mux tree sends each byte `d7` first and whose lane bench takes its data pins from the transmit gearbox, printed the same figures on every bench. Where a figure comes from another run, the run is named.
 
 ### Corners
 
@@ -554,5 +554,5 @@ This release is not signed off. `signoff run signoff/aucbidi.toml --release`, ru
 - Across two dies at different corners the receiver samples late by its own buffer delay less the sender's copy delay, up to 9.3 ps. The transistor lane at ss_hot against an ff_cold far end made 25 errors in 264 bits each way (23 at this end's slicers). On the model, pairs with one end at ss_hot and the other at ss_hot or ff_cold did not reach ready, and ss_cold was not fitted. These runs were made on earlier cuts, before this release's driver and sequencer.
 - The corners that cross the locked ones were last run as a whole, outside CI, before the driver's steered current and this release's clock detect. There the summing amplifier's gain spanned 0.62 to 1.22, the far pad swing fell to 176 mVppd with slow transistors and fast passives, the offset residual reached 102 mV at ff_cold with slow passives, and the detector missed 3 to 6 far phases wherever it ran. Benches whose decks do not name the passive scale have no figure at the three crossings that set it. On this release's driver the two crossings that move only the supply and temperature give legs of 52.1 / 46.1 ohm (ss at -40 °C and 0.735 V) and 29.6 / 31.7 ohm (ff at 125 °C and 0.665 V), far pad swings of 275.5 and 265.2 mVppd and return losses of -12.85 and -12.17 dB.
 - The transistor end (`end_one_lane`) ties the clock lane's enable, mutes, common-mode code and replica code to the bit-lane's nets, so the transistor lane runs the clock lane at the bit-lane's replica code. The logic drives the clock lane from its own controls and the median of the eight replica codes.
-- CI misses its 30-minute aim: the clean-clone `.ci/run` of commit 8659294 took 35.7 minutes and 217 CPU minutes on 8 cores. The flow took 22.9 minutes and 42.5 CPU minutes on four threads, and 12.7 minutes and 38.6 CPU minutes again with the layout fault, against 15 minutes and 60 CPU minutes. Every bench took about half the CPU time of the run of commit 260945f (72.9 minutes, 509 CPU minutes), the unchanged ones too. The lane, model, offset and detector benches keep two or three runs going at once, where the CI rules give every run but the flow and the fit one thread. The cause and the attempts are in `doc/failures/ci-time.rst`.
+- CI misses its 30-minute aim: the clean-clone `.ci/run` of commit a8146e7 took 37.2 minutes and 226 CPU minutes on 8 cores. The flow took 23.8 minutes and 44.0 CPU minutes on four threads, and 13.3 minutes and 40.2 CPU minutes again with the layout fault, against 15 minutes and 60 CPU minutes. Every bench took about half the CPU time of the run of commit 260945f (72.9 minutes, 509 CPU minutes), the unchanged ones too. The lane, model, offset and detector benches keep two or three runs going at once, where the CI rules give every run but the flow and the fit one thread. The cause and the attempts are in `doc/failures/ci-time.rst`.
 - Not run on this release when this was written: the budget's breakdown at corners other than tt and on this release's parameters, the echo tap bench at ss_cold (the fit gives its step there), and the lane and offset rows of the wire-load report on this release's driver.
